@@ -1,0 +1,18 @@
+.PHONY: all netlist layout signoff test clean
+
+all: netlist layout
+
+netlist:
+	sh xschem/netlist.sh
+
+layout:
+	sh layout/build.sh
+
+signoff: netlist layout
+	signoff run signoff/array.toml
+
+test:
+	python3 -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,211 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(xdut.n_0)", "v(xdut.vr)")
+CODES = range(21)
+SPREAD_CODE = 10
+RUN_END = 10e-9
+WINDOW_DELAY = 3e-9
+MIN_CROSSINGS = 4
+SETTLE_BAND = 0.01
+
+# the stop time comes back rounded to the 9 digits that wrdata prints
+END_TOLERANCE = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+# parsing
+
+def read_wave(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    lines = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    header = tuple(name.lower() for name in lines[0][1].split())
+    if header != COLUMNS:
+        raise MeasureError(f"{path}: header is {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
+
+    rows = []
+    for number, line in lines[1:]:
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            values = []
+        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a row of {len(COLUMNS)} numbers: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
+
+    time, ring, vr = np.array(rows).T
+    backwards = np.flatnonzero(np.diff(time) <= 0)
+    if backwards.size:
+        number = lines[backwards[0] + 2][0]
+        raise MeasureError(f"{path}:{number}: time does not increase ({time[backwards[0] + 1]:.6e} s)")
+    return time, ring, vr
+
+
+# crossings
+
+def rising_crossings(time, value, level):
+    below = value[:-1] < level
+    above = value[1:] >= level
+    index = np.flatnonzero(below & above)
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_mean(time, value, start, stop):
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return np.trapezoid(v, t) / (stop - start)
+
+
+# frequency
+
+def frequency(crossings, start, stop):
+    counted = crossings[(crossings >= start) & (crossings <= stop)]
+    if counted.size < MIN_CROSSINGS:
+        raise MeasureError(
+            f"no oscillation: {counted.size} rising crossings between "
+            f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_CROSSINGS} needed")
+    return (counted.size - 1) / (counted[-1] - counted[0])
+
+
+# fit
+
+def line_fit(x, y):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    slope, intercept = np.polyfit(x, y, 1)
+    total = np.sum((y - y.mean()) ** 2)
+    if total == 0:
+        raise MeasureError("frequency does not change with code, r2 is undefined")
+    residual = np.sum((y - (slope * x + intercept)) ** 2)
+    return slope, intercept, 1 - residual / total
+
+
+# settle
+
+def settle_time(time, vr, crossings, t_trig, v_run):
+    edges = crossings[(crossings > t_trig) & (crossings <= RUN_END)]
+    averages = np.array([window_mean(time, vr, first, last) for first, last in zip(edges[:-1], edges[1:])])
+    outside = np.flatnonzero(np.abs(averages - v_run) > SETTLE_BAND * v_run)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == averages.size - 1:
+        raise MeasureError(f"vr never settles within {SETTLE_BAND * 100:g}% of {v_run:.4f} V")
+    return edges[last + 1] - t_trig
+
+
+# one code file
+
+def measure_code(path, t_trig):
+    time, ring, vr = read_wave(path)
+    start = t_trig + WINDOW_DELAY
+    if start >= RUN_END:
+        raise MeasureError(f"trig at {t_trig * 1e9:g} ns leaves no window before {RUN_END * 1e9:g} ns")
+    if time[0] >= t_trig or time[-1] < RUN_END * (1 - END_TOLERANCE):
+        raise MeasureError(
+            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+            f"does not cover {t_trig * 1e9:g} ns to {RUN_END * 1e9:g} ns")
+
+    window = (time >= start) & (time <= RUN_END)
+    level = (ring[window].max() + ring[window].min()) / 2
+    crossings = rising_crossings(time, ring, level)
+    try:
+        freq = frequency(crossings, start, RUN_END)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    # the sample at t_trig can already be on the trig edge, so the one before it is taken
+    v_park = vr[time < t_trig][-1]
+    v_run = window_mean(time, vr, start, RUN_END)
+    if v_run <= 0:
+        raise MeasureError(f"{path}: vr is {v_run:.4f} V over the window")
+    try:
+        settle = settle_time(time, vr, crossings, t_trig, v_run)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    return {"freq": freq, "v_park": v_park, "v_run": v_run, "settle": settle}
+
+
+# commands
+
+def fcode_cell(folder, t_trig):
+    results = [measure_code(Path(folder) / f"code_{code}.txt", t_trig) for code in CODES]
+    codes = np.array(CODES)
+    freqs = np.array([result["freq"] for result in results])
+    v_park = np.array([result["v_park"] for result in results])
+    v_run = np.array([result["v_run"] for result in results])
+    settle = np.array([result["settle"] for result in results])
+
+    slope, _, r2 = line_fit(codes, freqs)
+    f10 = freqs[10]
+    steps = np.abs(v_park - v_run) / v_run * 100
+    worst = int(np.argmax(steps))
+
+    figures = {f"f_code{code}_ghz": freq / 1e9 for code, freq in zip(codes, freqs)}
+    figures.update({
+        "r2": r2,
+        "slope_mhz": slope / 1e6,
+        "slope_pct": slope / f10 * 100,
+        "f10_ghz": f10 / 1e9,
+        "vr20": v_run[20],
+        "vr_step_pct": steps[worst],
+        "vr_step_code": int(codes[worst]),
+        "vr_settle_ns": settle.max() * 1e9,
+    })
+    return figures
+
+
+def fspread(folder, t_trig):
+    result = measure_code(Path(folder) / f"code_{SPREAD_CODE}.txt", t_trig)
+    return {"f10_ghz": result["freq"] / 1e9}
+
+
+COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m caslock.measure")
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("--trig-ns", type=float, required=True)
+    parser.add_argument("--dir", default=None)
+    args = parser.parse_args(argv)
+
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    try:
+        if not math.isfinite(args.trig_ns) or args.trig_ns <= 0:
+            raise MeasureError(f"--trig-ns must be a positive number, got {args.trig_ns}")
+        if not folder.is_dir():
+            raise MeasureError(f"{folder}: no such run folder")
+        figures = COMMANDS[args.bench](folder, args.trig_ns * 1e-9)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+import math
+import re
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZES = ROOT / "design" / "sizes.toml"
+TEMPLATES = ROOT / "xschem"
+
+# expected keys of sizes.toml, with the type of each value
+LENGTH = float
+COUNT = int
+SCHEMA = {
+    "ring": {"wn": LENGTH, "wp": LENGTH, "l": LENGTH, "ng_n": COUNT, "ng_p": COUNT},
+    "gate": {"wn": LENGTH, "wp": LENGTH},
+    "tristate": {"wn": LENGTH, "wp": LENGTH},
+    "logic": {"wn": LENGTH, "wp": LENGTH},
+    "trig_buffer": {"wn": LENGTH, "wp": LENGTH},
+    "dac": {"n0": COUNT, "w_unit": LENGTH, "l_unit": LENGTH,
+            "w_switch_unit": LENGTH, "l_switch": LENGTH},
+    "bias": {"diode_units": COUNT, "iref_ua": float},
+    "bank": {"c_unit_side": LENGTH, "w_switch_unit": LENGTH,
+             "w_pullup": LENGTH, "l_pullup": LENGTH},
+    "parking": {"w_switch": LENGTH, "wn": LENGTH, "ln": LENGTH},
+    "filter": {"r_w": LENGTH, "r_l": LENGTH, "c_side": LENGTH},
+    "decap": {"c_side": LENGTH},
+}
+
+DAC_BITS = 5
+BANK_BITS = 3
+MIN_WIDTH = 0.15
+FINGER_WIDTH = 4.0
+GRID = 0.01
+
+NOTE = ("Written by `python3 -m caslock schematic` from {source}.\n"
+        "Do not edit by hand; change the template or the sizes and rerun.")
+
+
+class SchematicError(Exception):
+    pass
+
+
+# sizes
+
+def load_sizes(path=SIZES):
+    path = Path(path)
+    try:
+        with path.open("rb") as handle:
+            sizes = tomllib.load(handle)
+    except OSError as error:
+        raise SchematicError(f"{path}: cannot read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SchematicError(f"{path}: not valid TOML ({error})") from None
+
+    for section, keys in SCHEMA.items():
+        table = sizes.get(section)
+        if not isinstance(table, dict):
+            raise SchematicError(f"{path}: section [{section}] is missing")
+        for key, kind in keys.items():
+            if key not in table:
+                raise SchematicError(f"{path}: [{section}] has no key '{key}'")
+            value = table[key]
+            where = f"{path}: [{section}] {key} = {value!r}"
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise SchematicError(f"{where} is not a number")
+            if kind is COUNT and not isinstance(value, int):
+                raise SchematicError(f"{where} must be a whole number")
+            if not value > 0:
+                raise SchematicError(f"{where} must be positive")
+            table[key] = kind(value)
+    return sizes
+
+
+def fingers_for(width):
+    # the fewest fingers of at most FINGER_WIDTH each whose width lies on the grid,
+    # so that the layout draws the same total width as the schematic
+    least = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
+    for fingers in range(least, 2 * least + 1):
+        finger = width / fingers / GRID
+        if abs(finger - round(finger)) < 1e-6:
+            return fingers
+    return least
+
+
+def dac_groups(sizes):
+    # the base group is always on, so its switch gate is tied to vss
+    dac = sizes["dac"]
+    groups = [("base", dac["n0"], "vss")]
+    groups += [(str(bit), 2 ** bit, f"codeb_{bit}") for bit in range(DAC_BITS)]
+    result = []
+    for tag, units, gate in groups:
+        width = max(MIN_WIDTH, units * dac["w_switch_unit"])
+        fingers = fingers_for(width)
+        result.append({
+            "tag": tag,
+            "units": units,
+            "gate": gate,
+            "w_switch": fingers * round(width / fingers / GRID) * GRID,
+            "ng_switch": fingers,
+        })
+    return result
+
+
+def bank_groups(sizes):
+    bank = sizes["bank"]
+    return [{"bit": bit, "units": 2 ** bit, "w_switch": bank["w_switch_unit"] * 2 ** bit}
+            for bit in range(BANK_BITS)]
+
+
+# rendering
+
+def micron(value):
+    return f"{float(value):.10g}u"
+
+
+def mos(kind, name, top, gate, bottom, bulk, w, l, ng=1):
+    # top and bottom follow the symbol: source on top for pmos, drain on top for nmos
+    return {"kind": kind, "name": name, "top": top, "gate": gate, "bottom": bottom,
+            "bulk": bulk, "w": w, "l": l, "ng": ng}
+
+
+def environment(templates):
+    env = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(templates)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        trim_blocks=True,
+        lstrip_blocks=True,
+    )
+    env.filters["um"] = micron
+    env.globals["mos"] = mos
+    return env
+
+
+def note_text(source, text):
+    points = [(int(float(x)), int(float(y))) for x, y in
+              re.findall(r"^[CN] (?:\{[^}]*\} )?(-?[\d.]+) (-?[\d.]+)", text, re.MULTILINE)]
+    left = min((x for x, _ in points), default=0)
+    top = min((y for _, y in points), default=0)
+    body = NOTE.format(source=source).replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")
+    return f"T {{{body}}} {left} {top - 200} 0 0 0.6 0.6 {{layer=7}}\n"
+
+
+def describe(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def render(sizes_path=SIZES, templates=TEMPLATES, output=None):
+    sizes = load_sizes(sizes_path)
+    templates = Path(templates)
+    output = Path(output) if output is not None else templates
+    context = dict(sizes, dac_groups=dac_groups(sizes), bank_groups=bank_groups(sizes))
+    env = environment(templates)
+
+    sources = sorted(templates.glob("*.sch.j2"))
+    if not sources:
+        raise SchematicError(f"{templates}: no *.sch.j2 templates")
+
+    output.mkdir(parents=True, exist_ok=True)
+    written = []
+    for source in sources:
+        try:
+            text = env.get_template(source.name).render(context)
+        except jinja2.TemplateError as error:
+            raise SchematicError(f"{source}: {error}") from None
+        text += note_text(describe(sizes_path), text)
+        target = output / source.name[:-len(".j2")]
+        target.write_text(text)
+        written.append(target)
+    return written

@@ -1,0 +1,131 @@
+{% set pitch = 280 %}
+{% set row = 120 %}
+{% set lmin = 0.13 %}
+
+{% macro label(x, y, net, right=true) %}
+C {devices/lab_pin.sym} {{ x }} {{ y }} 0 {{ 1 if right else 0 }} {name=l{{ x|string|replace('-', 'm') }}_{{ y|string|replace('-', 'm') }} sig_type=std_logic lab={{ net }}}
+{% endmacro %}
+
+{% macro wire(x1, y1, x2, y2, net) %}
+N {{ x1 }} {{ y1 }} {{ x2 }} {{ y2 }} {lab={{ net }}}
+{% endmacro %}
+
+{#- devices from top to bottom, wired in series; the shared nets are labelled at the joints #}
+{% macro column(x, y, devices) %}
+{% for d in devices %}
+{% set top = y + loop.index0 * row %}
+C {sg13g2_pr/sg13_lv_{{ d.kind }}.sym} {{ x }} {{ top }} 0 0 {name={{ d.name }} l={{ d.l|um }} w={{ d.w|um }} ng={{ d.ng }} m=1 model=sg13_lv_{{ d.kind }} spiceprefix=X}
+{{ wire(x - 20, top, x - 50, top, d.gate) -}}
+{{ label(x - 50, top, d.gate, false) -}}
+{{ wire(x + 20, top, x + 70, top, d.bulk) -}}
+{{ label(x + 70, top, d.bulk) -}}
+{% if loop.first %}
+{{ wire(x + 20, top - 30, x + 20, top - 60, d.top) -}}
+{{ label(x + 20, top - 60, d.top) -}}
+{% endif %}
+{{ wire(x + 20, top + 30, x + 20, top + 60, d.bottom) -}}
+{{ label(x + 20, top + 60, d.bottom) -}}
+{% if not loop.last %}
+{{ wire(x + 20, top + 60, x + 20, top + row - 30, d.bottom) -}}
+{% endif %}
+{% endfor %}
+{% endmacro %}
+
+{% macro cap(x, y, name, plus, minus, side) %}
+C {sg13g2_pr/cap_cmim.sym} {{ x }} {{ y }} 0 0 {name={{ name }} model=cap_cmim w={{ side|um }} l={{ side|um }} m=1 spiceprefix=X}
+{{ wire(x, y - 30, x, y - 60, plus) -}}
+{{ label(x, y - 60, plus) -}}
+{{ wire(x, y + 30, x, y + 60, minus) -}}
+{{ label(x, y + 60, minus) -}}
+{% endmacro %}
+
+{% macro resistor(x, y, name, plus, minus, body, w, l) %}
+C {sg13g2_pr/rppd.sym} {{ x }} {{ y }} 0 0 {name={{ name }} w={{ w|um }} l={{ l|um }} model=rppd body={{ body }} spiceprefix=X b=0 m=1}
+{{ wire(x, y - 30, x, y - 60, plus) -}}
+{{ label(x, y - 60, plus) -}}
+{{ wire(x, y + 30, x, y + 60, minus) -}}
+{{ label(x, y + 60, minus) -}}
+{% endmacro %}
+
+{% macro title(x, y, text) %}
+T {{ '{' }}{{ text }}{{ '}' }} {{ x }} {{ y }} 0 0 0.5 0.5 {}
+{% endmacro %}
+
+{% macro inverter(x, y, name, a, y_net, size) %}
+{{ column(x, y, [
+    mos('pmos', name ~ 'P', 'vdd', a, y_net, 'vdd', size.wp, lmin),
+    mos('nmos', name ~ 'N', y_net, a, 'vss', 'vss', size.wn, lmin)]) -}}
+{% endmacro %}
+{#- the schematic starts here #}
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+{{ title(-800, -200, 'pins') -}}
+{% set ports = [
+    ('vdd', 'iopin'), ('vss', 'iopin'), ('vbias', 'ipin'), ('avg', 'iopin'), ('trig', 'ipin'),
+    ('code_0', 'ipin'), ('code_1', 'ipin'), ('code_2', 'ipin'), ('code_3', 'ipin'), ('code_4', 'ipin'),
+    ('ic_0', 'ipin'), ('ic_1', 'ipin'), ('ic_2', 'ipin'),
+    ('cc_0', 'ipin'), ('cc_1', 'ipin'), ('cc_2', 'ipin')] %}
+{% for port, kind in ports %}
+C {devices/{{ kind }}.sym} {{ -640 if kind == 'ipin' else -760 }} {{ -100 + loop.index0 * 40 }} 0 0 {name=p{{ loop.index }} lab={{ port }}}
+{% endfor %}
+
+{{ title(-100, -200, 'input inverters') -}}
+{% set buffers = [('MTRIG', 'trig', 'trigb', trig_buffer)]
+    + [('MCODE0', 'code_0', 'codeb_0', logic), ('MCODE1', 'code_1', 'codeb_1', logic),
+       ('MCODE2', 'code_2', 'codeb_2', logic), ('MCODE3', 'code_3', 'codeb_3', logic),
+       ('MCODE4', 'code_4', 'codeb_4', logic)]
+    + [('MCC0', 'cc_0', 'ccb_0', logic), ('MCC1', 'cc_1', 'ccb_1', logic), ('MCC2', 'cc_2', 'ccb_2', logic)]
+    + [('MIC0', 'ic_0', 'icb_0', logic), ('MIC1', 'ic_1', 'icb_1', logic), ('MIC2', 'ic_2', 'icb_2', logic)] %}
+{% for name, a, y_net, size in buffers %}
+{{ inverter(loop.index0 * pitch, 0, name, a, y_net, size) -}}
+{% endfor %}
+
+{% for k in range(3) %}
+{% set x = k * 4 * pitch %}
+{% set next = (k + 1) % 3 %}
+{{ title(x - 100, 400, 'ring stage ' ~ k) -}}
+{{ column(x, 500, [
+    mos('pmos', 'MRP' ~ k, 'vr', 'n_' ~ k, 'o_' ~ k, 'vr', ring.wp, ring.l, ring.ng_p),
+    mos('nmos', 'MRN' ~ k, 'o_' ~ k, 'n_' ~ k, 'vss', 'vss', ring.wn, ring.l, ring.ng_n)]) -}}
+{{ column(x + pitch, 500, [
+    mos('nmos', 'MGN' ~ k, 'o_' ~ k, 'trig', 'n_' ~ next, 'vss', gate.wn, lmin)]) -}}
+{{ column(x + 2 * pitch, 500, [
+    mos('pmos', 'MGP' ~ k, 'n_' ~ next, 'trigb', 'o_' ~ k, 'vdd', gate.wp, lmin)]) -}}
+{{ column(x + 3 * pitch, 500, [
+    mos('pmos', 'MTPE' ~ k, 'vdd', 'trig', 'tp_' ~ k, 'vdd', tristate.wp, lmin),
+    mos('pmos', 'MTPD' ~ k, 'tp_' ~ k, 'icb_' ~ k, 'n_' ~ k, 'vdd', tristate.wp, lmin),
+    mos('nmos', 'MTND' ~ k, 'n_' ~ k, 'icb_' ~ k, 'tn_' ~ k, 'vss', tristate.wn, lmin),
+    mos('nmos', 'MTNE' ~ k, 'tn_' ~ k, 'trigb', 'vss', 'vss', tristate.wn, lmin)]) -}}
+{% endfor %}
+
+{{ title(-100, 1000, 'current dac, unit sources repeated per bit') -}}
+{% for group in dac_groups %}
+{{ column(loop.index0 * pitch, 1100, [
+    mos('pmos', 'MU' ~ group.tag ~ '[' ~ (group.units - 1) ~ ':0]', 'vdd', 'vg', 'dac_' ~ group.tag, 'vdd', dac.w_unit, dac.l_unit),
+    mos('pmos', 'MSW' ~ group.tag, 'dac_' ~ group.tag, group.gate, 'vr', 'vdd', group.w_switch, dac.l_switch, group.ng_switch)]) -}}
+{% endfor %}
+
+{% set x = dac_groups|length * pitch %}
+{{ title(x - 100, 1000, 'bias filter and supply decoupling') -}}
+{{ resistor(x, 1100, 'RF', 'vbias', 'vg', 'vss', filter.r_w, filter.r_l) -}}
+{{ cap(x + pitch, 1100, 'CF', 'vg', 'vdd', filter.c_side) -}}
+{{ cap(x + 2 * pitch, 1100, 'CD', 'vr', 'vss', decap.c_side) -}}
+
+{{ title(-100, 1500, 'capacitor bank on n_0') -}}
+{% for group in bank_groups %}
+{% set x = loop.index0 * 2 * pitch %}
+{{ column(x, 1600, [
+    mos('pmos', 'MBU' ~ group.bit, 'vdd', 'cc_' ~ group.bit, 'x_' ~ group.bit, 'vdd', bank.w_pullup, bank.l_pullup),
+    mos('pmos', 'MBS' ~ group.bit, 'x_' ~ group.bit, 'ccb_' ~ group.bit, 'avg', 'vdd', group.w_switch, lmin)]) -}}
+{{ cap(x + pitch, 1630, 'CB' ~ group.bit ~ '[' ~ (group.units - 1) ~ ':0]', 'x_' ~ group.bit, 'n_0', bank.c_unit_side) -}}
+{% endfor %}
+
+{% set x = bank_groups|length * 2 * pitch %}
+{{ title(x - 100, 1500, 'parking load') -}}
+{{ column(x, 1600, [
+    mos('pmos', 'MPS', 'vr', 'trig', 'pk', 'vr', parking.w_switch, lmin),
+    mos('nmos', 'MPN', 'pk', 'pk', 'vss', 'vss', parking.wn, parking.ln)]) -}}
