@@ -1,0 +1,184 @@
+Design review
+=============
+
+This table holds the findings of the review of the plan, and cases found since. Each entry gives
+the case that fails, its severity, the fix (or the reason for none) and the test or run that covers
+it. The Status column says what exists now. Entries marked as not built are on the pending list and
+are covered by later work.
+
+Findings of the review
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. NMOS coupling switches do not conduct at the averager level.
+     - The averager sits about 0.1 V below VDD, where an on NMOS switch measures gigaohms at every
+       corner. Every coupling code then acts as code 0.
+     - Blocks ``lock_time`` and ``dom_r2``, and the ``bank_switch_open`` fault can never be caught.
+     - PMOS switches on the averager side, off inner nodes pulled to VDD, and the switch resistance
+       in the coupling model.
+     - A one-cell schematic transient with the bank at code 4 against code 0, and the
+       ``lockrange`` bench.
+     - The PMOS switches and the weak PMOS pull-ups are in ``osc_cell``. The one-cell transient has
+       not been run yet. The ``lockrange`` bench and the coupling sizing are not built yet and are
+       on the pending list.
+   * - 2\. ``vr`` charges to VDD while ``trig`` is low.
+     - A stopped ring draws no current, so the operating point puts ``vr`` near 1.19 V. The first
+       cycles run fast, the spread between codes is compressed and settling takes about 10 ns.
+     - Degrades ``lock_model``, ``dom_model_rank`` and ``dom_r2``, and breaks the Kuramoto
+       reference's use of settled frequencies.
+     - A parking load on ``vr`` while ``trig`` is low, with ``vr`` within 1% in 2 ns after
+       ``trig``. Every transient starts from the operating point with ``trig`` low.
+     - ``fcode_cell`` and ``lock`` print the ``vr`` step at ``trig`` and its settling time.
+     - Partly met, and the miss is listed. The parking load is built (see Deviations in osc_cell)
+       and ``fcode_cell`` prints ``vr_step_pct`` and ``vr_settle_ns``. In schematic sizing runs at
+       codes 0 and 20 (parking NMOS diode of 2 um by 0.35 um, ``iref`` of 14.4 uA), ``vr`` at
+       ``trig`` was within 1.12% of its running level at tt, 1.35% at ss (1.08 V, 125 C) and 0.24%
+       at ff, and back within 1% in at most 1.4 ns. The settling time holds, and the 1% step is
+       missed by a few tenths of a percent at tt and ss. The ``lock`` bench is not built yet.
+   * - 3\. The 20-degree phase window rejects locked rings.
+     - A locked ring detuned by D holds arcsin(D/D_L), which is 37 to 57 degrees for the worst
+       ring of an 8-sample mismatch run. A ring that never locks gives no figure, which voids the
+       run.
+     - Blocks ``lock_time_mismatch``, and the ``bank_switch_open`` fault crashes instead of
+       failing.
+     - A ring is locked when its phase changes by less than 20 degrees for the rest of the run and
+       its period is within 1%. Without lock the bench prints the run length. The ``lock`` bench
+       runs 30 ns.
+     - Unit tests of the lock measurement on a detuned but locked pair, an unlocked pair and a
+       garbled waveform.
+     - Not built yet, on the pending list.
+   * - 4\. The planted faults are not caught as written.
+     - Halving one unit of the 16-unit MSB leaves R2 at 0.9994. A patch of the schematic alone
+       does not change the extracted netlist that the benches simulate.
+     - Blocks CI.
+     - The whole MSB of one ring at half width in layout and schematic, with a build step. The
+       one-ring claim is a project test on the patched copy.
+     - The ``idac_msb_half`` fault entry and the one-ring test.
+     - Not built yet, on the pending list.
+   * - 5\. The detector hold nodes start about 0.3 V high.
+     - With the sinks off before ``tdel`` both emitters sit at leakage Vbe. A sink of 30 uA into
+       1 pF needs 10 ns to pull them down, and DOM was 15 to 45% formed at 10 ns.
+     - Degrades ``dom_r2`` and ``sample_time``.
+     - A standing sink of about a tenth of the full current before ``tdel``. The hold nodes are
+       not reset to ground.
+     - The ``dom`` bench prints DOM at ``tdel`` and at the sample.
+     - Not built yet, on the pending list.
+   * - 6\. The CI budget does not close.
+     - The fault re-runs repeat the ``dom`` bench (54 transients) and re-extract the patched cells,
+       which gives 64 to 67 minutes on 8 cores and about 210 on 2.
+     - Blocks CI.
+     - ``dom`` transients end 1 ns after the sample, ``osc_array`` and ``onn_core`` use
+       capacitance-only extraction, and the budget is given in CPU minutes with the fault re-runs
+       at full cost (about 47 minutes on 8 cores). The 2-core shortfall is recorded.
+     - The time of each CI run, read at every review.
+     - Not built yet. The ``dom`` bench and the faults that carry most of the budget are on the
+       pending list.
+   * - 7\. Mid coupling is too weak.
+     - Mid coupling set at the median critical spread gives K/w0 of 0.03 to 0.05. Equal rings lock
+       in 22 to 36 cycles (15 to 35 ns), and the phase model's DOM R2 at 12 ns is 0.0 to 0.1.
+     - Blocks ``lock_time`` and ``dom_r2``.
+     - Lock and sampling are budgeted in cycles at the slowest corner, mid coupling is at K/w0 of
+       0.08 to 0.1 and the sample is at 20 cycles of f(10). The coupling is chosen by the phase
+       model's DOM R2 over the cases.
+     - caslock's lock-time prediction against the ``lock`` bench (``lock_model``), and the
+       Kuramoto study over the cases.
+     - Not built yet, on the pending list.
+   * - 8\. The starting-phase rule allows patterns that never lock.
+     - With the two 5-ring states 120 degrees apart, a 4-ring cluster sits on the antiphase axis
+       and the noiseless phase model stalls at r = 0.69.
+     - Blocks ``lock_model``.
+     - The fixed pattern 5, 5, 4, 4, 4, 4 with the two 5-ring states adjacent.
+     - A Kuramoto test that rejects any pattern with a cluster on the antiphase axis.
+     - Not built yet, on the pending list.
+   * - 9\. The slope model assumes a fixed swing.
+     - ``vr`` rises with the DAC current, so f goes as I^0.74 to I^0.81. The predicted slope was
+       23 to 35% too steep, beyond the 20% of ``slope_prediction``.
+     - Blocks ``slope_prediction``.
+     - The ring model uses the characterised vr(I), and N0 becomes about 68.
+     - Row ``slope_prediction``.
+     - ``fcode_cell`` prints the measured slope. The ring sizing that predicts it is not built yet
+       and is on the pending list.
+   * - 10\. 1.5 GHz on 60 uA breaks the ``vr`` ceiling.
+     - Minimum-width inverters gave ``vr`` of 0.886 to 0.908 V at ss and -40 C, against the
+       0.88 V ceiling.
+     - Degrades the margin of ``freq_linearity`` at the cold slow crossing.
+     - Inverters about three times wider on 130 to 150 uA, which keeps ``vr`` near 0.82 V and the
+       energy under 100 pJ.
+     - ``fcode_cell`` prints ``vr`` at code 20, and the crossing run.
+     - Open, and listed. ``fcode_cell`` prints ``vr20``. In the sizing runs the crossing at ss,
+       1.08 V and -40 C gave ``vr`` of 0.92 V at code 20, above both the ceiling and the 0.80 V
+       target. The transmission gates in the loop add series resistance and capacitance, so the
+       ring needs wider devices or more current for the same frequency. The crossing run is not in
+       CI (``unbuilt:run:corner_crossings``).
+   * - 11\. RMS normalisation alone leaves DOM dependent on the fragment mean.
+     - A flat patch and a textured one with the same dot product differ in code spread by 1.4
+       times.
+     - Degrades ``dom_r2``.
+     - Every fragment and kernel is made zero-mean, then scaled to one RMS value.
+     - A cases test that the code spread is affine in the dot product.
+     - Not built yet, on the pending list.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. The lock criterion passes uncoupled rings.
+     - At ss or ff without mismatch, with equal codes and dead coupling, every ring agrees in period
+       and holds its phase, and ``lock_time`` passes.
+     - Blocks the ``bank_switch_open`` fault on ``lock_time``, and lets ``lock_time`` pass a dead
+       bank.
+     - The order parameter of the 26 ring phases must also be at least 0.9 from the lock time to
+       the end of the run. When it never is, the bench prints the run length.
+     - The ``lock`` bench and the ``bank_switch_open`` fault on ``lock_time``.
+     - Not built yet. The rule is written into the pending row of the ``lock`` bench.
+   * - 2\. No settling time is given from a code change to ``trig``, and no bench runs a second
+       inference.
+     - A ring that goes from code 0 to 16 between inferences puts charge on the filtered DAC gate.
+       With a filter time constant of 13 ns or more, some 2.7 mV remain at ``trig`` 20 ns later.
+     - About 3 codes of frequency error at the next inference.
+     - Minimum times from a code change, and from ``trig`` falling, to the next ``trig``. A
+       ``dom`` run with a second inference on changed codes at those minimums, whose DOM must
+       match a fresh start.
+     - That ``dom`` run.
+     - Open, and listed. The ``dom`` bench is not built, and the settling of the cell after a code
+       step is not measured yet. The sizing runs support the case, since a ``vr`` step at
+       ``trig`` disturbs the DAC gate for tens of nanoseconds (see Deviations in osc_cell).
+
+Deviations in osc_cell
+----------------------
+
+The parking load is a diode-connected NMOS, not the diode-connected inverter pair that the
+architecture names (section Oscillator cell). In the sizing runs an inverter-pair replica parked
+``vr`` 0.2 to 0.35 V above its running level, because it carries only crowbar current while the
+running ring draws switching current. A single NMOS diode follows the ring's current-voltage curve
+over codes and corners within about 1.4%.
+
+In the schematic sizing runs f(10) is about 1.27 GHz at tt and 1.17 GHz at ss. The architecture
+asks for about 1.5 GHz at tt and at least 1.3 GHz at the slowest corner (section Oscillator cell),
+and the sample time rests on that figure (section Operation). The 42 fF of the coupling bank (seven
+2 um cap_cmim units) stays on ring node ``n_0`` at every coupling code, and the transmission gates
+load every stage. The ring sizing in caslock must resolve this, and it is on the pending list.
+
+The sizing runs also show that the accuracy of the parking load matters for frequency, not only for
+the first cycles. A ``vr`` step at ``trig`` couples into the filtered DAC gate ``vg``, and because
+the filter time constant is tens of nanoseconds the frequency stays off for the whole run. A run
+without the parking load started 10% fast (1.50 GHz against 1.13 GHz) and was still 7% fast after
+40 ns.

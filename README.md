@@ -1,0 +1,40 @@
+# caslock
+
+caslock sizes coupled ring-oscillator arrays on the open IHP SG13G2 kit at 1.2 V and proves each
+sizing on drawn, signed-off blocks. Its central block is a port of a published 26-ring oscillator
+inference array: current-DAC rings, capacitive coupling to an averager, and a peak detector that gives
+the degree of match. The first block is `osc_cell`, one ring with its current DAC, bias filter,
+parking load and coupling bank (doc/osc_cell.rst).
+
+## Running it
+
+On a fresh machine, from the repository's root:
+
+```
+.ci/install && make signoff    # netlists, layouts and the sign-off run
+.ci/install && make test       # the tests
+```
+
+`.ci/install` installs the Debian and Python packages that the project uses. The machine must already
+have ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
+the sign-off command that this project needs. `make signoff` writes `netlist/*.spice` with xschem and
+`build/gds/*.gds` with Magic, then runs `signoff run signoff/array.toml`. Only a last line of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
+(`signoff/pending`), which holds every row, cell and fault that is not built or not met yet.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `caslock/` | the Python package (`python3 -m caslock schematic`, `python3 -m caslock.measure`) |
+| `design/` | sizes that both views read |
+| `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
+| `netlist/` | netlists written by xschem |
+| `layout/` | Magic Tcl layout scripts |
+| `benches/` | ngspice testbenches |
+| `signoff/` | the sign-off configuration, the specification and the pending list |
+| `tests/` | pytest tests, with their inputs in `tests/cases/` and `tests/fixtures/` |
+| `doc/` | cell documents, the design review and CI notes |
+
+After a change to `design/sizes.toml`, run `python3 -m caslock schematic` and `make netlist`, and
+commit the schematics and netlists that they write. CI fails when they are stale.
