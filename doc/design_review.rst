@@ -27,9 +27,11 @@ Findings of the review
        in the coupling model.
      - A one-cell schematic transient with the bank at code 4 against code 0, and the
        ``lockrange`` bench.
-     - The PMOS switches and the weak PMOS pull-ups are in ``osc_cell``. The one-cell transient has
-       not been run yet. The ``lockrange`` bench and the coupling sizing are not built yet and are
-       on the pending list.
+     - The PMOS switches and the weak PMOS pull-ups are in ``osc_cell``. A one-cell schematic
+       transient at tt and code 10 (the ``fcode_cell`` testbench with ``cc_2`` high, outside CI)
+       put 49.5 mV peak to peak on ``avg`` with 0.4 pF there, against 0.4 mV at code 0. The hand
+       value is 24 fF / 424 fF times the 0.775 V swing of ``n_0``, or 44 mV. The ``lockrange``
+       bench and the coupling sizing are not built yet and are on the pending list.
    * - 2\. ``vr`` charges to VDD while ``trig`` is low.
      - A stopped ring draws no current, so the operating point puts ``vr`` near 1.19 V. The first
        cycles run fast, the spread between codes is compressed and settling takes about 10 ns.
@@ -153,14 +155,20 @@ Second review of the plan
        inference.
      - A ring that goes from code 0 to 16 between inferences puts charge on the filtered DAC gate.
        With a filter time constant of 13 ns or more, some 2.7 mV remain at ``trig`` 20 ns later.
-     - About 3 codes of frequency error at the next inference.
+     - Degrades ``dom_r2`` (about 3 codes of frequency error at the next inference).
      - Minimum times from a code change, and from ``trig`` falling, to the next ``trig``. A
        ``dom`` run with a second inference on changed codes at those minimums, whose DOM must
        match a fresh start.
      - That ``dom`` run.
-     - Open, and listed. The ``dom`` bench is not built, and the settling of the cell after a code
-       step is not measured yet. The sizing runs support the case, since a ``vr`` step at
-       ``trig`` disturbs the DAC gate for tens of nanoseconds (see Deviations in osc_cell).
+     - Still open, and listed. The case holds for the cell. A schematic transient at tt (the
+       ``fcode_cell`` testbench with ``code_4`` rising 20 ns before ``trig``, outside CI) ran
+       3.6% faster than a fresh start at code 16 (1.386 against 1.337 GHz), which is about four
+       codes, and still 1.1% faster with 100 ns between the two. The DAC gate was 4.0 mV low at
+       ``trig`` after 20 ns and 1.2 mV after 100 ns, so the filter settles with a time constant
+       near 70 ns, longer than the estimate because the gates of the 99 DAC units add to the
+       filter capacitor. The fix at the cause (steering the unit currents instead of switching
+       them, or a specified minimum time of some 0.3 us) goes with the bias-filter sizing, and
+       the second-inference run with the ``dom`` bench. Both are on the pending list.
 
 Deviations in osc_cell
 ----------------------
