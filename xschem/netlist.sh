@@ -1,7 +1,8 @@
 #!/bin/sh
 # Writes netlist/CELL.spice from xschem/CELL.sch with xschem in batch mode.
 # xschem comments out the top level's .subckt and .ends lines unless it runs in LVS mode,
-# which drops the kit's X prefix, so the two lines are uncommented here instead.
+# which drops the kit's X prefix, so the two lines are uncommented here instead. The
+# sch_path line names the checkout's absolute path and is dropped so that the file is portable.
 set -eu
 root=$(cd "$(dirname "$0")/.." && pwd)
 rcfile="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
@@ -24,7 +25,8 @@ for sch in "$root"/xschem/*.sch; do
         echo "netlist: $work/$cell.spice has no .subckt $cell line" >&2; exit 1; }
     {
         echo "* $cell, written by xschem/netlist.sh (make netlist) from xschem/$cell.sch"
-        sed -e "s/^\*\*\.subckt $cell /.subckt $cell /" -e 's/^\*\*\.ends$/.ends/' "$work/$cell.spice"
+        sed -e '/^\*\* sch_path:/d' -e "s/^\*\*\.subckt $cell /.subckt $cell /" -e 's/^\*\*\.ends$/.ends/' \
+            "$work/$cell.spice"
     } >"$root/netlist/$cell.spice"
     echo "wrote netlist/$cell.spice"
 done

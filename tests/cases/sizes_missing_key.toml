@@ -1,0 +1,5 @@
+[ring]
+wn = 6.0
+wp = 6.0
+l = 0.13
+ng_n = 2
