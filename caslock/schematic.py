@@ -51,7 +51,7 @@ def load_sizes(path=SIZES):
             sizes = tomllib.load(handle)
     except OSError as error:
         raise SchematicError(f"{path}: cannot read ({error.strerror})") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SchematicError(f"{path}: not valid TOML ({error})") from None
 
     for section, keys in SCHEMA.items():
@@ -67,6 +67,8 @@ def load_sizes(path=SIZES):
                 raise SchematicError(f"{where} is not a number")
             if kind is COUNT and not isinstance(value, int):
                 raise SchematicError(f"{where} must be a whole number")
+            if not math.isfinite(value):
+                raise SchematicError(f"{where} is not finite")
             if not value > 0:
                 raise SchematicError(f"{where} must be positive")
             table[key] = kind(value)
@@ -77,7 +79,8 @@ def fingers_for(width):
     # the fewest fingers of at most FINGER_WIDTH each whose width lies on the grid,
     # so that the layout draws the same total width as the schematic
     least = max(1, math.ceil(width / FINGER_WIDTH - 1e-9))
-    for fingers in range(least, 2 * least + 1):
+    most = max(least, math.floor(width / MIN_WIDTH + 1e-9))
+    for fingers in range(least, most + 1):
         finger = width / fingers / GRID
         if abs(finger - round(finger)) < 1e-6:
             return fingers
@@ -162,15 +165,18 @@ def render(sizes_path=SIZES, templates=TEMPLATES, output=None):
     if not sources:
         raise SchematicError(f"{templates}: no *.sch.j2 templates")
 
-    output.mkdir(parents=True, exist_ok=True)
-    written = []
+    texts = {}
     for source in sources:
         try:
             text = env.get_template(source.name).render(context)
         except jinja2.TemplateError as error:
             raise SchematicError(f"{source}: {error}") from None
-        text += note_text(describe(sizes_path), text)
-        target = output / source.name[:-len(".j2")]
-        target.write_text(text)
-        written.append(target)
-    return written
+        texts[output / source.name[:-len(".j2")]] = text + note_text(describe(sizes_path), text)
+
+    try:
+        output.mkdir(parents=True, exist_ok=True)
+        for target, text in texts.items():
+            target.write_text(text)
+    except OSError as error:
+        raise SchematicError(f"{error.filename}: cannot write ({error.strerror})") from None
+    return list(texts)

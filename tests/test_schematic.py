@@ -1,0 +1,361 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from caslock import schematic
+from caslock.schematic import SchematicError, dac_groups, fingers_for, load_sizes, render
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SIZES = ROOT / "design" / "sizes.toml"
+COMMITTED = ROOT / "xschem" / "osc_cell.sch"
+NOTE = "Written by `python3 -m caslock schematic` from design/sizes.toml."
+
+
+# helpers
+
+def sizes_with(tmp_path, section, key, value):
+    # the committed sizes with one value replaced
+    lines = SIZES.read_text().splitlines()
+    current = None
+    for index, line in enumerate(lines):
+        header = re.fullmatch(r"\[(\w+)\]", line.strip())
+        if header:
+            current = header.group(1)
+        elif current == section and line.split("=")[0].strip() == key:
+            lines[index] = f"{key} = {value}"
+            break
+    else:
+        raise AssertionError(f"no [{section}] {key} in {SIZES}")
+    path = tmp_path / "sizes.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def instances(text):
+    found = {}
+    for symbol, fields in re.findall(r"^C \{([^}]*)\} \S+ \S+ \S+ \S+ \{(.*)\}$", text, re.MULTILINE):
+        attributes = dict(re.findall(r"(\w+)=(\S+)", fields))
+        attributes["symbol"] = symbol
+        found[attributes["name"]] = attributes
+    return found
+
+
+def units(names, prefix):
+    total = 0
+    for name in names:
+        match = re.fullmatch(rf"{prefix}\w*?\[(\d+):(\d+)\]", name)
+        if match:
+            high, low = map(int, match.groups())
+            total += high - low + 1
+    return total
+
+
+def run_command(*args):
+    return subprocess.run(
+        [sys.executable, "-m", "caslock", "schematic", *map(str, args)],
+        cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.fixture(scope="module")
+def rendered(tmp_path_factory):
+    output = tmp_path_factory.mktemp("xschem")
+    written = render(SIZES, schematic.TEMPLATES, output)
+    assert written == [output / "osc_cell.sch"]
+    return written[0].read_text()
+
+
+@pytest.fixture(scope="module")
+def devices(rendered):
+    return instances(rendered)
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    return load_sizes(SIZES)
+
+
+# committed view
+
+def test_committed_sizes_load(sizes):
+    assert set(sizes) >= set(schematic.SCHEMA)
+    assert sizes["dac"]["n0"] == 68
+    assert isinstance(sizes["dac"]["n0"], int)
+    assert isinstance(sizes["ring"]["wn"], float)
+
+
+def test_committed_schematic_is_current(rendered):
+    assert rendered == COMMITTED.read_text()
+
+
+def test_note_names_command(rendered):
+    assert NOTE in rendered
+    assert NOTE in COMMITTED.read_text()
+
+
+# counts
+
+def test_dac_unit_count(devices, sizes):
+    assert units(devices, "MU") == sizes["dac"]["n0"] + 31
+    assert "MUbase[67:0]" in devices
+
+
+def test_dac_count_follows_n0(tmp_path):
+    path = sizes_with(tmp_path, "dac", "n0", 40)
+    text = render(path, schematic.TEMPLATES, tmp_path / "out")[0].read_text()
+    found = instances(text)
+    assert "MUbase[39:0]" in found
+    assert units(found, "MU") == 71
+
+
+def test_bank_cap_units(devices):
+    assert units(devices, "CB") == 7
+    assert [name for name in devices if name.startswith("CB")] == ["CB0[0:0]", "CB1[1:0]", "CB2[3:0]"]
+
+
+def test_one_switch_per_dac_group(devices):
+    assert sorted(name for name in devices if name.startswith("MSW")) == [
+        "MSW0", "MSW1", "MSW2", "MSW3", "MSW4", "MSWbase"]
+
+
+# sizes in the schematic
+
+def test_ring_sizes(devices, sizes):
+    ring = sizes["ring"]
+    for stage in range(3):
+        assert devices[f"MRN{stage}"]["w"] == schematic.micron(ring["wn"])
+        assert devices[f"MRP{stage}"]["w"] == schematic.micron(ring["wp"])
+        assert devices[f"MRN{stage}"]["l"] == schematic.micron(ring["l"])
+        assert devices[f"MRN{stage}"]["ng"] == str(ring["ng_n"])
+        assert devices[f"MRP{stage}"]["ng"] == str(ring["ng_p"])
+    assert devices["MRN0"]["w"] == "6u"
+
+
+def test_dac_unit_sizes(devices, sizes):
+    dac = sizes["dac"]
+    sources = [device for name, device in devices.items() if name.startswith("MU")]
+    assert len(sources) == 6
+    for device in sources:
+        assert device["w"] == schematic.micron(dac["w_unit"]) == "3u"
+        assert device["l"] == schematic.micron(dac["l_unit"]) == "1u"
+
+
+def test_dac_switch_sizes(devices):
+    assert (devices["MSWbase"]["w"], devices["MSWbase"]["ng"]) == ("27.2u", "8")
+    assert (devices["MSW4"]["w"], devices["MSW4"]["ng"]) == ("6.4u", "2")
+    assert devices["MSW0"]["w"] == "0.4u"
+    assert devices["MSWbase"]["l"] == "0.13u"
+
+
+def test_parking_sizes(devices, sizes):
+    assert devices["MPN"]["l"] == schematic.micron(sizes["parking"]["ln"]) == "0.35u"
+    assert devices["MPN"]["w"] == "2u"
+    assert devices["MPS"]["w"] == "8u"
+
+
+def test_bank_and_filter_sizes(devices):
+    assert [devices[f"MBS{bit}"]["w"] for bit in range(3)] == ["1u", "2u", "4u"]
+    assert devices["CB2[3:0]"]["w"] == devices["CB2[3:0]"]["l"] == "2u"
+    assert (devices["RF"]["w"], devices["RF"]["l"]) == ("0.5u", "25u")
+    assert devices["CF"]["w"] == "26u"
+    assert devices["CD"]["w"] == "17u"
+
+
+def test_base_switch_gate_tied_off(sizes):
+    gates = {group["tag"]: group["gate"] for group in dac_groups(sizes)}
+    assert gates == {"base": "vss", "0": "codeb_0", "1": "codeb_1", "2": "codeb_2",
+                     "3": "codeb_3", "4": "codeb_4"}
+
+
+# value limits
+
+@pytest.mark.parametrize("section, key", [("ring", "wn"), ("parking", "ln"), ("bias", "iref_ua")])
+def test_zero_length_fails(tmp_path, section, key):
+    with pytest.raises(SchematicError, match=rf"\[{section}\] {key} = 0.0 must be positive"):
+        load_sizes(sizes_with(tmp_path, section, key, "0.0"))
+
+
+@pytest.mark.parametrize("section, key", [("ring", "wn"), ("parking", "ln"), ("bias", "iref_ua")])
+def test_tiny_length_passes(tmp_path, section, key):
+    assert load_sizes(sizes_with(tmp_path, section, key, "1e-6"))[section][key] == 1e-6
+
+
+def test_negative_length_fails(tmp_path):
+    with pytest.raises(SchematicError, match="must be positive"):
+        load_sizes(sizes_with(tmp_path, "dac", "l_unit", "-1.0"))
+
+
+def test_zero_count_fails(tmp_path):
+    with pytest.raises(SchematicError, match=r"\[dac\] n0 = 0 must be positive"):
+        load_sizes(sizes_with(tmp_path, "dac", "n0", 0))
+
+
+def test_one_count_passes(tmp_path):
+    assert load_sizes(sizes_with(tmp_path, "dac", "n0", 1))["dac"]["n0"] == 1
+
+
+def test_float_count_fails(tmp_path):
+    with pytest.raises(SchematicError, match=r"\[dac\] n0 = 68.0 must be a whole number"):
+        load_sizes(sizes_with(tmp_path, "dac", "n0", "68.0"))
+
+
+def test_integer_count_passes(tmp_path):
+    assert load_sizes(sizes_with(tmp_path, "dac", "n0", "68"))["dac"]["n0"] == 68
+
+
+def test_integer_length_becomes_float(tmp_path):
+    value = load_sizes(sizes_with(tmp_path, "ring", "wn", "6"))["ring"]["wn"]
+    assert value == 6.0
+    assert isinstance(value, float)
+
+
+@pytest.mark.parametrize("section, key", [("ring", "ng_n"), ("ring", "wn")])
+def test_bool_fails(tmp_path, section, key):
+    with pytest.raises(SchematicError, match=rf"\[{section}\] {key} = True is not a number"):
+        load_sizes(sizes_with(tmp_path, section, key, "true"))
+
+
+def test_string_fails(tmp_path):
+    with pytest.raises(SchematicError, match=r"\[ring\] wn = '6.0' is not a number"):
+        load_sizes(sizes_with(tmp_path, "ring", "wn", '"6.0"'))
+
+
+@pytest.mark.parametrize("value", ["inf", "nan"])
+def test_not_finite_fails(tmp_path, value):
+    with pytest.raises(SchematicError, match=rf"\[dac\] w_switch_unit = {value} "):
+        load_sizes(sizes_with(tmp_path, "dac", "w_switch_unit", value))
+
+
+# bad files
+
+@pytest.mark.parametrize("name, message", [
+    ("sizes_missing_section.toml", r"section \[gate\] is missing"),
+    ("sizes_missing_key.toml", r"\[ring\] has no key 'ng_p'"),
+    ("sizes_garbled.toml", "not valid TOML"),
+])
+def test_bad_sizes_file(name, message):
+    with pytest.raises(SchematicError, match=message) as error:
+        load_sizes(CASES / name)
+    assert str(CASES / name) in str(error.value)
+
+
+def test_missing_sizes_file(tmp_path):
+    path = tmp_path / "sizes.toml"
+    with pytest.raises(SchematicError, match="cannot read") as error:
+        load_sizes(path)
+    assert str(path) in str(error.value)
+
+
+def test_folder_as_sizes_file(tmp_path):
+    with pytest.raises(SchematicError, match="cannot read") as error:
+        load_sizes(tmp_path)
+    assert str(tmp_path) in str(error.value)
+
+
+def test_binary_sizes_file(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_bytes(b"[ring]\nwn = \xff\xfe\n")
+    with pytest.raises(SchematicError, match="not valid TOML") as error:
+        load_sizes(path)
+    assert str(path) in str(error.value)
+
+
+def test_section_not_a_table(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text("ring = 6.0\n" + SIZES.read_text().replace("[ring]", "[unused]"))
+    with pytest.raises(SchematicError, match=r"section \[ring\] is missing"):
+        load_sizes(path)
+
+
+# command
+
+@pytest.mark.parametrize("name, message", [
+    ("sizes_missing_section.toml", r"section \[gate\] is missing"),
+    ("sizes_missing_key.toml", r"\[ring\] has no key 'ng_p'"),
+    ("sizes_garbled.toml", "not valid TOML"),
+    ("sizes_absent.toml", "cannot read"),
+])
+def test_command_bad_sizes(tmp_path, name, message):
+    run = run_command("--sizes", CASES / name, "--output", tmp_path / "out")
+    assert run.returncode != 0
+    assert run.stdout == ""
+    assert run.stderr.startswith("caslock schematic: ")
+    assert str(CASES / name) in run.stderr
+    assert re.search(message, run.stderr)
+    assert "Traceback" not in run.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_command_writes_schematic(tmp_path):
+    run = run_command("--sizes", "design/sizes.toml", "--output", tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout == f"wrote {tmp_path / 'osc_cell.sch'}\n"
+    assert (tmp_path / "osc_cell.sch").read_text() == COMMITTED.read_text()
+
+
+def test_command_output_is_a_file(tmp_path):
+    target = tmp_path / "taken"
+    target.write_text("")
+    run = run_command("--output", target)
+    assert run.returncode != 0
+    assert run.stderr.startswith("caslock schematic: ")
+    assert str(target) in run.stderr
+    assert "Traceback" not in run.stderr
+
+
+# fingers
+
+@pytest.mark.parametrize("width, fingers", [(27.2, 8), (6.4, 2), (4.0, 1), (4.01, 2), (0.15, 1)])
+def test_fingers_for(width, fingers):
+    assert fingers_for(width) == fingers
+
+
+def test_fingers_of_base_switch_are_3u4():
+    assert 27.2 / fingers_for(27.2) == pytest.approx(3.4)
+
+
+def test_fingers_for_float_product():
+    # 68 * 0.4 gives 27.200000000000003
+    assert fingers_for(68 * 0.4) == 8
+
+
+@pytest.mark.parametrize("width", [4.01, 12.01])
+def test_fingers_without_grid_split(width):
+    # 401 and 1201 grid steps are prime, so no finger count puts the finger on the grid
+    fingers = fingers_for(width)
+    assert width / fingers <= schematic.FINGER_WIDTH
+    assert fingers == -(-width // schematic.FINGER_WIDTH)
+
+
+def test_fingers_split_past_twice_the_least():
+    # 27.88 um needs 7 fingers at 4 um, but the first count on the grid is 17 (1.64 um)
+    assert fingers_for(27.88) == 17
+
+
+def test_dac_switch_fingers_on_grid(sizes):
+    for group in dac_groups(sizes):
+        finger = group["w_switch"] / group["ng_switch"]
+        assert finger <= schematic.FINGER_WIDTH
+        assert finger / schematic.GRID == pytest.approx(round(finger / schematic.GRID), abs=1e-6)
+        width = max(schematic.MIN_WIDTH, group["units"] * sizes["dac"]["w_switch_unit"])
+        assert group["w_switch"] == pytest.approx(width, abs=1e-9)
+
+
+# templates
+
+def test_undefined_variable_fails(tmp_path):
+    templates = tmp_path / "templates"
+    templates.mkdir()
+    (templates / "probe.sch.j2").write_text("v {xschem version=3.4.7 file_version=1.2}\nw={{ nothing }}\n")
+    with pytest.raises(SchematicError, match="'nothing' is undefined") as error:
+        render(SIZES, templates, tmp_path / "out")
+    assert "probe.sch.j2" in str(error.value)
+    assert not (tmp_path / "out" / "probe.sch").exists()
+
+
+def test_no_templates_fails(tmp_path):
+    with pytest.raises(SchematicError, match="no \\*.sch.j2 templates"):
+        render(SIZES, tmp_path, tmp_path / "out")
