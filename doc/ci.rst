@@ -1,0 +1,24 @@
+Continuous integration
+======================
+
+``.ci/run`` installs the Debian and Python packages that the project uses, runs the tests
+(``make test``), writes every netlist and layout from source, fails when a committed netlist or
+schematic differs from what its source gives, and runs ``signoff run signoff/array.toml`` whole.
+It prints ``signoff/pending`` and fails when signoff fails. It passes with an empty HOME.
+
+Run time
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - content
+     - minutes
+   * - ``.ci/run`` on a clean clone, 8 cores, 2026-12-22
+     - 101 tests, the osc_cell netlist, ``fcode_cell`` (21 codes) and ``fspread`` (40 samples) at
+       three corners on the schematic; no layout yet
+     - 5
+
+The time is the whole script, read from its last line. The layout, DRC, LVS and extraction of
+osc_cell are not in it yet, because the Magic layout is not finished.
