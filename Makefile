@@ -6,7 +6,7 @@ netlist:
 	sh xschem/netlist.sh
 
 layout:
-	@if [ -f layout/build.sh ]; then sh layout/build.sh; else echo "layout: no layout script yet (pending row unbuilt:cell:osc_cell)"; fi
+	sh layout/build.sh
 
 signoff: netlist layout
 	signoff run signoff/array.toml

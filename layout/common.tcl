@@ -1,0 +1,26 @@
+# shared drawing helpers; every coordinate is in um
+
+proc um {value} {
+    return "${value}um"
+}
+
+proc paint_rect {layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    paint $layer
+}
+
+proc label_rect {text layer x0 y0 x1 y1} {
+    box [um $x0] [um $y0] [um $x1] [um $y1]
+    label $text c $layer
+}
+
+# places a kit device with the lower-left corner of its bounding box at x y and
+# returns {instance x0 y0 x1 y1}
+proc place_gencell {device instance x y args} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$device $instance {*}$args
+    select cell $instance
+    set bounds [box values]
+    select clear
+    return [list $instance {*}$bounds]
+}

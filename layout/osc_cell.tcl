@@ -1,0 +1,111 @@
+set here [file dirname [file normalize [info script]]]
+source $here/common.tcl
+source $here/mos.tcl
+source $here/passives.tcl
+source $here/rows.tcl
+source [file join $here .. build layout sizes.tcl]
+
+set lmin 0.13
+set ports {vdd vss vbias avg trig code_0 code_1 code_2 code_3 code_4 ic_0 ic_1 ic_2 cc_0 cc_1 cc_2}
+set probes {n_0 vr vg}
+
+proc inverter {name input output wp wn} {
+    global lmin
+    return [list [list pmos ${name}P $wp $lmin 1 [list s vdd g $input d $output]] \
+                 [list nmos ${name}N $wn $lmin 1 [list d $output g $input s vss]]]
+}
+
+# input inverters
+set inverters [list [inverter MTRIG trig trigb $sizes(trig_buffer.wp) $sizes(trig_buffer.wn)]]
+foreach {prefix input output count} {MCODE code codeb 5 MCC cc ccb 3 MIC ic icb 3} {
+    for {set bit 0} {$bit < $count} {incr bit} {
+        lappend inverters [inverter $prefix$bit ${input}_$bit ${output}_$bit $sizes(logic.wp) $sizes(logic.wn)]
+    }
+}
+set nmos_row {}
+set pmos_row {}
+foreach pair $inverters {
+    lappend pmos_row [lindex $pair 0]
+    lappend nmos_row [lindex $pair 1]
+}
+
+# ring stages, loop gates and tri-state drivers
+set vr_row {}
+for {set k 0} {$k < 3} {incr k} {
+    set next [expr {($k + 1) % 3}]
+    lappend vr_row [list pmos MRP$k $sizes(ring.wp) $sizes(ring.l) $sizes(ring.ng_p) [list s vr g n_$k d o_$k]]
+    lappend nmos_row [list nmos MRN$k $sizes(ring.wn) $sizes(ring.l) $sizes(ring.ng_n) [list d o_$k g n_$k s vss]] \
+        [list nmos MGN$k $sizes(gate.wn) $lmin 1 [list d o_$k g trig s n_$next]] \
+        [list nmos MTND$k $sizes(tristate.wn) $lmin 1 [list d n_$k g icb_$k s tn_$k]] \
+        [list nmos MTNE$k $sizes(tristate.wn) $lmin 1 [list d tn_$k g trigb s vss]]
+    lappend pmos_row [list pmos MGP$k $sizes(gate.wp) $lmin 1 [list s n_$next g trigb d o_$k]] \
+        [list pmos MTPE$k $sizes(tristate.wp) $lmin 1 [list s vdd g trig d tp_$k]] \
+        [list pmos MTPD$k $sizes(tristate.wp) $lmin 1 [list s tp_$k g icb_$k d n_$k]]
+}
+
+# parking load
+lappend vr_row [list pmos MPS $sizes(parking.w_switch) $lmin 1 {s vr g trig d pk}]
+lappend nmos_row [list nmos MPN $sizes(parking.wn) $sizes(parking.ln) 1 {d pk g pk s vss}]
+
+# bank switches and pull-ups
+foreach group $bank_groups {
+    lassign $group bit units w_switch
+    lappend pmos_row [list pmos MBU$bit $sizes(bank.w_pullup) $sizes(bank.l_pullup) 1 [list s vdd g cc_$bit d x_$bit]] \
+        [list pmos MBS$bit $w_switch $lmin 1 [list s x_$bit g ccb_$bit d avg]]
+}
+
+# dac: the units of every group are spread evenly through the array, so that a gradient
+# moves each group's current by the same fraction
+set order {}
+foreach group $dac_groups {
+    lassign $group tag units gate w_switch fingers
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend order [list [expr {($unit + 0.5) / $units}] $tag $unit]
+    }
+}
+set dac_rows 4
+set per_row [expr {int(ceil([llength $order] / double($dac_rows)))}]
+set dac_row_lists {}
+set row {}
+foreach entry [lsort -real -index 0 $order] {
+    lassign $entry position tag unit
+    lappend row [list pmos MU${tag}_$unit $sizes(dac.w_unit) $sizes(dac.l_unit) 1 [list s vdd g vg d dac_$tag]]
+    if {[llength $row] == $per_row} {
+        lappend dac_row_lists $row
+        set row {}
+    }
+}
+if {[llength $row]} {lappend dac_row_lists $row}
+set switches {}
+foreach group $dac_groups {
+    lassign $group tag units gate w_switch fingers
+    lappend switches [list pmos MSW$tag $w_switch $sizes(dac.l_switch) $fingers [list s dac_$tag g $gate d vr]]
+}
+
+# filter, decoupling and coupling bank
+set passive_row [list [list rppd RF $sizes(filter.r_w) $sizes(filter.r_l) {plus vbias minus vg}] \
+    [list cap CF $sizes(filter.c_side) {top vg bottom vdd}] \
+    [list cap CD $sizes(decap.c_side) {top vr bottom vss}]]
+foreach group $bank_groups {
+    lassign $group bit units w_switch
+    for {set unit 0} {$unit < $units} {incr unit} {
+        lappend passive_row [list cap CB${bit}_$unit $sizes(bank.c_unit_side) [list top x_$bit bottom n_0]]
+    }
+}
+
+set rows [list [list nmos vss $nmos_row] [list pmos vdd $pmos_row] [list pmos vr $vr_row] \
+    [list pmos vdd $switches]]
+foreach row $dac_row_lists {
+    lappend rows [list pmos vdd $row]
+}
+lappend rows [list passive - $passive_row]
+
+# draw
+drc off
+snap internal
+cellname rename (UNNAMED) osc_cell
+set rows::wide_nets {vdd vss vr}
+lassign [rows::build osc_cell $rows] tracks bounds
+rows::label_nets $tracks [concat $ports $probes]
+select top cell
+gds write [file join $here .. build gds osc_cell.raw.gds]
