@@ -4,6 +4,11 @@ proc um {value} {
     return "${value}um"
 }
 
+# the kit's 5 nm grid
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
 proc paint_rect {layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer

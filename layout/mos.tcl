@@ -14,10 +14,6 @@ namespace eval mos {
     variable well_surround 0.31
 }
 
-proc mos::snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
 # bounding box of one layer of the instance lying under the box
 proc mos::layer_bounds {layer x0 y0 x1 y1} {
     box [um $x0] [um $y0] [um $x1] [um $y1]
@@ -29,8 +25,8 @@ proc mos::layer_bounds {layer x0 y0 x1 y1} {
 }
 
 proc mos_draw {kind instance x y w l nf} {
-    set x [mos::snap $x]
-    set y [mos::snap $y]
+    set x [on_grid $x]
+    set y [on_grid $y]
     set m2_space $mos::m2_space
     set via $mos::via
     set via_end $mos::via_end
@@ -47,7 +43,7 @@ proc mos_draw {kind instance x y w l nf} {
 
     # the kit's vias and gate straps are left out because they break M1.b, M2.b
     # and V1.b at small widths; polycov 1 shrinks the gate contact to its minimum
-    set finger [mos::snap [expr {$w / double($nf)}]]
+    set finger [on_grid [expr {$w / double($nf)}]]
     set placed [place_gencell $device $instance $x $y w $finger l $l nf $nf m 1 \
         guard 0 doports 0 topc 1 botc 0 conn_gates 0 \
         viasrc 0 viadrn 0 viagate 0 polycov 1]
@@ -60,13 +56,13 @@ proc mos_draw {kind instance x y w l nf} {
     set pitch [expr {($dx1 - $dx0 - $contact) / double($nf)}]
     set strips {}
     for {set k 0} {$k <= $nf} {incr k} {
-        lappend strips [mos::snap [expr {$dx0 + $contact / 2.0 + $k * $pitch}]]
+        lappend strips [on_grid [expr {$dx0 + $contact / 2.0 + $k * $pitch}]]
     }
     set gates {}
     for {set k 0} {$k < $nf} {incr k} {
-        lappend gates [mos::snap [expr {([lindex $strips $k] + [lindex $strips $k+1]) / 2.0}]]
+        lappend gates [on_grid [expr {([lindex $strips $k] + [lindex $strips $k+1]) / 2.0}]]
     }
-    set gate_y [mos::snap [expr {($py0 + $py1) / 2.0}]]
+    set gate_y [on_grid [expr {($py0 + $py1) / 2.0}]]
 
     # gate straps, joined across fingers; a lone gate gets a wider metal1
     # pad to meet M1.d
@@ -105,25 +101,25 @@ proc mos_draw {kind instance x y w l nf} {
     # footprint, then shift everything so that its corner lands on x y
     set extent [list [expr {$bx0 - $margin}] [expr {min($by0, $m1_bottom)}] \
                     [expr {$bx1 + $margin}] $by1]
-    set shift_x [mos::snap [expr {$x - [lindex $extent 0]}]]
-    set shift_y [mos::snap [expr {$y - [lindex $extent 1]}]]
+    set shift_x [on_grid [expr {$x - [lindex $extent 0]}]]
+    set shift_y [on_grid [expr {$y - [lindex $extent 1]}]]
     select cell $instance
     if {$shift_x > 0} {move e [um $shift_x]} elseif {$shift_x < 0} {move w [um [expr {-$shift_x}]]}
     if {$shift_y > 0} {move n [um $shift_y]} elseif {$shift_y < 0} {move s [um [expr {-$shift_y}]]}
     select clear
     set x0 $x
     set y0 $y
-    set x1 [mos::snap [expr {[lindex $extent 2] + $shift_x}]]
-    set y1 [mos::snap [expr {[lindex $extent 3] + $shift_y}]]
-    set strips [lmap value $strips {mos::snap [expr {$value + $shift_x}]}]
-    set gates [lmap value $gates {mos::snap [expr {$value + $shift_x}]}]
+    set x1 [on_grid [expr {[lindex $extent 2] + $shift_x}]]
+    set y1 [on_grid [expr {[lindex $extent 3] + $shift_y}]]
+    set strips [lmap value $strips {on_grid [expr {$value + $shift_x}]}]
+    set gates [lmap value $gates {on_grid [expr {$value + $shift_x}]}]
     foreach name {gate_y via_top via_bottom m1_bottom m2_strip_top dy1} {
-        set $name [mos::snap [expr {[set $name] + $shift_y}]]
+        set $name [on_grid [expr {[set $name] + $shift_y}]]
     }
-    set gate_left [mos::snap [expr {$gate_left + $shift_x}]]
-    set gate_right [mos::snap [expr {$gate_right + $shift_x}]]
-    set m2_gate_left [mos::snap [expr {$m2_gate_left + $shift_x}]]
-    set m2_gate_right [mos::snap [expr {$m2_gate_right + $shift_x}]]
+    set gate_left [on_grid [expr {$gate_left + $shift_x}]]
+    set gate_right [on_grid [expr {$gate_right + $shift_x}]]
+    set m2_gate_left [on_grid [expr {$m2_gate_left + $shift_x}]]
+    set m2_gate_right [on_grid [expr {$m2_gate_right + $shift_x}]]
 
     # the kit places the gate contact far enough above the diffusion contacts
     # for this; check it anyway in case a new kit release moves it
@@ -161,8 +157,8 @@ proc mos_draw {kind instance x y w l nf} {
 
 # substrate tap: one contact, via1 and a stub to the bottom edge
 proc ptap_draw {instance x y} {
-    set x [mos::snap $x]
-    set y [mos::snap $y]
+    set x [on_grid $x]
+    set y [on_grid $y]
     set margin $mos::diff_margin
     set contact_width 0.26
     set contact_height 0.36
@@ -179,8 +175,8 @@ proc ptap_draw {instance x y} {
 
 # n-tap in its own nwell
 proc ntap_draw {instance x y} {
-    set x [mos::snap $x]
-    set y [mos::snap $y]
+    set x [on_grid $x]
+    set y [on_grid $y]
     set well $mos::well_surround
     set width 1.0
     set height 0.40
@@ -201,11 +197,11 @@ proc ntap_draw {instance x y} {
 proc mos::tap_finish {x0 y0 x1 y1 cx cy} {
     set half [expr {$mos::via / 2.0}]
     set half_stub [expr {$mos::stub / 2.0}]
-    set cx [mos::snap $cx]
-    set cy [mos::snap $cy]
+    set cx [on_grid $cx]
+    set cy [on_grid $cy]
     paint_rect via1 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
     paint_rect m2 [expr {$cx - $half_stub}] $y0 [expr {$cx + $half_stub}] [expr {$cy + $half + $mos::via_end}]
-    set x1 [mos::snap $x1]
-    set y1 [mos::snap $y1]
+    set x1 [on_grid $x1]
+    set y1 [on_grid $y1]
     return [dict create footprint [list $x0 $y0 $x1 $y1] terms [list [list bulk $cx $y0 bottom]]]
 }

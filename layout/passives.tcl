@@ -1,11 +1,3 @@
-if {[info procs place_gencell] eq ""} {
-    source [file join [file dirname [info script]] common.tcl]
-}
-
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
 # a via stack from metal2 up to the top layer named; the via area is x0 y0 x1 y1
 # and each metal pad overhangs it by 0.045 um top and bottom (via endcap rule)
 proc via_column {x0 y0 x1 y1 top} {
