@@ -22,12 +22,14 @@ foreach {prefix input output count} {MCODE code codeb 5 MCC cc ccb 3 MIC ic icb 
         lappend inverters [inverter $prefix$bit ${input}_$bit ${output}_$bit $sizes(logic.wp) $sizes(logic.wn)]
     }
 }
+set logic_nmos {}
+set logic_pmos {}
+foreach pair $inverters {
+    lappend logic_pmos [lindex $pair 0]
+    lappend logic_nmos [lindex $pair 1]
+}
 set nmos_row {}
 set pmos_row {}
-foreach pair $inverters {
-    lappend pmos_row [lindex $pair 0]
-    lappend nmos_row [lindex $pair 1]
-}
 
 # ring stages, loop gates and tri-state drivers
 set vr_row {}
@@ -82,23 +84,26 @@ foreach group $dac_groups {
     lappend switches [list pmos MSW$tag $w_switch $sizes(dac.l_switch) $fingers [list s dac_$tag g $gate d vr]]
 }
 
-# filter, decoupling and coupling bank
-set passive_row [list [list rppd RF $sizes(filter.r_w) $sizes(filter.r_l) {plus vbias minus vg}] \
-    [list cap CF $sizes(filter.c_side) {top vg bottom vdd}] \
-    [list cap CD $sizes(decap.c_side) {top vr bottom vss}]]
+# coupling bank above the ring, then decoupling and filter
+set passive_row {}
 foreach group $bank_groups {
     lassign $group bit units w_switch
     for {set unit 0} {$unit < $units} {incr unit} {
         lappend passive_row [list cap CB${bit}_$unit $sizes(bank.c_unit_side) [list top x_$bit bottom n_0]]
     }
 }
+lappend passive_row [list cap CD $sizes(decap.c_side) {top vr bottom vss}] \
+    [list cap CF $sizes(filter.c_side) {top vg bottom vdd}] \
+    [list rppd RF $sizes(filter.r_w) $sizes(filter.r_l) {plus vbias minus vg}]
 
-set rows [list [list nmos vss $nmos_row] [list pmos vdd $pmos_row] [list pmos vr $vr_row] \
-    [list pmos vdd $switches]]
+# the ring, its bank and the parking load sit together at the top, under the capacitors,
+# because every um of wire on the ring nodes slows the ring
+set rows [list [list nmos vss $logic_nmos] [list pmos vdd $logic_pmos]]
 foreach row $dac_row_lists {
     lappend rows [list pmos vdd $row]
 }
-lappend rows [list passive - $passive_row]
+lappend rows [list pmos vdd $switches] [list pmos vdd $pmos_row] [list nmos vss $nmos_row] \
+    [list pmos vr $vr_row] [list passive - $passive_row]
 
 # draw
 drc off

@@ -13,9 +13,9 @@ namespace eval rows {
     variable track_space 0.3
     variable wide_width 0.6
     variable wide_nets {}
-    variable margin 0.4
+    variable margin 0.3
     variable tap_pitch 12.0
-    variable riser_pitch 0.5
+    variable riser_pitch 1.0
     variable via_size 0.2
     variable via_overhang 0.05
     variable min_track 0.8
