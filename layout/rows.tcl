@@ -50,6 +50,9 @@ proc rows::draw_device {device x y} {
             lassign [lrange $device 2 3] w l
             return [rppd_draw $name $x $y $w $l]
         }
+        ring {
+            return [ring_draw $name $x $y]
+        }
         default {
             error "rows: unknown device kind '$kind' of $name"
         }
@@ -67,7 +70,7 @@ proc rows::lay_row {row index y} {
     set last_tap ""
     set taps 0
     foreach device [concat $devices [list end]] {
-        if {$kind ne "passive" && ($last_tap eq "" || $device eq "end" || $x - $last_tap > $tap_pitch)} {
+        if {$kind in {nmos pmos} && ($last_tap eq "" || $device eq "end" || $x - $last_tap > $tap_pitch)} {
             set name tap${index}_[incr taps]
             if {$kind eq "nmos"} {
                 set info [ptap_draw $name $x $y]
@@ -75,10 +78,11 @@ proc rows::lay_row {row index y} {
                 set info [ntap_draw $name $x $y]
             }
             set last_tap $x
-            take $info [list bulk $bulk] $name $y
+            take $info [list bulk $bulk] $name $y 1
         }
         if {$device eq "end"} break
-        take [draw_device $device $x $y] [lindex $device end] [lindex $device 1] $y
+        take [draw_device $device $x $y] [lindex $device end] [lindex $device 1] $y \
+            [expr {[lindex $device 0] ne "ring"}]
     }
 
     if {$kind eq "pmos"} {
@@ -88,8 +92,9 @@ proc rows::lay_row {row index y} {
     return [list $top $x $stubs]
 }
 
-# moves the caller past a placed footprint and keeps its stubs
-proc rows::take {info nets name y} {
+# moves the caller past a placed footprint and keeps its stubs; a block such as the ring
+# chooses the edge of each stub itself, so only other devices are held to the roles' sides
+proc rows::take {info nets name y fixed_sides} {
     upvar x x top top left left stubs stubs
     lassign [dict get $info footprint] fx0 fy0 fx1 fy1
     if {abs($fy0 - $y) > 1e-6} {
@@ -103,7 +108,7 @@ proc rows::take {info nets name y} {
         if {![dict exists $nets $role]} {
             error "rows: $name has a terminal '$role' with no net"
         }
-        if {$term_side ne [side $role]} {
+        if {$fixed_sides && $term_side ne [side $role]} {
             error "rows: $name's terminal '$role' leaves the $term_side edge"
         }
         lappend stubs [list [dict get $nets $role] $term_x $term_y $term_side]
@@ -153,8 +158,9 @@ proc rows::pack {spans} {
 }
 
 # places and routes the rows from y = 0 up in the edit cell; a row is {kind bulk devices}, kind
-# nmos, pmos or passive, and a device is {nmos|pmos name w l nf nets}, {cap name side nets} or
-# {rppd name w l nets}; returns {tracks bounds}, tracks being a dict of net -> {x0 y0 x1 y1 ...}
+# nmos, pmos, block (taps and wells of its own, no Metal3 or Metal4) or passive, and a device is
+# {nmos|pmos name w l nf nets}, {cap name side nets}, {rppd name w l nets} or {ring name nets};
+# returns {tracks bounds}, tracks being a dict of net -> {x0 y0 x1 y1 ...}
 proc rows::build {cell rows} {
     variable margin
     variable track_space

@@ -18,7 +18,8 @@ On a fresh machine, from the repository's root:
 `.ci/install` installs the Debian and Python packages that the project uses. The machine must already
 have ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`,
 the sign-off command that this project needs. `make signoff` writes `netlist/*.spice` with xschem and
-`build/gds/*.gds` with Magic, then runs `signoff run signoff/array.toml`. Only a last line of
+`build/gds/*.gds` with Magic (the layout scripts read `design/sizes.toml` through `python3 -m caslock
+layout-sizes`), then runs `signoff run signoff/array.toml`. Only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which holds every row, cell and fault that is not built or not met yet.
 
@@ -26,11 +27,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock schematic`, `python3 -m caslock.measure`) |
+| `caslock/` | the Python package (`python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock.measure`) |
 | `design/` | sizes that both views read |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
 | `netlist/` | netlists written by xschem |
-| `layout/` | Magic Tcl layout scripts |
+| `layout/` | Magic Tcl layout scripts, the build script and the rppd marker step (`marks.py`) |
 | `benches/` | ngspice testbenches |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and `tests/fixtures/` |
