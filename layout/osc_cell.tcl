@@ -3,6 +3,7 @@ source $here/common.tcl
 source $here/mos.tcl
 source $here/passives.tcl
 source $here/rows.tcl
+source $here/ring.tcl
 source [file join $here .. build layout sizes.tcl]
 
 set lmin 0.13
@@ -28,28 +29,16 @@ foreach pair $inverters {
     lappend logic_pmos [lindex $pair 0]
     lappend logic_nmos [lindex $pair 1]
 }
-set nmos_row {}
-set pmos_row {}
-
-# ring stages, loop gates and tri-state drivers
-set vr_row {}
-for {set k 0} {$k < 3} {incr k} {
-    set next [expr {($k + 1) % 3}]
-    lappend vr_row [list pmos MRP$k $sizes(ring.wp) $sizes(ring.l) $sizes(ring.ng_p) [list s vr g n_$k d o_$k]]
-    lappend nmos_row [list nmos MRN$k $sizes(ring.wn) $sizes(ring.l) $sizes(ring.ng_n) [list d o_$k g n_$k s vss]] \
-        [list nmos MGN$k $sizes(gate.wn) $lmin 1 [list d o_$k g trig s n_$next]] \
-        [list nmos MTND$k $sizes(tristate.wn) $lmin 1 [list d n_$k g icb_$k s tn_$k]] \
-        [list nmos MTNE$k $sizes(tristate.wn) $lmin 1 [list d tn_$k g trigb s vss]]
-    lappend pmos_row [list pmos MGP$k $sizes(gate.wp) $lmin 1 [list s n_$next g trigb d o_$k]] \
-        [list pmos MTPE$k $sizes(tristate.wp) $lmin 1 [list s vdd g trig d tp_$k]] \
-        [list pmos MTPD$k $sizes(tristate.wp) $lmin 1 [list s tp_$k g icb_$k d n_$k]]
-}
+# ring core, drawn as one block so that its nodes stay short
+set ring_row [list [list ring RING {vr vr vss vss vdd vdd trig trig trigb trigb \
+    icb_0 icb_0 icb_1 icb_1 icb_2 icb_2 n_0 n_0}]]
 
 # parking load
-lappend vr_row [list pmos MPS $sizes(parking.w_switch) $lmin 1 {s vr g trig d pk}]
-lappend nmos_row [list nmos MPN $sizes(parking.wn) $sizes(parking.ln) 1 {d pk g pk s vss}]
+set vr_row [list [list pmos MPS $sizes(parking.w_switch) $lmin 1 {s vr g trig d pk}]]
+lappend logic_nmos [list nmos MPN $sizes(parking.wn) $sizes(parking.ln) 1 {d pk g pk s vss}]
 
 # bank switches and pull-ups
+set pmos_row {}
 foreach group $bank_groups {
     lassign $group bit units w_switch
     lappend pmos_row [list pmos MBU$bit $sizes(bank.w_pullup) $sizes(bank.l_pullup) 1 [list s vdd g cc_$bit d x_$bit]] \
@@ -96,14 +85,13 @@ lappend passive_row [list cap CD $sizes(decap.c_side) {top vr bottom vss}] \
     [list cap CF $sizes(filter.c_side) {top vg bottom vdd}] \
     [list rppd RF $sizes(filter.r_w) $sizes(filter.r_l) {plus vbias minus vg}]
 
-# the ring, its bank and the parking load sit together at the top, under the capacitors,
-# because every um of wire on the ring nodes slows the ring
+# the ring sits right under the coupling bank, because every um of wire on n_0 slows it
 set rows [list [list nmos vss $logic_nmos] [list pmos vdd $logic_pmos]]
 foreach row $dac_row_lists {
     lappend rows [list pmos vdd $row]
 }
-lappend rows [list pmos vdd $switches] [list pmos vdd $pmos_row] [list nmos vss $nmos_row] \
-    [list pmos vr $vr_row] [list passive - $passive_row]
+lappend rows [list pmos vdd $switches] [list pmos vr $vr_row] [list pmos vdd $pmos_row] \
+    [list block - $ring_row] [list passive - $passive_row]
 
 # draw
 drc off
