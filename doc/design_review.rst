@@ -170,6 +170,34 @@ Second review of the plan
        them, or a specified minimum time of some 0.3 us) goes with the bias-filter sizing, and
        the second-inference run with the ``dom`` bench. Both are on the pending list.
 
+Found in the layout
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. Channel wiring on the ring nodes.
+     - With the ring devices in three ordinary rows, every ring node crosses three rows on Metal4
+       risers. ``signoff extract`` put 104 fF of wiring on the six ring nodes, and f(10) fell
+       from 1.28 GHz on the schematic to 0.80 GHz at tt (``signoff run``, commit 632db0b). In the
+       first drawn version, with longer channels, code 0 gave only three rising edges in the
+       measurement window at two of the three corners, so ``fcode_cell`` gave no value there.
+     - Blocks ``freq_linearity_cell`` at ss, and moves f(10) far from the plan's target.
+     - The ring core is drawn as one block of stage columns with Metal1 tracks between its two
+       rows. The six nodes now carry 55 fF, of which 23 fF is on ``n_0`` with the bank.
+     - ``fcode_cell`` on the extracted netlist in every ``signoff run``, which prints
+       ``f10_ghz``.
+     - Partly met. f(10) on the extracted layout is 1.08 GHz at tt and 0.99 GHz at ss, which is
+       still below the plan's 1.5 and 1.3 GHz. caslock's ring sizing must count the extracted
+       wiring, and it is on the pending list.
+
 Deviations in osc_cell
 ----------------------
 

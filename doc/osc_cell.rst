@@ -131,6 +131,63 @@ below the planned 12 MHz and gives more than 40 dB at f(10).
 of its running level at codes 0 and 20 at the three corners. A diode-connected inverter pair, as
 the plan names it, parked ``vr`` 0.2 to 0.35 V high, because it carries only its crossover current.
 
+Layout
+------
+
+The layout is drawn by ``layout/osc_cell.tcl`` in Magic from the kit's device generators, with
+the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). The cell
+is 72 um wide and 135 um tall (9,692 um², from ``signoff run signoff/array.toml``). Devices are
+placed in rows, bottoms aligned, and every row has its own well, with a tap about every 12 um.
+From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - contents
+   * - logic NMOS
+     - NMOS of the twelve input inverters, parking NMOS diode
+   * - logic PMOS
+     - PMOS of the input inverters
+   * - DAC, four rows
+     - the 99 unit sources, 25 to a row, with the units of every group spread evenly
+       through the four rows so that a gradient moves each group's current by the same fraction
+   * - DAC switches
+     - the six group switches
+   * - parking switch
+     - PMOS on its own well, tied to ``vr``
+   * - bank switches
+     - bank switches and pull-ups
+   * - ring
+     - the ring core, drawn as one block (``layout/ring.tcl``)
+   * - capacitors
+     - the seven coupling units, the ``vr`` decoupling capacitor, the filter capacitor and the
+       filter rppd
+
+Gate stubs (and the top end of the rppd) leave a row upwards on Metal2 and all other terminals
+leave downwards, into a routing channel between rows. Each net has a Metal3 track in every half
+channel that it uses, and tracks whose spans do not overlap share a level. A net that uses
+several half channels is joined by a vertical Metal4 riser, at 1 um pitch. Rows are drawn once
+in a scratch cell to learn where every stub lands, then the channels are sized and the rows
+drawn in place (``layout/rows.tcl``). Ports and the probed nets ``n_0``, ``vr`` and ``vg`` are
+labelled on Metal3 tracks.
+
+The ring core holds the three stage columns side by side. In each column the inverter PMOS (on
+the ``vr`` well) and NMOS sit on top, and the loop gate and tri-state driver below them, drawn
+upside down so that their drains face the inverter. One channel of Metal1 tracks between the two
+rows joins them, and the loop closes with one return wire from stage 2 to ``n_0``. The core uses
+only Metal1 and Metal2, so risers may pass over it.
+
+Magic writes the rppd without EXTBlock, so ``layout/marks.py`` adds EXTBlock and pSD, grown by
+0.18 um, over every resistor body and its heads after Magic has written the GDS.
+
+The ring's speed depends on the wiring of its six nodes. In a first version (commit 632db0b) the
+ring devices sat in three ordinary rows, so every ring node crossed three rows on risers of 20 to
+30 um. ``signoff extract`` put 104 fF of wiring capacitance on those nodes (the sum of the
+wiring capacitors that touch them), and ``signoff run`` gave f(10) of 0.80 GHz at tt, against
+1.28 GHz on the schematic. Drawn as one block, the six nodes carry 55 fF in the netlist that ``signoff run``
+extracts, of which 23 fF is on ``n_0`` with the coupling bank, and f(10) is 1.08 GHz at tt.
+
 Results
 -------
 
@@ -168,10 +225,52 @@ Schematic, ``signoff sim signoff/array.toml fcode_cell --schematic``, 21 codes a
      - 1.36
      - 1.13
 
+Extracted layout, ``signoff run signoff/array.toml`` (``fcode_cell`` at each corner, ``fspread``
+over 40 mismatch samples at tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - f(10), GHz
+     - 1.083
+     - 0.988
+     - 1.179
+   * - slope, % of f(10) a code
+     - 0.93
+     - 0.84
+     - 1.00
+   * - R2 over codes 0 to 20 (row ``freq_linearity_cell``, at least 0.98)
+     - 0.99971
+     - 0.99918
+     - 0.99989
+   * - ``vr`` at code 20, V
+     - 0.826
+     - 0.889
+     - 0.749
+   * - largest ``vr`` step at ``trig``, %
+     - 0.92 (code 0)
+     - 1.38 (code 20)
+     - 0.36 (code 20)
+   * - ``vr`` back within 1%, ns
+     - 0
+     - 1.41
+     - 0
+   * - sigma/mean of f(10) (row ``freq_spread``, at most 1.5%)
+     - 0.63%
+     -
+     -
+
 Open points
 -----------
 
-f(10) is below the plan's 1.5 GHz at tt and 1.3 GHz at the slowest corner, and ``vr`` at the
-ss, -40 C crossing reaches 0.92 V at code 20 (a sizing run), above the 0.88 V ceiling. The
-``vr`` step at ``trig`` misses 1% by a few tenths of a percent at tt and ss. Each is on the
-pending list, and caslock's ring sizing is the place to resolve them.
+f(10) is below the plan's 1.5 GHz at tt and 1.3 GHz at the slowest corner, on the schematic and
+more so after extraction (1.08 and 0.99 GHz), and ``vr`` at the ss, -40 C crossing reaches 0.92 V
+at code 20 (a schematic sizing run), above the 0.88 V ceiling. The ``vr`` step at ``trig`` misses
+1% at ss. Each is on the pending list, and caslock's ring sizing, which counts the wiring of the
+last extraction, is the place to resolve them. The layout has no dummy devices at the ends of the
+DAC rows yet, and the Metal2 that the device procedures draw along every source and drain strip
+adds capacitance that the ring core strips off.
