@@ -19,6 +19,11 @@ Run time
      - 101 tests, the osc_cell netlist, ``fcode_cell`` (21 codes) and ``fspread`` (40 samples) at
        three corners on the schematic; no layout yet
      - 5
+   * - ``.ci/run`` on a clean clone of commit 6d903e5, 8 cores, 2026-12-22
+     - 115 tests, the osc_cell netlist and layout, DRC, LVS and extraction, ``fcode_cell`` (21
+       codes) and ``fspread`` (40 samples) at three corners on the extracted netlist
+     - 5
 
-The time is the whole script, read from its last line. The layout, DRC, LVS and extraction of
-osc_cell are not in it yet, because the Magic layout is not finished.
+The time is the whole script, read from its last line. In the second run the spec check took
+305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
+process at each corner.

@@ -176,7 +176,10 @@ The ring core holds the three stage columns side by side. In each column the inv
 the ``vr`` well) and NMOS sit on top, and the loop gate and tri-state driver below them, drawn
 upside down so that their drains face the inverter. One channel of Metal1 tracks between the two
 rows joins them, and the loop closes with one return wire from stage 2 to ``n_0``. The core uses
-only Metal1 and Metal2, so risers may pass over it.
+only Metal1 and Metal2, so risers may pass over it. Unlike the rows, the core's column pitch, row
+heights and device positions are numbers drawn for the present sizes. With the loop gate NMOS
+widened from 3 to 4 um (a trial outside CI) the core broke NW.d, NW.e, M2.c1 and M2.d and lost
+its well ties in LVS, so a change of the ring, loop-gate or tri-state sizes must redraw it.
 
 Magic writes the rppd without EXTBlock, so ``layout/marks.py`` adds EXTBlock and pSD, grown by
 0.18 um, over every resistor body and its heads after Magic has written the GDS.
