@@ -104,8 +104,7 @@ proc mos_draw {kind instance x y w l nf} {
     set shift_x [on_grid [expr {$x - [lindex $extent 0]}]]
     set shift_y [on_grid [expr {$y - [lindex $extent 1]}]]
     select cell $instance
-    if {$shift_x > 0} {move e [um $shift_x]} elseif {$shift_x < 0} {move w [um [expr {-$shift_x}]]}
-    if {$shift_y > 0} {move n [um $shift_y]} elseif {$shift_y < 0} {move s [um [expr {-$shift_y}]]}
+    move_selection $shift_x $shift_y
     select clear
     set x0 $x
     set y0 $y
@@ -136,8 +135,7 @@ proc mos_draw {kind instance x y w l nf} {
     paint_rect m2 $m2_gate_left [expr {$gate_y - $half_via}] $m2_gate_right [expr {$gate_y + $half_via}]
     set terms {}
     foreach gx $gates {
-        paint_rect via1 [expr {$gx - $half_via}] [expr {$gate_y - $half_via}] \
-            [expr {$gx + $half_via}] [expr {$gate_y + $half_via}]
+        paint_via via1 $gx $gate_y
         paint_rect m2 [expr {$gx - $half_stub}] $gate_y [expr {$gx + $half_stub}] $y1
         lappend terms [list g $gx $y1 top]
     }
@@ -199,7 +197,7 @@ proc mos::tap_finish {x0 y0 x1 y1 cx cy} {
     set half_stub [expr {$mos::stub / 2.0}]
     set cx [on_grid $cx]
     set cy [on_grid $cy]
-    paint_rect via1 [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    paint_via via1 $cx $cy
     paint_rect m2 [expr {$cx - $half_stub}] $y0 [expr {$cx + $half_stub}] [expr {$cy + $half + $mos::via_end}]
     set x1 [on_grid $x1]
     set y1 [on_grid $y1]

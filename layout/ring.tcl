@@ -18,10 +18,6 @@ namespace eval ring {
     }
 }
 
-proc ring::via1 {x y} {
-    paint_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc ring::wire2 {x y0 y1} {
     paint_rect m2 [expr {$x - 0.1}] [expr {min($y0, $y1)}] [expr {$x + 0.1}] [expr {max($y0, $y1)}]
 }
@@ -33,16 +29,12 @@ proc ring::drop {x y_from y_track} {
     } else {
         wire2 $x [expr {$y_track - 0.15}] $y_from
     }
-    via1 $x $y_track
+    paint_via via1 $x $y_track
 }
 
 proc ring::track {y xs} {
     set xs [lsort -real $xs]
     paint_rect m1 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.11}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.11}]
-}
-
-proc ring::shift {dy} {
-    if {$dy > 1e-6} {move n [um $dy]} elseif {$dy < -1e-6} {move s [um [expr {-$dy}]]}
 }
 
 # turns a drawn item upside down within its footprint and moves it by dx dy;
@@ -62,9 +54,8 @@ proc ring::flip {info instance dx dy} {
     box [um $x0] [um [expr {$y0 - 5}]] [um $x1] [um [expr {$y1 + 5}]]
     select area
     if {$instance ne ""} {select less cell $instance}
-    shift [expr {$mirror - $before_top - $after_bottom}]
-    if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
-    shift $dy
+    move_selection 0 [expr {$mirror - $before_top - $after_bottom}]
+    move_selection $dx $dy
     select clear
 
     if {$instance ne ""} {
@@ -72,9 +63,8 @@ proc ring::flip {info instance dx dy} {
         lassign [box values] - cell_bottom - cell_top
         upsidedown
         lassign [box values] - flipped_bottom
-        shift [expr {$mirror - $cell_top - $flipped_bottom}]
-        if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
-        shift $dy
+        move_selection 0 [expr {$mirror - $cell_top - $flipped_bottom}]
+        move_selection $dx $dy
         select clear
     }
 
@@ -262,9 +252,9 @@ proc ring_draw {instance x y} {
     lassign $exits(0) n0_x
     set return_x [lindex [lsort -real $n_xs(0,2)] end]
     ring::wire2 $return_x $n_level [expr {$return_y + 0.15}]
-    ring::via1 $return_x $return_y
+    paint_via via1 $return_x $return_y
     ring::wire2 $n0_x $top $edge
-    ring::via1 $n0_x $return_y
+    paint_via via1 $n0_x $return_y
     ring::track $return_y [list $n0_x $return_x]
     for {set k 0} {$k < 3} {incr k} {ring::track $out_level $out_xs($k)}
     ring::track $vss_level $vss_xs

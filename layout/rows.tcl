@@ -82,7 +82,7 @@ proc rows::lay_row {row index y} {
         }
         if {$device eq "end"} break
         take [draw_device $device $x $y] [lindex $device end] [lindex $device 1] $y \
-            [expr {[lindex $device 0] ne "ring"}]
+            [expr {$kind ne "block"}]
     }
 
     if {$kind eq "pmos"} {
@@ -92,8 +92,8 @@ proc rows::lay_row {row index y} {
     return [list $top $x $stubs]
 }
 
-# moves the caller past a placed footprint and keeps its stubs; a block such as the ring
-# chooses the edge of each stub itself, so only other devices are held to the roles' sides
+# moves the caller past a placed footprint and keeps its stubs; a device in a block row, such
+# as the ring, chooses the edge of each stub itself, so only other rows hold roles to their sides
 proc rows::take {info nets name y fixed_sides} {
     upvar x x top top left left stubs stubs
     lassign [dict get $info footprint] fx0 fy0 fx1 fy1
@@ -298,8 +298,7 @@ proc rows::build {cell rows} {
                 set end [expr {$track_y - $half_via - $via_overhang}]
             }
             paint_rect metal2 [expr {$x - 0.1}] [expr {min($y, $end)}] [expr {$x + 0.1}] [expr {max($y, $end)}]
-            paint_rect via2 [expr {$x - $half_via}] [expr {$track_y - $half_via}] \
-                [expr {$x + $half_via}] [expr {$track_y + $half_via}]
+            paint_via via2 $x $track_y
         }
     }
 
@@ -309,8 +308,7 @@ proc rows::build {cell rows} {
         foreach half [dict keys [dict get $reach $net]] {
             set track_y [lindex [dict get $offsets $half $net] 0]
             lappend ys $track_y
-            paint_rect via3 [expr {$x - $half_via}] [expr {$track_y - $half_via}] \
-                [expr {$x + $half_via}] [expr {$track_y + $half_via}]
+            paint_via via3 $x $track_y
         }
         paint_rect metal4 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - $half_via - $via_overhang}] \
             [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + $half_via + $via_overhang}]
