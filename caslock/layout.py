@@ -16,7 +16,7 @@ def tcl_text(sizes, source):
             lines.append(f"set sizes({section}.{key}) {number(value)}")
 
     # the switch finger split is shared with the schematic, so that LVS sees the same devices
-    groups = [f"{{{group['tag']} {group['units']} {group['gate']} {number(group['w_switch'])} "
+    groups = [f"{{{group['tag']} {group['units']} {number(group['w_switch'])} "
               f"{group['ng_switch']}}}" for group in dac_groups(sizes)]
     lines.append(f"set dac_groups {{{' '.join(groups)}}}")
     banks = [f"{{{group['bit']} {group['units']} {number(group['w_switch'])}}}"

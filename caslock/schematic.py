@@ -21,8 +21,8 @@ SCHEMA = {
     "dac": {"n0": COUNT, "w_unit": LENGTH, "l_unit": LENGTH,
             "w_switch_unit": LENGTH, "l_switch": LENGTH},
     "bias": {"diode_units": COUNT, "iref_ua": float},
-    "bank": {"c_unit_side": LENGTH, "w_switch_unit": LENGTH,
-             "w_pullup": LENGTH, "l_pullup": LENGTH},
+    "dump": {"wn": LENGTH, "ln": LENGTH, "ng": COUNT},
+    "bank": {"c_unit_side": LENGTH, "w_switch_unit": LENGTH},
     "parking": {"w_switch": LENGTH, "wn": LENGTH, "ln": LENGTH},
     "filter": {"r_w": LENGTH, "r_l": LENGTH, "c_side": LENGTH},
     "decap": {"c_side": LENGTH},
@@ -84,22 +84,20 @@ def fingers_for(width):
         finger = width / fingers / GRID
         if abs(finger - round(finger)) < 1e-6:
             return fingers
-    return least
+    raise SchematicError(f"a width of {width:g} um cannot be split into fingers on the {GRID:g} um grid")
 
 
 def dac_groups(sizes):
-    # the base group is always on, so its switch gate is tied to vss
+    # the base group feeds vr directly, so it has no switches (width and fingers 0)
     dac = sizes["dac"]
-    groups = [("base", dac["n0"], "vss")]
-    groups += [(str(bit), 2 ** bit, f"codeb_{bit}") for bit in range(DAC_BITS)]
-    result = []
-    for tag, units, gate in groups:
+    result = [{"tag": "base", "units": dac["n0"], "w_switch": 0, "ng_switch": 0}]
+    for bit in range(DAC_BITS):
+        units = 2 ** bit
         width = max(MIN_WIDTH, units * dac["w_switch_unit"])
         fingers = fingers_for(width)
         result.append({
-            "tag": tag,
+            "tag": str(bit),
             "units": units,
-            "gate": gate,
             "w_switch": fingers * round(width / fingers / GRID) * GRID,
             "ng_switch": fingers,
         })

@@ -42,107 +42,109 @@ XMIC2P icb_2 ic_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIC2N icb_2 ic_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMRP0 o_0 n_0 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
 XMRN0 o_0 n_0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
-XMGN0 o_0 trig n_1 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMGP0 o_0 trigb n_1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XMTPE0 tp_0 trig vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMTPD0 n_0 icb_0 tp_0 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMTND0 n_0 icb_0 tn_0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMTNE0 tn_0 trigb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMGN0 o_0 trig n_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMGP0 o_0 trigb n_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMTPE0 tp_0 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMTPD0 n_0 icb_0 tp_0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMTND0 n_0 icb_0 tn_0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMTNE0 tn_0 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMRP1 o_1 n_1 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
 XMRN1 o_1 n_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
-XMGN1 o_1 trig n_2 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMGP1 o_1 trigb n_2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XMTPE1 tp_1 trig vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMTPD1 n_1 icb_1 tp_1 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMTND1 n_1 icb_1 tn_1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMTNE1 tn_1 trigb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMGN1 o_1 trig n_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMGP1 o_1 trigb n_2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMTPE1 tp_1 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMTPD1 n_1 icb_1 tp_1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMTND1 n_1 icb_1 tn_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMTNE1 tn_1 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMRP2 o_2 n_2 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
 XMRN2 o_2 n_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
-XMGN2 o_2 trig n_0 vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XMGP2 o_2 trigb n_0 vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-XMTPE2 tp_2 trig vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMTPD2 n_2 icb_2 tp_2 vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-XMTND2 n_2 icb_2 tn_2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMTNE2 tn_2 trigb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMUbase[67] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[66] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[65] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[64] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[63] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[62] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[61] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[60] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[59] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[58] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[57] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[56] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[55] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[54] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[53] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[52] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[51] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[50] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[49] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[48] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[47] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[46] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[45] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[44] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[43] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[42] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[41] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[40] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[39] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[38] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[37] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[36] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[35] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[34] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[33] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[32] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[31] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[30] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[29] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[28] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[27] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[26] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[25] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[24] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[23] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[22] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[21] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[20] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[19] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[18] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[17] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[16] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[15] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[14] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[13] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[12] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[11] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[10] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[9] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[8] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[7] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[6] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[5] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[4] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[3] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[2] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[1] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[0] dac_base vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMSWbase vr vss dac_base vdd sg13_lv_pmos w=27.2u l=0.13u ng=8 m=1
+XMGN2 o_2 trig n_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XMGP2 o_2 trigb n_0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XMTPE2 tp_2 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMTPD2 n_2 icb_2 tp_2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMTND2 n_2 icb_2 tn_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMTNE2 tn_2 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XMUbase[67] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[66] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[65] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[64] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[63] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[62] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[61] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[60] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[59] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[58] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[57] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[56] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[55] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[54] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[53] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[52] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[51] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[50] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[49] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[48] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[47] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[46] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[45] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[44] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[43] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[42] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[41] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[40] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[39] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[38] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[37] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[36] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[35] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[34] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[33] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[32] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[31] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[30] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[29] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[28] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[27] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[26] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[25] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[24] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[23] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[22] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[21] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[20] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[19] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[18] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[17] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[16] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[15] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[14] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[13] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[12] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[11] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[10] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[9] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[8] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[7] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[6] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[5] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[4] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[3] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[2] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[1] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase[0] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU0[0] dac_0 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW0 vr codeb_0 dac_0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMSD0 dump code_0 dac_0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMU1[1] dac_1 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU1[0] dac_1 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW1 vr codeb_1 dac_1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XMSD1 dump code_1 dac_1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMU2[3] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU2[2] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU2[1] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU2[0] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW2 vr codeb_2 dac_2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
+XMSD2 dump code_2 dac_2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 XMU3[7] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU3[6] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU3[5] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
@@ -152,6 +154,7 @@ XMU3[2] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU3[1] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU3[0] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW3 vr codeb_3 dac_3 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1
+XMSD3 dump code_3 dac_3 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1
 XMU4[15] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU4[14] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU4[13] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
@@ -169,22 +172,21 @@ XMU4[2] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU4[1] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU4[0] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW4 vr codeb_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
+XMSD4 dump code_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
+XMDN dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XRF vbias vg vss rppd w=0.5u l=25u m=1 b=0
 XCF vg vdd cap_cmim w=26u l=26u m=1
 XCD vr vss cap_cmim w=17u l=17u m=1
-XMBU0 x_0 cc_0 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1
 XMBS0 avg ccb_0 x_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XCB0[0] x_0 n_0 cap_cmim w=2u l=2u m=1
-XMBU1 x_1 cc_1 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XCB0[0] x_0 n_0 cap_cmim w=2.3u l=2.3u m=1
 XMBS1 avg ccb_1 x_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XCB1[1] x_1 n_0 cap_cmim w=2u l=2u m=1
-XCB1[0] x_1 n_0 cap_cmim w=2u l=2u m=1
-XMBU2 x_2 cc_2 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 m=1
+XCB1[1] x_1 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB1[0] x_1 n_0 cap_cmim w=2.3u l=2.3u m=1
 XMBS2 avg ccb_2 x_2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCB2[3] x_2 n_0 cap_cmim w=2u l=2u m=1
-XCB2[2] x_2 n_0 cap_cmim w=2u l=2u m=1
-XCB2[1] x_2 n_0 cap_cmim w=2u l=2u m=1
-XCB2[0] x_2 n_0 cap_cmim w=2u l=2u m=1
+XCB2[3] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB2[2] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB2[1] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB2[0] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
 XMPS pk trig vr vr sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPN pk pk vss vss sg13_lv_nmos w=2u l=0.35u ng=1 m=1
 .ends

@@ -55,7 +55,7 @@ def test_every_size_reaches_tcl(written):
 def test_switch_fingers_match_schematic(written):
     sizes = load_sizes(SIZES)
     values = tcl_values(written, "foreach g $dac_groups {puts $g}")
-    expected = [f"{g['tag']} {g['units']} {g['gate']} {g['w_switch']:.10g} {g['ng_switch']}"
+    expected = [f"{g['tag']} {g['units']} {g['w_switch']:.10g} {g['ng_switch']}"
                 for g in dac_groups(sizes)]
     assert values == expected
 
@@ -73,7 +73,7 @@ def test_n0_follows_sizes(tmp_path):
     changed.write_text(text)
     rendered = tcl_text(load_sizes(changed), "x")
     assert "set sizes(dac.n0) 67\n" in rendered
-    assert "{base 67 vss 26.8 " in rendered
+    assert "{base 67 0 0}" in rendered
 
 
 @pytest.mark.parametrize("name, message", [

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 SIZES = ROOT / "design" / "sizes.toml"
 COMMITTED = ROOT / "xschem" / "osc_cell.sch"
+NETLIST = ROOT / "netlist" / "osc_cell.spice"
 NOTE = "Written by `python3 -m caslock schematic` from design/sizes.toml."
 
 
@@ -116,9 +117,36 @@ def test_bank_cap_units(devices):
     assert [name for name in devices if name.startswith("CB")] == ["CB0[0:0]", "CB1[1:0]", "CB2[3:0]"]
 
 
-def test_one_switch_per_dac_group(devices):
-    assert sorted(name for name in devices if name.startswith("MSW")) == [
-        "MSW0", "MSW1", "MSW2", "MSW3", "MSW4", "MSWbase"]
+def test_two_switches_per_binary_group(devices):
+    assert sorted(name for name in devices if name.startswith("MS")) == [
+        "MSD0", "MSD1", "MSD2", "MSD3", "MSD4", "MSW0", "MSW1", "MSW2", "MSW3", "MSW4"]
+
+
+def netlist_pins():
+    # drain gate source bulk of every device in the committed netlist
+    pins = {}
+    for line in NETLIST.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("XM"):
+            pins[fields[0][1:]] = tuple(fields[1:5])
+    return pins
+
+
+def test_steering_nets():
+    pins = netlist_pins()
+    for bit in range(5):
+        assert pins[f"MSW{bit}"] == ("vr", f"codeb_{bit}", f"dac_{bit}", "vdd")
+        assert pins[f"MSD{bit}"] == ("dump", f"code_{bit}", f"dac_{bit}", "vdd")
+        assert pins[f"MU{bit}[0]"] == (f"dac_{bit}", "vg", "vdd", "vdd")
+    assert pins["MUbase[0]"] == ("vr", "vg", "vdd", "vdd")
+    assert pins["MDN"] == ("dump", "dump", "vss", "vss")
+
+
+def test_bank_units_float():
+    pins = netlist_pins()
+    assert not [name for name in pins if name.startswith("MBU")]
+    for bit in range(3):
+        assert pins[f"MBS{bit}"] == ("avg", f"ccb_{bit}", f"x_{bit}", "vdd")
 
 
 # sizes in the schematic
@@ -144,10 +172,15 @@ def test_dac_unit_sizes(devices, sizes):
 
 
 def test_dac_switch_sizes(devices):
-    assert (devices["MSWbase"]["w"], devices["MSWbase"]["ng"]) == ("27.2u", "8")
     assert (devices["MSW4"]["w"], devices["MSW4"]["ng"]) == ("6.4u", "2")
-    assert devices["MSW0"]["w"] == "0.4u"
-    assert devices["MSWbase"]["l"] == "0.13u"
+    assert (devices["MSD4"]["w"], devices["MSD4"]["ng"]) == ("6.4u", "2")
+    assert devices["MSW0"]["w"] == devices["MSD0"]["w"] == "0.4u"
+    assert devices["MSD3"]["l"] == "0.13u"
+
+
+def test_dump_sizes(devices, sizes):
+    assert devices["MDN"]["w"] == schematic.micron(sizes["dump"]["wn"]) == "1u"
+    assert devices["MDN"]["l"] == "0.5u"
 
 
 def test_parking_sizes(devices, sizes):
@@ -158,16 +191,16 @@ def test_parking_sizes(devices, sizes):
 
 def test_bank_and_filter_sizes(devices):
     assert [devices[f"MBS{bit}"]["w"] for bit in range(3)] == ["1u", "2u", "4u"]
-    assert devices["CB2[3:0]"]["w"] == devices["CB2[3:0]"]["l"] == "2u"
+    assert devices["CB2[3:0]"]["w"] == devices["CB2[3:0]"]["l"] == "2.3u"
     assert (devices["RF"]["w"], devices["RF"]["l"]) == ("0.5u", "25u")
     assert devices["CF"]["w"] == "26u"
     assert devices["CD"]["w"] == "17u"
 
 
-def test_base_switch_gate_tied_off(sizes):
-    gates = {group["tag"]: group["gate"] for group in dac_groups(sizes)}
-    assert gates == {"base": "vss", "0": "codeb_0", "1": "codeb_1", "2": "codeb_2",
-                     "3": "codeb_3", "4": "codeb_4"}
+def test_base_group_has_no_switch(sizes):
+    groups = {group["tag"]: (group["units"], group["w_switch"], group["ng_switch"]) for group in dac_groups(sizes)}
+    assert groups["base"] == (68, 0, 0)
+    assert groups["4"] == (16, pytest.approx(6.4), 2)
 
 
 # value limits
@@ -308,13 +341,9 @@ def test_command_output_is_a_file(tmp_path):
 
 # fingers
 
-@pytest.mark.parametrize("width, fingers", [(27.2, 8), (6.4, 2), (4.0, 1), (4.01, 2), (0.15, 1)])
+@pytest.mark.parametrize("width, fingers", [(27.2, 8), (6.4, 2), (4.0, 1), (4.02, 2), (0.15, 1)])
 def test_fingers_for(width, fingers):
     assert fingers_for(width) == fingers
-
-
-def test_fingers_of_base_switch_are_3u4():
-    assert 27.2 / fingers_for(27.2) == pytest.approx(3.4)
 
 
 def test_fingers_for_float_product():
@@ -322,12 +351,16 @@ def test_fingers_for_float_product():
     assert fingers_for(68 * 0.4) == 8
 
 
-@pytest.mark.parametrize("width", [4.01, 12.01])
-def test_fingers_without_grid_split(width):
-    # 401 and 1201 grid steps are prime, so no finger count puts the finger on the grid
-    fingers = fingers_for(width)
-    assert width / fingers <= schematic.FINGER_WIDTH
-    assert fingers == -(-width // schematic.FINGER_WIDTH)
+@pytest.mark.parametrize("width", [4.01, 12.01, 0.155])
+def test_fingers_without_grid_split_fail(width):
+    # 401 and 1201 grid steps are prime, and 0.155 um is off the grid
+    with pytest.raises(SchematicError, match=rf"{width:g} um cannot be split into fingers"):
+        fingers_for(width)
+
+
+def test_dac_switch_off_grid_fails(tmp_path):
+    with pytest.raises(SchematicError, match="cannot be split into fingers"):
+        dac_groups(load_sizes(sizes_with(tmp_path, "dac", "w_switch_unit", 0.4005)))
 
 
 def test_fingers_split_past_twice_the_least():
@@ -336,7 +369,7 @@ def test_fingers_split_past_twice_the_least():
 
 
 def test_dac_switch_fingers_on_grid(sizes):
-    for group in dac_groups(sizes):
+    for group in dac_groups(sizes)[1:]:
         finger = group["w_switch"] / group["ng_switch"]
         assert finger <= schematic.FINGER_WIDTH
         assert finger / schematic.GRID == pytest.approx(round(finger / schematic.GRID), abs=1e-6)

@@ -252,7 +252,7 @@ N 20 620 70 620 {lab=vss}
 C {devices/lab_pin.sym} 70 620 0 1 {name=l70_620 sig_type=std_logic lab=vss}
 N 20 650 20 680 {lab=vss}
 C {devices/lab_pin.sym} 20 680 0 1 {name=l20_680 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=MGN0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 500 0 0 {name=MGN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 260 500 230 500 {lab=trig}
 C {devices/lab_pin.sym} 230 500 0 0 {name=l230_500 sig_type=std_logic lab=trig}
 N 300 500 350 500 {lab=vss}
@@ -261,7 +261,7 @@ N 300 470 300 440 {lab=o_0}
 C {devices/lab_pin.sym} 300 440 0 1 {name=l300_440 sig_type=std_logic lab=o_0}
 N 300 530 300 560 {lab=n_1}
 C {devices/lab_pin.sym} 300 560 0 1 {name=l300_560 sig_type=std_logic lab=n_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MGP0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 500 0 0 {name=MGP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 540 500 510 500 {lab=trigb}
 C {devices/lab_pin.sym} 510 500 0 0 {name=l510_500 sig_type=std_logic lab=trigb}
 N 580 500 630 500 {lab=vdd}
@@ -270,7 +270,7 @@ N 580 470 580 440 {lab=n_1}
 C {devices/lab_pin.sym} 580 440 0 1 {name=l580_440 sig_type=std_logic lab=n_1}
 N 580 530 580 560 {lab=o_0}
 C {devices/lab_pin.sym} 580 560 0 1 {name=l580_560 sig_type=std_logic lab=o_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 500 0 0 {name=MTPE0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 500 0 0 {name=MTPE0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 500 790 500 {lab=trig}
 C {devices/lab_pin.sym} 790 500 0 0 {name=l790_500 sig_type=std_logic lab=trig}
 N 860 500 910 500 {lab=vdd}
@@ -280,7 +280,7 @@ C {devices/lab_pin.sym} 860 440 0 1 {name=l860_440 sig_type=std_logic lab=vdd}
 N 860 530 860 560 {lab=tp_0}
 C {devices/lab_pin.sym} 860 560 0 1 {name=l860_560 sig_type=std_logic lab=tp_0}
 N 860 560 860 590 {lab=tp_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 620 0 0 {name=MTPD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 620 0 0 {name=MTPD0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 620 790 620 {lab=icb_0}
 C {devices/lab_pin.sym} 790 620 0 0 {name=l790_620 sig_type=std_logic lab=icb_0}
 N 860 620 910 620 {lab=vdd}
@@ -288,7 +288,7 @@ C {devices/lab_pin.sym} 910 620 0 1 {name=l910_620 sig_type=std_logic lab=vdd}
 N 860 650 860 680 {lab=n_0}
 C {devices/lab_pin.sym} 860 680 0 1 {name=l860_680 sig_type=std_logic lab=n_0}
 N 860 680 860 710 {lab=n_0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 740 0 0 {name=MTND0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 740 0 0 {name=MTND0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 740 790 740 {lab=icb_0}
 C {devices/lab_pin.sym} 790 740 0 0 {name=l790_740 sig_type=std_logic lab=icb_0}
 N 860 740 910 740 {lab=vss}
@@ -296,7 +296,7 @@ C {devices/lab_pin.sym} 910 740 0 1 {name=l910_740 sig_type=std_logic lab=vss}
 N 860 770 860 800 {lab=tn_0}
 C {devices/lab_pin.sym} 860 800 0 1 {name=l860_800 sig_type=std_logic lab=tn_0}
 N 860 800 860 830 {lab=tn_0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 860 0 0 {name=MTNE0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 860 0 0 {name=MTNE0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 860 790 860 {lab=trigb}
 C {devices/lab_pin.sym} 790 860 0 0 {name=l790_860 sig_type=std_logic lab=trigb}
 N 860 860 910 860 {lab=vss}
@@ -321,7 +321,7 @@ N 1140 620 1190 620 {lab=vss}
 C {devices/lab_pin.sym} 1190 620 0 1 {name=l1190_620 sig_type=std_logic lab=vss}
 N 1140 650 1140 680 {lab=vss}
 C {devices/lab_pin.sym} 1140 680 0 1 {name=l1140_680 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MGN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MGN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1380 500 1350 500 {lab=trig}
 C {devices/lab_pin.sym} 1350 500 0 0 {name=l1350_500 sig_type=std_logic lab=trig}
 N 1420 500 1470 500 {lab=vss}
@@ -330,7 +330,7 @@ N 1420 470 1420 440 {lab=o_1}
 C {devices/lab_pin.sym} 1420 440 0 1 {name=l1420_440 sig_type=std_logic lab=o_1}
 N 1420 530 1420 560 {lab=n_2}
 C {devices/lab_pin.sym} 1420 560 0 1 {name=l1420_560 sig_type=std_logic lab=n_2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 500 0 0 {name=MGP1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 500 0 0 {name=MGP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1660 500 1630 500 {lab=trigb}
 C {devices/lab_pin.sym} 1630 500 0 0 {name=l1630_500 sig_type=std_logic lab=trigb}
 N 1700 500 1750 500 {lab=vdd}
@@ -339,7 +339,7 @@ N 1700 470 1700 440 {lab=n_2}
 C {devices/lab_pin.sym} 1700 440 0 1 {name=l1700_440 sig_type=std_logic lab=n_2}
 N 1700 530 1700 560 {lab=o_1}
 C {devices/lab_pin.sym} 1700 560 0 1 {name=l1700_560 sig_type=std_logic lab=o_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 500 0 0 {name=MTPE1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 500 0 0 {name=MTPE1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1940 500 1910 500 {lab=trig}
 C {devices/lab_pin.sym} 1910 500 0 0 {name=l1910_500 sig_type=std_logic lab=trig}
 N 1980 500 2030 500 {lab=vdd}
@@ -349,7 +349,7 @@ C {devices/lab_pin.sym} 1980 440 0 1 {name=l1980_440 sig_type=std_logic lab=vdd}
 N 1980 530 1980 560 {lab=tp_1}
 C {devices/lab_pin.sym} 1980 560 0 1 {name=l1980_560 sig_type=std_logic lab=tp_1}
 N 1980 560 1980 590 {lab=tp_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 620 0 0 {name=MTPD1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 620 0 0 {name=MTPD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1940 620 1910 620 {lab=icb_1}
 C {devices/lab_pin.sym} 1910 620 0 0 {name=l1910_620 sig_type=std_logic lab=icb_1}
 N 1980 620 2030 620 {lab=vdd}
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 2030 620 0 1 {name=l2030_620 sig_type=std_logic lab=vdd}
 N 1980 650 1980 680 {lab=n_1}
 C {devices/lab_pin.sym} 1980 680 0 1 {name=l1980_680 sig_type=std_logic lab=n_1}
 N 1980 680 1980 710 {lab=n_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 740 0 0 {name=MTND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 740 0 0 {name=MTND1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1940 740 1910 740 {lab=icb_1}
 C {devices/lab_pin.sym} 1910 740 0 0 {name=l1910_740 sig_type=std_logic lab=icb_1}
 N 1980 740 2030 740 {lab=vss}
@@ -365,7 +365,7 @@ C {devices/lab_pin.sym} 2030 740 0 1 {name=l2030_740 sig_type=std_logic lab=vss}
 N 1980 770 1980 800 {lab=tn_1}
 C {devices/lab_pin.sym} 1980 800 0 1 {name=l1980_800 sig_type=std_logic lab=tn_1}
 N 1980 800 1980 830 {lab=tn_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1960 860 0 0 {name=MTNE1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 860 0 0 {name=MTNE1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1940 860 1910 860 {lab=trigb}
 C {devices/lab_pin.sym} 1910 860 0 0 {name=l1910_860 sig_type=std_logic lab=trigb}
 N 1980 860 2030 860 {lab=vss}
@@ -390,7 +390,7 @@ N 2260 620 2310 620 {lab=vss}
 C {devices/lab_pin.sym} 2310 620 0 1 {name=l2310_620 sig_type=std_logic lab=vss}
 N 2260 650 2260 680 {lab=vss}
 C {devices/lab_pin.sym} 2260 680 0 1 {name=l2260_680 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 500 0 0 {name=MGN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2520 500 0 0 {name=MGN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2500 500 2470 500 {lab=trig}
 C {devices/lab_pin.sym} 2470 500 0 0 {name=l2470_500 sig_type=std_logic lab=trig}
 N 2540 500 2590 500 {lab=vss}
@@ -399,7 +399,7 @@ N 2540 470 2540 440 {lab=o_2}
 C {devices/lab_pin.sym} 2540 440 0 1 {name=l2540_440 sig_type=std_logic lab=o_2}
 N 2540 530 2540 560 {lab=n_0}
 C {devices/lab_pin.sym} 2540 560 0 1 {name=l2540_560 sig_type=std_logic lab=n_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 500 0 0 {name=MGP2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 500 0 0 {name=MGP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2780 500 2750 500 {lab=trigb}
 C {devices/lab_pin.sym} 2750 500 0 0 {name=l2750_500 sig_type=std_logic lab=trigb}
 N 2820 500 2870 500 {lab=vdd}
@@ -408,7 +408,7 @@ N 2820 470 2820 440 {lab=n_0}
 C {devices/lab_pin.sym} 2820 440 0 1 {name=l2820_440 sig_type=std_logic lab=n_0}
 N 2820 530 2820 560 {lab=o_2}
 C {devices/lab_pin.sym} 2820 560 0 1 {name=l2820_560 sig_type=std_logic lab=o_2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 500 0 0 {name=MTPE2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 500 0 0 {name=MTPE2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3060 500 3030 500 {lab=trig}
 C {devices/lab_pin.sym} 3030 500 0 0 {name=l3030_500 sig_type=std_logic lab=trig}
 N 3100 500 3150 500 {lab=vdd}
@@ -418,7 +418,7 @@ C {devices/lab_pin.sym} 3100 440 0 1 {name=l3100_440 sig_type=std_logic lab=vdd}
 N 3100 530 3100 560 {lab=tp_2}
 C {devices/lab_pin.sym} 3100 560 0 1 {name=l3100_560 sig_type=std_logic lab=tp_2}
 N 3100 560 3100 590 {lab=tp_2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3080 620 0 0 {name=MTPD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 620 0 0 {name=MTPD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3060 620 3030 620 {lab=icb_2}
 C {devices/lab_pin.sym} 3030 620 0 0 {name=l3030_620 sig_type=std_logic lab=icb_2}
 N 3100 620 3150 620 {lab=vdd}
@@ -426,7 +426,7 @@ C {devices/lab_pin.sym} 3150 620 0 1 {name=l3150_620 sig_type=std_logic lab=vdd}
 N 3100 650 3100 680 {lab=n_2}
 C {devices/lab_pin.sym} 3100 680 0 1 {name=l3100_680 sig_type=std_logic lab=n_2}
 N 3100 680 3100 710 {lab=n_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 740 0 0 {name=MTND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 740 0 0 {name=MTND2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3060 740 3030 740 {lab=icb_2}
 C {devices/lab_pin.sym} 3030 740 0 0 {name=l3030_740 sig_type=std_logic lab=icb_2}
 N 3100 740 3150 740 {lab=vss}
@@ -434,7 +434,7 @@ C {devices/lab_pin.sym} 3150 740 0 1 {name=l3150_740 sig_type=std_logic lab=vss}
 N 3100 770 3100 800 {lab=tn_2}
 C {devices/lab_pin.sym} 3100 800 0 1 {name=l3100_800 sig_type=std_logic lab=tn_2}
 N 3100 800 3100 830 {lab=tn_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3080 860 0 0 {name=MTNE2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3080 860 0 0 {name=MTNE2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3060 860 3030 860 {lab=trigb}
 C {devices/lab_pin.sym} 3030 860 0 0 {name=l3030_860 sig_type=std_logic lab=trigb}
 N 3100 860 3150 860 {lab=vss}
@@ -442,7 +442,7 @@ C {devices/lab_pin.sym} 3150 860 0 1 {name=l3150_860 sig_type=std_logic lab=vss}
 N 3100 890 3100 920 {lab=vss}
 C {devices/lab_pin.sym} 3100 920 0 1 {name=l3100_920 sig_type=std_logic lab=vss}
 
-T {current dac, unit sources repeated per bit} -100 1000 0 0 0.5 0.5 {}
+T {current dac, unit sources repeated per bit, steered to vr or dump} -100 1000 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MUbase[67:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 1100 -50 1100 {lab=vg}
 C {devices/lab_pin.sym} -50 1100 0 0 {name=lm50_1100 sig_type=std_logic lab=vg}
@@ -450,181 +450,203 @@ N 20 1100 70 1100 {lab=vdd}
 C {devices/lab_pin.sym} 70 1100 0 1 {name=l70_1100 sig_type=std_logic lab=vdd}
 N 20 1070 20 1040 {lab=vdd}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l20_1040 sig_type=std_logic lab=vdd}
-N 20 1130 20 1160 {lab=dac_base}
-C {devices/lab_pin.sym} 20 1160 0 1 {name=l20_1160 sig_type=std_logic lab=dac_base}
-N 20 1160 20 1190 {lab=dac_base}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1220 0 0 {name=MSWbase l=0.13u w=27.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1220 -50 1220 {lab=vss}
-C {devices/lab_pin.sym} -50 1220 0 0 {name=lm50_1220 sig_type=std_logic lab=vss}
-N 20 1220 70 1220 {lab=vdd}
-C {devices/lab_pin.sym} 70 1220 0 1 {name=l70_1220 sig_type=std_logic lab=vdd}
-N 20 1250 20 1280 {lab=vr}
-C {devices/lab_pin.sym} 20 1280 0 1 {name=l20_1280 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 1100 0 0 {name=MU0[0:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 260 1100 230 1100 {lab=vg}
-C {devices/lab_pin.sym} 230 1100 0 0 {name=l230_1100 sig_type=std_logic lab=vg}
-N 300 1100 350 1100 {lab=vdd}
-C {devices/lab_pin.sym} 350 1100 0 1 {name=l350_1100 sig_type=std_logic lab=vdd}
-N 300 1070 300 1040 {lab=vdd}
-C {devices/lab_pin.sym} 300 1040 0 1 {name=l300_1040 sig_type=std_logic lab=vdd}
-N 300 1130 300 1160 {lab=dac_0}
-C {devices/lab_pin.sym} 300 1160 0 1 {name=l300_1160 sig_type=std_logic lab=dac_0}
-N 300 1160 300 1190 {lab=dac_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 1220 0 0 {name=MSW0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 260 1220 230 1220 {lab=codeb_0}
-C {devices/lab_pin.sym} 230 1220 0 0 {name=l230_1220 sig_type=std_logic lab=codeb_0}
-N 300 1220 350 1220 {lab=vdd}
-C {devices/lab_pin.sym} 350 1220 0 1 {name=l350_1220 sig_type=std_logic lab=vdd}
-N 300 1250 300 1280 {lab=vr}
-C {devices/lab_pin.sym} 300 1280 0 1 {name=l300_1280 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1100 0 0 {name=MU1[1:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 20 1130 20 1160 {lab=vr}
+C {devices/lab_pin.sym} 20 1160 0 1 {name=l20_1160 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1100 0 0 {name=MU0[0:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 540 1100 510 1100 {lab=vg}
 C {devices/lab_pin.sym} 510 1100 0 0 {name=l510_1100 sig_type=std_logic lab=vg}
 N 580 1100 630 1100 {lab=vdd}
 C {devices/lab_pin.sym} 630 1100 0 1 {name=l630_1100 sig_type=std_logic lab=vdd}
 N 580 1070 580 1040 {lab=vdd}
 C {devices/lab_pin.sym} 580 1040 0 1 {name=l580_1040 sig_type=std_logic lab=vdd}
-N 580 1130 580 1160 {lab=dac_1}
-C {devices/lab_pin.sym} 580 1160 0 1 {name=l580_1160 sig_type=std_logic lab=dac_1}
-N 580 1160 580 1190 {lab=dac_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1220 0 0 {name=MSW1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 540 1220 510 1220 {lab=codeb_1}
-C {devices/lab_pin.sym} 510 1220 0 0 {name=l510_1220 sig_type=std_logic lab=codeb_1}
+N 580 1130 580 1160 {lab=dac_0}
+C {devices/lab_pin.sym} 580 1160 0 1 {name=l580_1160 sig_type=std_logic lab=dac_0}
+N 580 1160 580 1190 {lab=dac_0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1220 0 0 {name=MSW0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 540 1220 510 1220 {lab=codeb_0}
+C {devices/lab_pin.sym} 510 1220 0 0 {name=l510_1220 sig_type=std_logic lab=codeb_0}
 N 580 1220 630 1220 {lab=vdd}
 C {devices/lab_pin.sym} 630 1220 0 1 {name=l630_1220 sig_type=std_logic lab=vdd}
 N 580 1250 580 1280 {lab=vr}
 C {devices/lab_pin.sym} 580 1280 0 1 {name=l580_1280 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1100 0 0 {name=MU2[3:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 820 1100 790 1100 {lab=vg}
-C {devices/lab_pin.sym} 790 1100 0 0 {name=l790_1100 sig_type=std_logic lab=vg}
-N 860 1100 910 1100 {lab=vdd}
-C {devices/lab_pin.sym} 910 1100 0 1 {name=l910_1100 sig_type=std_logic lab=vdd}
-N 860 1070 860 1040 {lab=vdd}
-C {devices/lab_pin.sym} 860 1040 0 1 {name=l860_1040 sig_type=std_logic lab=vdd}
-N 860 1130 860 1160 {lab=dac_2}
-C {devices/lab_pin.sym} 860 1160 0 1 {name=l860_1160 sig_type=std_logic lab=dac_2}
-N 860 1160 860 1190 {lab=dac_2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1220 0 0 {name=MSW2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 820 1220 790 1220 {lab=codeb_2}
-C {devices/lab_pin.sym} 790 1220 0 0 {name=l790_1220 sig_type=std_logic lab=codeb_2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1220 0 0 {name=MSD0 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 820 1220 790 1220 {lab=code_0}
+C {devices/lab_pin.sym} 790 1220 0 0 {name=l790_1220 sig_type=std_logic lab=code_0}
 N 860 1220 910 1220 {lab=vdd}
 C {devices/lab_pin.sym} 910 1220 0 1 {name=l910_1220 sig_type=std_logic lab=vdd}
-N 860 1250 860 1280 {lab=vr}
-C {devices/lab_pin.sym} 860 1280 0 1 {name=l860_1280 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1100 0 0 {name=MU3[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 860 1190 860 1160 {lab=dac_0}
+C {devices/lab_pin.sym} 860 1160 0 1 {name=l860_1160 sig_type=std_logic lab=dac_0}
+N 860 1250 860 1280 {lab=dump}
+C {devices/lab_pin.sym} 860 1280 0 1 {name=l860_1280 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1100 0 0 {name=MU1[1:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 1100 1070 1100 {lab=vg}
 C {devices/lab_pin.sym} 1070 1100 0 0 {name=l1070_1100 sig_type=std_logic lab=vg}
 N 1140 1100 1190 1100 {lab=vdd}
 C {devices/lab_pin.sym} 1190 1100 0 1 {name=l1190_1100 sig_type=std_logic lab=vdd}
 N 1140 1070 1140 1040 {lab=vdd}
 C {devices/lab_pin.sym} 1140 1040 0 1 {name=l1140_1040 sig_type=std_logic lab=vdd}
-N 1140 1130 1140 1160 {lab=dac_3}
-C {devices/lab_pin.sym} 1140 1160 0 1 {name=l1140_1160 sig_type=std_logic lab=dac_3}
-N 1140 1160 1140 1190 {lab=dac_3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1220 0 0 {name=MSW3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1100 1220 1070 1220 {lab=codeb_3}
-C {devices/lab_pin.sym} 1070 1220 0 0 {name=l1070_1220 sig_type=std_logic lab=codeb_3}
+N 1140 1130 1140 1160 {lab=dac_1}
+C {devices/lab_pin.sym} 1140 1160 0 1 {name=l1140_1160 sig_type=std_logic lab=dac_1}
+N 1140 1160 1140 1190 {lab=dac_1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1220 0 0 {name=MSW1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 1220 1070 1220 {lab=codeb_1}
+C {devices/lab_pin.sym} 1070 1220 0 0 {name=l1070_1220 sig_type=std_logic lab=codeb_1}
 N 1140 1220 1190 1220 {lab=vdd}
 C {devices/lab_pin.sym} 1190 1220 0 1 {name=l1190_1220 sig_type=std_logic lab=vdd}
 N 1140 1250 1140 1280 {lab=vr}
 C {devices/lab_pin.sym} 1140 1280 0 1 {name=l1140_1280 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MU4[15:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1380 1100 1350 1100 {lab=vg}
-C {devices/lab_pin.sym} 1350 1100 0 0 {name=l1350_1100 sig_type=std_logic lab=vg}
-N 1420 1100 1470 1100 {lab=vdd}
-C {devices/lab_pin.sym} 1470 1100 0 1 {name=l1470_1100 sig_type=std_logic lab=vdd}
-N 1420 1070 1420 1040 {lab=vdd}
-C {devices/lab_pin.sym} 1420 1040 0 1 {name=l1420_1040 sig_type=std_logic lab=vdd}
-N 1420 1130 1420 1160 {lab=dac_4}
-C {devices/lab_pin.sym} 1420 1160 0 1 {name=l1420_1160 sig_type=std_logic lab=dac_4}
-N 1420 1160 1420 1190 {lab=dac_4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1220 0 0 {name=MSW4 l=0.13u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1380 1220 1350 1220 {lab=codeb_4}
-C {devices/lab_pin.sym} 1350 1220 0 0 {name=l1350_1220 sig_type=std_logic lab=codeb_4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1220 0 0 {name=MSD1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1380 1220 1350 1220 {lab=code_1}
+C {devices/lab_pin.sym} 1350 1220 0 0 {name=l1350_1220 sig_type=std_logic lab=code_1}
 N 1420 1220 1470 1220 {lab=vdd}
 C {devices/lab_pin.sym} 1470 1220 0 1 {name=l1470_1220 sig_type=std_logic lab=vdd}
-N 1420 1250 1420 1280 {lab=vr}
-C {devices/lab_pin.sym} 1420 1280 0 1 {name=l1420_1280 sig_type=std_logic lab=vr}
-
-T {bias filter and supply decoupling} 1580 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 1680 1100 0 0 {name=RF w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
-N 1680 1070 1680 1040 {lab=vbias}
-C {devices/lab_pin.sym} 1680 1040 0 1 {name=l1680_1040 sig_type=std_logic lab=vbias}
-N 1680 1130 1680 1160 {lab=vg}
-C {devices/lab_pin.sym} 1680 1160 0 1 {name=l1680_1160 sig_type=std_logic lab=vg}
-C {sg13g2_pr/cap_cmim.sym} 1960 1100 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-N 1960 1070 1960 1040 {lab=vg}
-C {devices/lab_pin.sym} 1960 1040 0 1 {name=l1960_1040 sig_type=std_logic lab=vg}
-N 1960 1130 1960 1160 {lab=vdd}
-C {devices/lab_pin.sym} 1960 1160 0 1 {name=l1960_1160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2240 1100 0 0 {name=CD model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
-N 2240 1070 2240 1040 {lab=vr}
-C {devices/lab_pin.sym} 2240 1040 0 1 {name=l2240_1040 sig_type=std_logic lab=vr}
-N 2240 1130 2240 1160 {lab=vss}
-C {devices/lab_pin.sym} 2240 1160 0 1 {name=l2240_1160 sig_type=std_logic lab=vss}
-T {capacitor bank on n_0} -100 1500 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MBU0 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1600 -50 1600 {lab=cc_0}
-C {devices/lab_pin.sym} -50 1600 0 0 {name=lm50_1600 sig_type=std_logic lab=cc_0}
+N 1420 1190 1420 1160 {lab=dac_1}
+C {devices/lab_pin.sym} 1420 1160 0 1 {name=l1420_1160 sig_type=std_logic lab=dac_1}
+N 1420 1250 1420 1280 {lab=dump}
+C {devices/lab_pin.sym} 1420 1280 0 1 {name=l1420_1280 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1100 0 0 {name=MU2[3:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1660 1100 1630 1100 {lab=vg}
+C {devices/lab_pin.sym} 1630 1100 0 0 {name=l1630_1100 sig_type=std_logic lab=vg}
+N 1700 1100 1750 1100 {lab=vdd}
+C {devices/lab_pin.sym} 1750 1100 0 1 {name=l1750_1100 sig_type=std_logic lab=vdd}
+N 1700 1070 1700 1040 {lab=vdd}
+C {devices/lab_pin.sym} 1700 1040 0 1 {name=l1700_1040 sig_type=std_logic lab=vdd}
+N 1700 1130 1700 1160 {lab=dac_2}
+C {devices/lab_pin.sym} 1700 1160 0 1 {name=l1700_1160 sig_type=std_logic lab=dac_2}
+N 1700 1160 1700 1190 {lab=dac_2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1220 0 0 {name=MSW2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1660 1220 1630 1220 {lab=codeb_2}
+C {devices/lab_pin.sym} 1630 1220 0 0 {name=l1630_1220 sig_type=std_logic lab=codeb_2}
+N 1700 1220 1750 1220 {lab=vdd}
+C {devices/lab_pin.sym} 1750 1220 0 1 {name=l1750_1220 sig_type=std_logic lab=vdd}
+N 1700 1250 1700 1280 {lab=vr}
+C {devices/lab_pin.sym} 1700 1280 0 1 {name=l1700_1280 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1220 0 0 {name=MSD2 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1940 1220 1910 1220 {lab=code_2}
+C {devices/lab_pin.sym} 1910 1220 0 0 {name=l1910_1220 sig_type=std_logic lab=code_2}
+N 1980 1220 2030 1220 {lab=vdd}
+C {devices/lab_pin.sym} 2030 1220 0 1 {name=l2030_1220 sig_type=std_logic lab=vdd}
+N 1980 1190 1980 1160 {lab=dac_2}
+C {devices/lab_pin.sym} 1980 1160 0 1 {name=l1980_1160 sig_type=std_logic lab=dac_2}
+N 1980 1250 1980 1280 {lab=dump}
+C {devices/lab_pin.sym} 1980 1280 0 1 {name=l1980_1280 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1100 0 0 {name=MU3[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2220 1100 2190 1100 {lab=vg}
+C {devices/lab_pin.sym} 2190 1100 0 0 {name=l2190_1100 sig_type=std_logic lab=vg}
+N 2260 1100 2310 1100 {lab=vdd}
+C {devices/lab_pin.sym} 2310 1100 0 1 {name=l2310_1100 sig_type=std_logic lab=vdd}
+N 2260 1070 2260 1040 {lab=vdd}
+C {devices/lab_pin.sym} 2260 1040 0 1 {name=l2260_1040 sig_type=std_logic lab=vdd}
+N 2260 1130 2260 1160 {lab=dac_3}
+C {devices/lab_pin.sym} 2260 1160 0 1 {name=l2260_1160 sig_type=std_logic lab=dac_3}
+N 2260 1160 2260 1190 {lab=dac_3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1220 0 0 {name=MSW3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2220 1220 2190 1220 {lab=codeb_3}
+C {devices/lab_pin.sym} 2190 1220 0 0 {name=l2190_1220 sig_type=std_logic lab=codeb_3}
+N 2260 1220 2310 1220 {lab=vdd}
+C {devices/lab_pin.sym} 2310 1220 0 1 {name=l2310_1220 sig_type=std_logic lab=vdd}
+N 2260 1250 2260 1280 {lab=vr}
+C {devices/lab_pin.sym} 2260 1280 0 1 {name=l2260_1280 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1220 0 0 {name=MSD3 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2500 1220 2470 1220 {lab=code_3}
+C {devices/lab_pin.sym} 2470 1220 0 0 {name=l2470_1220 sig_type=std_logic lab=code_3}
+N 2540 1220 2590 1220 {lab=vdd}
+C {devices/lab_pin.sym} 2590 1220 0 1 {name=l2590_1220 sig_type=std_logic lab=vdd}
+N 2540 1190 2540 1160 {lab=dac_3}
+C {devices/lab_pin.sym} 2540 1160 0 1 {name=l2540_1160 sig_type=std_logic lab=dac_3}
+N 2540 1250 2540 1280 {lab=dump}
+C {devices/lab_pin.sym} 2540 1280 0 1 {name=l2540_1280 sig_type=std_logic lab=dump}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MU4[15:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2780 1100 2750 1100 {lab=vg}
+C {devices/lab_pin.sym} 2750 1100 0 0 {name=l2750_1100 sig_type=std_logic lab=vg}
+N 2820 1100 2870 1100 {lab=vdd}
+C {devices/lab_pin.sym} 2870 1100 0 1 {name=l2870_1100 sig_type=std_logic lab=vdd}
+N 2820 1070 2820 1040 {lab=vdd}
+C {devices/lab_pin.sym} 2820 1040 0 1 {name=l2820_1040 sig_type=std_logic lab=vdd}
+N 2820 1130 2820 1160 {lab=dac_4}
+C {devices/lab_pin.sym} 2820 1160 0 1 {name=l2820_1160 sig_type=std_logic lab=dac_4}
+N 2820 1160 2820 1190 {lab=dac_4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1220 0 0 {name=MSW4 l=0.13u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2780 1220 2750 1220 {lab=codeb_4}
+C {devices/lab_pin.sym} 2750 1220 0 0 {name=l2750_1220 sig_type=std_logic lab=codeb_4}
+N 2820 1220 2870 1220 {lab=vdd}
+C {devices/lab_pin.sym} 2870 1220 0 1 {name=l2870_1220 sig_type=std_logic lab=vdd}
+N 2820 1250 2820 1280 {lab=vr}
+C {devices/lab_pin.sym} 2820 1280 0 1 {name=l2820_1280 sig_type=std_logic lab=vr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1220 0 0 {name=MSD4 l=0.13u w=6.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3060 1220 3030 1220 {lab=code_4}
+C {devices/lab_pin.sym} 3030 1220 0 0 {name=l3030_1220 sig_type=std_logic lab=code_4}
+N 3100 1220 3150 1220 {lab=vdd}
+C {devices/lab_pin.sym} 3150 1220 0 1 {name=l3150_1220 sig_type=std_logic lab=vdd}
+N 3100 1190 3100 1160 {lab=dac_4}
+C {devices/lab_pin.sym} 3100 1160 0 1 {name=l3100_1160 sig_type=std_logic lab=dac_4}
+N 3100 1250 3100 1280 {lab=dump}
+C {devices/lab_pin.sym} 3100 1280 0 1 {name=l3100_1280 sig_type=std_logic lab=dump}
+T {dump load} 3260 1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3360 1100 0 0 {name=MDN l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3340 1100 3310 1100 {lab=dump}
+C {devices/lab_pin.sym} 3310 1100 0 0 {name=l3310_1100 sig_type=std_logic lab=dump}
+N 3380 1100 3430 1100 {lab=vss}
+C {devices/lab_pin.sym} 3430 1100 0 1 {name=l3430_1100 sig_type=std_logic lab=vss}
+N 3380 1070 3380 1040 {lab=dump}
+C {devices/lab_pin.sym} 3380 1040 0 1 {name=l3380_1040 sig_type=std_logic lab=dump}
+N 3380 1130 3380 1160 {lab=vss}
+C {devices/lab_pin.sym} 3380 1160 0 1 {name=l3380_1160 sig_type=std_logic lab=vss}
+T {bias filter and supply decoupling} 3540 1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 3640 1070 3640 1040 {lab=vbias}
+C {devices/lab_pin.sym} 3640 1040 0 1 {name=l3640_1040 sig_type=std_logic lab=vbias}
+N 3640 1130 3640 1160 {lab=vg}
+C {devices/lab_pin.sym} 3640 1160 0 1 {name=l3640_1160 sig_type=std_logic lab=vg}
+C {sg13g2_pr/cap_cmim.sym} 3920 1100 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
+N 3920 1070 3920 1040 {lab=vg}
+C {devices/lab_pin.sym} 3920 1040 0 1 {name=l3920_1040 sig_type=std_logic lab=vg}
+N 3920 1130 3920 1160 {lab=vdd}
+C {devices/lab_pin.sym} 3920 1160 0 1 {name=l3920_1160 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 4200 1100 0 0 {name=CD model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
+N 4200 1070 4200 1040 {lab=vr}
+C {devices/lab_pin.sym} 4200 1040 0 1 {name=l4200_1040 sig_type=std_logic lab=vr}
+N 4200 1130 4200 1160 {lab=vss}
+C {devices/lab_pin.sym} 4200 1160 0 1 {name=l4200_1160 sig_type=std_logic lab=vss}
+T {capacitor bank on n_0, off units float on the switch leakage} -100 1500 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MBS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -20 1600 -50 1600 {lab=ccb_0}
+C {devices/lab_pin.sym} -50 1600 0 0 {name=lm50_1600 sig_type=std_logic lab=ccb_0}
 N 20 1600 70 1600 {lab=vdd}
 C {devices/lab_pin.sym} 70 1600 0 1 {name=l70_1600 sig_type=std_logic lab=vdd}
-N 20 1570 20 1540 {lab=vdd}
-C {devices/lab_pin.sym} 20 1540 0 1 {name=l20_1540 sig_type=std_logic lab=vdd}
-N 20 1630 20 1660 {lab=x_0}
-C {devices/lab_pin.sym} 20 1660 0 1 {name=l20_1660 sig_type=std_logic lab=x_0}
-N 20 1660 20 1690 {lab=x_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1720 0 0 {name=MBS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -20 1720 -50 1720 {lab=ccb_0}
-C {devices/lab_pin.sym} -50 1720 0 0 {name=lm50_1720 sig_type=std_logic lab=ccb_0}
-N 20 1720 70 1720 {lab=vdd}
-C {devices/lab_pin.sym} 70 1720 0 1 {name=l70_1720 sig_type=std_logic lab=vdd}
-N 20 1750 20 1780 {lab=avg}
-C {devices/lab_pin.sym} 20 1780 0 1 {name=l20_1780 sig_type=std_logic lab=avg}
-C {sg13g2_pr/cap_cmim.sym} 280 1630 0 0 {name=CB0[0:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 20 1570 20 1540 {lab=x_0}
+C {devices/lab_pin.sym} 20 1540 0 1 {name=l20_1540 sig_type=std_logic lab=x_0}
+N 20 1630 20 1660 {lab=avg}
+C {devices/lab_pin.sym} 20 1660 0 1 {name=l20_1660 sig_type=std_logic lab=avg}
+C {sg13g2_pr/cap_cmim.sym} 280 1630 0 0 {name=CB0[0:0] model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
 N 280 1600 280 1570 {lab=x_0}
 C {devices/lab_pin.sym} 280 1570 0 1 {name=l280_1570 sig_type=std_logic lab=x_0}
 N 280 1660 280 1690 {lab=n_0}
 C {devices/lab_pin.sym} 280 1690 0 1 {name=l280_1690 sig_type=std_logic lab=n_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1600 0 0 {name=MBU1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 540 1600 510 1600 {lab=cc_1}
-C {devices/lab_pin.sym} 510 1600 0 0 {name=l510_1600 sig_type=std_logic lab=cc_1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1600 0 0 {name=MBS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 540 1600 510 1600 {lab=ccb_1}
+C {devices/lab_pin.sym} 510 1600 0 0 {name=l510_1600 sig_type=std_logic lab=ccb_1}
 N 580 1600 630 1600 {lab=vdd}
 C {devices/lab_pin.sym} 630 1600 0 1 {name=l630_1600 sig_type=std_logic lab=vdd}
-N 580 1570 580 1540 {lab=vdd}
-C {devices/lab_pin.sym} 580 1540 0 1 {name=l580_1540 sig_type=std_logic lab=vdd}
-N 580 1630 580 1660 {lab=x_1}
-C {devices/lab_pin.sym} 580 1660 0 1 {name=l580_1660 sig_type=std_logic lab=x_1}
-N 580 1660 580 1690 {lab=x_1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1720 0 0 {name=MBS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 540 1720 510 1720 {lab=ccb_1}
-C {devices/lab_pin.sym} 510 1720 0 0 {name=l510_1720 sig_type=std_logic lab=ccb_1}
-N 580 1720 630 1720 {lab=vdd}
-C {devices/lab_pin.sym} 630 1720 0 1 {name=l630_1720 sig_type=std_logic lab=vdd}
-N 580 1750 580 1780 {lab=avg}
-C {devices/lab_pin.sym} 580 1780 0 1 {name=l580_1780 sig_type=std_logic lab=avg}
-C {sg13g2_pr/cap_cmim.sym} 840 1630 0 0 {name=CB1[1:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 580 1570 580 1540 {lab=x_1}
+C {devices/lab_pin.sym} 580 1540 0 1 {name=l580_1540 sig_type=std_logic lab=x_1}
+N 580 1630 580 1660 {lab=avg}
+C {devices/lab_pin.sym} 580 1660 0 1 {name=l580_1660 sig_type=std_logic lab=avg}
+C {sg13g2_pr/cap_cmim.sym} 840 1630 0 0 {name=CB1[1:0] model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
 N 840 1600 840 1570 {lab=x_1}
 C {devices/lab_pin.sym} 840 1570 0 1 {name=l840_1570 sig_type=std_logic lab=x_1}
 N 840 1660 840 1690 {lab=n_0}
 C {devices/lab_pin.sym} 840 1690 0 1 {name=l840_1690 sig_type=std_logic lab=n_0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1600 0 0 {name=MBU2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1100 1600 1070 1600 {lab=cc_2}
-C {devices/lab_pin.sym} 1070 1600 0 0 {name=l1070_1600 sig_type=std_logic lab=cc_2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1600 0 0 {name=MBS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1100 1600 1070 1600 {lab=ccb_2}
+C {devices/lab_pin.sym} 1070 1600 0 0 {name=l1070_1600 sig_type=std_logic lab=ccb_2}
 N 1140 1600 1190 1600 {lab=vdd}
 C {devices/lab_pin.sym} 1190 1600 0 1 {name=l1190_1600 sig_type=std_logic lab=vdd}
-N 1140 1570 1140 1540 {lab=vdd}
-C {devices/lab_pin.sym} 1140 1540 0 1 {name=l1140_1540 sig_type=std_logic lab=vdd}
-N 1140 1630 1140 1660 {lab=x_2}
-C {devices/lab_pin.sym} 1140 1660 0 1 {name=l1140_1660 sig_type=std_logic lab=x_2}
-N 1140 1660 1140 1690 {lab=x_2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1720 0 0 {name=MBS2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1100 1720 1070 1720 {lab=ccb_2}
-C {devices/lab_pin.sym} 1070 1720 0 0 {name=l1070_1720 sig_type=std_logic lab=ccb_2}
-N 1140 1720 1190 1720 {lab=vdd}
-C {devices/lab_pin.sym} 1190 1720 0 1 {name=l1190_1720 sig_type=std_logic lab=vdd}
-N 1140 1750 1140 1780 {lab=avg}
-C {devices/lab_pin.sym} 1140 1780 0 1 {name=l1140_1780 sig_type=std_logic lab=avg}
-C {sg13g2_pr/cap_cmim.sym} 1400 1630 0 0 {name=CB2[3:0] model=cap_cmim w=2u l=2u m=1 spiceprefix=X}
+N 1140 1570 1140 1540 {lab=x_2}
+C {devices/lab_pin.sym} 1140 1540 0 1 {name=l1140_1540 sig_type=std_logic lab=x_2}
+N 1140 1630 1140 1660 {lab=avg}
+C {devices/lab_pin.sym} 1140 1660 0 1 {name=l1140_1660 sig_type=std_logic lab=avg}
+C {sg13g2_pr/cap_cmim.sym} 1400 1630 0 0 {name=CB2[3:0] model=cap_cmim w=2.3u l=2.3u m=1 spiceprefix=X}
 N 1400 1600 1400 1570 {lab=x_2}
 C {devices/lab_pin.sym} 1400 1570 0 1 {name=l1400_1570 sig_type=std_logic lab=x_2}
 N 1400 1660 1400 1690 {lab=n_0}

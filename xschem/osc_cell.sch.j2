@@ -102,24 +102,35 @@ C {devices/{{ kind }}.sym} {{ -640 if kind == 'ipin' else -760 }} {{ -100 + loop
     mos('nmos', 'MTNE' ~ k, 'tn_' ~ k, 'trigb', 'vss', 'vss', tristate.wn, lmin)]) -}}
 {% endfor %}
 
-{{ title(-100, 1000, 'current dac, unit sources repeated per bit') -}}
+{{ title(-100, 1000, 'current dac, unit sources repeated per bit, steered to vr or dump') -}}
 {% for group in dac_groups %}
-{{ column(loop.index0 * pitch, 1100, [
+{% set x = loop.index0 * 2 * pitch %}
+{% if group.tag == 'base' %}
+{{ column(x, 1100, [
+    mos('pmos', 'MUbase[' ~ (group.units - 1) ~ ':0]', 'vdd', 'vg', 'vr', 'vdd', dac.w_unit, dac.l_unit)]) -}}
+{% else %}
+{{ column(x, 1100, [
     mos('pmos', 'MU' ~ group.tag ~ '[' ~ (group.units - 1) ~ ':0]', 'vdd', 'vg', 'dac_' ~ group.tag, 'vdd', dac.w_unit, dac.l_unit),
-    mos('pmos', 'MSW' ~ group.tag, 'dac_' ~ group.tag, group.gate, 'vr', 'vdd', group.w_switch, dac.l_switch, group.ng_switch)]) -}}
+    mos('pmos', 'MSW' ~ group.tag, 'dac_' ~ group.tag, 'codeb_' ~ group.tag, 'vr', 'vdd', group.w_switch, dac.l_switch, group.ng_switch)]) -}}
+{{ column(x + pitch, 1220, [
+    mos('pmos', 'MSD' ~ group.tag, 'dac_' ~ group.tag, 'code_' ~ group.tag, 'dump', 'vdd', group.w_switch, dac.l_switch, group.ng_switch)]) -}}
+{% endif %}
 {% endfor %}
+{% set x = dac_groups|length * 2 * pitch %}
+{{ title(x - 100, 1000, 'dump load') -}}
+{{ column(x, 1100, [
+    mos('nmos', 'MDN', 'dump', 'dump', 'vss', 'vss', dump.wn, dump.ln, dump.ng)]) -}}
 
-{% set x = dac_groups|length * pitch %}
+{% set x = (dac_groups|length * 2 + 1) * pitch %}
 {{ title(x - 100, 1000, 'bias filter and supply decoupling') -}}
 {{ resistor(x, 1100, 'RF', 'vbias', 'vg', 'vss', filter.r_w, filter.r_l) -}}
 {{ cap(x + pitch, 1100, 'CF', 'vg', 'vdd', filter.c_side) -}}
 {{ cap(x + 2 * pitch, 1100, 'CD', 'vr', 'vss', decap.c_side) -}}
 
-{{ title(-100, 1500, 'capacitor bank on n_0') -}}
+{{ title(-100, 1500, 'capacitor bank on n_0, off units float on the switch leakage') -}}
 {% for group in bank_groups %}
 {% set x = loop.index0 * 2 * pitch %}
 {{ column(x, 1600, [
-    mos('pmos', 'MBU' ~ group.bit, 'vdd', 'cc_' ~ group.bit, 'x_' ~ group.bit, 'vdd', bank.w_pullup, bank.l_pullup),
     mos('pmos', 'MBS' ~ group.bit, 'x_' ~ group.bit, 'ccb_' ~ group.bit, 'avg', 'vdd', group.w_switch, lmin)]) -}}
 {{ cap(x + pitch, 1630, 'CB' ~ group.bit ~ '[' ~ (group.units - 1) ~ ':0]', 'x_' ~ group.bit, 'n_0', bank.c_unit_side) -}}
 {% endfor %}
