@@ -14,6 +14,22 @@ WINDOW_DELAY = 3e-9
 MIN_CROSSINGS = 4
 SETTLE_BAND = 0.01
 
+# recode: trig high for each inference, then low while the code changes
+INFERENCE = 20e-9
+REST = 20e-9
+# each recode run ends at the code of its fresh start
+RECODE_RUNS = {"up": 31, "down": 0}
+FRESH_CODES = (0, 1, 30, 31)
+# a parked ring still carries package ringing of a few mV, which must not pass for oscillation
+MIN_SWING = 0.2
+
+# levels_cell: dump node, inner bank nodes and f(10) at three coupling codes
+LEVEL_COLUMNS = ("time", "v(xdut.n_0)", "v(xdut.vr)", "v(xdut.dump)",
+                 "v(xdut.x_0)", "v(xdut.x_1)", "v(xdut.x_2)", "v(vdd_c)")
+LEVEL_CODES = (0, 10, 20, 31)
+LEVEL_COUPLINGS = (4, 7)
+BANK_BITS = 3
+
 # the stop time comes back rounded to the 9 digits that wrdata prints
 END_TOLERANCE = 1e-6
 
@@ -24,7 +40,7 @@ class MeasureError(Exception):
 
 # parsing
 
-def read_wave(path):
+def read_wave(path, columns=COLUMNS):
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -37,8 +53,8 @@ def read_wave(path):
         raise MeasureError(f"{path}: empty file")
 
     header = tuple(name.lower() for name in lines[0][1].split())
-    if header != COLUMNS:
-        raise MeasureError(f"{path}: header is {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
+    if header != tuple(columns):
+        raise MeasureError(f"{path}: header is {' '.join(header)!r}, expected {' '.join(columns)!r}")
 
     rows = []
     for number, line in lines[1:]:
@@ -46,18 +62,19 @@ def read_wave(path):
             values = [float(field) for field in line.split()]
         except ValueError:
             values = []
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: not a row of {len(COLUMNS)} numbers: {line.strip()!r}")
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a row of {len(columns)} numbers: {line.strip()!r}")
         rows.append(values)
     if len(rows) < 2:
         raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 needed")
 
-    time, ring, vr = np.array(rows).T
+    values = tuple(np.array(rows).T)
+    time = values[0]
     backwards = np.flatnonzero(np.diff(time) <= 0)
     if backwards.size:
         number = lines[backwards[0] + 2][0]
         raise MeasureError(f"{path}:{number}: time does not increase ({time[backwards[0] + 1]:.6e} s)")
-    return time, ring, vr
+    return values
 
 
 # crossings
@@ -147,6 +164,38 @@ def measure_code(path, t_trig):
     return {"freq": freq, "v_park": v_park, "v_run": v_run, "settle": settle}
 
 
+# one inference
+
+def inference_frequency(path, time, ring, t_trig, label):
+    start = t_trig + WINDOW_DELAY
+    stop = t_trig + INFERENCE
+    if time[0] >= t_trig or time[-1] < stop * (1 - END_TOLERANCE):
+        raise MeasureError(
+            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+            f"does not cover the {label} inference, {t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
+
+    window = (time >= start) & (time <= stop)
+    swing = ring[window].max() - ring[window].min()
+    if swing < MIN_SWING:
+        raise MeasureError(
+            f"{path}: {label} inference: no oscillation: v(xdut.n_0) swings {swing * 1e3:.1f} mV between "
+            f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_SWING * 1e3:g} mV needed")
+    level = (ring[window].max() + ring[window].min()) / 2
+    try:
+        return frequency(rising_crossings(time, ring, level), start, stop)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {label} inference: {error}") from None
+
+
+def code_step(folder, low, high, freqs):
+    step = freqs[high] - freqs[low]
+    if step <= 0:
+        raise MeasureError(
+            f"{folder}: frequency does not rise from code {low} ({freqs[low] / 1e9:.6f} GHz) "
+            f"to code {high} ({freqs[high] / 1e9:.6f} GHz), so no error in codes can be given")
+    return step
+
+
 # commands
 
 def fcode_cell(folder, t_trig):
@@ -181,7 +230,93 @@ def fspread(folder, t_trig):
     return {"f10_ghz": result["freq"] / 1e9}
 
 
-COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread}
+def recode(folder, t_trig):
+    folder = Path(folder)
+    fresh = {}
+    for code in FRESH_CODES:
+        path = folder / f"fresh_{code}.txt"
+        time, ring, _ = read_wave(path)
+        fresh[code] = inference_frequency(path, time, ring, t_trig, "fresh")
+    steps = {0: code_step(folder, 0, 1, fresh), 31: code_step(folder, 30, 31, fresh)}
+
+    figures = {f"f_fresh{code}_ghz": fresh[code] / 1e9 for code in FRESH_CODES}
+    figures.update({f"step{code}_mhz": step / 1e6 for code, step in steps.items()})
+
+    errors = []
+    for run, code in RECODE_RUNS.items():
+        path = folder / f"{run}.txt"
+        time, ring, _ = read_wave(path)
+        first = inference_frequency(path, time, ring, t_trig, "first")
+        second = inference_frequency(path, time, ring, t_trig + INFERENCE + REST, "second")
+        error = (second - fresh[code]) / steps[code]
+        errors.append(error)
+        figures.update({
+            f"f_{run}_first_ghz": first / 1e9,
+            f"f_{run}_ghz": second / 1e9,
+            f"error_{run}_codes": error,
+        })
+
+    figures["error_codes"] = max(abs(error) for error in errors)
+    return figures
+
+
+def measure_levels(path, t_trig):
+    time, ring, vr, dump, *inner, vdd = read_wave(path, LEVEL_COLUMNS)
+    start = t_trig + WINDOW_DELAY
+    if time[0] >= t_trig or time[-1] < RUN_END * (1 - END_TOLERANCE):
+        raise MeasureError(
+            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+            f"does not cover {t_trig * 1e9:g} ns to {RUN_END * 1e9:g} ns")
+
+    window = (time >= start) & (time <= RUN_END)
+    swing = ring[window].max() - ring[window].min()
+    if swing < MIN_SWING:
+        raise MeasureError(f"{path}: no oscillation: v(xdut.n_0) swings {swing * 1e3:.1f} mV in the window, "
+                           f"at least {MIN_SWING * 1e3:g} mV needed")
+    level = (ring[window].max() + ring[window].min()) / 2
+    try:
+        freq = frequency(rising_crossings(time, ring, level), start, RUN_END)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+    before = time < t_trig
+    return {
+        "freq": freq,
+        "vr": window_mean(time, vr, start, RUN_END),
+        "dump": window_mean(time, dump, start, RUN_END),
+        "vdd": window_mean(time, vdd, start, RUN_END),
+        "x_park": [node[before][-1] for node in inner],
+        "x_run": [window_mean(time, node, start, RUN_END) for node in inner],
+        "x_peak": max(node[window].max() for node in inner),
+    }
+
+
+def levels_cell(folder, t_trig):
+    folder = Path(folder)
+    runs = {code: measure_levels(folder / f"levels_code_{code}.txt", t_trig) for code in LEVEL_CODES}
+    coupled = {cc: measure_levels(folder / f"levels_cc_{cc}.txt", t_trig) for cc in LEVEL_COUPLINGS}
+
+    figures = {}
+    for code, run in runs.items():
+        figures[f"vr_code{code}"] = run["vr"]
+        figures[f"dump_code{code}"] = run["dump"]
+        figures[f"dump_gap_code{code}"] = run["vr"] - run["dump"]
+    figures["dump_headroom_v"] = min(run["vdd"] - run["dump"] for run in runs.values())
+
+    figures["f10_cc0_ghz"] = runs[10]["freq"] / 1e9
+    for cc, run in coupled.items():
+        figures[f"f10_cc{cc}_ghz"] = run["freq"] / 1e9
+
+    # inner nodes of the off bank units, coupling code 0
+    base = runs[10]
+    for bit in range(BANK_BITS):
+        figures[f"x{bit}_park"] = base["x_park"][bit]
+        figures[f"x{bit}_run"] = base["x_run"][bit]
+    figures["x_peak_over_vdd"] = base["x_peak"] - base["vdd"]
+    return figures
+
+
+COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread, "recode": recode, "levels_cell": levels_cell}
 
 
 def main(argv=None):

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from caslock.measure import (
-    MeasureError, fcode_cell, line_fit, main, measure_code, read_wave, rising_crossings, window_mean)
+    MeasureError, fcode_cell, levels_cell, line_fit, main, measure_code, read_wave, recode, rising_crossings,
+    window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -44,14 +45,14 @@ def time_grid(seed, extra=()):
     return np.unique(np.concatenate((time, [10e-9], extra)))
 
 
-def ring_wave(time, period, stop=None):
-    phase = np.mod(time - FIRST_RISE, period)
+def ring_wave(time, period, stop=None, first_rise=FIRST_RISE):
+    phase = np.mod(time - first_rise, period)
     high = DUTY * period
     wave = np.select(
         [phase < EDGE, phase < high, phase < high + EDGE],
         [phase / EDGE, 1.0, 1.0 - (phase - high) / EDGE],
         0.0)
-    running = time >= FIRST_RISE
+    running = time >= first_rise
     if stop is not None:
         running &= time < stop
     return VDD * np.where(running, wave, 0.0)
@@ -406,3 +407,276 @@ def test_command_needs_trig(tmp_path):
     run = run_command("fspread", "--dir", str(tmp_path), cwd=ROOT)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+# recode
+
+TRIG_FALL = 21e-9
+SECOND_RISE = 41.1e-9
+RECODE_END = 61e-9
+FRESH = {0: 0.500e9, 1: 0.525e9, 30: 0.990e9, 31: 1.000e9}
+
+
+def long_grid(seed, stop):
+    rng = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-12, 15e-12, int(stop / 5e-12)))))
+    return np.append(time[time < stop], stop)
+
+
+def write_fresh(path, freq, seed):
+    time = long_grid(seed, TRIG_FALL)
+    return write_wave(path, time, ring_wave(time, 1 / freq), np.full_like(time, 0.8))
+
+
+# a frequency of None leaves that inference parked low
+def write_recode(path, first, second, seed, second_ring=None):
+    time = long_grid(seed, RECODE_END)
+    ring = np.zeros_like(time)
+    if first is not None:
+        ring += ring_wave(time, 1 / first, stop=TRIG_FALL)
+    if second is not None:
+        ring += ring_wave(time, 1 / second, first_rise=SECOND_RISE)
+    if second_ring is not None:
+        ring += np.where(time > TRIG_FALL, second_ring(time), 0.0)
+    return write_wave(path, time, ring, np.full_like(time, 0.8))
+
+
+def write_recode_set(folder, up, down, fresh=None, up_first=FRESH[0], down_first=FRESH[31]):
+    for seed, (code, freq) in enumerate({**FRESH, **(fresh or {})}.items()):
+        write_fresh(folder / f"fresh_{code}.txt", freq, seed=20 + seed)
+    write_recode(folder / "up.txt", up_first, up, seed=30)
+    write_recode(folder / "down.txt", down_first, down, seed=31)
+    return folder
+
+
+def test_recode_hand_calculation(tmp_path):
+    # up: (1.002 - 1.000) GHz / (1.000 - 0.990) GHz per code = +0.2 codes
+    # down: (0.497 - 0.500) GHz / (0.525 - 0.500) GHz per code = -0.12 codes
+    result = recode(write_recode_set(tmp_path, up=1.002e9, down=0.497e9), T_TRIG)
+    assert result["f_fresh31_ghz"] == pytest.approx(1.000, rel=1e-9)
+    assert result["f_fresh0_ghz"] == pytest.approx(0.500, rel=1e-9)
+    assert result["step31_mhz"] == pytest.approx(10.0, rel=1e-6)
+    assert result["step0_mhz"] == pytest.approx(25.0, rel=1e-6)
+    assert result["f_up_first_ghz"] == pytest.approx(0.500, rel=1e-9)
+    assert result["f_up_ghz"] == pytest.approx(1.002, rel=1e-9)
+    assert result["f_down_first_ghz"] == pytest.approx(1.000, rel=1e-9)
+    assert result["f_down_ghz"] == pytest.approx(0.497, rel=1e-9)
+    assert result["error_up_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert result["error_down_codes"] == pytest.approx(-0.12, abs=1e-6)
+    assert result["error_codes"] == pytest.approx(0.2, abs=1e-6)
+
+
+@pytest.mark.parametrize("error", [0.101, 0.099])
+def test_recode_limit_edge(tmp_path, error):
+    # 10 MHz a code at the top, so the second inference sits error * 10 MHz above fresh 31
+    folder = write_recode_set(tmp_path, up=FRESH[31] + error * 10e6, down=FRESH[0])
+    result = recode(folder, T_TRIG)
+    assert result["error_down_codes"] == pytest.approx(0.0, abs=1e-6)
+    assert result["error_codes"] == pytest.approx(error, abs=1e-6)
+    assert (result["error_codes"] > 0.1) == (error > 0.1)
+
+
+@pytest.mark.parametrize("up_error, down_error", [
+    (0.3, -0.2),
+    (0.2, -0.3),
+    (-0.3, 0.2),
+    (-0.2, 0.3),
+    (-0.3, -0.2),
+])
+def test_recode_worse_error(tmp_path, up_error, down_error):
+    folder = write_recode_set(
+        tmp_path, up=FRESH[31] + up_error * 10e6, down=FRESH[0] + down_error * 25e6)
+    result = recode(folder, T_TRIG)
+    assert result["error_up_codes"] == pytest.approx(up_error, abs=1e-6)
+    assert result["error_down_codes"] == pytest.approx(down_error, abs=1e-6)
+    assert result["error_codes"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_recode_window_skips_restart(tmp_path):
+    # the second inference runs at 0.6 GHz until 44 ns and at 1.002 GHz from 44.1 ns,
+    # so only the steady part falls in the 44 ns to 61 ns window
+    folder = write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    time = long_grid(30, RECODE_END)
+    ring = (ring_wave(time, 1 / FRESH[0], stop=TRIG_FALL)
+            + ring_wave(time, 1 / 0.6e9, stop=44e-9, first_rise=SECOND_RISE)
+            + ring_wave(time, 1 / 1.002e9, first_rise=44.1e-9))
+    write_wave(folder / "up.txt", time, ring, np.full_like(time, 0.8))
+    result = recode(folder, T_TRIG)
+    assert result["f_up_ghz"] == pytest.approx(1.002, rel=1e-9)
+    assert result["error_up_codes"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_recode_command_from_signoff_dir(tmp_path):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    run = run_command("recode", "--trig-ns", "1", cwd=ROOT, env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    printed = figures(run.stdout)
+    assert list(printed) == [
+        "f_fresh0_ghz", "f_fresh1_ghz", "f_fresh30_ghz", "f_fresh31_ghz", "step0_mhz", "step31_mhz",
+        "f_up_first_ghz", "f_up_ghz", "error_up_codes",
+        "f_down_first_ghz", "f_down_ghz", "error_down_codes", "error_codes"]
+    assert printed["error_up_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert printed["error_down_codes"] == pytest.approx(-0.12, abs=1e-6)
+    assert printed["error_codes"] == pytest.approx(0.2, abs=1e-6)
+
+
+def package_ringing(time):
+    return 0.005 * np.sin(2 * np.pi * 225e6 * time)
+
+
+@pytest.mark.parametrize("second_ring", [None, package_ringing])
+def test_recode_never_restarts(tmp_path, capsys, second_ring):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    write_recode(tmp_path / "up.txt", FRESH[0], None, seed=30, second_ring=second_ring)
+    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "up.txt: second inference: no oscillation" in captured.err
+
+
+def test_recode_dead_first_inference(tmp_path, capsys):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9, down_first=None)
+    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "down.txt: first inference: no oscillation" in captured.err
+
+
+def test_recode_missing_file(tmp_path, capsys):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    (tmp_path / "fresh_30.txt").unlink()
+    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "fresh_30.txt: cannot read" in captured.err
+
+
+def test_recode_garbled_file(tmp_path, capsys):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    shutil.copy(CASES / "measure_garbled_row.txt", tmp_path / "up.txt")
+    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "up.txt:4: not a row" in captured.err
+
+
+def test_recode_run_cut_short(tmp_path, capsys):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    time, ring, vr = read_wave(tmp_path / "down.txt")
+    kept = time <= 50e-9
+    write_wave(tmp_path / "down.txt", time[kept], ring[kept], vr[kept])
+    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "down.txt: data from 0.000 ns to 49.99" in captured.err
+    assert "does not cover the second inference, 41 ns to 61 ns" in captured.err
+
+
+def test_recode_flat_top_step(tmp_path, capsys):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9, fresh={30: FRESH[31]})
+    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "frequency does not rise from code 30" in captured.err
+
+
+# levels_cell
+
+LEVEL_HEADER = " ".join(["time", "v(xdut.n_0)", "v(xdut.vr)", "v(xdut.dump)",
+                         "v(xdut.x_0)", "v(xdut.x_1)", "v(xdut.x_2)", "v(vdd_c)"])
+
+
+def write_levels(path, freq, vr, dump, x_park=1.1, x_run=0.35, vdd=VDD, seed=0, ring=True):
+    time = time_grid(seed)
+    wave = ring_wave(time, 1 / freq) if ring else np.zeros_like(time)
+    # the inner nodes follow n_0 around their running level once trig has risen
+    inner = np.where(time < T_TRIG, x_park, x_run + (wave - wave.mean()) * 0.5)
+    columns = [time, wave, np.full_like(time, vr), np.full_like(time, dump), inner, inner, inner,
+               np.full_like(time, vdd)]
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join([LEVEL_HEADER, *rows]) + "\n")
+    return path
+
+
+def write_level_set(folder, dump=None, freq=None):
+    dump = dump or {}
+    freq = freq or {}
+    for code in (0, 10, 20, 31):
+        write_levels(folder / f"levels_code_{code}.txt", freq.get(code, 1.2e9), 0.80 + 0.002 * code,
+                     dump.get(code, 0.70 - 0.01 * code), seed=code)
+    for coupling in (4, 7):
+        write_levels(folder / f"levels_cc_{coupling}.txt", freq.get(f"cc{coupling}", 1.1e9), 0.82, 0.6,
+                     seed=40 + coupling)
+
+
+def test_levels_hand_calculation(tmp_path):
+    write_level_set(tmp_path, freq={10: 1.25e9, "cc4": 1.05e9, "cc7": 0.95e9})
+    figures = levels_cell(tmp_path, T_TRIG)
+    # code 20: vr 0.84 V, dump 0.50 V, so the dump sits 0.34 V below vr
+    assert figures["vr_code20"] == pytest.approx(0.84, abs=1e-9)
+    assert figures["dump_gap_code20"] == pytest.approx(0.34, abs=1e-9)
+    assert figures["f10_cc0_ghz"] == pytest.approx(1.25, rel=1e-3)
+    assert figures["f10_cc4_ghz"] == pytest.approx(1.05, rel=1e-3)
+    assert figures["f10_cc7_ghz"] == pytest.approx(0.95, rel=1e-3)
+    assert figures["x1_park"] == pytest.approx(1.1)
+    assert figures["x1_run"] == pytest.approx(0.35, abs=0.02)
+
+
+@pytest.mark.parametrize("dump, code, headroom", [
+    ({0: 0.95, 20: 0.90}, 0, 0.25),
+    ({0: 0.90, 20: 0.95}, 20, 0.25),
+])
+def test_levels_headroom_takes_the_highest_dump(tmp_path, dump, code, headroom):
+    write_level_set(tmp_path, dump=dump)
+    figures = levels_cell(tmp_path, T_TRIG)
+    assert figures["dump_headroom_v"] == pytest.approx(headroom, abs=1e-9)
+    assert figures[f"dump_code{code}"] == pytest.approx(0.95, abs=1e-9)
+
+
+@pytest.mark.parametrize("dump, headroom", [(0.999, 0.201), (1.001, 0.199)])
+def test_levels_headroom_edge(tmp_path, dump, headroom):
+    # the DAC budget leaves 0.2 V for a unit and its switch
+    write_level_set(tmp_path, dump={0: dump})
+    assert levels_cell(tmp_path, T_TRIG)["dump_headroom_v"] == pytest.approx(headroom, abs=1e-9)
+
+
+def test_levels_missing_coupling_run(tmp_path):
+    write_level_set(tmp_path)
+    (tmp_path / "levels_cc_7.txt").unlink()
+    with pytest.raises(MeasureError, match="levels_cc_7.txt: cannot read"):
+        levels_cell(tmp_path, T_TRIG)
+
+
+def test_levels_wrong_columns(tmp_path):
+    write_level_set(tmp_path)
+    shutil.copy(CASES / "measure_garbled_row.txt", tmp_path / "levels_code_20.txt")
+    with pytest.raises(MeasureError, match="levels_code_20.txt: header is"):
+        levels_cell(tmp_path, T_TRIG)
+
+
+def test_levels_garbled_row(tmp_path):
+    write_level_set(tmp_path)
+    path = tmp_path / "levels_code_0.txt"
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match=r"levels_code_0.txt:\d+: not a row of 8 numbers"):
+        levels_cell(tmp_path, T_TRIG)
+
+
+def test_levels_dead_ring(tmp_path):
+    write_level_set(tmp_path)
+    write_levels(tmp_path / "levels_cc_4.txt", 1.1e9, 0.82, 0.6, ring=False)
+    with pytest.raises(MeasureError, match="levels_cc_4.txt: no oscillation"):
+        levels_cell(tmp_path, T_TRIG)
+
+
+def test_levels_command(tmp_path):
+    write_level_set(tmp_path)
+    run = subprocess.run([sys.executable, "-m", "caslock.measure", "levels_cell", "--trig-ns", "1"],
+                         cwd=ROOT, capture_output=True, text=True, env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
+    assert run.returncode == 0, run.stderr
+    names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
+    assert names[:3] == ["vr_code0", "dump_code0", "dump_gap_code0"]
+    assert "dump_headroom_v" in names and "f10_cc7_ghz" in names and "x_peak_over_vdd" in names

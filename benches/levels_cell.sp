@@ -1,0 +1,64 @@
+* levels_cell: dump node against vr, inner nodes of the off bank units, and f(10) at three coupling codes
+* the same testbench as fcode_cell; each run starts from the operating point with trig low,
+* trig rises at 1 ns and the ring runs to 10 ns
+
+.param iref = 14.4u
+.param code = 10
+.param coupling = 0
+* package: 1 nF on the board, then 0.2 ohm and 0.5 nH of bond wire to the cell's vdd
+Vsup vboard 0 {vdd}
+Cboard vboard 0 1n
+Rpkg vboard vpkg 0.2
+Lpkg vpkg vdd_c 0.5n
+* shared bias line: a diode of 8 DAC units carries iref; the bias line has its own wire
+Iref vbias_d 0 {iref}
+Xbd0 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd1 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd2 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd3 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd4 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd5 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd6 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Xbd7 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+Rbias vbias_d vbias 100
+* averager stand-in: 20 kohm to 1.1 V with 0.4 pF
+Vavg vavg_ref 0 1.1
+Ravg vavg_ref avg 20k
+Cavg avg 0 0.4p
+* controls: trig rises at 1 ns; code, coupling and ic bits from ideal sources
+Vtrig trig 0 pwl(0 0 1n 0 1.02n {vdd})
+Vc0 code_0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vc1 code_1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vc2 code_2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vc3 code_3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vc4 code_4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Vic0 ic_0 0 {vdd}
+Vic1 ic_1 0 0
+Vic2 ic_2 0 {vdd}
+Vcc0 cc_0 0 {vdd*(floor(coupling/1)-2*floor(coupling/2))}
+Vcc1 cc_1 0 {vdd*(floor(coupling/2)-2*floor(coupling/4))}
+Vcc2 cc_2 0 {vdd*(floor(coupling/4)-2*floor(coupling/8))}
+
+Xdut vdd_c 0 vbias avg trig code_0 code_1 code_2 code_3 code_4 ic_0 ic_1 ic_2 cc_0 cc_1 cc_2 osc_cell
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam coupling = 0
+foreach k 0 10 20 31
+  alterparam code = $k
+  reset
+  tran 2p 10n
+  wrdata levels_code_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xdut.dump) v(xdut.x_0) v(xdut.x_1) v(xdut.x_2) v(vdd_c)
+  destroy all
+end
+alterparam code = 10
+foreach k 4 7
+  alterparam coupling = $k
+  reset
+  tran 2p 10n
+  wrdata levels_cc_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xdut.dump) v(xdut.x_0) v(xdut.x_1) v(xdut.x_2) v(vdd_c)
+  destroy all
+end
+.endc
+.end
