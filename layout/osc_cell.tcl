@@ -33,23 +33,23 @@ foreach pair $inverters {
 set ring_row [list [list ring RING {vr vr vss vss vdd vdd trig trig trigb trigb \
     icb_0 icb_0 icb_1 icb_1 icb_2 icb_2 n_0 n_0}]]
 
-# parking load
+# parking and dump loads
 set vr_row [list [list pmos MPS $sizes(parking.w_switch) $lmin 1 {s vr g trig d pk}]]
-lappend logic_nmos [list nmos MPN $sizes(parking.wn) $sizes(parking.ln) 1 {d pk g pk s vss}]
+lappend logic_nmos [list nmos MPN $sizes(parking.wn) $sizes(parking.ln) 1 {d pk g pk s vss}] \
+    [list nmos MDN $sizes(dump.wn) $sizes(dump.ln) $sizes(dump.ng) {s vss g dump d dump}]
 
-# bank switches and pull-ups
+# bank switches
 set pmos_row {}
 foreach group $bank_groups {
     lassign $group bit units w_switch
-    lappend pmos_row [list pmos MBU$bit $sizes(bank.w_pullup) $sizes(bank.l_pullup) 1 [list s vdd g cc_$bit d x_$bit]] \
-        [list pmos MBS$bit $w_switch $lmin 1 [list s x_$bit g ccb_$bit d avg]]
+    lappend pmos_row [list pmos MBS$bit $w_switch $lmin 1 [list s x_$bit g ccb_$bit d avg]]
 }
 
 # dac: the units of every group are spread evenly through the array, so that a gradient
 # moves each group's current by the same fraction
 set order {}
 foreach group $dac_groups {
-    lassign $group tag units gate w_switch fingers
+    lassign $group tag units w_switch fingers
     for {set unit 0} {$unit < $units} {incr unit} {
         lappend order [list [expr {($unit + 0.5) / $units}] $tag $unit]
     }
@@ -60,17 +60,28 @@ set dac_row_lists {}
 set row {}
 foreach entry [lsort -real -index 0 $order] {
     lassign $entry position tag unit
-    lappend row [list pmos MU${tag}_$unit $sizes(dac.w_unit) $sizes(dac.l_unit) 1 [list s vdd g vg d dac_$tag]]
+    set drain [expr {$tag eq "base" ? "vr" : "dac_$tag"}]
+    lappend row [list pmos MU${tag}_$unit $sizes(dac.w_unit) $sizes(dac.l_unit) 1 [list s vdd g vg d $drain]]
     if {[llength $row] == $per_row} {
         lappend dac_row_lists $row
         set row {}
     }
 }
 if {[llength $row]} {lappend dac_row_lists $row}
+# steering pairs, side by side with their dac_<tag> strips next to each other; an odd
+# finger count puts vr on the source strip of MSW, which LVS accepts since it permutes
+# source and drain
 set switches {}
 foreach group $dac_groups {
-    lassign $group tag units gate w_switch fingers
-    lappend switches [list pmos MSW$tag $w_switch $sizes(dac.l_switch) $fingers [list s dac_$tag g $gate d vr]]
+    lassign $group tag units w_switch fingers
+    if {$tag eq "base"} continue
+    if {$fingers % 2} {
+        set steer [list s vr g codeb_$tag d dac_$tag]
+    } else {
+        set steer [list s dac_$tag g codeb_$tag d vr]
+    }
+    lappend switches [list pmos MSW$tag $w_switch $sizes(dac.l_switch) $fingers $steer] \
+        [list pmos MSD$tag $w_switch $sizes(dac.l_switch) $fingers [list s dac_$tag g code_$tag d dump]]
 }
 
 # coupling bank above the ring, then decoupling and filter
