@@ -188,6 +188,6 @@ XCB2[2] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
 XCB2[1] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
 XCB2[0] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
 XMPS pk trig vr vr sg13_lv_pmos w=8u l=0.13u ng=1 m=1
-XMPN pk pk vss vss sg13_lv_nmos w=2u l=0.35u ng=1 m=1
+XMPN pk pk vss vss sg13_lv_nmos w=1.65u l=0.35u ng=1 m=1
 .ends
 .end

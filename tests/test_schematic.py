@@ -185,7 +185,7 @@ def test_dump_sizes(devices, sizes):
 
 def test_parking_sizes(devices, sizes):
     assert devices["MPN"]["l"] == schematic.micron(sizes["parking"]["ln"]) == "0.35u"
-    assert devices["MPN"]["w"] == "2u"
+    assert devices["MPN"]["w"] == "1.65u"
     assert devices["MPS"]["w"] == "8u"
 
 

@@ -663,7 +663,7 @@ C {devices/lab_pin.sym} 1700 1540 0 1 {name=l1700_1540 sig_type=std_logic lab=vr
 N 1700 1630 1700 1660 {lab=pk}
 C {devices/lab_pin.sym} 1700 1660 0 1 {name=l1700_1660 sig_type=std_logic lab=pk}
 N 1700 1660 1700 1690 {lab=pk}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1720 0 0 {name=MPN l=0.35u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1720 0 0 {name=MPN l=0.35u w=1.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1660 1720 1630 1720 {lab=pk}
 C {devices/lab_pin.sym} 1630 1720 0 0 {name=l1630_1720 sig_type=std_logic lab=pk}
 N 1700 1720 1750 1720 {lab=vss}
