@@ -23,11 +23,11 @@ Findings of the review
      - The averager sits about 0.1 V below VDD, where an on NMOS switch measures gigaohms at every
        corner. Every coupling code then acts as code 0.
      - Blocks ``lock_time`` and ``dom_r2``, and the ``bank_switch_open`` fault can never be caught.
-     - PMOS switches on the averager side, off inner nodes pulled to VDD, and the switch resistance
-       in the coupling model.
+     - PMOS switches on the averager side and the switch resistance in the coupling model. The
+       off inner nodes were first pulled to VDD and now float (finding 12).
      - A one-cell schematic transient with the bank at code 4 against code 0, and the
        ``lockrange`` bench.
-     - The PMOS switches and the weak PMOS pull-ups are in ``osc_cell``. A one-cell schematic
+     - The PMOS switches are in ``osc_cell``, first with weak PMOS pull-ups. A one-cell schematic
        transient at tt and code 10 (the ``fcode_cell`` testbench with ``cc_2`` high, outside CI)
        put 49.5 mV peak to peak on ``avg`` with 0.4 pF there, against 0.4 mV at code 0. The hand
        value is 24 fF / 424 fF times the 0.775 V swing of ``n_0``, or 44 mV. The ``lockrange``
@@ -168,7 +168,89 @@ Second review of the plan
        near 70 ns, longer than the estimate because the gates of the 99 DAC units add to the
        filter capacitor. The fix at the cause (steering the unit currents instead of switching
        them, or a specified minimum time of some 0.3 us) goes with the bias-filter sizing, and
-       the second-inference run with the ``dom`` bench. Both are on the pending list.
+       the second-inference run with the ``dom`` bench. Both are on the pending list. The plan now
+       gives ``t_su`` and ``t_rest`` of 20 ns, the DAC steers its units (finding 13), and the
+       ``recode`` bench runs the second inference on one cell (finding 14).
+
+Second round of the plan's review
+---------------------------------
+
+The plan's review was repeated on the timing between inferences, the parking load, the fixed loads
+of the ring and the lock criterion (Design review of the architecture, section Second round). Its
+findings 12 to 17 are held here. The figures of the cell come from ``signoff run
+signoff/array.toml`` on the extracted ``osc_cell`` (benches ``levels_cell`` and ``recode``) and
+are listed in the osc_cell document, section Steering DAC and floating bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 12\. The off bank units dilute the coupling.
+     - With the inner nodes of the off units tied to VDD, ``n_0`` carries all seven units at every
+       coupling code, so code 4 gives K/w0 near 0.055, and no ``C_unit`` meets K/w0 of 0.08,
+       f(10) of 1.3 GHz at ss and the ``vr`` ceiling together.
+     - Blocks ``lock_time``.
+     - The pull-ups are removed, so an off unit floats on its switch's leakage and adds only its
+       parasitic to ``n_0``. The loop gates are 2 um wide (were 3 um) and the ``ic`` drivers
+       0.15 um (were 0.3 and 0.5 um). ``C_unit`` is a 2.3 um cap_cmim (about 8 fF).
+     - ``levels_cell`` prints f(10) at coupling codes 0, 4 and 7 and the levels of the inner
+       nodes. ``caslock size`` on the joint targets, the ``lockrange`` bench and the ``lock``
+       bench follow.
+     - The cell change is built and in CI. The joint sizing, ``lockrange`` and ``lock`` are not
+       built yet and are on the pending list (``unbuilt:caslock:coupling_sizing``,
+       ``array:spec:lockrange_prediction``, ``array:spec:lock_time``).
+   * - 13\. The parked DAC current makes an inference cost more than 300 pJ.
+     - While ``trig`` is low the DAC feeds the parking load, so a cycle with 100 ns of ``t_su``
+       costs about 520 pJ.
+     - The energy of the part in use exceeds the specification's figure.
+     - A current-steering DAC, so that ``t_su`` can drop to 20 ns, and the project's own row for
+       the energy of a whole cycle at the shortest cycle (300 pJ at tt).
+     - The ``recode`` bench, and the whole-cycle energy of the ``dom`` bench.
+     - The steering DAC and ``recode`` are built and in CI. The energy row comes with the ``dom``
+       bench and is written into the reason of ``array:spec:energy`` on the pending list.
+   * - 14\. The ``t_su`` budget used too small a kick.
+     - A code step moves the drains of the switched units and kicks the filtered DAC gate, which
+       settles with the filter against the gates of all 99 units.
+     - Degrades the second inference.
+     - The steering DAC of finding 13. caslock's filter model counts the unit gates and predicts
+       ``t_su`` from the kick of one unit.
+     - The ``recode`` bench against caslock's ``t_su`` prediction.
+     - Open, and listed. ``recode`` runs in CI as a stretch row (see the osc_cell document for
+       its figures). The steering removes the triode step, but the drains of every unit still
+       move with ``vr`` and with the distance from ``vr`` to the dump node, and the present
+       filter settles too slowly for 0.1 code at 20 ns. The filter sizing and the ``t_su``
+       prediction are on the pending list (``unbuilt:caslock:bias_filter_sizing``).
+   * - 15\. The averager is not reset within ``t_rest``.
+     - Through 20 kOhm with 8 ns, about 12 mV of a 0.15 V step remain after 20 ns, against a DOM
+       span near 40 mV.
+     - Degrades ``dom_r2`` for a case that follows another.
+     - A PMOS switch joins the averager to the detector's bias node while ``trig`` is low.
+     - A second-inference pair in the ``dom`` bench.
+     - Not built yet, on the pending list (``array:spec:dom_r2``).
+   * - 16\. The load on ``n_0`` skews the six starting phases.
+     - With about 80 fF on ``n_0`` and 38 fF on the other nodes, the states sit near 0, 92, 136,
+       180, 272 and 316 degrees, and four of six placements put a 4-ring cluster 22 degrees from
+       the antiphase axis.
+     - Degrades ``lock_time`` and ``lock_model``.
+     - caslock and the phase model map each ``ic`` state to its measured phase, and the placement
+       is chosen on the mapped phases.
+     - The Kuramoto pattern test on mapped phases.
+     - Not built yet, on the pending list (``unbuilt:model:kuramoto``). The floating bank lowers
+       the load on ``n_0``, so the mapped phases must be measured on the present cell.
+   * - 17\. The order-parameter floor of 0.9 can reject a locked mismatch sample.
+     - A worst ring at 60 degrees among 26 Gaussian detunings gives a locked r of 0.89 to 0.91.
+     - Degrades ``lock_time_mismatch``.
+     - For each mismatch sample the floor is the phase model's locked r for that sample less
+       0.05, where that is lower than 0.9, and every lock run prints r at its end.
+     - Unit tests of the lock measurement on a locked sample with r of 0.89 and on a dead bank
+       with r of 0.07.
+     - Not built yet, on the pending list (``array:spec:lock_time_mismatch``).
 
 Found in the layout
 -------------------

@@ -17,14 +17,19 @@ the parking load, an NMOS diode, to ``vr``, so the DAC current flows through the
 sits near the level that the running ring will draw. When ``trig`` rises, the gates close the
 loop, the drivers and the parking load let go, and the ring starts from the forced phase.
 
-The DAC current is ``(N0 + code) * I_unit`` with ``N0`` = 68 and ``code`` = 0 to 31. Each bit
-switches its own group of unit sources onto ``vr`` through a PMOS switch, and the base group is
-always on. Codes 0 to 20 carry the encoding.
+The DAC current into the ring is ``(N0 + code) * I_unit`` with ``N0`` = 68 and ``code`` = 0 to 31.
+The base group of ``N0`` units feeds ``vr`` directly. Each binary group of 1, 2, 4, 8 and 16 units
+is steered by a pair of PMOS switches, to ``vr`` when its code bit is high and to the dump node
+``dump`` when it is low. The ``vr`` switch takes the bit from the cell's own inverter and the dump
+switch takes the bit itself. Every unit therefore conducts and stays in saturation at every code,
+so a code change moves a unit's drain only between ``vr`` and ``dump`` instead of dropping it into
+triode. ``dump`` is held by a diode-connected NMOS. Codes 0 to 20 carry the encoding.
 
 The coupling bank joins ring node ``n_0`` to ``avg`` through cap_cmim groups of 1, 2 and 4 units.
 Each group has a PMOS switch on the ``avg`` side, on when its ``cc`` bit is high. An off group's
-inner node is pulled to VDD by a long, narrow PMOS, so that no node is left joined only by
-capacitors. Note that the bank capacitance stays on ``n_0`` at every coupling code.
+inner node (``x_0`` to ``x_2``) has no other connection, so it floats at the ring frequency and
+its DC level is set by the leakage of the off switch and its junction. An off group then adds
+only its parasitic capacitance to ``n_0``, and the load of ``n_0`` changes with the coupling code.
 
 Ports
 -----
@@ -74,16 +79,19 @@ Sizes
      - 6 / 0.13 in 2 fingers each
    * - loop gate
      - NMOS and PMOS transmission gate
-     - 3 / 0.13 each
+     - 2 / 0.13 each
    * - tri-state driver
      - two NMOS, two PMOS in series
-     - 0.3 and 0.5 / 0.13
+     - 0.15 / 0.13
    * - DAC unit
      - PMOS, 68 + 31 repeated devices
      - 3 / 1
-   * - DAC switch
-     - PMOS per group
+   * - DAC switches
+     - two PMOS per binary group, to ``vr`` and to ``dump``
      - 0.4 per unit / 0.13
+   * - dump load
+     - NMOS diode
+     - 1 / 0.5
    * - bias filter
      - rppd, cap_cmim to VDD
      - 0.5 by 25, 26 by 26
@@ -92,13 +100,13 @@ Sizes
      - 17 by 17
    * - coupling unit
      - cap_cmim, 7 repeated
-     - 2 by 2
-   * - bank switch, pull-up
+     - 2.3 by 2.3
+   * - bank switch
      - PMOS
-     - 1 per unit / 0.13, 0.15 / 1
+     - 1 per unit / 0.13
    * - parking
      - PMOS switch (bulk ``vr``), NMOS diode
-     - 8 / 0.13, 2 / 0.35
+     - 8 / 0.13, 1.65 / 0.35
 
 Hand calculation
 ----------------
@@ -116,11 +124,28 @@ relative slope at code 10 is then 0.78 / (N0 + 10) per code, and 1% a code gives
 across its switch, which leaves a ceiling of 0.88 V for ``vr``. The ring inverters are 6 um wide
 to keep ``vr`` low on 140 uA.
 
-*Frequency.* The ring model is f = I / (k C vr). At tt and code 10 the schematic run gives
-1.27 GHz at about 0.80 V, so the charge moved per cycle is 140 uA / 1.27 GHz = 110 fC and the
-switched capacitance per cycle 138 fF. The seven coupling units alone put 7 x 6 fF = 42 fF on
-``n_0``, and each stage carries its transmission gate, so the ring is slower than the plan's
-1.5 GHz.
+*Frequency.* The ring model is f = I / (k C vr). At tt and code 10 the first schematic, with the
+bank tied to VDD, gave 1.27 GHz at about 0.80 V, so the charge moved per cycle was 140 uA /
+1.27 GHz = 110 fC and the switched capacitance per cycle 138 fF. The seven coupling units put
+7 x 6 fF = 42 fF on ``n_0`` at every coupling code, and each stage carried a 3 um transmission
+gate, so the ring was slower than the plan's 1.5 GHz. Floating the off units and narrowing the
+gates and drivers removes most of that load.
+
+*Loop gates and drivers.* The loop gate sits in series with every stage, so its on-resistance
+delays the next stage's input. In schematic runs at tt and code 10 with the tri-state drivers at
+0.15 um, loop gates of 1, 1.5, 2 and 3 um gave f(10) of 1.33, 1.39, 1.38 and 1.30 GHz, with
+``vr`` of 0.93, 0.87, 0.83 and 0.80 V. Below 2 um the gate's resistance costs more than its
+capacitance saves, and ``vr`` climbs toward the ceiling, so the gates are 2 um. The tri-state
+drivers only force a stopped ring while ``trig`` is low, which takes a few nanoseconds at the
+minimum width of 0.15 um.
+
+*Dump load.* The dump node carries the units of the groups that are off, from 31 units (56 uA) at
+code 0 to none at code 31, while ``vr`` rises with the code. No single diode can follow ``vr``,
+because its voltage falls as its current falls. The NMOS diode of 1 um by 0.5 um was chosen in
+schematic runs so that ``dump`` sits just below ``vr`` at code 0 at every corner and never above
+the DAC's headroom. A wider diode (4 um by 0.5 um) sat 0.26 to 0.50 V below ``vr``, a longer one
+(1 um by 1 um) rose to 0.95 V at ss and code 0, above the headroom, and a PMOS and NMOS diode in
+series sat near 1.1 V.
 
 *Bias filter.* The rppd of 0.5 um by 25 um is 50 squares at about 260 ohm, or 13 kohm with its
 heads. The filter capacitor is 676 um² at 1.5 fF/um², about 1.0 pF, and the gates of the 99 DAC
@@ -136,7 +161,8 @@ Layout
 
 The layout is drawn by ``layout/osc_cell.tcl`` in Magic from the kit's device generators, with
 the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). The cell
-is 72 um wide and 135 um tall (9,692 um², from ``signoff run signoff/array.toml``). Devices are
+is 74 um wide and 136 um tall (10,086 um², from ``signoff run signoff/array.toml`` on commit
+723d9bb). Devices are
 placed in rows, bottoms aligned, and every row has its own well, with a tap about every 12 um.
 From the bottom up:
 
@@ -146,18 +172,19 @@ From the bottom up:
    * - row
      - contents
    * - logic NMOS
-     - NMOS of the twelve input inverters, parking NMOS diode
+     - NMOS of the twelve input inverters, parking NMOS diode, dump NMOS diode
    * - logic PMOS
      - PMOS of the input inverters
    * - DAC, four rows
      - the 99 unit sources, 25 to a row, with the units of every group spread evenly
        through the four rows so that a gradient moves each group's current by the same fraction
    * - DAC switches
-     - the six group switches
+     - the ``vr`` and dump switches of each binary group side by side, so that their shared
+       ``dac_`` net stays short
    * - parking switch
      - PMOS on its own well, tied to ``vr``
    * - bank switches
-     - bank switches and pull-ups
+     - the three bank switches
    * - ring
      - the ring core, drawn as one block (``layout/ring.tcl``)
    * - capacitors
@@ -176,10 +203,14 @@ The ring core holds the three stage columns side by side. In each column the inv
 the ``vr`` well) and NMOS sit on top, and the loop gate and tri-state driver below them, drawn
 upside down so that their drains face the inverter. One channel of Metal1 tracks between the two
 rows joins them, and the loop closes with one return wire from stage 2 to ``n_0``. The core uses
-only Metal1 and Metal2, so risers may pass over it. Unlike the rows, the core's column pitch, row
-heights and device positions are numbers drawn for the present sizes. With the loop gate NMOS
-widened from 3 to 4 um (a trial outside CI) the core broke NW.d, NW.e, M2.c1 and M2.d and lost
-its well ties in LVS, so a change of the ring, loop-gate or tri-state sizes must redraw it.
+only Metal1 and Metal2, so risers may pass over it. The horizontal positions of the lower row
+follow the device footprints that the kit's generators draw at the present sizes, and each
+inverter pair is centred over its stage's input strips, or moved to the nearest place within 2 um
+where the channel wires keep their spacing. The build stops with a message when no such place
+exists. The vertical dimensions (channel height and track levels) are fixed numbers. Builds
+outside CI passed DRC and LVS with loop gates of 1 to 7 um, tri-state drivers of 0.15 to 1 um and
+inverters of 3 + 3 fingers. Inverters with one PMOS finger, or with 4 + 4 fingers, find no place
+in the channel.
 
 Magic writes the rppd without EXTBlock, so ``layout/marks.py`` adds EXTBlock and pSD, grown by
 0.18 um, over every resistor body and its heads after Magic has written the GDS.
@@ -188,8 +219,163 @@ The ring's speed depends on the wiring of its six nodes. In a first version (com
 ring devices sat in three ordinary rows, so every ring node crossed three rows on risers of 20 to
 30 um. ``signoff extract`` put 104 fF of wiring capacitance on those nodes (the sum of the
 wiring capacitors that touch them), and ``signoff run`` gave f(10) of 0.80 GHz at tt, against
-1.28 GHz on the schematic. Drawn as one block, the six nodes carry 55 fF in the netlist that ``signoff run``
-extracts, of which 23 fF is on ``n_0`` with the coupling bank, and f(10) is 1.08 GHz at tt.
+1.28 GHz on the schematic. Drawn as one block, the six nodes carried 55 fF in the netlist that
+``signoff run`` extracts, of which 23 fF was on ``n_0`` with the coupling bank, and f(10) was
+1.08 GHz at tt. With the narrower loop gates and drivers of commit 6dc03ca the six nodes carry
+53 fF (``n_0`` 22.9 fF, ``n_1`` and ``n_2`` 5.2 to 5.3 fF, ``o_0`` to ``o_2`` 6.5 to 6.9 fF, from
+``signoff extract``). The inner nodes of the bank carry 4.4, 8.0 and 12.6 fF, which an off unit
+puts in series with its own capacitance on ``n_0``.
+
+Steering DAC and floating bank
+------------------------------
+
+The figures below come from ``signoff run signoff/array.toml`` on the extracted netlist of commit
+723d9bb. Bench ``levels_cell`` runs the ``fcode_cell`` testbench for 10 ns at codes 0, 10, 20
+and 31 with the bank off, and at code 10 with coupling codes 4 and 7. Levels are averages from
+3 ns after ``trig`` to the end of the run.
+
+The dump node against ``vr`` (``vr`` less ``dump``, in V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - tt
+     - ss
+     - ff
+   * - 0
+     - 0.090
+     - 0.063
+     - 0.078
+   * - 10
+     - 0.196
+     - 0.189
+     - 0.167
+   * - 20
+     - 0.324
+     - 0.340
+     - 0.275
+   * - 31
+     - 0.890
+     - 0.927
+     - 0.777
+
+At code 31 no unit is steered to the dump node, so it falls to near ground, where its level does
+not matter until a group is steered there again. ``dump`` is highest at code 0 (0.71, 0.81 and
+0.64 V), which leaves VDD less ``dump`` of 0.49, 0.27 and 0.68 V at tt, ss and ff. The project's
+own row ``dump_headroom`` holds this at 0.2 V or more, the DAC unit's Vdsat and its switch's drop
+in the plan's headroom budget.
+
+The inner nodes ``x_0`` to ``x_2`` of the off bank units, at code 10 and coupling code 0 (V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - operating point with ``trig`` low and ``n_0`` forced high
+     - 1.10
+     - 1.10
+     - 1.20 to 1.21
+   * - running level after a fresh start
+     - 0.45 to 0.50
+     - 0.55 to 0.59
+     - 0.44 to 0.49
+   * - highest point during the run, less VDD
+     - -0.43
+     - -0.19
+     - -0.56
+   * - leakage level in continuous use (``python3 -m caslock.leakage --amplitude 0.3``)
+     - 0.90
+     - 0.83 to 0.84
+     - 1.03 to 1.04
+   * - its highest point, less VDD
+     - +0.004
+     - +0.05
+     - +0.01 to +0.02
+
+A bench run starts from the operating point, so the inner nodes follow ``n_0`` down when the ring
+starts and swing about 0.27 V each way around a low level. Over many inferences the only DC path
+is the off switch with its junction, and the level drifts to where the leakage that charges the
+node from ``avg`` and the well balances the current that the switch and junction pass near the
+top of the swing. ``caslock.leakage`` sweeps the off switch of each group at each corner with
+``avg`` 0.1 V below VDD, and finds the level at which the mean current over a triangular swing of
+plus and minus 0.3 V is zero. The swing's top then sits within 0.06 V of VDD, where the off
+switch stays below threshold. In transients on the extracted netlist at code 10 with the inner
+nodes started at that level (the ``levels_cell`` testbench with ``.ic`` on ``x_0`` to ``x_2``,
+outside CI), f(10) was 0.14%, 0.12% and 0.17% lower than with the bench's own start at tt, ss
+and ff, which is less than a fifth of a code.
+
+f(10) at three coupling codes (GHz). The ``avg`` stand-in holds 0.4 pF, so an on unit loads
+``n_0`` with its whole capacitance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling code
+     - tt
+     - ss
+     - ff
+   * - 0 (bank off)
+     - 1.138
+     - 1.011
+     - 1.265
+   * - 4 (mid coupling, 4 units)
+     - 0.999
+     - 0.877
+     - 1.119
+   * - 7 (all 7 units)
+     - 0.940
+     - 0.823
+     - 1.054
+
+Bench ``recode`` runs two transients, a code step of 0 to 31 and one of 31 to 0, each with a
+first inference of 20 ns from 1 ns, ``trig`` low from 21 ns with the codes changed at once, and
+a second inference from 41 ns. Four fresh starts at codes 0, 1, 30 and 31 give the reference
+frequency and the local slope. Each inference is counted from 3 to 20 ns after its ``trig``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - fresh start at 31 / second inference after 0 to 31, GHz
+     - 1.339 / 1.307
+     - 1.130 / 1.108
+     - 1.511 / 1.472
+   * - local slope at 31, MHz a code
+     - 9.03
+     - 4.23
+     - 11.16
+   * - error after 0 to 31, codes
+     - -3.58
+     - -5.11
+     - -3.49
+   * - fresh start at 0 / second inference after 31 to 0, GHz
+     - 1.033 / 1.060
+     - 0.929 / 0.960
+     - 1.138 / 1.167
+   * - error after 31 to 0, codes
+     - +2.54
+     - +3.60
+     - +2.32
+
+The row ``recode`` asks for 0.1 code and is missed by a factor of 25 to 50. Steering removes the
+step of units that fall into triode, but the drains of all 99 units still move when the code
+changes. The 68 base units follow ``vr``, which rises by about 0.09 V from code 0 to code 31,
+and the 31 steered units move by ``vr`` less ``dump``. Through the gate-drain capacitance this
+moves the filtered gate ``vg``. In a schematic transient of the recode timeline at tt (outside
+CI, with a first dump diode of 4 um by 0.5 um), ``vg`` rose by 4.2 mV after the step up and was
+still 3.7 mV high at the second ``trig``, because the present filter settles with a time constant
+of several tens of nanoseconds. A slower ring after a step up and a faster one after a step down are the sign of
+that kick. At ss the local slope at code 31 is half the mean, because the units leave saturation
+with ``vr`` at 0.95 V, which also inflates the error in codes there. The fix is the bias filter's
+sizing (a shorter time constant at the 40 dB isolation target, predicted ``t_su``), and the row
+stays a stretch row until then.
 
 Results
 -------
@@ -228,8 +414,9 @@ Schematic, ``signoff sim signoff/array.toml fcode_cell --schematic``, 21 codes a
      - 1.36
      - 1.13
 
-Extracted layout, ``signoff run signoff/array.toml`` (``fcode_cell`` at each corner, ``fspread``
-over 40 mismatch samples at tt):
+Extracted layout, ``signoff run signoff/array.toml`` on commit 723d9bb (``fcode_cell`` at each
+corner, ``fspread`` over 40 mismatch samples at tt). The cell before the steering DAC and the
+floating bank (commit 79a25ff) gave f(10) of 1.083, 0.988 and 1.179 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -239,41 +426,43 @@ over 40 mismatch samples at tt):
      - ss
      - ff
    * - f(10), GHz
-     - 1.083
-     - 0.988
-     - 1.179
+     - 1.138
+     - 1.011
+     - 1.265
    * - slope, % of f(10) a code
-     - 0.93
-     - 0.84
-     - 1.00
+     - 0.90
+     - 0.72
+     - 0.98
    * - R2 over codes 0 to 20 (row ``freq_linearity_cell``, at least 0.98)
-     - 0.99971
-     - 0.99918
-     - 0.99989
+     - 0.99974
+     - 0.99672
+     - 0.99980
    * - ``vr`` at code 20, V
-     - 0.826
-     - 0.889
-     - 0.749
+     - 0.864
+     - 0.931
+     - 0.771
    * - largest ``vr`` step at ``trig``, %
-     - 0.92 (code 0)
-     - 1.38 (code 20)
-     - 0.36 (code 20)
+     - 0.75 (code 1)
+     - 0.91 (code 17)
+     - 1.49 (code 5)
    * - ``vr`` back within 1%, ns
      - 0
-     - 1.41
      - 0
+     - 1.27
    * - sigma/mean of f(10) (row ``freq_spread``, at most 1.5%)
-     - 0.63%
+     - 0.64%
      -
      -
 
 Open points
 -----------
 
-f(10) is below the plan's 1.5 GHz at tt and 1.3 GHz at the slowest corner, on the schematic and
-more so after extraction (1.08 and 0.99 GHz), and ``vr`` at the ss, -40 C crossing reaches 0.92 V
-at code 20 (a schematic sizing run), above the 0.88 V ceiling. The ``vr`` step at ``trig`` misses
-1% at ss. Each is on the pending list, and caslock's ring sizing, which counts the wiring of the
-last extraction, is the place to resolve them. The layout has no dummy devices at the ends of the
-DAC rows yet, and the Metal2 that the device procedures draw along every source and drain strip
-adds capacitance that the ring core strips off.
+f(10) is below the plan's 1.5 GHz at tt and 1.3 GHz at the slowest corner (1.14 and 1.01 GHz on
+the extracted layout). The narrower loop gates lowered the ring's capacitance, so ``vr`` at code
+20 rose to 0.93 V at ss on the extracted layout, above the 0.88 V ceiling even at 125 C, and the
+slope at ss fell to 0.72% of f(10) a code as the DAC nears the edge of saturation. The ``vr``
+step at ``trig`` misses 1% at ff. Each is on the pending list, and caslock's ring sizing, which
+counts the wiring of the last extraction, is the place to resolve them. The recode error is on
+the pending list with the bias filter's sizing. The layout has no dummy devices at the ends of
+the DAC rows yet, and the Metal2 that the device procedures draw along every source and drain
+strip adds capacitance that the ring core strips off.

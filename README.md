@@ -27,7 +27,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock.measure`) |
+| `caslock/` | the Python package (`python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
 | `design/` | sizes that both views read |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
 | `netlist/` | netlists written by xschem |
