@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from caslock.leakage import LeakageError, corners, deck, equilibrium, read_sweep
+from caslock.leakage import LeakageError, corners, deck, equilibrium, main, read_sweep
 
 VOLTAGE = np.arange(-0.45, 1.65, 0.005)
 
@@ -66,3 +66,14 @@ def test_deck_names_the_corner(tmp_path):
     assert "mos_ss" in text and "res_wcs" in text and ".temp 125" in text
     assert "Vavg avg 0 0.98" in text
     assert "w=4u" in text
+
+
+def test_command_rejects_zero_swing(capsys):
+    assert main(["--amplitude", "0"]) == 1
+    assert "--amplitude must be positive" in capsys.readouterr().err
+
+
+def test_command_without_ngspice(monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "/nonexistent")
+    assert main(["--amplitude", "0.3"]) == 1
+    assert "ngspice did not run" in capsys.readouterr().err
