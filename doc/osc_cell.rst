@@ -380,7 +380,8 @@ stays a stretch row until then.
 Results
 -------
 
-Schematic, ``signoff sim signoff/array.toml fcode_cell --schematic``, 21 codes at each corner:
+Schematic, ``signoff sim signoff/array.toml fcode_cell --schematic`` on commit 723d9bb, 21 codes
+at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -390,29 +391,29 @@ Schematic, ``signoff sim signoff/array.toml fcode_cell --schematic``, 21 codes a
      - ss
      - ff
    * - f(10), GHz
-     - 1.269
-     - 1.174
-     - 1.362
+     - 1.392
+     - 1.249
+     - 1.531
    * - slope, % of f(10) a code
-     - 0.92
-     - 0.82
-     - 0.99
+     - 0.86
+     - 0.70
+     - 0.95
    * - R2 over codes 0 to 20
+     - 0.99969
+     - 0.99693
      - 0.99978
-     - 0.99939
-     - 0.99976
    * - ``vr`` at code 20, V
-     - 0.828
-     - 0.889
-     - 0.750
+     - 0.866
+     - 0.932
+     - 0.773
    * - largest ``vr`` step at ``trig``, %
-     - 1.12 (code 0)
-     - 1.35 (code 20)
-     - 0.24 (code 20)
+     - 1.07 (code 0)
+     - 0.86 (code 15)
+     - 1.25 (code 3)
    * - ``vr`` back within 1%, ns
      - 0
-     - 1.36
-     - 1.13
+     - 1.30
+     - 1.03
 
 Extracted layout, ``signoff run signoff/array.toml`` on commit 723d9bb (``fcode_cell`` at each
 corner, ``fspread`` over 40 mismatch samples at tt). The cell before the steering DAC and the
@@ -458,7 +459,7 @@ Open points
 -----------
 
 f(10) is below the plan's 1.5 GHz at tt and 1.3 GHz at the slowest corner (1.14 and 1.01 GHz on
-the extracted layout). The narrower loop gates lowered the ring's capacitance, so ``vr`` at code
+the extracted layout, 18% below the schematic's 1.39 and 1.25 GHz). The narrower loop gates lowered the ring's capacitance, so ``vr`` at code
 20 rose to 0.93 V at ss on the extracted layout, above the 0.88 V ceiling even at 125 C, and the
 slope at ss fell to 0.72% of f(10) a code as the DAC nears the edge of saturation. The ``vr``
 step at ``trig`` misses 1% at ff. Each is on the pending list, and caslock's ring sizing, which
