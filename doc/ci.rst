@@ -23,7 +23,13 @@ Run time
      - 115 tests, the osc_cell netlist and layout, DRC, LVS and extraction, ``fcode_cell`` (21
        codes) and ``fspread`` (40 samples) at three corners on the extracted netlist
      - 5
+   * - ``.ci/run`` on a clean clone of commit 0b212cf, 8 cores, 2026-12-22
+     - 159 tests, the osc_cell netlist and layout with the steering DAC, DRC, LVS and extraction,
+       ``fcode_cell``, ``recode`` (six transients) and ``levels_cell`` (six transients) at three
+       corners and ``fspread`` (40 samples) on the extracted netlist
+     - 7
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
-process at each corner.
+process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
+corner) beside ``fcode_cell``.
