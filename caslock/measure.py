@@ -166,25 +166,27 @@ def measure_code(path, t_trig):
 
 # one inference
 
-def inference_frequency(path, time, ring, t_trig, label):
+def inference_frequency(path, time, ring, t_trig, stop, label=None):
+    # counted from WINDOW_DELAY after trig to stop; label names the inference of a recode run
+    where = f"{path}: {label} inference" if label else f"{path}"
+    span = f"the {label} inference, " if label else ""
     start = t_trig + WINDOW_DELAY
-    stop = t_trig + INFERENCE
     if time[0] >= t_trig or time[-1] < stop * (1 - END_TOLERANCE):
         raise MeasureError(
             f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
-            f"does not cover the {label} inference, {t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
+            f"does not cover {span}{t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
 
     window = (time >= start) & (time <= stop)
     swing = ring[window].max() - ring[window].min()
     if swing < MIN_SWING:
         raise MeasureError(
-            f"{path}: {label} inference: no oscillation: v(xdut.n_0) swings {swing * 1e3:.1f} mV between "
+            f"{where}: no oscillation: v(xdut.n_0) swings {swing * 1e3:.1f} mV between "
             f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_SWING * 1e3:g} mV needed")
     level = (ring[window].max() + ring[window].min()) / 2
     try:
         return frequency(rising_crossings(time, ring, level), start, stop)
     except MeasureError as error:
-        raise MeasureError(f"{path}: {label} inference: {error}") from None
+        raise MeasureError(f"{where}: {error}") from None
 
 
 def code_step(folder, low, high, freqs):
@@ -236,7 +238,7 @@ def recode(folder, t_trig):
     for code in FRESH_CODES:
         path = folder / f"fresh_{code}.txt"
         time, ring, _ = read_wave(path)
-        fresh[code] = inference_frequency(path, time, ring, t_trig, "fresh")
+        fresh[code] = inference_frequency(path, time, ring, t_trig, t_trig + INFERENCE, "fresh")
     steps = {0: code_step(folder, 0, 1, fresh), 31: code_step(folder, 30, 31, fresh)}
 
     figures = {f"f_fresh{code}_ghz": fresh[code] / 1e9 for code in FRESH_CODES}
@@ -246,8 +248,9 @@ def recode(folder, t_trig):
     for run, code in RECODE_RUNS.items():
         path = folder / f"{run}.txt"
         time, ring, _ = read_wave(path)
-        first = inference_frequency(path, time, ring, t_trig, "first")
-        second = inference_frequency(path, time, ring, t_trig + INFERENCE + REST, "second")
+        first = inference_frequency(path, time, ring, t_trig, t_trig + INFERENCE, "first")
+        t_second = t_trig + INFERENCE + REST
+        second = inference_frequency(path, time, ring, t_second, t_second + INFERENCE, "second")
         error = (second - fresh[code]) / steps[code]
         errors.append(error)
         figures.update({
@@ -262,22 +265,9 @@ def recode(folder, t_trig):
 
 def measure_levels(path, t_trig):
     time, ring, vr, dump, *inner, vdd = read_wave(path, LEVEL_COLUMNS)
+    freq = inference_frequency(path, time, ring, t_trig, RUN_END)
     start = t_trig + WINDOW_DELAY
-    if time[0] >= t_trig or time[-1] < RUN_END * (1 - END_TOLERANCE):
-        raise MeasureError(
-            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
-            f"does not cover {t_trig * 1e9:g} ns to {RUN_END * 1e9:g} ns")
-
     window = (time >= start) & (time <= RUN_END)
-    swing = ring[window].max() - ring[window].min()
-    if swing < MIN_SWING:
-        raise MeasureError(f"{path}: no oscillation: v(xdut.n_0) swings {swing * 1e3:.1f} mV in the window, "
-                           f"at least {MIN_SWING * 1e3:g} mV needed")
-    level = (ring[window].max() + ring[window].min()) / 2
-    try:
-        freq = frequency(rising_crossings(time, ring, level), start, RUN_END)
-    except MeasureError as error:
-        raise MeasureError(f"{path}: {error}") from None
 
     before = time < t_trig
     return {

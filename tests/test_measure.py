@@ -521,6 +521,14 @@ def test_recode_command_from_signoff_dir(tmp_path):
     assert printed["error_codes"] == pytest.approx(0.2, abs=1e-6)
 
 
+def recode_failure(folder, capsys):
+    # the command must fail, print no figure and explain on stderr
+    assert main(["recode", "--trig-ns", "1", "--dir", str(folder)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    return captured.err
+
+
 def package_ringing(time):
     return 0.005 * np.sin(2 * np.pi * 225e6 * time)
 
@@ -529,36 +537,24 @@ def package_ringing(time):
 def test_recode_never_restarts(tmp_path, capsys, second_ring):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
     write_recode(tmp_path / "up.txt", FRESH[0], None, seed=30, second_ring=second_ring)
-    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "up.txt: second inference: no oscillation" in captured.err
+    assert "up.txt: second inference: no oscillation" in recode_failure(tmp_path, capsys)
 
 
 def test_recode_dead_first_inference(tmp_path, capsys):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9, down_first=None)
-    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "down.txt: first inference: no oscillation" in captured.err
+    assert "down.txt: first inference: no oscillation" in recode_failure(tmp_path, capsys)
 
 
 def test_recode_missing_file(tmp_path, capsys):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
     (tmp_path / "fresh_30.txt").unlink()
-    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "fresh_30.txt: cannot read" in captured.err
+    assert "fresh_30.txt: cannot read" in recode_failure(tmp_path, capsys)
 
 
 def test_recode_garbled_file(tmp_path, capsys):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
     shutil.copy(CASES / "measure_garbled_row.txt", tmp_path / "up.txt")
-    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "up.txt:4: not a row" in captured.err
+    assert "up.txt:4: not a row" in recode_failure(tmp_path, capsys)
 
 
 def test_recode_run_cut_short(tmp_path, capsys):
@@ -566,19 +562,14 @@ def test_recode_run_cut_short(tmp_path, capsys):
     time, ring, vr = read_wave(tmp_path / "down.txt")
     kept = time <= 50e-9
     write_wave(tmp_path / "down.txt", time[kept], ring[kept], vr[kept])
-    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "down.txt: data from 0.000 ns to 49.99" in captured.err
-    assert "does not cover the second inference, 41 ns to 61 ns" in captured.err
+    error = recode_failure(tmp_path, capsys)
+    assert "down.txt: data from 0.000 ns to 49.99" in error
+    assert "does not cover the second inference, 41 ns to 61 ns" in error
 
 
 def test_recode_flat_top_step(tmp_path, capsys):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9, fresh={30: FRESH[31]})
-    assert main(["recode", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "frequency does not rise from code 30" in captured.err
+    assert "frequency does not rise from code 30" in recode_failure(tmp_path, capsys)
 
 
 # levels_cell
