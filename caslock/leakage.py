@@ -126,9 +126,10 @@ def sweep(corner, width, folder):
 
 
 def study(amplitude, sizes=SIZES, limits=LIMITS, output=OUTPUT):
+    groups = bank_groups(load_sizes(sizes))
     rows = []
     for corner in corners(limits):
-        for group in bank_groups(load_sizes(sizes)):
+        for group in groups:
             folder = Path(output) / f"{corner['name']}_{group['bit']}"
             voltage, current = sweep(corner, group["w_switch"], folder)
             level = equilibrium(voltage, current, amplitude)
