@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from caslock import layout, schematic
+from caslock import layout, schematic, size
 
 
 def run_schematic(args):
@@ -11,6 +11,21 @@ def run_schematic(args):
 
 def run_layout_sizes(args):
     print(f"wrote {layout.write(args.sizes, args.output)}")
+
+
+def run_size(args):
+    command = "python3 -m caslock size " + " ".join(args.words)
+    sizes, predictions, crossing, figures, summary = size.size(
+        args.targets, sizes_path=args.sizes, wiring_path=args.wiring, best=args.best)
+    size.write_sizes(sizes, args.output, command, summary["misses"])
+    size.write_predictions(predictions, crossing, figures, summary, args.predictions, command)
+    print(f"wrote {args.output} and {args.predictions} in {summary['seconds']:.0f} s")
+    for miss in summary["misses"]:
+        print(f"not met: {miss}")
+
+
+def run_wiring(args):
+    print(f"wrote {size.write_wiring(args.extracted, args.output)}")
 
 
 def main(argv=None):
@@ -28,10 +43,27 @@ def main(argv=None):
     export.add_argument("--output", default=layout.OUTPUT, help="Tcl file (build/layout/sizes.tcl)")
     export.set_defaults(run=run_layout_sizes)
 
+    sizing = commands.add_parser("size", help="size the cell from a target file")
+    sizing.add_argument("targets", help="target file (targets/osc_cell.toml)")
+    sizing.add_argument("--best", action="store_true",
+                        help="where the targets cannot all be met, write the closest sizing and name its misses")
+    sizing.add_argument("--sizes", default=schematic.SIZES, help="sizes to start from (design/sizes.toml)")
+    sizing.add_argument("--output", default=schematic.SIZES, help="sizes to write (design/sizes.toml)")
+    sizing.add_argument("--wiring", default=size.WIRING, help="wiring of the last extraction (design/wiring.toml)")
+    sizing.add_argument("--predictions", default=size.PREDICTIONS, help="design/predictions.toml")
+    sizing.set_defaults(run=run_size)
+
+    wiring = commands.add_parser("wiring", help="write the wiring of the last extraction for the ring model")
+    wiring.add_argument("--extracted", default=str(schematic.ROOT / "build" / "extracted" / "osc_cell.spice"),
+                        help="netlist of `signoff extract` (build/extracted/osc_cell.spice)")
+    wiring.add_argument("--output", default=size.WIRING, help="design/wiring.toml")
+    wiring.set_defaults(run=run_wiring)
+
     args = parser.parse_args(argv)
+    args.words = [word for word in (argv if argv is not None else sys.argv[1:])[1:]]
     try:
         args.run(args)
-    except schematic.SchematicError as error:
+    except (schematic.SchematicError, size.SizeError, size.characterise.CharacteriseError) as error:
         sys.exit(f"caslock {args.command}: {error}")
 
 

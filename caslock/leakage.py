@@ -1,27 +1,18 @@
 import argparse
-import os
-import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from caslock import kit
 from caslock.schematic import ROOT, SIZES, SchematicError, bank_groups, load_sizes
 
-LIMITS = ROOT / "signoff" / "array.limits.toml"
 OUTPUT = ROOT / "build" / "leakage"
 AVG_BELOW_VDD = 0.1
 SWEEP_STEP = 0.005
 # the sweep reaches past the swing on both sides, where the junctions clamp
 SWEEP_MARGIN = 0.45
 MEAN_STEP = 0.001
-
-LIBRARIES = {
-    "cornerMOSlv.lib": "mos_{process}",
-    "cornerRES.lib": "res_{res}",
-    "cornerCAP.lib": "cap_{cap}",
-}
 
 
 class LeakageError(Exception):
@@ -61,26 +52,11 @@ def equilibrium(voltage, current, amplitude):
 
 # ngspice
 
-def corners(limits=LIMITS):
-    try:
-        with Path(limits).open("rb") as handle:
-            found = tomllib.load(handle).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LeakageError(f"{limits}: cannot read the corners ({error})") from None
-    if not found:
-        raise LeakageError(f"{limits}: no [[corner]] tables")
-    return found
-
-
-def deck(corner, width, models):
+def deck(corner, width):
     vdd = corner["vdd"]
     lines = [f"* off bank switch of {width:g} um, {corner['name']}"]
-    for library, section in LIBRARIES.items():
-        section = section.format(process=corner["process"], res=corner.get("res", "typ"),
-                                 cap=corner.get("cap", "typ"))
-        lines.append(f".lib {models / library} {section}")
+    lines += kit.library_lines(corner)
     lines += [
-        f".temp {corner['temp']}",
         f"Vdd vdd 0 {vdd}",
         f"Vavg avg 0 {vdd - AVG_BELOW_VDD}",
         "Vx x 0 0",
@@ -108,27 +84,21 @@ def read_sweep(path):
 
 
 def sweep(corner, width, folder):
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck(corner, width, kit / "libs.tech" / "ngspice" / "models"))
-    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(spiceinit.read_text())
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     try:
-        run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                             env=env, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise LeakageError(f"{folder}: ngspice did not run ({error})") from None
-    (folder / "ngspice.out").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise LeakageError(f"{folder}: ngspice failed, see ngspice.out")
-    return read_sweep(folder / "sweep.txt")
+        kit.run_deck(deck(corner, width), folder, timeout=300)
+    except kit.KitError as error:
+        raise LeakageError(str(error)) from None
+    return read_sweep(Path(folder) / "sweep.txt")
 
 
-def study(amplitude, sizes=SIZES, limits=LIMITS, output=OUTPUT):
+def study(amplitude, sizes=SIZES, limits=kit.LIMITS, output=OUTPUT):
     groups = bank_groups(load_sizes(sizes))
     rows = []
-    for corner in corners(limits):
+    try:
+        found = kit.corners(limits)
+    except kit.KitError as error:
+        raise LeakageError(str(error)) from None
+    for corner in found:
         for group in groups:
             folder = Path(output) / f"{corner['name']}_{group['bit']}"
             voltage, current = sweep(corner, group["w_switch"], folder)

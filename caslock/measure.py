@@ -2,9 +2,14 @@ import argparse
 import math
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PREDICTIONS = ROOT / "design" / "predictions.toml"
+PREDICTED = ("f10_ghz", "slope_pct")
 
 COLUMNS = ("time", "v(xdut.n_0)", "v(xdut.vr)")
 CODES = range(21)
@@ -198,9 +203,48 @@ def code_step(folder, low, high, freqs):
     return step
 
 
+# predictions
+
+def read_prediction(path, corner):
+    path = Path(path)
+    if not corner:
+        raise MeasureError("no corner given (SIGNOFF_CORNER is unset or empty), so no prediction can be chosen")
+    try:
+        with path.open("rb") as handle:
+            predictions = tomllib.load(handle)
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: not valid TOML ({error})") from None
+
+    corners = predictions.get("corner")
+    table = corners.get(corner) if isinstance(corners, dict) else None
+    if not isinstance(table, dict):
+        raise MeasureError(f"{path}: no [corner.{corner}] table")
+
+    prediction = {}
+    for key in PREDICTED:
+        if key not in table:
+            raise MeasureError(f"{path}: [corner.{corner}] has no key '{key}'")
+        value = table[key]
+        where = f"{path}: [corner.{corner}] {key} = {value!r}"
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise MeasureError(f"{where} is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{where} is not finite")
+        if not value > 0:
+            raise MeasureError(f"{where} must be positive")
+        prediction[key] = float(value)
+    return prediction
+
+
+def relative_error(simulated, predicted):
+    return abs(simulated - predicted) / predicted * 100
+
+
 # commands
 
-def fcode_cell(folder, t_trig):
+def fcode_cell(folder, t_trig, prediction):
     results = [measure_code(Path(folder) / f"code_{code}.txt", t_trig) for code in CODES]
     codes = np.array(CODES)
     freqs = np.array([result["freq"] for result in results])
@@ -210,6 +254,7 @@ def fcode_cell(folder, t_trig):
 
     slope, _, r2 = line_fit(codes, freqs)
     f10 = freqs[10]
+    slope_pct = slope / f10 * 100
     steps = np.abs(v_park - v_run) / v_run * 100
     worst = int(np.argmax(steps))
 
@@ -217,12 +262,16 @@ def fcode_cell(folder, t_trig):
     figures.update({
         "r2": r2,
         "slope_mhz": slope / 1e6,
-        "slope_pct": slope / f10 * 100,
+        "slope_pct": slope_pct,
         "f10_ghz": f10 / 1e9,
         "vr20": v_run[20],
         "vr_step_pct": steps[worst],
         "vr_step_code": int(codes[worst]),
         "vr_settle_ns": settle.max() * 1e9,
+        "f10_predicted_ghz": prediction["f10_ghz"],
+        "f10_error_pct": relative_error(f10 / 1e9, prediction["f10_ghz"]),
+        "slope_predicted_pct": prediction["slope_pct"],
+        "slope_error_pct": relative_error(slope_pct, prediction["slope_pct"]),
     })
     return figures
 
@@ -314,6 +363,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(COMMANDS))
     parser.add_argument("--trig-ns", type=float, required=True)
     parser.add_argument("--dir", default=None)
+    parser.add_argument("--predictions", default=PREDICTIONS, help="predictions file (design/predictions.toml)")
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
@@ -322,7 +372,11 @@ def main(argv=None):
             raise MeasureError(f"--trig-ns must be a positive number, got {args.trig_ns}")
         if not folder.is_dir():
             raise MeasureError(f"{folder}: no such run folder")
-        figures = COMMANDS[args.bench](folder, args.trig_ns * 1e-9)
+        extra = {}
+        if args.bench == "fcode_cell":
+            corner = os.environ.get("SIGNOFF_CORNER", "").strip()
+            extra["prediction"] = read_prediction(args.predictions, corner)
+        figures = COMMANDS[args.bench](folder, args.trig_ns * 1e-9, **extra)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

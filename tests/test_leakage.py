@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from caslock.leakage import LeakageError, corners, deck, equilibrium, main, read_sweep
+from caslock.leakage import LeakageError, deck, equilibrium, main, read_sweep, study
 
 VOLTAGE = np.arange(-0.45, 1.65, 0.005)
 
@@ -50,19 +50,14 @@ def test_garbled_sweep_fails(tmp_path, text):
         read_sweep(path)
 
 
-def test_corners_from_limits():
-    names = [corner["name"] for corner in corners()]
-    assert names == ["tt", "ss", "ff"]
-
-
-def test_corners_missing_file(tmp_path):
+def test_study_without_corners(tmp_path):
     with pytest.raises(LeakageError, match="cannot read the corners"):
-        corners(tmp_path / "none.toml")
+        study(0.3, limits=tmp_path / "none.toml", output=tmp_path)
 
 
 def test_deck_names_the_corner(tmp_path):
     corner = {"name": "ss", "process": "ss", "vdd": 1.08, "temp": 125, "res": "wcs", "cap": "wcs"}
-    text = deck(corner, 4.0, tmp_path)
+    text = deck(corner, 4.0)
     assert "mos_ss" in text and "res_wcs" in text and ".temp 125" in text
     assert "Vavg avg 0 0.98" in text
     assert "w=4u" in text

@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 from caslock.measure import (
-    MeasureError, fcode_cell, levels_cell, line_fit, main, measure_code, read_wave, recode, rising_crossings,
-    window_mean)
+    MeasureError, fcode_cell, levels_cell, line_fit, main, measure_code, read_prediction, read_wave, recode,
+    relative_error, rising_crossings, window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,6 +21,10 @@ FIRST_RISE = 1.1e-9
 EDGE = 40e-12
 DUTY = 0.35
 HEADER = " time            v(xdut.n_0)     v(xdut.vr)     "
+
+# the synthetic cell exactly: 1.5 GHz at code 10, 50 MHz a code
+PREDICTION = {"f10_ghz": 1.5, "slope_pct": 50e6 / 1.5e9 * 100}
+HAND = CASES / "predictions_hand.toml"
 
 
 # synthetic waveforms
@@ -90,7 +94,7 @@ def write_fcode(folder, step_pct=None, settle_cycles=None):
 
 
 def run_command(*args, cwd, env_extra=None):
-    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_CORNER")}
     env["PYTHONPATH"] = str(ROOT)
     env.update(env_extra or {})
     return subprocess.run(
@@ -279,9 +283,10 @@ def test_trig_too_late(tmp_path):
 # fcode_cell
 
 def test_fcode_cell_figures(tmp_path):
-    result = fcode_cell(write_fcode(tmp_path), T_TRIG)
+    result = fcode_cell(write_fcode(tmp_path), T_TRIG, PREDICTION)
     names = [f"f_code{code}_ghz" for code in range(21)]
     names += ["r2", "slope_mhz", "slope_pct", "f10_ghz", "vr20", "vr_step_pct", "vr_step_code", "vr_settle_ns"]
+    names += ["f10_predicted_ghz", "f10_error_pct", "slope_predicted_pct", "slope_error_pct"]
     assert list(result) == names
     for code in range(21):
         assert result[f"f_code{code}_ghz"] == pytest.approx(code_freq(code) / 1e9, rel=1e-6)
@@ -292,6 +297,9 @@ def test_fcode_cell_figures(tmp_path):
     assert result["vr20"] == pytest.approx(0.80, rel=1e-9)
     assert result["vr_step_pct"] == pytest.approx(0.5, rel=1e-6)
     assert result["vr_settle_ns"] == 0.0
+    assert result["f10_predicted_ghz"] == 1.5
+    assert result["f10_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result["slope_error_pct"] == pytest.approx(0.0, abs=1e-4)
 
 
 @pytest.mark.parametrize("step_pct, code", [
@@ -299,7 +307,7 @@ def test_fcode_cell_figures(tmp_path):
     ({4: 3.0, 15: 2.0}, 4),
 ])
 def test_vr_step_worst_code(tmp_path, step_pct, code):
-    result = fcode_cell(write_fcode(tmp_path, step_pct=step_pct), T_TRIG)
+    result = fcode_cell(write_fcode(tmp_path, step_pct=step_pct), T_TRIG, PREDICTION)
     assert result["vr_step_pct"] == pytest.approx(3.0, rel=1e-6)
     assert result["vr_step_code"] == code
 
@@ -309,7 +317,7 @@ def test_vr_step_worst_code(tmp_path, step_pct, code):
     ({4: 3, 15: 1}, 4, 3),
 ])
 def test_vr_settle_worst_code(tmp_path, settle_cycles, code, cycles):
-    result = fcode_cell(write_fcode(tmp_path, settle_cycles=settle_cycles), T_TRIG)
+    result = fcode_cell(write_fcode(tmp_path, settle_cycles=settle_cycles), T_TRIG, PREDICTION)
     expected = crossing(1 / code_freq(code), cycles) - T_TRIG
     assert result["vr_settle_ns"] == pytest.approx(expected * 1e9, abs=1e-6)
 
@@ -318,29 +326,35 @@ def test_fcode_cell_missing_code(tmp_path):
     write_fcode(tmp_path)
     (tmp_path / "code_13.txt").unlink()
     with pytest.raises(MeasureError, match="code_13.txt"):
-        fcode_cell(tmp_path, T_TRIG)
+        fcode_cell(tmp_path, T_TRIG, PREDICTION)
 
 
 # commands
 
 def test_fcode_cell_command(tmp_path):
     write_fcode(tmp_path, step_pct={7: 1.5})
-    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), cwd=ROOT)
+    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND),
+                      cwd=ROOT, env_extra={"SIGNOFF_CORNER": "ss"})
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
     printed = figures(run.stdout)
-    assert len(printed) == 29
+    assert len(printed) == 33
     assert printed["f_code0_ghz"] == pytest.approx(1.0, rel=1e-6)
     assert printed["f_code20_ghz"] == pytest.approx(2.0, rel=1e-6)
     assert printed["slope_mhz"] == pytest.approx(50.0, rel=1e-6)
     assert printed["vr_step_pct"] == pytest.approx(1.5, rel=1e-6)
     assert printed["vr_step_code"] == 7
+    assert printed["f10_predicted_ghz"] == 1.2
+    assert printed["f10_error_pct"] == pytest.approx(25.0, abs=1e-4)
+    assert printed["slope_predicted_pct"] == 2.5
+    assert printed["slope_error_pct"] == pytest.approx(100 / 3, abs=1e-4)
 
 
 def test_fcode_cell_command_missing_code(tmp_path):
     write_fcode(tmp_path)
     (tmp_path / "code_20.txt").unlink()
-    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), cwd=ROOT)
+    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND),
+                      cwd=ROOT, env_extra={"SIGNOFF_CORNER": "tt"})
     assert run.returncode != 0
     assert run.stdout == ""
     assert "code_20.txt" in run.stderr
@@ -407,6 +421,85 @@ def test_command_needs_trig(tmp_path):
     run = run_command("fspread", "--dir", str(tmp_path), cwd=ROOT)
     assert run.returncode != 0
     assert run.stdout == ""
+
+
+# predictions
+
+def test_relative_error_hand_calculation():
+    # 1.5 lies 0.3 above 1.2 and 0.5 below 2.0, a quarter of either prediction
+    assert relative_error(1.5, 1.2) == pytest.approx(25.0, rel=1e-12)
+    assert relative_error(1.5, 2.0) == pytest.approx(25.0, rel=1e-12)
+    # the prediction is the reference, so 1.2 against 1.5 is 0.3 / 1.5
+    assert relative_error(1.2, 1.5) == pytest.approx(20.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("corner, f10_ghz, slope_pct", [("ss", 1.2, 2.5), ("ff", 2.0, 5.0)])
+def test_prediction_error_either_side(tmp_path, corner, f10_ghz, slope_pct):
+    # simulated 1.5 GHz and 3.333333 %/code: f(10) is 25% off 1.2 GHz and 2.0 GHz,
+    # and the slope 0.833333 above 2.5 and 1.666667 below 5.0 is 33.333333% off either
+    prediction = read_prediction(HAND, corner)
+    assert prediction == {"f10_ghz": f10_ghz, "slope_pct": slope_pct}
+    result = fcode_cell(write_fcode(tmp_path), T_TRIG, prediction)
+    assert result["f10_predicted_ghz"] == f10_ghz
+    assert result["slope_predicted_pct"] == slope_pct
+    assert result["f10_error_pct"] == pytest.approx(25.0, abs=1e-4)
+    assert result["slope_error_pct"] == pytest.approx(100 / 3, abs=1e-4)
+
+
+@pytest.mark.parametrize("key, figure", [("f10_ghz", "f10_error_pct"), ("slope_pct", "slope_error_pct")])
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("error", [20.1, 19.9])
+def test_prediction_limit_edge(tmp_path, key, figure, side, error):
+    # the simulated value sits error % of the prediction above it (side 1) or below it (side -1)
+    prediction = dict(PREDICTION)
+    prediction[key] = PREDICTION[key] / (1 + side * error / 100)
+    result = fcode_cell(write_fcode(tmp_path), T_TRIG, prediction)
+    assert result[figure] == pytest.approx(error, abs=1e-3)
+    assert (result[figure] > 20) == (error > 20)
+
+
+@pytest.mark.parametrize("case, corner, message", [
+    (None, "tt", "predictions.toml: cannot read"),
+    ("predictions_garbled.toml", "tt", "predictions_garbled.toml: not valid TOML"),
+    ("predictions_missing_corner.toml", "ss", "predictions_missing_corner.toml: no [corner.ss] table"),
+    ("predictions_missing_key.toml", "tt", "predictions_missing_key.toml: [corner.tt] has no key 'slope_pct'"),
+    ("predictions_bad_value.toml", "tt", "[corner.tt] f10_ghz = 0.0 must be positive"),
+    ("predictions_bad_value.toml", "ss", "[corner.ss] slope_pct = -2.5 must be positive"),
+    ("predictions_bad_value.toml", "ff", "[corner.ff] f10_ghz = '2.0' is not a number"),
+    ("predictions_bad_value.toml", "fs", "[corner.fs] slope_pct = nan is not finite"),
+    ("predictions_hand.toml", None, "SIGNOFF_CORNER is unset or empty"),
+    ("predictions_hand.toml", " ", "SIGNOFF_CORNER is unset or empty"),
+])
+def test_fcode_cell_bad_prediction(tmp_path, monkeypatch, capsys, case, corner, message):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_fcode(folder)
+    path = CASES / case if case else tmp_path / "predictions.toml"
+    if corner is None:
+        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    assert main(["fcode_cell", "--trig-ns", "1", "--dir", str(folder), "--predictions", str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("measure fcode_cell: ")
+    assert message in captured.err
+
+
+def test_fcode_cell_command_without_corner(tmp_path):
+    write_fcode(tmp_path)
+    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND), cwd=ROOT)
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "SIGNOFF_CORNER is unset or empty" in run.stderr
+
+
+def test_other_benches_need_no_predictions(tmp_path, monkeypatch, capsys):
+    write_code(tmp_path / "code_10.txt", 1.25e9, [(0.0, 0.8)], seed=4)
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    missing = tmp_path / "predictions.toml"
+    assert main(["fspread", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(missing)]) == 0
+    assert figures(capsys.readouterr().out)["f10_ghz"] == pytest.approx(1.25, rel=1e-6)
 
 
 # recode

@@ -1,0 +1,322 @@
+import hashlib
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from caslock import kit
+from caslock.measure import WINDOW_DELAY, MeasureError, inference_frequency, read_wave, window_mean
+from caslock.schematic import ROOT
+
+CACHE = ROOT / "build" / "caslock"
+LMIN = 0.13
+
+# source and drain strips as Magic extracts them from the layout of osc_cell: 0.34 um at a
+# finger's outer edge, 0.38 um between two fingers, 0.67 um where a device is narrower than a contact
+OUTER = 0.34
+SHARED = 0.38
+NARROW = 0.67
+CONTACT = 0.3
+
+RING_TRIG = 1e-9
+RING_STOP = 12e-9
+RING_STEP = 4e-12
+RING_WINDOW = 6e-9
+IC_PATTERN = (1, 0, 1)
+RING_NODE_COLUMNS = ("time", "v(n_0)", "v(vr)")
+
+# DAC unit: drain swept at the unit's own gate bias, and a mismatch run of DAC_SAMPLES units
+DAC_STEP = 0.01
+DAC_SAMPLES = 40
+DAC_MISMATCH_DRAIN = 0.85
+# knee of the unit: the drain voltage where the current falls KNEE_DROP below its saturated line
+KNEE_DROP = 0.01
+SATURATED = (0.3, 0.6)
+
+# diode loads: NMOS diodes of several widths and lengths, behind the parking switch or alone
+DIODE_WIDTHS = (0.5, 1.0, 2.0, 4.0)
+DIODE_LENGTHS = (0.2, 0.35, 0.5, 0.75, 1.0)
+DIODE_SWEEP = (0.3, 1.2)
+
+MISMATCH_SEED = 1000
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+# device lines
+
+def fingers_of(width, fingers):
+    # one device a finger, as Magic extracts them: the strip between two fingers is split in
+    # half between them, and the drain takes the odd strips
+    finger = width / fingers
+    outer = NARROW if finger < CONTACT else OUTER
+    edges = [outer] + [SHARED / 2] * (fingers - 1) + [outer]
+    result = []
+    for index in range(fingers):
+        left, right = edges[index], edges[index + 1]
+        drain, source = (right, left) if index % 2 == 0 else (left, right)
+        result.append((finger, drain * finger, perimeter(finger, drain, outer),
+                       source * finger, perimeter(finger, source, outer)))
+    return result
+
+
+def perimeter(finger, strip, outer):
+    if outer == NARROW:
+        return 2 * strip
+    if strip < outer:
+        return finger + 2 * strip
+    return 2 * (finger + strip)
+
+
+def mos(name, kind, drain, gate, source, bulk, width, length, fingers=1):
+    lines = []
+    for index, (finger, ad, pd, as_, ps) in enumerate(fingers_of(width, fingers)):
+        label = name if fingers == 1 else f"{name}_{index}"
+        lines.append(f"X{label} {drain} {gate} {source} {bulk} sg13_lv_{kind} w={finger:.6g}u "
+                     f"l={length:.6g}u ng=1 ad={ad:.6g}p pd={pd:.6g}u as={as_:.6g}p ps={ps:.6g}u "
+                     "pre_layout=0 m=1")
+    return "\n".join(lines)
+
+
+def cap(name, top, bottom, side):
+    return f"X{name} {top} {bottom} cap_cmim w={side:.6g}u l={side:.6g}u m=1"
+
+
+# ring
+
+def ring_core(sizes):
+    # the ring of osc_cell with its fixed loads: transmission gates, ic drivers, the bank
+    # at coupling code 0 (inner nodes floating), the parking load and the vr decoupling
+    ring, gate, tri = sizes["ring"], sizes["gate"], sizes["tristate"]
+    lines = []
+    for stage in range(3):
+        after = (stage + 1) % 3
+        lines += [
+            mos(f"RP{stage}", "pmos", f"o_{stage}", f"n_{stage}", "vr", "vr",
+                ring["wp"], ring["l"], ring["ng_p"]),
+            mos(f"RN{stage}", "nmos", f"o_{stage}", f"n_{stage}", "vss", "vss",
+                ring["wn"], ring["l"], ring["ng_n"]),
+            mos(f"GN{stage}", "nmos", f"o_{stage}", "trig", f"n_{after}", "vss", gate["wn"], LMIN),
+            mos(f"GP{stage}", "pmos", f"o_{stage}", "trigb", f"n_{after}", "vdd", gate["wp"], LMIN),
+            mos(f"TPE{stage}", "pmos", f"tp_{stage}", "trig", "vdd", "vdd", tri["wp"], LMIN),
+            mos(f"TPD{stage}", "pmos", f"n_{stage}", f"icb_{stage}", f"tp_{stage}", "vdd", tri["wp"], LMIN),
+            mos(f"TND{stage}", "nmos", f"n_{stage}", f"icb_{stage}", f"tn_{stage}", "vss", tri["wn"], LMIN),
+            mos(f"TNE{stage}", "nmos", f"tn_{stage}", "trigb", "vss", "vss", tri["wn"], LMIN),
+        ]
+    bank = sizes["bank"]
+    for bit in range(3):
+        lines.append(mos(f"BS{bit}", "pmos", "avg", "vdd", f"x_{bit}", "vdd",
+                         bank["w_switch_unit"] * 2 ** bit, LMIN))
+        lines += [cap(f"CB{bit}_{unit}", f"x_{bit}", "n_0", bank["c_unit_side"]) for unit in range(2 ** bit)]
+    park = sizes["parking"]
+    lines += [
+        mos("PS", "pmos", "pk", "trig", "vr", "vr", park["w_switch"], LMIN),
+        mos("PN", "nmos", "pk", "pk", "vss", "vss", park["wn"], park["ln"]),
+        cap("CD", "vr", "vss", sizes["decap"]["c_side"]),
+    ]
+    return lines
+
+
+RING_NETS = ({f"{prefix}_{stage}" for prefix in ("n", "o", "x", "tp", "tn", "icb") for stage in range(3)}
+             | {"vr", "pk", "avg", "trig", "trigb", "vdd", "vss"})
+
+
+def read_wiring(path, nets=RING_NETS):
+    # capacitors of the extraction that touch the ring, in fF; a net that the ring deck lacks
+    # is a quiet line and goes to vss
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read ({error.strerror})") from None
+    wiring = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line[:1] in ("C", "c"):
+            continue
+        fields = line.split()
+        try:
+            value = float(fields[3]) * 1e15
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"{path}:{number}: cannot read the capacitor '{line}'") from None
+        ends = [net if net in nets else "vss" for net in fields[1:3]]
+        if ends[0] == ends[1] or not set(fields[1:3]) & (nets - {"vdd", "vss"}):
+            continue
+        key = tuple(sorted(ends))
+        wiring[key] = wiring.get(key, 0.0) + value
+    if not wiring:
+        raise CharacteriseError(f"{path}: no capacitor touches the ring")
+    return wiring
+
+
+def wiring_lines(wiring):
+    return [f"Cw{index} {a} {b} {value * 1e-15:.6g}"
+            for index, ((a, b), value) in enumerate(sorted(wiring.items()))]
+
+
+def ring_deck(corner, sizes, wiring, current, seed=None):
+    vdd = corner["vdd"]
+    lines = [f"* ring of osc_cell on {current * 1e6:.4g} uA, {corner['name']}"]
+    lines += kit.library_lines(corner, mismatch=seed is not None)
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    lines += [
+        f"Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        f"Iring vdd vr {current:.6g}",
+        "Vavg avg 0 " + f"{vdd - 0.1:.6g}",
+        f"Vtrig trig 0 pwl(0 0 {RING_TRIG:.6g} 0 {RING_TRIG + 20e-12:.6g} {vdd})",
+        f"Vtrigb trigb 0 pwl(0 {vdd} {RING_TRIG:.6g} {vdd} {RING_TRIG + 20e-12:.6g} 0)",
+    ]
+    lines += [f"Vicb{stage} icb_{stage} 0 {0 if bit else vdd}" for stage, bit in enumerate(IC_PATTERN)]
+    lines += ring_core(sizes)
+    lines += wiring_lines(wiring)
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {RING_STEP:.6g} {RING_STOP:.6g}",
+        "wrdata ring.txt v(n_0) v(vr)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_ring(path):
+    try:
+        time, ring, vr = read_wave(path, RING_NODE_COLUMNS)
+        start = RING_STOP - RING_WINDOW
+        # counted over the settled end of the run, not from trig
+        freq = inference_frequency(path, time, ring, start - WINDOW_DELAY, RING_STOP)
+        return freq, window_mean(time, vr, start, RING_STOP)
+    except MeasureError as error:
+        raise CharacteriseError(str(error)) from None
+
+
+# DAC unit
+
+def dac_deck(corner, sizes, iref):
+    dac, bias = sizes["dac"], sizes["bias"]
+    vdd = corner["vdd"]
+    lines = [f"* DAC unit on {iref * 1e6:.4g} uA of iref, {corner['name']}"]
+    lines += kit.library_lines(corner)
+    lines += [f"Vdd vdd 0 {vdd}", f"Iref vg 0 {iref:.6g}", "Vd drain 0 0"]
+    lines += [mos(f"D{unit}", "pmos", "vg", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
+              for unit in range(bias["diode_units"])]
+    lines.append(mos("U", "pmos", "drain", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]))
+    lines += [".control", "set wr_singlescale", f"dc Vd 0 {vdd:.6g} {DAC_STEP}",
+              "wrdata unit.txt i(Vd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_mismatch_deck(corner, sizes, iref, seed):
+    dac, bias = sizes["dac"], sizes["bias"]
+    vdd = corner["vdd"]
+    lines = [f"* {DAC_SAMPLES} DAC units with mismatch, {corner['name']}, seed {seed}"]
+    lines += kit.library_lines(corner, mismatch=True)
+    lines += [f".option seed={seed}", f"Vdd vdd 0 {vdd}", f"Iref vg 0 {iref:.6g}"]
+    lines += [mos(f"D{unit}", "pmos", "vg", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
+              for unit in range(bias["diode_units"])]
+    for unit in range(DAC_SAMPLES):
+        lines.append(f"V{unit} d{unit} 0 {DAC_MISMATCH_DRAIN}")
+        lines.append(mos(f"U{unit}", "pmos", f"d{unit}", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]))
+    probes = " ".join(f"i(V{unit})" for unit in range(DAC_SAMPLES))
+    lines += [".control", "op", f"print {probes} > units.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path, columns):
+    path = Path(path)
+    try:
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        table = np.array(rows, dtype=float)
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read ({error.strerror})") from None
+    except ValueError:
+        raise CharacteriseError(f"{path}: not a table of numbers") from None
+    if table.ndim != 2 or table.shape[1] != columns or table.shape[0] < 2:
+        raise CharacteriseError(f"{path}: expected {columns} columns and at least two rows")
+    return table
+
+
+def read_unit(path):
+    table = read_table(path, 2)
+    drain, current = table[:, 0], np.abs(table[:, 1])
+    if np.any(np.diff(drain) <= 0):
+        raise CharacteriseError(f"{path}: the drain sweep does not rise")
+    return drain, current
+
+
+def knee(drain, current, vdd):
+    # headroom VDD - V at which the unit falls KNEE_DROP below the line through its saturated part
+    low, high = (vdd - SATURATED[1], vdd - SATURATED[0])
+    flat = (drain >= low) & (drain <= high)
+    if flat.sum() < 2:
+        raise CharacteriseError("the drain sweep does not cover the saturated part of the unit")
+    slope, intercept = np.polyfit(drain[flat], current[flat], 1)
+    below = current < (1 - KNEE_DROP) * (slope * drain + intercept)
+    above = np.flatnonzero(below & (drain > high))
+    if above.size == 0:
+        raise CharacteriseError("the unit never leaves saturation in the drain sweep")
+    return vdd - drain[above[0]]
+
+
+def read_units(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read ({error.strerror})") from None
+    values = []
+    for line in text.splitlines():
+        if "=" in line:
+            try:
+                values.append(abs(float(line.split("=")[1])))
+            except ValueError:
+                raise CharacteriseError(f"{path}: cannot read '{line}'") from None
+    if len(values) < 2:
+        raise CharacteriseError(f"{path}: fewer than two unit currents")
+    return np.array(values)
+
+
+# diode loads
+
+def diode_deck(corner, sizes):
+    vdd = corner["vdd"]
+    switch = sizes["parking"]["w_switch"]
+    lines = [f"* NMOS diodes behind the parking switch and alone, {corner['name']}"]
+    lines += kit.library_lines(corner)
+    lines += [f"Vdd vdd 0 {vdd}", "Vv v 0 0", "Vtrig trig 0 0"]
+    probes = []
+    for width in DIODE_WIDTHS:
+        for length in DIODE_LENGTHS:
+            tag = f"{width:g}_{length:g}".replace(".", "p")
+            lines += [
+                f"Vp{tag} v vp{tag} 0",
+                mos(f"S{tag}", "pmos", f"pk{tag}", "trig", f"vp{tag}", f"vp{tag}", switch, LMIN),
+                mos(f"P{tag}", "nmos", f"pk{tag}", f"pk{tag}", "vss", "vss", width, length),
+                f"Vn{tag} v d{tag} 0",
+                mos(f"N{tag}", "nmos", f"d{tag}", f"d{tag}", "vss", "vss", width, length),
+            ]
+            probes += [f"i(Vp{tag})", f"i(Vn{tag})"]
+    lines.append("Vss vss 0 0")
+    lines += [".control", "set wr_singlescale", f"dc Vv {DIODE_SWEEP[0]} {min(DIODE_SWEEP[1], vdd)} {DAC_STEP}",
+              f"wrdata diodes.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_diodes(path):
+    count = len(DIODE_WIDTHS) * len(DIODE_LENGTHS)
+    table = read_table(path, 1 + 2 * count)
+    voltage = table[:, 0]
+    curves = {}
+    index = 1
+    for width in DIODE_WIDTHS:
+        for length in DIODE_LENGTHS:
+            curves[("parking", width, length)] = np.abs(table[:, index])
+            curves[("dump", width, length)] = np.abs(table[:, index + 1])
+            index += 2
+    return voltage, curves

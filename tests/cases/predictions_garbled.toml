@@ -1,0 +1,3 @@
+[corner.tt]
+f10_ghz = = 1.5
+slope_pct = 3.3333333
