@@ -2,23 +2,14 @@
 * Each run starts from the operating point with trig low, so vr sits on the parking load;
 * trig rises at 1 ns and the ring runs to 10 ns. caslock.measure reads the waveforms.
 
-.param iref = 14.4u
 .param code = 0
 * package: 1 nF on the board, then 0.2 ohm and 0.5 nH of bond wire to the cell's vdd
 Vsup vboard 0 {vdd}
 Cboard vboard 0 1n
 Rpkg vboard vpkg 0.2
 Lpkg vpkg vdd_c 0.5n
-* shared bias line: a diode of 8 DAC units carries iref; the bias line has its own wire
-Iref vbias_d 0 {iref}
-Xbd0 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd1 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd2 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd3 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd4 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd5 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd6 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd7 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+* shared bias line: iref into a diode of DAC units (benches/bias.inc); the bias line has its own wire
+.include $ROOT/benches/bias.inc
 Rbias vbias_d vbias 100
 * averager stand-in: 20 kohm to 1.1 V with 0.4 pF (the coupling bank is off here)
 Vavg vavg_ref 0 1.1

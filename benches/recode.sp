@@ -2,7 +2,6 @@
 * Each run starts from the operating point with trig low. In a recode run the five code bits step
 * as trig falls at 21 ns, and trig rises again at 41 ns. caslock.measure reads the waveforms.
 
-.param iref = 14.4u
 .param code_first = 0
 .param code_second = 31
 * trig edges, with the minimum t_su and t_rest of 20 ns
@@ -17,16 +16,8 @@ Vsup vboard 0 {vdd}
 Cboard vboard 0 1n
 Rpkg vboard vpkg 0.2
 Lpkg vpkg vdd_c 0.5n
-* shared bias line: a diode of 8 DAC units carries iref; the bias line has its own wire
-Iref vbias_d 0 {iref}
-Xbd0 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd1 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd2 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd3 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd4 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd5 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd6 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
-Xbd7 vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w=3u l=1u ng=1 m=1
+* shared bias line: iref into a diode of DAC units (benches/bias.inc); the bias line has its own wire
+.include $ROOT/benches/bias.inc
 Rbias vbias_d vbias 100
 * averager stand-in: 20 kohm to 1.1 V with 0.4 pF (the coupling bank is off here)
 Vavg vavg_ref 0 1.1

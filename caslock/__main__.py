@@ -1,11 +1,13 @@
 import argparse
 import sys
+from pathlib import Path
 
 from caslock import layout, schematic, size
 
 
 def run_schematic(args):
-    for path in schematic.render(args.sizes, args.templates, args.output):
+    bias = schematic.BIAS if args.output is None else Path(args.output) / "bias.inc"
+    for path in schematic.render(args.sizes, args.templates, args.output, bias):
         print(f"wrote {path}")
 
 
@@ -19,13 +21,14 @@ def run_size(args):
         args.targets, sizes_path=args.sizes, wiring_path=args.wiring, best=args.best)
     size.write_sizes(sizes, args.output, command, summary["misses"])
     size.write_predictions(predictions, crossing, figures, summary, args.predictions, command)
-    print(f"wrote {args.output} and {args.predictions} in {summary['seconds']:.0f} s")
+    print(f"wrote {size.describe(args.output)} and {size.describe(args.predictions)} "
+          f"in {summary['seconds']:.0f} s")
     for miss in summary["misses"]:
         print(f"not met: {miss}")
 
 
 def run_wiring(args):
-    print(f"wrote {size.write_wiring(args.extracted, args.output)}")
+    print(f"wrote {size.describe(size.write_wiring(args.extracted, args.output))}")
 
 
 def main(argv=None):

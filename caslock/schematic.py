@@ -152,7 +152,22 @@ def describe(path):
         return str(path)
 
 
-def render(sizes_path=SIZES, templates=TEMPLATES, output=None):
+BIAS = ROOT / "benches" / "bias.inc"
+
+
+def bias_text(sizes, source):
+    # the benches' stand-in for the array's bias generator
+    dac, bias = sizes["dac"], sizes["bias"]
+    lines = [f"* bias generator of the benches: iref into a diode of {bias['diode_units']} DAC units",
+             f"* Written by `python3 -m caslock schematic` from {source}; do not edit by hand.",
+             f".param iref = {bias['iref_ua']:.6g}u",
+             "Iref vbias_d 0 {iref}"]
+    lines += [f"Xbd{unit} vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w={micron(dac['w_unit'])} "
+              f"l={micron(dac['l_unit'])} ng=1 m=1" for unit in range(bias["diode_units"])]
+    return "\n".join(lines) + "\n"
+
+
+def render(sizes_path=SIZES, templates=TEMPLATES, output=None, bias=None):
     sizes = load_sizes(sizes_path)
     templates = Path(templates)
     output = Path(output) if output is not None else templates
@@ -170,6 +185,8 @@ def render(sizes_path=SIZES, templates=TEMPLATES, output=None):
         except jinja2.TemplateError as error:
             raise SchematicError(f"{source}: {error}") from None
         texts[output / source.name[:-len(".j2")]] = text + note_text(describe(sizes_path), text)
+    if bias is not None:
+        texts[Path(bias)] = bias_text(sizes, describe(sizes_path))
 
     try:
         output.mkdir(parents=True, exist_ok=True)

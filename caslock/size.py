@@ -19,6 +19,8 @@ CMIM_EDGE = 0.04
 GRID = 0.01
 DIODE_GRID = 0.05
 CODE_STEER = 31
+DUMP_CODES = (0, 10, 20)
+DUMP_LENGTH = 0.5
 
 NUMBER = (int, float)
 TARGETS = {
@@ -27,6 +29,7 @@ TARGETS = {
     "headroom": {"vr20_max": NUMBER, "vr20_aim": NUMBER, "crossing": dict},
     "mismatch": {"sigma_max_pct": NUMBER, "ring_samples": int},
     "parking": {"error_max_pct": NUMBER, "codes": list},
+    "dump": {"headroom_min_v": NUMBER, "margin_v": NUMBER},
     "bank": {"c_unit_ff": NUMBER},
     "search": {"rings": list, "currents_ua": list},
 }
@@ -326,33 +329,47 @@ def size_parking(targets, lines, diodes, corner_names):
     return best
 
 
-def size_dump(lines, units, iref, diodes, tt, corner_names, length=0.5):
-    # the dump diode sits at vr of code 0 at tt, where it carries all 31 steered units
-    voltage, curves = diodes[tt]
-    current = CODE_STEER * units[tt][0].at(lines[tt]["vr"][0], iref)
-    target = lines[tt]["vr"][0]
+def dump_levels(voltage, curves, units, lines, name, width, length):
+    line = lines[name]
+    return [diode_level(voltage, curves, "dump", length, width,
+                        (CODE_STEER - code) * units[name][0].at(line["vr"][code]))
+            for code in DUMP_CODES]
+
+
+def size_dump(targets, lines, units, diodes, corners, length=DUMP_LENGTH):
+    # the dump diode lies nearest vr over codes 0, 10 and 20 at every corner, while it keeps
+    # its headroom below VDD for the steered units
+    floor = targets["dump"]["headroom_min_v"] + targets["dump"]["margin_v"]
     best = None
     for width in np.arange(characterise.DIODE_WIDTHS[0], characterise.DIODE_WIDTHS[-1] + 1e-9, DIODE_GRID):
         try:
-            level = diode_level(voltage, curves, "dump", length, width, current)
+            levels = {corner["name"]: dump_levels(*diodes[corner["name"]], units, lines, corner["name"],
+                                                  width, length) for corner in corners}
         except SizeError:
             continue
-        if best is None or abs(level - target) < abs(best[1] - target):
-            best = (round(float(width), 4), level)
+        headroom = min(corner["vdd"] - max(levels[corner["name"]]) for corner in corners)
+        if headroom < floor:
+            continue
+        gap = max(abs(lines[name]["vr"][code] - level) for name, values in levels.items()
+                  for code, level in zip(DUMP_CODES, values))
+        if best is None or gap < best[0]:
+            best = (gap, round(float(width), 4), levels, headroom)
     if best is None:
-        raise SizeError("no dump diode of the grid carries the steered current")
-    width = best[0]
-    levels = {}
-    for name in corner_names:
-        voltage, curves = diodes[name]
-        line = lines[name]
-        levels[name] = [diode_level(voltage, curves, "dump", length, width,
-                                    (CODE_STEER - code) * units[name][0].at(line["vr"][code], iref))
-                        for code in (0, 10, 20)]
-    return width, length, levels
+        raise SizeError(f"no dump diode of the grid keeps {floor:g} V below VDD at every corner")
+    _, width, levels, headroom = best
+    return width, length, levels, headroom
 
 
 # the whole sizing
+
+def require(met, message, best, misses):
+    # a missed target stops the sizing, or with --best is written down
+    if met:
+        return
+    if not best:
+        raise SizeError(message)
+    misses.append(message)
+
 
 def corner_set(targets, limits):
     found = kit.corners(limits)
@@ -419,12 +436,9 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     units_at_10 = plan["n0"] + dac.SLOPE_CODE
     budget = targets["mismatch"]["sigma_max_pct"]
     dac_share = dac.mismatch_pct(unit_sigma, units_at_10, exponent)
-    if ring_sigma >= budget:
-        message = f"the ring alone has {ring_sigma:.2f}% of frequency mismatch, the target is {budget:g}%"
-        if not best:
-            raise SizeError(message)
-        misses.append(message)
-    elif dac_share > math.sqrt(budget ** 2 - ring_sigma ** 2):
+    require(ring_sigma < budget, f"the ring alone has {ring_sigma:.2f}% of frequency mismatch, "
+            f"the target is {budget:g}%", best, misses)
+    if ring_sigma < budget and dac_share > math.sqrt(budget ** 2 - ring_sigma ** 2):
         scale = dac.unit_area_scale(unit_sigma, units_at_10, exponent, math.sqrt(budget ** 2 - ring_sigma ** 2))
         grow = math.sqrt(scale)
         sizes["dac"]["w_unit"] = round(math.ceil(sizes["dac"]["w_unit"] * grow / GRID) * GRID, 4)
@@ -432,16 +446,16 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
         unit_sigma /= grow
         dac_share = dac.mismatch_pct(unit_sigma, units_at_10, exponent)
     sigma = math.hypot(dac_share, ring_sigma)
+    # the fspread bench draws its own bias diode for every sample, where the array shares one
+    bias_share = dac.mismatch_pct(unit_sigma, sizes["bias"]["diode_units"], exponent)
+    bench_sigma = math.hypot(sigma, bias_share)
 
     parking_error, park_width, park_length, park_errors = size_parking(targets, lines, diodes, names)
     sizes["parking"]["wn"], sizes["parking"]["ln"] = park_width, park_length
-    if parking_error > targets["parking"]["error_max_pct"]:
-        message = (f"the parking diode leaves vr {parking_error:.2f}% off its running level, "
-                   f"the target is {targets['parking']['error_max_pct']:g}%")
-        if not best:
-            raise SizeError(message)
-        misses.append(message)
-    dump_width, dump_length, dump_levels = size_dump(lines, units, None, diodes, tt, names)
+    require(parking_error <= targets["parking"]["error_max_pct"],
+            f"the parking diode leaves vr {parking_error:.2f}% off its running level, "
+            f"the target is {targets['parking']['error_max_pct']:g}%", best, misses)
+    dump_width, dump_length, levels, dump_headroom = size_dump(targets, lines, units, diodes, corner_list)
     sizes["dump"]["wn"], sizes["dump"]["ln"], sizes["dump"]["ng"] = dump_width, dump_length, 1
 
     predictions = {}
@@ -455,9 +469,9 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
             "vr_code10": line["vr"][10],
             "vr_code20": line["vr"][20],
             "park_error_pct": max(abs(value) for value in park_errors[name]),
-            "dump_code0": dump_levels[name][0],
-            "dump_code10": dump_levels[name][1],
-            "dump_code20": dump_levels[name][2],
+            "dump_code0": levels[name][0],
+            "dump_code10": levels[name][1],
+            "dump_code20": levels[name][2],
             "r2": line_r2(line["freq"]),
             "ring_fit_pct": ring_models[name].residual_pct(),
         }
@@ -466,7 +480,9 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
                         "unit_knee_v": units[crossing["name"]][1]}
     summary = {"ring": chosen, "n0": plan["n0"], "iref_ua": sizes["bias"]["iref_ua"],
                "exponent": exponent, "unit_sigma_pct": unit_sigma, "dac_sigma_pct": dac_share,
-               "ring_sigma_pct": ring_sigma, "sigma_pct": sigma, "misses": misses,
+               "ring_sigma_pct": ring_sigma, "sigma_pct": sigma, "bias_sigma_pct": bias_share,
+               "bench_sigma_pct": bench_sigma, "dump_headroom_v": dump_headroom,
+               "misses": misses,
                "seconds": time.monotonic() - started}
     return sizes, predictions, crossing, crossing_figures, summary
 

@@ -5,8 +5,8 @@ osc_cell
 current-starved ring, its 5-bit PMOS current DAC, the RC filter on the DAC gate, the decoupling
 capacitor and parking load on the ring's rail ``vr``, the initial-condition drivers, and the
 coupling bank to the averager. Every device is an SG13G2 low-voltage MOSFET, a cap_cmim or an rppd.
-The sizes are kept in ``design/sizes.toml``, which both the schematic template and the Magic
-script read.
+The sizes are kept in ``design/sizes.toml``, which ``python3 -m caslock size`` writes from the
+targets (doc/caslock.rst) and which both the schematic template and the Magic script read.
 
 Operation
 ---------
@@ -17,7 +17,7 @@ the parking load, an NMOS diode, to ``vr``, so the DAC current flows through the
 sits near the level that the running ring will draw. When ``trig`` rises, the gates close the
 loop, the drivers and the parking load let go, and the ring starts from the forced phase.
 
-The DAC current into the ring is ``(N0 + code) * I_unit`` with ``N0`` = 68 and ``code`` = 0 to 31.
+The DAC current into the ring is ``(N0 + code) * I_unit`` with ``N0`` = 58 and ``code`` = 0 to 31.
 The base group of ``N0`` units feeds ``vr`` directly. Each binary group of 1, 2, 4, 8 and 16 units
 is steered by a pair of PMOS switches, to ``vr`` when its code bit is high and to the dump node
 ``dump`` when it is low. The ``vr`` switch takes the bit from the cell's own inverter and the dump
@@ -76,7 +76,7 @@ Sizes
      - size (um)
    * - ring inverter
      - NMOS, PMOS (bulk ``vr``)
-     - 6 / 0.13 in 2 fingers each
+     - 5 / 0.13 and 7.5 / 0.13, in 2 fingers each
    * - loop gate
      - NMOS and PMOS transmission gate
      - 2 / 0.13 each
@@ -84,14 +84,14 @@ Sizes
      - two NMOS, two PMOS in series
      - 0.15 / 0.13
    * - DAC unit
-     - PMOS, 68 + 31 repeated devices
+     - PMOS, 58 + 31 repeated devices
      - 3 / 1
    * - DAC switches
      - two PMOS per binary group, to ``vr`` and to ``dump``
      - 0.4 per unit / 0.13
    * - dump load
      - NMOS diode
-     - 1 / 0.5
+     - 1.05 / 0.5
    * - bias filter
      - rppd, cap_cmim to VDD
      - 0.5 by 25, 26 by 26
@@ -100,7 +100,7 @@ Sizes
      - 17 by 17
    * - coupling unit
      - cap_cmim, 7 repeated
-     - 2.3 by 2.3
+     - 2.26 by 2.26
    * - bank switch
      - PMOS
      - 1 per unit / 0.13
@@ -111,7 +111,8 @@ Sizes
 Hand calculation
 ----------------
 
-The numbers below set the first sizes. caslock's own sizing replaces them.
+The numbers below set the first sizes, up to commit c2e01dd. caslock's sizing (next section)
+replaced them.
 
 *DAC.* The bias diode of 8 units carries ``iref`` = 14.4 uA, so one unit carries 1.8 uA and code
 10 draws 78 units, or 140 uA, inside the planned 130 to 150 uA. The unit is 3 um by 1 um, which

@@ -40,40 +40,30 @@ XMIC1P icb_1 ic_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIC1N icb_1 ic_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIC2P icb_2 ic_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIC2N icb_2 ic_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMRP0 o_0 n_0 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-XMRN0 o_0 n_0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMRP0 o_0 n_0 vr vr sg13_lv_pmos w=7.5u l=0.13u ng=2 m=1
+XMRN0 o_0 n_0 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 XMGN0 o_0 trig n_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMGP0 o_0 trigb n_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMTPE0 tp_0 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTPD0 n_0 icb_0 tp_0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTND0 n_0 icb_0 tn_0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMTNE0 tn_0 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMRP1 o_1 n_1 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-XMRN1 o_1 n_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMRP1 o_1 n_1 vr vr sg13_lv_pmos w=7.5u l=0.13u ng=2 m=1
+XMRN1 o_1 n_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 XMGN1 o_1 trig n_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMGP1 o_1 trigb n_2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMTPE1 tp_1 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTPD1 n_1 icb_1 tp_1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTND1 n_1 icb_1 tn_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMTNE1 tn_1 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMRP2 o_2 n_2 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
-XMRN2 o_2 n_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
+XMRP2 o_2 n_2 vr vr sg13_lv_pmos w=7.5u l=0.13u ng=2 m=1
+XMRN2 o_2 n_2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 XMGN2 o_2 trig n_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMGP2 o_2 trigb n_0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMTPE2 tp_2 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTPD2 n_2 icb_2 tp_2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTND2 n_2 icb_2 tn_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMTNE2 tn_2 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMUbase[67] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[66] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[65] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[64] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[63] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[62] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[61] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[60] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[59] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[58] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMUbase[57] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMUbase[56] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMUbase[55] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
@@ -173,20 +163,20 @@ XMU4[1] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMU4[0] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW4 vr codeb_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMSD4 dump code_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
-XMDN dump dump vss vss sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMDN dump dump vss vss sg13_lv_nmos w=1.05u l=0.5u ng=1 m=1
 XRF vbias vg vss rppd w=0.5u l=25u m=1 b=0
 XCF vg vdd cap_cmim w=26u l=26u m=1
 XCD vr vss cap_cmim w=17u l=17u m=1
 XMBS0 avg ccb_0 x_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XCB0[0] x_0 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB0[0] x_0 n_0 cap_cmim w=2.26u l=2.26u m=1
 XMBS1 avg ccb_1 x_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XCB1[1] x_1 n_0 cap_cmim w=2.3u l=2.3u m=1
-XCB1[0] x_1 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB1[1] x_1 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB1[0] x_1 n_0 cap_cmim w=2.26u l=2.26u m=1
 XMBS2 avg ccb_2 x_2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCB2[3] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
-XCB2[2] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
-XCB2[1] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
-XCB2[0] x_2 n_0 cap_cmim w=2.3u l=2.3u m=1
+XCB2[3] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB2[2] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB2[1] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB2[0] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
 XMPS pk trig vr vr sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPN pk pk vss vss sg13_lv_nmos w=1.65u l=0.35u ng=1 m=1
 .ends

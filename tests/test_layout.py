@@ -67,13 +67,15 @@ def test_bank_groups_match_schematic(written):
 
 
 def test_n0_follows_sizes(tmp_path):
-    text = SIZES.read_text().replace("n0 = 68", "n0 = 67")
+    n0 = load_sizes(SIZES)["dac"]["n0"]
+    text = SIZES.read_text().replace(f"n0 = {n0}\n", "n0 = 67\n" if n0 != 67 else "n0 = 66\n")
     assert text != SIZES.read_text()
     changed = tmp_path / "sizes.toml"
     changed.write_text(text)
     rendered = tcl_text(load_sizes(changed), "x")
-    assert "set sizes(dac.n0) 67\n" in rendered
-    assert "{base 67 0 0}" in rendered
+    changed_n0 = 67 if n0 != 67 else 66
+    assert f"set sizes(dac.n0) {changed_n0}\n" in rendered
+    assert f"{{base {changed_n0} 0 0}}" in rendered
 
 
 @pytest.mark.parametrize("name, message", [

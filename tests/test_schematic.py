@@ -83,7 +83,6 @@ def sizes():
 
 def test_committed_sizes_load(sizes):
     assert set(sizes) >= set(schematic.SCHEMA)
-    assert sizes["dac"]["n0"] == 68
     assert isinstance(sizes["dac"]["n0"], int)
     assert isinstance(sizes["ring"]["wn"], float)
 
@@ -101,7 +100,7 @@ def test_note_names_command(rendered):
 
 def test_dac_unit_count(devices, sizes):
     assert units(devices, "MU") == sizes["dac"]["n0"] + 31
-    assert "MUbase[67:0]" in devices
+    assert f"MUbase[{sizes['dac']['n0'] - 1}:0]" in devices
 
 
 def test_dac_count_follows_n0(tmp_path):
@@ -159,7 +158,6 @@ def test_ring_sizes(devices, sizes):
         assert devices[f"MRN{stage}"]["l"] == schematic.micron(ring["l"])
         assert devices[f"MRN{stage}"]["ng"] == str(ring["ng_n"])
         assert devices[f"MRP{stage}"]["ng"] == str(ring["ng_p"])
-    assert devices["MRN0"]["w"] == "6u"
 
 
 def test_dac_unit_sizes(devices, sizes):
@@ -179,8 +177,8 @@ def test_dac_switch_sizes(devices):
 
 
 def test_dump_sizes(devices, sizes):
-    assert devices["MDN"]["w"] == schematic.micron(sizes["dump"]["wn"]) == "1u"
-    assert devices["MDN"]["l"] == "0.5u"
+    assert devices["MDN"]["w"] == schematic.micron(sizes["dump"]["wn"])
+    assert devices["MDN"]["l"] == schematic.micron(sizes["dump"]["ln"])
 
 
 def test_parking_sizes(devices, sizes):
@@ -189,9 +187,10 @@ def test_parking_sizes(devices, sizes):
     assert devices["MPS"]["w"] == "8u"
 
 
-def test_bank_and_filter_sizes(devices):
+def test_bank_and_filter_sizes(devices, sizes):
     assert [devices[f"MBS{bit}"]["w"] for bit in range(3)] == ["1u", "2u", "4u"]
-    assert devices["CB2[3:0]"]["w"] == devices["CB2[3:0]"]["l"] == "2.3u"
+    side = schematic.micron(sizes["bank"]["c_unit_side"])
+    assert devices["CB2[3:0]"]["w"] == devices["CB2[3:0]"]["l"] == side
     assert (devices["RF"]["w"], devices["RF"]["l"]) == ("0.5u", "25u")
     assert devices["CF"]["w"] == "26u"
     assert devices["CD"]["w"] == "17u"
@@ -199,7 +198,7 @@ def test_bank_and_filter_sizes(devices):
 
 def test_base_group_has_no_switch(sizes):
     groups = {group["tag"]: (group["units"], group["w_switch"], group["ng_switch"]) for group in dac_groups(sizes)}
-    assert groups["base"] == (68, 0, 0)
+    assert groups["base"] == (sizes["dac"]["n0"], 0, 0)
     assert groups["4"] == (16, pytest.approx(6.4), 2)
 
 
@@ -325,7 +324,7 @@ def test_command_bad_sizes(tmp_path, name, message):
 def test_command_writes_schematic(tmp_path):
     run = run_command("--sizes", "design/sizes.toml", "--output", tmp_path)
     assert run.returncode == 0, run.stderr
-    assert run.stdout == f"wrote {tmp_path / 'osc_cell.sch'}\n"
+    assert run.stdout == f"wrote {tmp_path / 'osc_cell.sch'}\nwrote {tmp_path / 'bias.inc'}\n"
     assert (tmp_path / "osc_cell.sch").read_text() == COMMITTED.read_text()
 
 
@@ -392,3 +391,14 @@ def test_undefined_variable_fails(tmp_path):
 def test_no_templates_fails(tmp_path):
     with pytest.raises(SchematicError, match="no \\*.sch.j2 templates"):
         render(SIZES, tmp_path, tmp_path / "out")
+
+
+def test_bias_include_follows_the_sizes(tmp_path):
+    output = tmp_path / "out"
+    written = render(SIZES, schematic.TEMPLATES, output, output / "bias.inc")
+    text = (output / "bias.inc").read_text()
+    assert output / "bias.inc" in written
+    sizes = schematic.load_sizes(SIZES)
+    assert f".param iref = {sizes['bias']['iref_ua']:.6g}u" in text
+    assert text.count("Xbd") == sizes["bias"]["diode_units"]
+    assert "Written by `python3 -m caslock schematic`" in text

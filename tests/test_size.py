@@ -349,3 +349,89 @@ def test_line_r2_of_a_straight_and_a_bent_line():
     assert size.line_r2(1e9 + 1e7 * dac.CODES) == pytest.approx(1.0)
     bent = 1e9 + 1e7 * np.minimum(dac.CODES, 10)
     assert size.line_r2(bent) < 0.9
+
+
+# targets checked after the choice
+
+@pytest.mark.parametrize("error, met", [(0.99, True), (1.01, False)])
+def test_parking_limit_edge(error, met):
+    misses = []
+    check = lambda best: size.require(error <= 1.0, f"parking {error}", best, misses)
+    if met:
+        check(False)
+        assert misses == []
+    else:
+        with pytest.raises(SizeError, match="parking 1.01"):
+            check(False)
+        check(True)
+        assert misses == ["parking 1.01"]
+
+
+def diode_set(vdd):
+    # square-law diodes: I = 50 uA/um x W (V - 0.4)^2 over the sweep
+    voltage = np.arange(0.3, vdd + 1e-9, 0.01)
+    curves = {}
+    for width in characterise.DIODE_WIDTHS:
+        for length in characterise.DIODE_LENGTHS:
+            current = 50e-6 * width * np.clip(voltage - 0.4, 0, None) ** 2 + 1e-12 * voltage
+            curves[("dump", width, length)] = current
+            curves[("parking", width, length)] = current
+    return voltage, curves
+
+
+def dump_case(headroom):
+    wanted = targets()
+    wanted["dump"]["headroom_min_v"] = headroom
+    wanted["dump"]["margin_v"] = 0.0
+    corners = [{"name": "tt", "vdd": 1.2}, {"name": "ss", "vdd": 1.08}]
+    lines = {name: {"vr": np.full(21, 0.8)} for name in ("tt", "ss")}
+    units = {name: (flat_unit(), 0.2) for name in ("tt", "ss")}
+    diodes = {"tt": diode_set(1.2), "ss": diode_set(1.08)}
+    return size.size_dump(wanted, lines, units, diodes, corners)
+
+
+def test_dump_against_hand_calculation():
+    # 31 units of 1.8 uA at 0.8 V: W = 55.8 uA / (50 uA x 0.16) = 6.98 um, beyond the grid, so the
+    # widest diode (4 um) sits nearest vr at 0.4 + sqrt(55.8 / 200) = 0.928 V
+    width, length, levels, headroom = dump_case(0.1)
+    assert width == pytest.approx(4.0)
+    assert levels["tt"][0] == pytest.approx(0.4 + math.sqrt(55.8 / 200), abs=2e-3)
+    assert headroom == pytest.approx(1.08 - levels["ss"][0])
+
+
+@pytest.mark.parametrize("headroom, fits", [(0.150, True), (0.153, False)])
+def test_dump_headroom_edge(headroom, fits):
+    # the widest diode leaves 1.08 - 0.928 = 0.152 V at ss
+    if fits:
+        assert dump_case(headroom)[3] >= headroom
+    else:
+        with pytest.raises(SizeError, match="keeps 0.153 V below VDD"):
+            dump_case(headroom)
+
+
+# command
+
+def test_size_command_without_targets(tmp_path):
+    from caslock.__main__ import main
+    with pytest.raises(SystemExit) as stop:
+        main(["size", str(tmp_path / "none.toml")])
+    assert "caslock size" in str(stop.value.code) and "cannot read" in str(stop.value.code)
+
+
+def test_size_command_with_garbled_targets():
+    from caslock.__main__ import main
+    with pytest.raises(SystemExit) as stop:
+        main(["size", str(CASES / "targets_garbled.toml")])
+    assert "not valid TOML" in str(stop.value.code)
+
+
+def test_size_without_wiring_fails(tmp_path):
+    with pytest.raises(SizeError, match="caslock wiring"):
+        size.size(TARGETS, wiring_path=tmp_path / "none.toml", cache=tmp_path)
+
+
+def test_crossing_named_like_a_corner_fails():
+    wanted = targets()
+    wanted["headroom"]["crossing"]["name"] = "ss"
+    with pytest.raises(SizeError, match="has the name of a corner"):
+        size.corner_set(wanted, size.kit.LIMITS)

@@ -24,6 +24,12 @@ ring_samples = 12
 error_max_pct = 1.0
 codes = [0, 20]
 
+[dump]
+# VDD less the dump node, for the unit's Vdsat and its switch's drop; the margin covers the
+# model's error against the extracted cell
+headroom_min_v = 0.2
+margin_v = 0.02
+
 [bank]
 c_unit_ff = 8.0
 

@@ -27,8 +27,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
-| `design/` | sizes that both views read |
+| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
+| `targets/` | target files of `caslock size` |
+| `design/` | sizes that both views read, caslock's predictions, and the wiring of the last extraction |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
 | `netlist/` | netlists written by xschem |
 | `layout/` | Magic Tcl layout scripts, the build script and the rppd marker step (`marks.py`) |
@@ -37,5 +38,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and `tests/fixtures/` |
 | `doc/` | cell documents, the design review and CI notes |
 
-After a change to `design/sizes.toml`, run `python3 -m caslock schematic` and `make netlist`, and
-commit the schematics and netlists that they write. CI fails when they are stale.
+`python3 -m caslock size targets/osc_cell.toml` sizes the cell from its targets and writes
+`design/sizes.toml` and `design/predictions.toml` (doc/caslock.rst). It stops with an error that
+names the binding target where the targets cannot all be met, and `--best` writes the closest
+sizing with its misses instead. After a change to `design/sizes.toml`, run `python3 -m caslock
+schematic` and `make netlist`, and commit the schematics, netlists and `benches/bias.inc` that they
+write. CI fails when they are stale.
