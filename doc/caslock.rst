@@ -84,8 +84,11 @@ W/L until the DAC's share fits.
 
 *Parking and dump.* NMOS diodes of 0.5 to 4 um by 0.2 to 1 um are swept behind the parking switch
 and alone. The parking diode is the one whose level at the current of codes 0 and 20 lies nearest
-the running ``vr`` at every corner. The dump diode sits at ``vr`` of code 0 at tt, where it
-carries all 31 steered units, so it lies below ``vr`` at every higher code.
+the running ``vr`` at every corner. The dump diode carries the steered units, 31 at code 0, and
+of the widths that keep VDD less ``dump`` at ``dump.headroom_min_v`` plus ``dump.margin_v`` (0.22 V)
+or more at every corner, it is the one whose level lies nearest ``vr`` over codes 0, 10 and 20.
+The first rule, a diode at ``vr`` of code 0 at tt alone, gave a 0.75 um diode that left only
+0.144 V at ss on the extracted cell, which failed row ``dump_headroom``.
 
 Choice of the ring
 ------------------
@@ -106,3 +109,142 @@ Each deck runs in its own folder under ``build/caslock``, named by a hash of the
 kit's model files, with one thread an ngspice process and as many processes as cores. A folder
 whose result file exists is reused, so a second ``caslock size`` on the same targets reads every
 run from the cache.
+
+Run time
+--------
+
+A benchmark, not a timed test: ``time python3 -m caslock size targets/osc_cell.toml --best`` on
+the sources of commit 6907052 with ``design/wiring.toml`` as committed, on a machine of 8 cores
+with ``OMP_NUM_THREADS=1``. From an empty ``build/caslock`` it took 430 s of wall time and 57
+minutes of processor time (352 s of it for the seven rings at four corners, 104 run folders in
+all, 17 MB). The second run read every result from the cache and took 3 s, and wrote the same two
+files.
+
+Sizing of osc_cell
+------------------
+
+On the targets above no ring of the search meets the frequency floor and the ``vr`` ceiling
+together, so ``caslock size targets/osc_cell.toml`` stops, and the committed sizes come from
+``caslock size targets/osc_cell.toml --best``. Every ring reaches the 150 uA end of the current
+window before it reaches the 1.5 GHz aim. The search gave, with the wiring of the extraction of
+commit 6907052:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring (um)
+     - ``N0``
+     - f(10) tt, GHz
+     - f(10) ss, GHz
+     - slope at ss, %
+     - ``vr`` at code 20, ss -40 C, V
+   * - 4 / 4
+     - 57
+     - 1.319
+     - 1.089
+     - 0.51
+     - 1.008
+   * - 4 / 6
+     - 58
+     - 1.259
+     - 1.079
+     - 0.64
+     - 0.993
+   * - 5 / 5
+     - 57
+     - 1.258
+     - 1.078
+     - 0.65
+     - 0.993
+   * - 5 / 7.5
+     - 58
+     - 1.185
+     - 1.037
+     - 0.77
+     - 0.978
+   * - 6 / 6
+     - 58
+     - 1.198
+     - 1.045
+     - 0.75
+     - 0.981
+   * - 6 / 9
+     - 58
+     - 1.118
+     - 0.987
+     - 0.85
+     - 0.964
+   * - 8 / 8
+     - 57
+     - 1.092
+     - 0.964
+     - 0.89
+     - 0.959
+
+The fastest ring reaches 1.09 GHz at ss against the 1.3 GHz floor, and the widest leaves ``vr``
+at 0.96 V at the cold crossing against the 0.88 V ceiling. The wiring of the cell (23 fF on
+``n_0`` alone) and the fixed loads hold the ring's switched charge near 120 to 150 fF a volt, so
+1.3 GHz at ss would need more current than the window allows, which would raise ``vr`` further.
+The narrow rings also push the DAC out of saturation at ss, where VDD is 1.08 V, and the slope at
+ss falls to half the target. ``--best`` takes the 5 / 7.5 um ring, the one with the least ``vr``
+among those above 1.0 GHz at ss after the 6 / 9 and 8 / 8 rings drop below it. The parking diode
+misses its 1% at ff (1.56% predicted), because one NMOS diode cannot follow the ring's ``vr`` over
+codes and corners.
+
+The mismatch prediction counts the DAC units (0.16%) and the ring (0.29%, from 12 samples), 0.33%
+together. The ``fspread`` bench also draws its own bias diode of 8 units in every sample, which the
+array shares between its rings, and that adds 0.46% (0.57% in all).
+
+Predictions against the extracted cell
+--------------------------------------
+
+``signoff run signoff/array.toml`` on commit 6907052, ``fcode_cell`` and ``levels_cell`` at each
+corner and ``fspread`` over 40 samples at tt, against ``design/predictions.toml``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt predicted / simulated
+     - ss predicted / simulated
+     - ff predicted / simulated
+   * - f(10), GHz
+     - 1.185 / 1.187
+     - 1.037 / 1.040
+     - 1.317 / 1.329
+   * - error of f(10) (row ``f10_prediction``, at most 20%)
+     - 0.14%
+     - 0.27%
+     - 0.93%
+   * - slope, % of f(10) a code
+     - 1.002 / 1.016
+     - 0.767 / 0.737
+     - 1.021 / 1.099
+   * - error of the slope (row ``slope_prediction``, at most 20%)
+     - 1.4%
+     - 3.9%
+     - 7.6%
+   * - R2 over codes 0 to 20
+     - 0.9997 / 0.9996
+     - 0.9945 / 0.9927
+     - 0.9996 / 0.9997
+   * - ``vr`` at code 20, V
+     - 0.886 / 0.886
+     - 0.944 / 0.944
+     - 0.790 / 0.791
+   * - ``dump`` at code 0, V
+     - 0.743 / 0.748
+     - 0.845 / 0.853
+     - 0.666 / 0.671
+   * - parking error at ``trig``, % (largest over the codes)
+     - 1.15 / 0.56
+     - 1.43 / 1.19
+     - 1.56 / 1.81
+   * - sigma/mean of f(10), with the bench's bias diode
+     - 0.57% / 0.72%
+     -
+     -
+
+The parking figure is predicted at codes 0 and 20 from the diode's DC curve and the ring's
+running ``vr``, and the bench takes the worst step over all 21 codes, so the two differ in what
+they count as well as in value.

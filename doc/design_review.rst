@@ -106,21 +106,26 @@ Findings of the review
        23 to 35% too steep, beyond the 20% of ``slope_prediction``.
      - Blocks ``slope_prediction``.
      - The ring model uses the characterised vr(I), and N0 becomes about 68.
-     - Row ``slope_prediction``.
-     - ``fcode_cell`` prints the measured slope. The ring sizing that predicts it is not built yet
-       and is on the pending list.
+     - Row ``slope_prediction``, and ``test_code_line_slope_against_exponent`` in
+       tests/test_size.py.
+     - Met. ``caslock size`` fits ln ``vr`` against ln I at each corner and sets ``N0`` from the
+       exponent (58 on commit 6907052). ``signoff run`` on the extracted ``osc_cell`` of that
+       commit gave slope errors of 1.4, 3.9 and 7.6% at tt, ss and ff against the 20% of
+       ``slope_prediction``.
    * - 10\. 1.5 GHz on 60 uA breaks the ``vr`` ceiling.
      - Minimum-width inverters gave ``vr`` of 0.886 to 0.908 V at ss and -40 C, against the
        0.88 V ceiling.
      - Degrades the margin of ``freq_linearity`` at the cold slow crossing.
      - Inverters about three times wider on 130 to 150 uA, which keeps ``vr`` near 0.82 V and the
        energy under 100 pJ.
-     - ``fcode_cell`` prints ``vr`` at code 20, and the crossing run.
-     - Open, and listed. ``fcode_cell`` prints ``vr20``. In the sizing runs the crossing at ss,
-       1.08 V and -40 C gave ``vr`` of 0.92 V at code 20, above both the ceiling and the 0.80 V
-       target. The transmission gates in the loop add series resistance and capacitance, so the
-       ring needs wider devices or more current for the same frequency. The crossing run is not in
-       CI (``unbuilt:run:corner_crossings``).
+     - ``fcode_cell`` prints ``vr`` at code 20; the search of ``caslock size`` over seven rings,
+       which predicts ``vr`` at the crossing; and the crossing run recorded in doc/osc_cell.rst.
+     - Open, and listed. With the wiring and fixed loads of the drawn cell the plan's 1.3 GHz at
+       ss cannot be had within 150 uA, and no ring of the search brings ``vr`` at code 20 at the
+       crossing (ss, 1.08 V, -40 C) under the 0.88 V ceiling: the widest, 8 / 8 um, is predicted
+       at 0.959 V. The committed 5 / 7.5 um ring is predicted at 0.978 V, and the crossing run
+       on commit 6907052 gave 0.970 V (doc/osc_cell.rst, section Results). ``caslock size`` without ``--best`` stops on this
+       target. The crossing run is not in CI (``unbuilt:run:corner_crossings``).
    * - 11\. RMS normalisation alone leaves DOM dependent on the fragment mean.
      - A flat patch and a textured one with the same dot product differ in code spread by 1.4
        times.
@@ -276,9 +281,52 @@ Found in the layout
        rows. The six nodes now carry 55 fF, of which 23 fF is on ``n_0`` with the bank.
      - ``fcode_cell`` on the extracted netlist in every ``signoff run``, which prints
        ``f10_ghz``.
-     - Partly met. f(10) on the extracted layout is 1.08 GHz at tt and 0.99 GHz at ss, which is
-       still below the plan's 1.5 and 1.3 GHz. caslock's ring sizing must count the extracted
-       wiring, and it is on the pending list.
+     - Partly met. caslock's ring model now carries the extracted wiring (design/wiring.toml).
+       f(10) on the extracted layout of commit 6907052 is 1.19 GHz at tt and 1.04 GHz at ss,
+       within 0.3% of caslock's prediction but still below the plan's 1.5 and 1.3 GHz (finding
+       10).
+
+Found in the sizing
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. The characterisation ring did not match the drawn fingers.
+     - With each ring device as one two-finger instance, the ring that ``caslock size``
+       characterised was about 9% faster than the extracted cell, because Magic extracts one
+       device a finger with its own source and drain strips.
+     - Degrades ``f10_prediction`` and the ring sizing.
+     - The characterisation deck draws one device a finger with the strips that Magic extracts
+       (0.34 um at an outer edge, half of 0.38 um between fingers, 0.67 um under a narrow
+       finger).
+     - Row ``f10_prediction``, and ``test_fingers_follow_the_extraction`` in tests/test_size.py.
+     - Met. The f(10) errors on commit 6907052 are 0.14, 0.27 and 0.93% at tt, ss and ff.
+   * - 2\. The first dump rule left too little headroom at ss.
+     - ``dump`` sized only to sit near ``vr`` at code 0 (a 0.75 um diode) left VDD less ``dump``
+       at 0.144 V at ss, against the 0.2 V of ``dump_headroom``.
+     - Blocks ``dump_headroom`` at ss.
+     - The dump diode is sized for the headroom first, 0.2 V with 0.02 V of margin at every
+       corner ([dump] in targets/osc_cell.toml), which gives 1.05 um.
+     - Row ``dump_headroom``, and ``test_dump_headroom_edge`` in tests/test_size.py.
+     - Met: 0.45, 0.23 and 0.65 V at tt, ss and ff on commit 6907052. The wider diode leaves
+       ``dump`` further below ``vr``, and the recode error at ss grew from 3.71 to 4.86 codes
+       (row ``recode``, a stretch row, left to the sizing of the bias filter).
+   * - 3\. The mismatch prediction leaves out part of what the bench draws.
+     - caslock predicted 0.33% for the ring and its DAC units. The ``fspread`` bench draws its
+       own 8-unit bias diode in every sample, which the array shares between its rings, and
+       measured 0.72%.
+     - Degrades the mismatch sizing: caslock would size the units against the wrong figure.
+     - The bench's bias diode is counted as its own term (0.46%), which gives 0.57%.
+     - Row ``freq_spread`` (met at 0.72% against 1.5%); predictions.toml prints both figures.
+     - Open. The prediction is still 0.15 points low, and no test compares it with the bench.
 
 Deviations in osc_cell
 ----------------------
@@ -293,7 +341,10 @@ In the schematic sizing runs f(10) is about 1.27 GHz at tt and 1.17 GHz at ss. T
 asks for about 1.5 GHz at tt and at least 1.3 GHz at the slowest corner (section Oscillator cell),
 and the sample time rests on that figure (section Operation). The 42 fF of the coupling bank (seven
 2 um cap_cmim units) stays on ring node ``n_0`` at every coupling code, and the transmission gates
-load every stage. The ring sizing in caslock must resolve this, and it is on the pending list.
+load every stage. ``caslock size`` now sizes the ring with these loads and the extracted wiring,
+and finds no ring within the 150 uA window that meets 1.3 GHz at ss (doc/caslock.rst, section
+Sizing of osc_cell). The committed sizes reach 1.19 GHz at tt and 1.04 GHz at ss on the extracted
+layout of commit 6907052.
 
 The sizing runs also show that the accuracy of the parking load matters for frequency, not only for
 the first cycles. A ``vr`` step at ``trig`` couples into the filtered DAC gate ``vg``, and because

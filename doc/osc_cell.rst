@@ -381,6 +381,78 @@ stays a stretch row until then.
 Results
 -------
 
+The sizes of commit 6907052 come from ``python3 -m caslock size targets/osc_cell.toml --best``
+(doc/caslock.rst). Extracted layout, ``signoff run signoff/array.toml`` on that commit
+(``fcode_cell``, ``levels_cell`` and ``recode`` at each corner, ``fspread`` over 40 mismatch
+samples at tt). DRC, LVS (163 devices) and pex pass, and the cell is 10,066 um².
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - f(10), GHz
+     - 1.187
+     - 1.040
+     - 1.329
+   * - slope, % of f(10) a code
+     - 1.02
+     - 0.74
+     - 1.10
+   * - R2 over codes 0 to 20 (row ``freq_linearity_cell``, at least 0.98)
+     - 0.99962
+     - 0.99269
+     - 0.99965
+   * - ``vr`` at code 20, V
+     - 0.886
+     - 0.944
+     - 0.791
+   * - largest ``vr`` step at ``trig``, %
+     - 0.56 (code 0)
+     - 1.19 (code 5)
+     - 1.81 (code 0)
+   * - ``vr`` back within 1%, ns
+     - 0
+     - 0
+     - 1.22
+   * - VDD less ``dump``, worst code, V (row ``dump_headroom``, at least 0.2)
+     - 0.45
+     - 0.23
+     - 0.65
+   * - f(10) at coupling codes 4 and 7, GHz
+     - 1.047, 0.988
+     - 0.904, 0.848
+     - 1.181, 1.116
+   * - recode error, codes (row ``recode``, at most 0.1, stretch)
+     - 3.01
+     - 4.86
+     - 2.93
+   * - sigma/mean of f(10) (row ``freq_spread``, at most 1.5%)
+     - 0.72%
+     -
+     -
+
+Against the hand-sized cell the ring is 4% faster at ss and the slope is nearer 1% at tt and ff,
+because ``N0`` fell from 68 to 58 and ``iref`` rose from 14.4 to 17.9 uA (150 uA at code 10).
+``vr`` at code 20 rose by 0.01 to 0.02 V, and the DAC runs nearer the edge of saturation at ss.
+The recode error grew at ss (4.86 codes against 3.71 on the same sizes with the narrower dump
+diode of 0.75 um), because the wider dump diode leaves ``dump`` further below ``vr``.
+
+The cold slow crossing (ss, 1.08 V, -40 C), run once outside CI with
+``OMP_NUM_THREADS=1 signoff sim signoff/array.toml fcode_cell --corner ss --at temp=-40 --out
+build/crossing -j 1`` on commit 6907052 with the layout of ``make layout``, gave ``vr`` at code 20
+of 0.970 V against the 0.88 V ceiling (0.80 V aim), a miss of 0.09 V; caslock predicted 0.978 V.
+f(10) was 0.928 GHz (caslock predicted 0.948 GHz, 2.1% high), the slope 0.86% of f(10) a code
+and R2 0.99451 over codes 0 to 20. The parking load was further off when cold: ``vr`` stepped
+7.0% at ``trig`` at code 0 and came back within 1% after 2.0 ns. The run printed the errors
+against the ss predictions (10.6% for f(10), 11.9% for the slope), which are for 125 C and do not
+apply to this crossing. The crossing is not in CI, and the fast hot crossing (ff, 1.32 V, 125 C)
+has not been run.
+
+The sizes up to commit c2e01dd were set by hand:
+
 Schematic, ``signoff sim signoff/array.toml fcode_cell --schematic`` on commit 723d9bb, 21 codes
 at each corner:
 
@@ -459,12 +531,18 @@ floating bank (commit 79a25ff) gave f(10) of 1.083, 0.988 and 1.179 GHz.
 Open points
 -----------
 
-f(10) is below the plan's 1.5 GHz at tt and 1.3 GHz at the slowest corner (1.14 and 1.01 GHz on
-the extracted layout, 18% below the schematic's 1.39 and 1.25 GHz). The narrower loop gates lowered the ring's capacitance, so ``vr`` at code
-20 rose to 0.93 V at ss on the extracted layout, above the 0.88 V ceiling even at 125 C, and the
-slope at ss fell to 0.72% of f(10) a code as the DAC nears the edge of saturation. The ``vr``
-step at ``trig`` misses 1% at ff. Each is on the pending list, and caslock's ring sizing, which
-counts the wiring of the last extraction, is the place to resolve them. The recode error is on
-the pending list with the bias filter's sizing. The layout has no dummy devices at the ends of
-the DAC rows yet, and the Metal2 that the device procedures draw along every source and drain
-strip adds capacitance that the ring core strips off.
+On the sizes of commit 6907052, from ``caslock size --best`` and the ``signoff run`` above:
+
+- f(10) is 1.19 GHz at tt and 1.04 GHz at ss, below the plan's 1.5 GHz and its floor of 1.3 GHz
+  at the slowest corner. caslock finds no ring within the 150 uA window that reaches the floor
+  with the wiring and fixed loads of this cell (doc/caslock.rst, section Sizing of osc_cell).
+- ``vr`` at code 20 at the cold slow crossing is above the 0.88 V ceiling (see Results), and the
+  slope at ss is 0.74% of f(10) a code, because the DAC nears the edge of saturation at 1.08 V.
+- The parking diode misses 1% at ff: the largest ``vr`` step at ``trig`` is 1.81% there.
+- The recode error (3.01, 4.86 and 2.93 codes at tt, ss and ff) is on the pending list with the
+  bias filter's sizing.
+- The layout has no dummy devices at the ends of the DAC rows yet, and the Metal2 that the device
+  procedures draw along every source and drain strip adds capacitance that the ring core strips
+  off.
+- The layout procedures have been run on the present sizes and on the earlier hand sizes only;
+  whether they draw every ring of caslock's search clean is not checked.
