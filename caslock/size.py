@@ -360,6 +360,22 @@ def size_dump(targets, lines, units, diodes, corners, length=DUMP_LENGTH):
     return width, length, levels, headroom
 
 
+def size_mismatch(sizes, unit_sigma, ring_sigma, units_at_10, exponent, budget, best, misses):
+    # the DAC unit grows in area, at its own W/L, until the DAC's share fits in what the ring
+    # leaves of the budget; returns the unit's spread and the DAC's share, in %
+    dac_share = dac.mismatch_pct(unit_sigma, units_at_10, exponent)
+    require(ring_sigma < budget, f"the ring alone has {ring_sigma:.2f}% of frequency mismatch, "
+            f"the target is {budget:g}%", best, misses)
+    if ring_sigma < budget and dac_share > math.sqrt(budget ** 2 - ring_sigma ** 2):
+        scale = dac.unit_area_scale(unit_sigma, units_at_10, exponent, math.sqrt(budget ** 2 - ring_sigma ** 2))
+        grow = math.sqrt(scale)
+        sizes["dac"]["w_unit"] = round(math.ceil(sizes["dac"]["w_unit"] * grow / GRID) * GRID, 4)
+        sizes["dac"]["l_unit"] = round(math.ceil(sizes["dac"]["l_unit"] * grow / GRID) * GRID, 4)
+        unit_sigma /= grow
+        dac_share = dac.mismatch_pct(unit_sigma, units_at_10, exponent)
+    return unit_sigma, dac_share
+
+
 # the whole sizing
 
 def require(met, message, best, misses):
@@ -432,19 +448,9 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     except (kit.KitError, characterise.CharacteriseError, RingError, dac.DacError) as error:
         raise SizeError(f"characterisation: {error}") from None
 
-    # mismatch: the DAC unit grows in area, at its own W/L, until the DAC's share fits
     units_at_10 = plan["n0"] + dac.SLOPE_CODE
-    budget = targets["mismatch"]["sigma_max_pct"]
-    dac_share = dac.mismatch_pct(unit_sigma, units_at_10, exponent)
-    require(ring_sigma < budget, f"the ring alone has {ring_sigma:.2f}% of frequency mismatch, "
-            f"the target is {budget:g}%", best, misses)
-    if ring_sigma < budget and dac_share > math.sqrt(budget ** 2 - ring_sigma ** 2):
-        scale = dac.unit_area_scale(unit_sigma, units_at_10, exponent, math.sqrt(budget ** 2 - ring_sigma ** 2))
-        grow = math.sqrt(scale)
-        sizes["dac"]["w_unit"] = round(math.ceil(sizes["dac"]["w_unit"] * grow / GRID) * GRID, 4)
-        sizes["dac"]["l_unit"] = round(math.ceil(sizes["dac"]["l_unit"] * grow / GRID) * GRID, 4)
-        unit_sigma /= grow
-        dac_share = dac.mismatch_pct(unit_sigma, units_at_10, exponent)
+    unit_sigma, dac_share = size_mismatch(sizes, unit_sigma, ring_sigma, units_at_10, exponent,
+                                          targets["mismatch"]["sigma_max_pct"], best, misses)
     sigma = math.hypot(dac_share, ring_sigma)
     # the fspread bench draws its own bias diode for every sample, where the array shares one
     bias_share = dac.mismatch_pct(unit_sigma, sizes["bias"]["diode_units"], exponent)

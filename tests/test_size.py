@@ -367,6 +367,58 @@ def test_parking_limit_edge(error, met):
         assert misses == ["parking 1.01"]
 
 
+
+# mismatch: a ring of 0.3% leaves sqrt(0.7^2 - 0.3^2) = 0.6325% to 80 units at an exponent of 0.8,
+# which a unit spread of 0.6325 x sqrt(80) / 0.8 = 7.071% just fills
+
+ALLOWED = math.sqrt(0.7 ** 2 - 0.3 ** 2)
+FILLING = ALLOWED * math.sqrt(80) / 0.8
+
+
+def mismatch_case(unit_sigma, ring_sigma=0.3, best=False):
+    sizes = {"dac": {"w_unit": 3.0, "l_unit": 1.0}}
+    misses = []
+    unit, share = size.size_mismatch(sizes, unit_sigma, ring_sigma, 80, 0.8, 0.7, best, misses)
+    return sizes, unit, share, misses
+
+
+def test_mismatch_budget_against_hand_calculation():
+    assert FILLING == pytest.approx(7.071, abs=1e-3)
+    sizes, unit, share, _ = mismatch_case(FILLING * 0.99)
+    assert sizes["dac"] == {"w_unit": 3.0, "l_unit": 1.0}
+    assert share == pytest.approx(0.99 * ALLOWED)
+
+
+def test_unit_grows_just_past_its_share():
+    sizes, unit, share, _ = mismatch_case(FILLING * 1.01)
+    assert sizes["dac"]["w_unit"] > 3.0 and sizes["dac"]["l_unit"] > 1.0
+    # the unit grows by the square root of the area ratio, about 1%, on a grid of 0.01 um
+    assert sizes["dac"]["w_unit"] <= 3.04
+    assert ALLOWED * 0.97 < share <= ALLOWED
+
+
+@pytest.mark.parametrize("ring_sigma, met", [(0.699, True), (0.701, False)])
+def test_ring_mismatch_edge(ring_sigma, met):
+    if met:
+        assert mismatch_case(0.1, ring_sigma)[3] == []
+    else:
+        with pytest.raises(SizeError, match="the ring alone has 0.70% of frequency mismatch"):
+            mismatch_case(0.1, ring_sigma)
+        assert len(mismatch_case(0.1, ring_sigma, best=True)[3]) == 1
+
+
+# the current window at code 10
+
+@pytest.mark.parametrize("wanted_ua, i10_ua", [(149.0, 149.0), (151.0, 150.0), (131.0, 131.0), (129.0, 130.0)])
+def test_current_window_edge(wanted_ua, i10_ua):
+    ring = hand_ring()
+    wanted = targets()
+    wanted["frequency"]["f10_ghz"] = ring.frequency(wanted_ua * 1e-6) / 1e9
+    plan = size.plan_candidate(wanted, {"tt": ring, "cold": ring}, {"tt": (flat_unit(), 0.2), "cold": (flat_unit(), 0.2)}, "tt",
+                               ["tt"], "cold")
+    assert plan["lines"]["tt"]["current"][10] == pytest.approx(i10_ua * 1e-6, rel=1e-6)
+
+
 def diode_set(vdd):
     # square-law diodes: I = 50 uA/um x W (V - 0.4)^2 over the sweep
     voltage = np.arange(0.3, vdd + 1e-9, 0.01)
