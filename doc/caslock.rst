@@ -120,6 +120,12 @@ minutes of processor time (352 s of it for the seven rings at four corners, 104 
 all, 17 MB). The second run read every result from the cache and took 3 s, and wrote the same two
 files.
 
+The same day ``make layout`` and ``signoff extract signoff/array.toml osc_cell`` were run again on
+that commit, and ``python3 -m caslock wiring`` on the result differed from the committed
+``design/wiring.toml`` in three pairs: 0.06 fF on ``pk`` to ``vss``, 0.0006 fF on ``trig`` to
+``vss`` and 0.0001 fF on ``icb_2`` to ``pk``. Only the last touches a ring net. The committed file
+was kept, so that the cache above stays valid.
+
 Sizing of osc_cell
 ------------------
 

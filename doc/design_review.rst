@@ -327,6 +327,19 @@ Found in the sizing
      - The bench's bias diode is counted as its own term (0.46%), which gives 0.57%.
      - Row ``freq_spread`` (met at 0.72% against 1.5%); predictions.toml prints both figures.
      - Open. The prediction is still 0.15 points low, and no test compares it with the bench.
+       A spread taken from 40 samples carries about 11% of its value as its own 1-sigma error,
+       and the ring's from 12 samples about 21%, so part of the gap may be sampling.
+   * - 4\. The parking diode misses at the crossings.
+     - ``vr`` steps 7.0% at ``trig`` at code 0 at ss, 1.08 V and -40 C, and 11.3% at ff, 1.08 V
+       and 125 C, against 1.81% at worst at the three corners (crossing runs of ``fcode_cell`` on
+       commit 6907052, doc/osc_cell.rst).
+     - Degrades the first cycles after ``trig``, and a step of this size can hold the frequency
+       off for tens of ns through the kick on the filtered DAC gate (section Deviations in
+       osc_cell); that was not measured at the crossings.
+     - None yet. caslock sizes the parking diode at the three corners only, not at the
+       crossings.
+     - The two crossing runs, outside CI.
+     - Open, and listed with ``unbuilt:run:corner_crossings``.
 
 Deviations in osc_cell
 ----------------------

@@ -448,8 +448,14 @@ f(10) was 0.928 GHz (caslock predicted 0.948 GHz, 2.1% high), the slope 0.86% of
 and R2 0.99451 over codes 0 to 20. The parking load was further off when cold: ``vr`` stepped
 7.0% at ``trig`` at code 0 and came back within 1% after 2.0 ns. The run printed the errors
 against the ss predictions (10.6% for f(10), 11.9% for the slope), which are for 125 C and do not
-apply to this crossing. The crossing is not in CI, and the fast hot crossing (ff, 1.32 V, 125 C)
-has not been run.
+apply to this crossing.
+
+The fast hot crossing at low supply (ff, 1.08 V, 125 C), run the same way with ``--corner ff --at
+temp=125 --at vdd=1.08 --out build/crossing_ff``, gave f(10) of 1.412 GHz, a slope of 0.90% of
+f(10) a code, R2 0.99879 and ``vr`` at code 20 of 0.776 V. The parking load missed by most here:
+``vr`` stepped 11.3% at ``trig`` at code 0 and came back within 1% after 3.3 ns. caslock sizes the
+parking diode at the three corners only, and neither crossing holds its 1%. Neither crossing is in
+CI, and the passives have not been run at the opposite extreme to the transistors.
 
 The sizes up to commit c2e01dd were set by hand:
 
@@ -538,7 +544,8 @@ On the sizes of commit 6907052, from ``caslock size --best`` and the ``signoff r
   with the wiring and fixed loads of this cell (doc/caslock.rst, section Sizing of osc_cell).
 - ``vr`` at code 20 at the cold slow crossing is above the 0.88 V ceiling (see Results), and the
   slope at ss is 0.74% of f(10) a code, because the DAC nears the edge of saturation at 1.08 V.
-- The parking diode misses 1% at ff: the largest ``vr`` step at ``trig`` is 1.81% there.
+- The parking diode misses 1% at ff: the largest ``vr`` step at ``trig`` is 1.81% there, and
+  7.0% and 11.3% at the two crossings.
 - The recode error (3.01, 4.86 and 2.93 codes at tt, ss and ff) is on the pending list with the
   bias filter's sizing.
 - The layout has no dummy devices at the ends of the DAC rows yet, and the Metal2 that the device
