@@ -28,8 +28,15 @@ Run time
        ``fcode_cell``, ``recode`` (six transients) and ``levels_cell`` (six transients) at three
        corners and ``fspread`` (40 samples) on the extracted netlist
      - 7
+   * - ``.ci/run`` on a clean clone of commit 9b4b52b, 8 cores, 2026-12-23, empty HOME
+     - 246 tests, the osc_cell netlist and layout on caslock's sizes, DRC, LVS and extraction,
+       ``fcode_cell``, ``recode`` and ``levels_cell`` at three corners and ``fspread`` (40
+       samples) on the extracted netlist
+     - 6
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
 process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
-corner) beside ``fcode_cell``.
+corner) beside ``fcode_cell``. In the fourth it took 355 s. CI does not run ``caslock size``,
+whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
+sizing on hand-made models.
