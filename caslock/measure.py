@@ -2,10 +2,11 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
+
+from caslock import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 PREDICTIONS = ROOT / "design" / "predictions.toml"
@@ -209,13 +210,7 @@ def read_prediction(path, corner):
     path = Path(path)
     if not corner:
         raise MeasureError("no corner given (SIGNOFF_CORNER is unset or empty), so no prediction can be chosen")
-    try:
-        with path.open("rb") as handle:
-            predictions = tomllib.load(handle)
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: not valid TOML ({error})") from None
+    predictions = tomlfile.read(path, MeasureError)
 
     corners = predictions.get("corner")
     table = corners.get(corner) if isinstance(corners, dict) else None
@@ -228,13 +223,7 @@ def read_prediction(path, corner):
             raise MeasureError(f"{path}: [corner.{corner}] has no key '{key}'")
         value = table[key]
         where = f"{path}: [corner.{corner}] {key} = {value!r}"
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise MeasureError(f"{where} is not a number")
-        if not math.isfinite(value):
-            raise MeasureError(f"{where} is not finite")
-        if not value > 0:
-            raise MeasureError(f"{where} must be positive")
-        prediction[key] = float(value)
+        prediction[key] = float(tomlfile.positive(value, where, MeasureError))
     return prediction
 
 

@@ -1,9 +1,10 @@
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import jinja2
+
+from caslock import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZES = ROOT / "design" / "sizes.toml"
@@ -46,13 +47,7 @@ class SchematicError(Exception):
 
 def load_sizes(path=SIZES):
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            sizes = tomllib.load(handle)
-    except OSError as error:
-        raise SchematicError(f"{path}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SchematicError(f"{path}: not valid TOML ({error})") from None
+    sizes = tomlfile.read(path, SchematicError)
 
     for section, keys in SCHEMA.items():
         table = sizes.get(section)
@@ -63,15 +58,9 @@ def load_sizes(path=SIZES):
                 raise SchematicError(f"{path}: [{section}] has no key '{key}'")
             value = table[key]
             where = f"{path}: [{section}] {key} = {value!r}"
-            if isinstance(value, bool) or not isinstance(value, (int, float)):
-                raise SchematicError(f"{where} is not a number")
-            if kind is COUNT and not isinstance(value, int):
+            if kind is COUNT and isinstance(value, float):
                 raise SchematicError(f"{where} must be a whole number")
-            if not math.isfinite(value):
-                raise SchematicError(f"{where} is not finite")
-            if not value > 0:
-                raise SchematicError(f"{where} must be positive")
-            table[key] = kind(value)
+            table[key] = kind(tomlfile.positive(value, where, SchematicError))
     return sizes
 
 

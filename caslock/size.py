@@ -1,14 +1,14 @@
 import copy
 import math
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from caslock import characterise, dac, kit
+from caslock import characterise, dac, kit, tomlfile
 from caslock.ring import RingError, RingModel
-from caslock.schematic import ROOT, SIZES, SchematicError, load_sizes
+from caslock.measure import MeasureError, line_fit
+from caslock.schematic import ROOT, SIZES, SchematicError, describe, load_sizes
 
 PREDICTIONS = ROOT / "design" / "predictions.toml"
 WIRING = ROOT / "design" / "wiring.toml"
@@ -43,13 +43,7 @@ class SizeError(Exception):
 
 def load_targets(path):
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            targets = tomllib.load(handle)
-    except OSError as error:
-        raise SizeError(f"{path}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    targets = tomlfile.read(path, SizeError)
 
     for section, keys in TARGETS.items():
         table = targets.get(section)
@@ -95,13 +89,7 @@ def load_targets(path):
 
 def load_wiring(path=WIRING):
     path = Path(path)
-    try:
-        with path.open("rb") as handle:
-            table = tomllib.load(handle).get("wiring")
-    except OSError as error:
-        raise SizeError(f"{path}: cannot read ({error.strerror}); run `python3 -m caslock wiring`") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    table = tomlfile.read(path, SizeError, "; run `python3 -m caslock wiring`").get("wiring")
     if not isinstance(table, dict) or not table:
         raise SizeError(f"{path}: no [wiring] table")
     wiring = {}
@@ -121,14 +109,6 @@ def write_wiring(extracted, path=WIRING):
     lines += [f'"{a} {b}" = {value:.4f}' for (a, b), value in sorted(wiring.items())]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
-
-
-def describe(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def cmim_side(capacitance_ff):
@@ -306,11 +286,16 @@ def diode_level(voltage, curves, kind, length, width, current):
     return float(np.interp(current, at_width, voltage))
 
 
+def diode_widths():
+    # the widths that parking and dump try, on DIODE_GRID across the characterised sweep
+    return np.arange(characterise.DIODE_WIDTHS[0], characterise.DIODE_WIDTHS[-1] + 1e-9, DIODE_GRID)
+
+
 def size_parking(targets, lines, diodes, corner_names):
     codes = targets["parking"]["codes"]
     best = None
     for length in characterise.DIODE_LENGTHS:
-        for width in np.arange(characterise.DIODE_WIDTHS[0], characterise.DIODE_WIDTHS[-1] + 1e-9, DIODE_GRID):
+        for width in diode_widths():
             errors = {}
             try:
                 for name in corner_names:
@@ -341,7 +326,7 @@ def size_dump(targets, lines, units, diodes, corners, length=DUMP_LENGTH):
     # its headroom below VDD for the steered units
     floor = targets["dump"]["headroom_min_v"] + targets["dump"]["margin_v"]
     best = None
-    for width in np.arange(characterise.DIODE_WIDTHS[0], characterise.DIODE_WIDTHS[-1] + 1e-9, DIODE_GRID):
+    for width in diode_widths():
         try:
             levels = {corner["name"]: dump_levels(*diodes[corner["name"]], units, lines, corner["name"],
                                                   width, length) for corner in corners}
@@ -494,9 +479,11 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
 
 
 def line_r2(freq):
-    slope, intercept = np.polyfit(dac.CODES, freq, 1)
-    residual = np.sum((freq - (slope * dac.CODES + intercept)) ** 2)
-    return float(1 - residual / np.sum((freq - freq.mean()) ** 2))
+    # the same fit as the bench's figure r2
+    try:
+        return float(line_fit(dac.CODES, freq)[2])
+    except MeasureError as error:
+        raise SizeError(f"predicted line: {error}") from None
 
 
 # output
