@@ -19,6 +19,8 @@ RUN_END = 10e-9
 WINDOW_DELAY = 3e-9
 MIN_CROSSINGS = 4
 SETTLE_BAND = 0.01
+# local slopes at the two ends of the code line, each fitted over this many codes
+END_CODES = 5
 
 # recode: trig high for each inference, then low while the code changes
 INFERENCE = 20e-9
@@ -122,6 +124,20 @@ def line_fit(x, y):
         raise MeasureError("frequency does not change with code, r2 is undefined")
     residual = np.sum((y - (slope * x + intercept)) ** 2)
     return slope, intercept, 1 - residual / total
+
+
+def compression(codes, freqs):
+    # local slope at the top of the code line over the local slope at its bottom
+    codes = np.asarray(codes, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if codes.size < 2 * END_CODES or codes.shape != freqs.shape:
+        raise MeasureError(f"the compression needs {2 * END_CODES} codes or more, one frequency each")
+    bottom = np.polyfit(codes[:END_CODES], freqs[:END_CODES], 1)[0]
+    top = np.polyfit(codes[-END_CODES:], freqs[-END_CODES:], 1)[0]
+    if not bottom > 0:
+        raise MeasureError(f"frequency does not rise over codes {codes[0]:g} to "
+                           f"{codes[END_CODES - 1]:g}, so no compression can be given")
+    return float(top / bottom)
 
 
 # settle

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from caslock.measure import (
-    MeasureError, fcode_cell, levels_cell, line_fit, main, measure_code, read_prediction, read_wave, recode,
+    MeasureError, compression, fcode_cell, levels_cell, line_fit, main, measure_code, read_prediction, read_wave, recode,
     relative_error, rising_crossings, window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -194,6 +194,30 @@ def test_line_fit_hand_calculation():
 def test_line_fit_flat():
     with pytest.raises(MeasureError, match="r2"):
         line_fit([0, 1, 2], [1.5, 1.5, 1.5])
+
+
+def test_compression_hand_calculation():
+    # f = 1 + 0.01 c - 0.0002 c^2: a quadratic's fitted slope over five codes is its slope at
+    # the middle code, 0.0092 at code 2 and 0.0028 at code 18, so 0.0028 / 0.0092 = 0.304348
+    codes = np.arange(21)
+    assert compression(codes, 1 + 0.01 * codes - 0.0002 * codes ** 2) == pytest.approx(0.304348, abs=1e-6)
+    assert compression(codes, 1 + 0.01 * codes) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_compression_expanding_line_above_one():
+    codes = np.arange(21)
+    assert compression(codes, 1 + 0.01 * codes + 0.0002 * codes ** 2) > 1
+
+
+def test_compression_flat_bottom():
+    codes = np.arange(21)
+    with pytest.raises(MeasureError, match="does not rise"):
+        compression(codes, np.where(codes < 5, 1.0, 1 + 0.01 * codes))
+
+
+def test_compression_too_few_codes():
+    with pytest.raises(MeasureError, match="10 codes"):
+        compression(np.arange(9), np.arange(9) * 0.01 + 1)
 
 
 # vr settling
