@@ -17,10 +17,10 @@ def run_layout_sizes(args):
 
 def run_size(args):
     command = "python3 -m caslock size " + " ".join(args.words)
-    sizes, predictions, crossing, figures, summary = size.size(
+    sizes, predictions, summary = size.size(
         args.targets, sizes_path=args.sizes, wiring_path=args.wiring, best=args.best)
     size.write_sizes(sizes, args.output, command, summary["misses"])
-    size.write_predictions(predictions, crossing, figures, summary, args.predictions, command)
+    size.write_predictions(predictions, summary, args.predictions, command)
     print(f"wrote {size.describe(args.output)} and {size.describe(args.predictions)} "
           f"in {summary['seconds']:.0f} s")
     for miss in summary["misses"]:

@@ -30,8 +30,6 @@ RING_NODE_COLUMNS = ("time", "v(n_0)", "v(vr)")
 DAC_STEP = 0.01
 DAC_SAMPLES = 40
 DAC_MISMATCH_DRAIN = 0.85
-# knee of the unit: the drain voltage where the current falls KNEE_DROP below its saturated line
-KNEE_DROP = 0.01
 SATURATED = (0.3, 0.6)
 
 # diode loads: NMOS diodes of several widths and lengths, behind the parking switch or alone
@@ -199,16 +197,23 @@ def read_ring(path):
 # DAC unit
 
 def dac_deck(corner, sizes, iref):
+    # a base unit with its drain at the swept node, and a steered unit that reaches the same
+    # node through its share of a binary group's switch, held on
     dac, bias = sizes["dac"], sizes["bias"]
     vdd = corner["vdd"]
     lines = [f"* DAC unit on {iref * 1e6:.4g} uA of iref, {corner['name']}"]
     lines += kit.library_lines(corner)
-    lines += [f"Vdd vdd 0 {vdd}", f"Iref vg 0 {iref:.6g}", "Vd drain 0 0"]
+    lines += [f"Vdd vdd 0 {vdd}", f"Iref vg 0 {iref:.6g}", "Vd drain 0 0", "Vbase drain base 0",
+              "Vsteer drain steer 0", "Von on 0 0"]
     lines += [mos(f"D{unit}", "pmos", "vg", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
               for unit in range(bias["diode_units"])]
-    lines.append(mos("U", "pmos", "drain", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]))
+    lines += [
+        mos("U", "pmos", "base", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]),
+        mos("S", "pmos", "unit", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]),
+        mos("W", "pmos", "steer", "on", "unit", "vdd", dac["w_switch_unit"], dac["l_switch"]),
+    ]
     lines += [".control", "set wr_singlescale", f"dc Vd 0 {vdd:.6g} {DAC_STEP}",
-              "wrdata unit.txt i(Vd)", ".endc", ".end"]
+              "wrdata unit.txt i(Vbase) i(Vsteer)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -243,25 +248,32 @@ def read_table(path, columns):
 
 
 def read_unit(path):
-    table = read_table(path, 2)
-    drain, current = table[:, 0], np.abs(table[:, 1])
+    # drain voltage, base unit current and steered unit current
+    table = read_table(path, 3)
+    drain, base, steered = table[:, 0], np.abs(table[:, 1]), np.abs(table[:, 2])
     if np.any(np.diff(drain) <= 0):
         raise CharacteriseError(f"{path}: the drain sweep does not rise")
-    return drain, current
+    return drain, base, steered
 
 
-def knee(drain, current, vdd):
-    # headroom VDD - V at which the unit falls KNEE_DROP below the line through its saturated part
+def knee(drain, current, vdd, drop):
+    # headroom VDD - V at which the unit falls drop below the line through its saturated part
+    if not 0 < drop < 1:
+        raise CharacteriseError(f"a knee at a current drop of {drop!r} is not a fraction between 0 and 1")
     low, high = (vdd - SATURATED[1], vdd - SATURATED[0])
     flat = (drain >= low) & (drain <= high)
     if flat.sum() < 2:
         raise CharacteriseError("the drain sweep does not cover the saturated part of the unit")
     slope, intercept = np.polyfit(drain[flat], current[flat], 1)
-    below = current < (1 - KNEE_DROP) * (slope * drain + intercept)
-    above = np.flatnonzero(below & (drain > high))
+    # the first sweep point past the drop, interpolated back to where the drop is crossed
+    shortfall = 1 - current / (slope * drain + intercept) - drop
+    above = np.flatnonzero((shortfall > 0) & (drain > high))
     if above.size == 0:
         raise CharacteriseError("the unit never leaves saturation in the drain sweep")
-    return vdd - drain[above[0]]
+    index = above[0]
+    before, after = shortfall[index - 1], shortfall[index]
+    crossed = drain[index - 1] + (drain[index] - drain[index - 1]) * (-before) / (after - before)
+    return float(vdd - crossed)
 
 
 def read_units(path):

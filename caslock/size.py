@@ -7,7 +7,7 @@ import numpy as np
 
 from caslock import characterise, dac, kit, tomlfile
 from caslock.ring import RingError, RingModel
-from caslock.measure import MeasureError, line_fit
+from caslock.measure import MeasureError, compression, line_fit
 from caslock.schematic import ROOT, SIZES, SchematicError, describe, load_sizes
 
 PREDICTIONS = ROOT / "design" / "predictions.toml"
@@ -24,15 +24,17 @@ DUMP_LENGTH = 0.5
 
 NUMBER = (int, float)
 TARGETS = {
-    "frequency": {"f10_ghz": NUMBER, "f10_floor_ghz": NUMBER, "f10_least_ghz": NUMBER, "slope_pct": NUMBER},
-    "dac": {"i10_min_ua": NUMBER, "i10_max_ua": NUMBER},
-    "headroom": {"vr20_max": NUMBER, "vr20_aim": NUMBER, "crossing": dict},
+    "frequency": {"f10_least_ghz": NUMBER, "slope_pct": NUMBER},
+    "dac": {"i10_min_ua": NUMBER, "i10_max_ua": NUMBER, "i10_step_ua": NUMBER, "knee_drop_pct": NUMBER},
+    "compression": {"min": NUMBER, "r2_min": NUMBER, "crossings": list},
+    "crossings": {},
     "mismatch": {"sigma_max_pct": NUMBER, "ring_samples": int},
     "parking": {"error_max_pct": NUMBER, "codes": list},
     "dump": {"headroom_min_v": NUMBER, "margin_v": NUMBER},
     "bank": {"c_unit_ff": NUMBER},
     "search": {"rings": list, "currents_ua": list},
 }
+CROSSING_KEYS = {"process": str, "vdd": NUMBER, "temp": NUMBER, "res": str, "cap": str}
 
 
 class SizeError(Exception):
@@ -59,19 +61,28 @@ def load_targets(path):
             if kind is NUMBER and not (math.isfinite(value) and value > 0):
                 raise SizeError(f"{where} must be a positive number")
 
-    dac_targets, headroom = targets["dac"], targets["headroom"]
+    dac_targets, compression = targets["dac"], targets["compression"]
     if dac_targets["i10_min_ua"] > dac_targets["i10_max_ua"]:
         raise SizeError(f"{path}: [dac] i10_min_ua lies above i10_max_ua")
-    if headroom["vr20_aim"] > headroom["vr20_max"]:
-        raise SizeError(f"{path}: [headroom] vr20_aim lies above vr20_max")
-    if targets["frequency"]["f10_floor_ghz"] > targets["frequency"]["f10_ghz"]:
-        raise SizeError(f"{path}: [frequency] f10_floor_ghz lies above f10_ghz")
-    if targets["frequency"]["f10_least_ghz"] > targets["frequency"]["f10_floor_ghz"]:
-        raise SizeError(f"{path}: [frequency] f10_least_ghz lies above f10_floor_ghz")
-    crossing = headroom["crossing"]
-    for key in ("name", "process", "vdd", "temp"):
-        if key not in crossing:
-            raise SizeError(f"{path}: [headroom] crossing has no '{key}'")
+    if not dac_targets["knee_drop_pct"] < 100:
+        raise SizeError(f"{path}: [dac] knee_drop_pct must lie below 100")
+    if not compression["r2_min"] < 1:
+        raise SizeError(f"{path}: [compression] r2_min must lie below 1")
+    crossings = targets["crossings"]
+    if not crossings:
+        raise SizeError(f"{path}: [crossings] names no crossing")
+    for name, crossing in crossings.items():
+        if not isinstance(crossing, dict):
+            raise SizeError(f"{path}: [crossings] {name} is not a table")
+        for key, kind in CROSSING_KEYS.items():
+            value = crossing.get(key)
+            if isinstance(value, bool) or not isinstance(value, kind):
+                raise SizeError(f"{path}: [crossings] {name} has no {key} of the right type")
+        if not crossing["vdd"] > 0:
+            raise SizeError(f"{path}: [crossings] {name} vdd must be positive")
+    for name in compression["crossings"]:
+        if name not in crossings:
+            raise SizeError(f"{path}: [compression] crossing '{name}' is not in [crossings]")
     rings = targets["search"]["rings"]
     if not rings or not all(isinstance(pair, list) and len(pair) == 2 and
                             all(isinstance(width, NUMBER) and width > 0 for width in pair) for pair in rings):
@@ -146,14 +157,17 @@ def characterise_rings(targets, sizes, wiring, corner_list, cache):
     return models
 
 
-def characterise_units(sizes, corner_list, iref, cache):
+def characterise_units(sizes, corner_list, iref, drop, cache):
+    # each corner's unit curves with the knees of the base unit and of the steered unit, whose
+    # knee holds the switch's drop
     jobs = [lambda corner=corner: kit.cached_run(characterise.dac_deck(corner, sizes, iref), cache, "unit.txt")
             for corner in corner_list]
     curves = {}
     for corner, folder in zip(corner_list, kit.run_all(jobs)):
-        drain, current = characterise.read_unit(folder / "unit.txt")
-        curves[corner["name"]] = (dac.UnitCurve(drain, current, iref),
-                                  characterise.knee(drain, current, corner["vdd"]))
+        drain, base, steered = characterise.read_unit(folder / "unit.txt")
+        curves[corner["name"]] = (dac.UnitCurve(drain, base, iref, steered),
+                                  {"base": characterise.knee(drain, base, corner["vdd"], drop),
+                                   "steered": characterise.knee(drain, steered, corner["vdd"], drop)})
     return curves
 
 
@@ -180,106 +194,129 @@ def diode_curves(sizes, corner_list, cache):
 
 # sizing of one ring candidate
 
-def plan_candidate(targets, models, units, tt, corner_names, crossing):
-    frequency, window = targets["frequency"], targets["dac"]
-    ring_tt, (unit_tt, _) = models[tt], units[tt]
-    low, high = window["i10_min_ua"] * 1e-6, window["i10_max_ua"] * 1e-6
+def window_currents(targets):
+    # the code-10 currents tried, from the top of the window down
+    window = targets["dac"]
+    low, high, step = window["i10_min_ua"], window["i10_max_ua"], window["i10_step_ua"]
+    count = int(math.floor((high - low) / step + 1e-9))
+    return [(high - index * step) * 1e-6 for index in range(count + 1)] + \
+        ([low * 1e-6] if (high - low) - count * step > 1e-9 else [])
 
-    wanted = ring_tt.current_for(frequency["f10_ghz"] * 1e9)
-    i10 = min(max(wanted if wanted is not None else high, low), high)
-    n0 = dac.base_units(ring_tt, i10, frequency["slope_pct"])
+
+def line_at(targets, models, units, tt, names, i10):
+    # N0 for the slope target at tt, then iref for the code-10 current, and the line everywhere
+    ring_tt, (unit_tt, _) = models[tt], units[tt]
+    n0 = dac.base_units(ring_tt, i10, targets["frequency"]["slope_pct"])
     best = None
     for trial in range(max(1, n0 - 4), n0 + 5):
-        iref = unit_tt.iref * i10 / ((trial + dac.SLOPE_CODE) * unit_tt.at(ring_tt.supply(i10)))
+        vr = ring_tt.supply(i10)
+        iref = unit_tt.iref * i10 / (trial * unit_tt.at(vr) + dac.SLOPE_CODE * unit_tt.steered_at(vr))
         line = dac.code_line(ring_tt, unit_tt, trial, iref)
-        miss = abs(line["slope_pct"] - frequency["slope_pct"])
+        miss = abs(line["slope_pct"] - targets["frequency"]["slope_pct"])
         if best is None or miss < best[0]:
             best = (miss, trial, iref)
     _, n0, iref = best
-
-    lines = {name: dac.code_line(models[name], units[name][0], n0, iref) for name in corner_names + [crossing]}
+    lines = {name: dac.code_line(models[name], units[name][0], n0, iref) for name in names}
     return {"n0": n0, "iref": iref, "lines": lines}
 
 
-def candidate_table(candidates, names, crossing):
-    rows = ["  wn    wp   n0  iref uA  I10 uA  " + "  ".join(f"f10 {name:3s}" for name in names)
-            + "  " + "  ".join(f"slope {name:3s}" for name in names) + f"  vr20 {crossing}"]
+def plan_candidate(targets, models, units, tt, names, held):
+    # the highest code-10 current of the window whose line holds the compression bounds where
+    # they are held; where none does, the lowest current, with its misses
+    plan = None
+    for i10 in window_currents(targets):
+        plan = line_at(targets, models, units, tt, names, i10)
+        if not any(value > 0 for value, _ in shortfalls(targets, plan, held).values()):
+            return plan
+    return plan
+
+
+def line_figures(line):
+    return line_r2(line["freq"]), line_compression(line["freq"])
+
+
+def candidate_table(candidates, corner_names, held):
+    rows = ["  wn    wp   n0  iref uA  I10 uA  " + "  ".join(f"f10 {name:3s}" for name in corner_names)
+            + "  " + "  ".join(f"{'comp ' + name:>12s}  {'R2 ' + name:>12s}" for name in held)]
     for (wn, wp), plan in candidates.items():
         lines = plan["lines"]
+        cells = []
+        for name in held:
+            r2, compression = line_figures(lines[name])
+            cells.append(f"{compression:12.3f}  {r2:12.5f}")
         rows.append(f"{wn:4g}  {wp:4g}  {plan['n0']:3d}  {plan['iref'] * 1e6:7.2f}  "
-                    f"{lines[names[0]]['current'][10] * 1e6:6.1f}  "
-                    + "  ".join(f"{lines[name]['freq'][10] / 1e9:7.3f}" for name in names) + "  "
-                    + "  ".join(f"{lines[name]['slope_pct']:9.3f}" for name in names)
-                    + f"  {lines[crossing]['vr'][20]:12.3f}")
+                    f"{lines[corner_names[0]]['current'][10] * 1e6:6.1f}  "
+                    + "  ".join(f"{lines[name]['freq'][10] / 1e9:7.3f}" for name in corner_names) + "  "
+                    + "  ".join(cells))
     return "\n".join(rows)
 
 
-def shortfalls(targets, plan, corner_names, crossing):
-    # relative misses of the hard targets; zero where met
-    floor = targets["frequency"]["f10_floor_ghz"] * 1e9
-    ceiling = targets["headroom"]["vr20_max"]
-    slowest = min(corner_names, key=lambda name: plan["lines"][name]["freq"][dac.SLOPE_CODE])
-    f10 = plan["lines"][slowest]["freq"][dac.SLOPE_CODE]
-    vr20 = plan["lines"][crossing]["vr"][20]
-    return {
-        "f10_floor": (max(0.0, (floor - f10) / floor), f"f(10) at {slowest} is {f10 / 1e9:.3f} GHz "
-                      f"against a floor of {floor / 1e9:g} GHz"),
-        "vr_ceiling": (max(0.0, (vr20 - ceiling) / ceiling), f"vr at code 20 at {crossing} is {vr20:.3f} V "
-                       f"against a ceiling of {ceiling:g} V"),
-    }
-
-
-def choose(targets, candidates, corner_names, crossing, best):
-    aim = targets["frequency"]["f10_ghz"] * 1e9
-    tt = corner_names[0]
-    scored = []
-    for key, plan in candidates.items():
-        misses = shortfalls(targets, plan, corner_names, crossing)
-        worst = max(value for value, _ in misses.values())
-        f10 = plan["lines"][tt]["freq"][dac.SLOPE_CODE]
-        scored.append((worst, abs(f10 - aim), plan["lines"][crossing]["vr"][20], key, misses))
-    feasible = [entry for entry in scored if entry[0] == 0]
-    if feasible:
-        entry = min(feasible, key=lambda item: (item[1], item[2]))
-        return entry[3], []
-
-    if not best:
-        closest = min(scored, key=lambda item: item[0])
-        lines = []
-        for name in closest[4]:
-            reached = min(scored, key=lambda item: item[4][name][0])
-            if reached[4][name][0] > 0:
-                lines.append(f"{name}: best {reached[4][name][1]} (wn {reached[3][0]:g}, wp {reached[3][1]:g})")
-        binding = [text for value, text in closest[4].values() if value > 0]
-        lines.append(f"closest ring (wn {closest[3][0]:g}, wp {closest[3][1]:g}) misses by "
-                     f"{closest[0] * 100:.1f}%: " + "; ".join(binding))
-        raise SizeError("no ring of the search meets the targets\n  " + "\n  ".join(lines))
-
-    # the closest sizing keeps the frequency at which the sample still falls after enough
-    # cycles, and then lets vr exceed its ceiling by the least
-    least = targets["frequency"]["f10_least_ghz"] * 1e9
-    kept = [entry for entry in scored if slowest_f10(candidates[entry[3]], corner_names) >= least]
-    if not kept:
-        fastest = max(slowest_f10(plan, corner_names) for plan in candidates.values())
-        raise SizeError(f"no ring of the search keeps f(10) at its slowest corner at "
-                        f"{least / 1e9:g} GHz or more; the fastest reaches {fastest / 1e9:.3f} GHz")
-    entry = min(kept, key=lambda item: (item[4]["vr_ceiling"][0],
-                                        -slowest_f10(candidates[item[3]], corner_names)))
-    return entry[3], [text for value, text in entry[4].values() if value > 0]
+def shortfalls(targets, plan, held):
+    # relative misses of the compression bounds at each corner or crossing where they are held;
+    # zero where met
+    bound = targets["compression"]
+    misses = {}
+    for name in held:
+        r2, compression = line_figures(plan["lines"][name])
+        misses[f"compression {name}"] = (
+            max(0.0, (bound["min"] - compression) / bound["min"]),
+            f"the compression at {name} is {compression:.3f} against a least of {bound['min']:g}")
+        misses[f"r2 {name}"] = (
+            max(0.0, (bound["r2_min"] - r2) / (1 - bound["r2_min"])),
+            f"R2 at {name} is {r2:.5f} against a least of {bound['r2_min']:g}")
+    return misses
 
 
 def slowest_f10(plan, corner_names):
     return min(plan["lines"][name]["freq"][dac.SLOPE_CODE] for name in corner_names)
 
 
+def choose(targets, candidates, corner_names, held, best):
+    # the highest f(10) at the slowest corner among the rings that hold the compression bounds
+    scored = []
+    for key, plan in candidates.items():
+        misses = shortfalls(targets, plan, held)
+        worst = max(value for value, _ in misses.values())
+        scored.append((worst, slowest_f10(plan, corner_names), key, misses))
+    feasible = [entry for entry in scored if entry[0] == 0]
+    if feasible:
+        return max(feasible, key=lambda item: item[1])[2], []
+
+    if not best:
+        closest = min(scored, key=lambda item: item[0])
+        lines = []
+        for name in closest[3]:
+            reached = min(scored, key=lambda item: item[3][name][0])
+            if reached[3][name][0] > 0:
+                lines.append(f"{name}: best {reached[3][name][1]} (wn {reached[2][0]:g}, wp {reached[2][1]:g})")
+        binding = [text for value, text in closest[3].values() if value > 0]
+        lines.append(f"closest ring (wn {closest[2][0]:g}, wp {closest[2][1]:g}): " + "; ".join(binding))
+        raise SizeError("no ring of the search meets the targets\n  " + "\n  ".join(lines))
+
+    # the closest sizing keeps the frequency at which the sample still falls after enough
+    # cycles, and then misses the compression bounds by the least
+    least = targets["frequency"]["f10_least_ghz"] * 1e9
+    kept = [entry for entry in scored if entry[1] >= least]
+    if not kept:
+        fastest = max(entry[1] for entry in scored)
+        raise SizeError(f"no ring of the search keeps f(10) at its slowest corner at "
+                        f"{least / 1e9:g} GHz or more; the fastest reaches {fastest / 1e9:.3f} GHz")
+    entry = min(kept, key=lambda item: (item[0], -item[1]))
+    return entry[2], [text for value, text in entry[3].values() if value > 0]
+
+
 # loads
 
-def diode_level(voltage, curves, kind, length, width, current):
-    # the voltage at which a diode of this width carries the current, interpolated in log width
+def diode_curve(voltage, curves, kind, length, width):
+    # the diode's current over the sweep, interpolated in log width
     widths = np.array(characterise.DIODE_WIDTHS)
     table = np.array([curves[(kind, grid, length)] for grid in widths])
-    at_width = np.array([np.interp(math.log(width), np.log(widths), table[:, index])
-                         for index in range(voltage.size)])
+    return np.array([np.interp(math.log(width), np.log(widths), table[:, index]) for index in range(voltage.size)])
+
+
+def diode_level(voltage, curves, kind, length, width, current):
+    # the voltage at which a diode of this width carries the current
+    at_width = diode_curve(voltage, curves, kind, length, width)
     if not at_width[0] <= current <= at_width[-1]:
         raise SizeError(f"a {kind} diode of {width:g}/{length:g} um cannot carry {current * 1e6:.1f} uA "
                         f"within the sweep")
@@ -314,11 +351,24 @@ def size_parking(targets, lines, diodes, corner_names):
     return best
 
 
+def dump_level(voltage, curves, unit, width, length, steered):
+    # the dump node settles where the diode carries what the steered units give at that node's
+    # own level; the diode's current rises and the units' falls with it, so there is one crossing
+    diode = diode_curve(voltage, curves, "dump", length, width)
+    inside = voltage <= unit.drain[-1]
+    given = np.array([steered * unit.steered_at(value) for value in voltage[inside]])
+    excess = diode[inside] - given
+    rising = np.flatnonzero((excess[:-1] < 0) & (excess[1:] >= 0))
+    if rising.size == 0:
+        raise SizeError(f"a dump diode of {width:g}/{length:g} um finds no level for {steered} units "
+                        f"within the sweep")
+    index = rising[0]
+    low, high = voltage[inside][index], voltage[inside][index + 1]
+    return float(low + (high - low) * -excess[index] / (excess[index + 1] - excess[index]))
+
+
 def dump_levels(voltage, curves, units, lines, name, width, length):
-    line = lines[name]
-    return [diode_level(voltage, curves, "dump", length, width,
-                        (CODE_STEER - code) * units[name][0].at(line["vr"][code]))
-            for code in DUMP_CODES]
+    return [dump_level(voltage, curves, units[name][0], width, length, CODE_STEER - code) for code in DUMP_CODES]
 
 
 def size_dump(targets, lines, units, diodes, corners, length=DUMP_LENGTH):
@@ -374,10 +424,13 @@ def require(met, message, best, misses):
 
 def corner_set(targets, limits):
     found = kit.corners(limits)
-    crossing = dict(targets["headroom"]["crossing"])
-    if crossing["name"] in [corner["name"] for corner in found]:
-        raise SizeError(f"the crossing '{crossing['name']}' has the name of a corner of {limits}")
-    return found, crossing
+    names = [corner["name"] for corner in found]
+    crossings = []
+    for name, table in targets["crossings"].items():
+        if name in names:
+            raise SizeError(f"the crossing '{name}' has the name of a corner of {limits}")
+        crossings.append(dict(table, name=name))
+    return found, crossings
 
 
 def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
@@ -388,50 +441,63 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     except SchematicError as error:
         raise SizeError(str(error)) from None
     wiring = load_wiring(wiring_path)
-    corner_list, crossing = corner_set(targets, limits)
+    corner_list, crossings = corner_set(targets, limits)
     names = [corner["name"] for corner in corner_list]
     tt = names[0]
-    everything = corner_list + [crossing]
+    held = names + list(targets["compression"]["crossings"])
+    searched = corner_list + [crossing for crossing in crossings if crossing["name"] in held]
+    everything = corner_list + crossings
+    every_name = [condition["name"] for condition in everything]
+    drop = targets["dac"]["knee_drop_pct"] / 100
     sizes["bank"]["c_unit_side"] = cmim_side(targets["bank"]["c_unit_ff"])
 
     started = time.monotonic()
     try:
-        models = characterise_rings(targets, sizes, wiring, everything, cache)
-        units = characterise_units(sizes, everything, sizes["bias"]["iref_ua"] * 1e-6, cache)
+        models = characterise_rings(targets, sizes, wiring, searched, cache)
+        units = characterise_units(sizes, everything, sizes["bias"]["iref_ua"] * 1e-6, drop, cache)
     except (kit.KitError, characterise.CharacteriseError, RingError, dac.DacError) as error:
         raise SizeError(f"characterisation: {error}") from None
-    report(f"characterised {len(models)} rings at {len(everything)} corners "
+    report(f"characterised {len(models)} rings at {len(searched)} corners and crossings "
            f"in {time.monotonic() - started:.0f} s")
 
     candidates = {}
     for key, corner_models in models.items():
         try:
-            candidates[key] = plan_candidate(targets, corner_models, units, tt, names, crossing["name"])
-        except (dac.DacError, RingError) as error:
+            candidates[key] = plan_candidate(targets, corner_models, units, tt, held, held)
+        except (dac.DacError, RingError, SizeError) as error:
             report(f"ring wn {key[0]:g} wp {key[1]:g} left out: {error}")
     if not candidates:
         raise SizeError("no ring of the search gives a DAC line")
-    report(candidate_table(candidates, names, crossing["name"]))
-    chosen, misses = choose(targets, candidates, names, crossing["name"], best)
+    report(candidate_table(candidates, names, held))
+    chosen, misses = choose(targets, candidates, names, held, best)
     plan = candidates[chosen]
-    ring_models = models[chosen]
     sizes = ring_sizes(sizes, *chosen)
     sizes["dac"]["n0"] = plan["n0"]
     sizes["bias"]["iref_ua"] = round(plan["iref"] * 1e6, 2)
     iref = sizes["bias"]["iref_ua"] * 1e-6
 
-    # the unit again at the chosen iref, then every figure from it
+    # the chosen ring at the crossings that the search left out, the unit again at the chosen
+    # iref, then every figure from them
     try:
-        units = characterise_units(sizes, everything, iref, cache)
-        lines = {name: dac.code_line(ring_models[name], units[name][0], plan["n0"])
-                 for name in names + [crossing["name"]]}
+        rest = [crossing for crossing in crossings if crossing["name"] not in held]
+        ring_models = dict(models[chosen])
+        if rest:
+            chosen_targets = dict(targets, search=dict(targets["search"], rings=[list(chosen)]))
+            ring_models.update(characterise_rings(chosen_targets, sizes, wiring, rest, cache)[chosen])
+        units = characterise_units(sizes, everything, iref, drop, cache)
+        lines = {name: dac.code_line(ring_models[name], units[name][0], plan["n0"]) for name in every_name}
         i10 = lines[tt]["current"][dac.SLOPE_CODE]
         exponent = ring_models[tt].exponent(i10)
         unit_sigma = unit_sigma_pct(sizes, corner_list[0], iref, cache)
         ring_sigma = ring_sigma_pct(sizes, wiring, corner_list[0], i10, targets["mismatch"]["ring_samples"], cache)
-        diodes = diode_curves(sizes, corner_list, cache)
+        diodes = diode_curves(sizes, everything, cache)
     except (kit.KitError, characterise.CharacteriseError, RingError, dac.DacError) as error:
         raise SizeError(f"characterisation: {error}") from None
+
+    # the unit re-run at the chosen iref must still hold the bounds that chose the ring
+    for value, text in shortfalls(targets, {"lines": lines}, held).values():
+        if value > 0 and text not in misses:
+            require(False, f"{text} with the unit at the chosen iref", best, misses)
 
     units_at_10 = plan["n0"] + dac.SLOPE_CODE
     unit_sigma, dac_share = size_mismatch(sizes, unit_sigma, ring_sigma, units_at_10, exponent,
@@ -441,41 +507,58 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     bias_share = dac.mismatch_pct(unit_sigma, sizes["bias"]["diode_units"], exponent)
     bench_sigma = math.hypot(sigma, bias_share)
 
-    parking_error, park_width, park_length, park_errors = size_parking(targets, lines, diodes, names)
+    parking_error, park_width, park_length, park_errors = size_parking(targets, lines, diodes, every_name)
     sizes["parking"]["wn"], sizes["parking"]["ln"] = park_width, park_length
+    worst_park = max(every_name, key=lambda name: max(abs(value) for value in park_errors[name]))
     require(parking_error <= targets["parking"]["error_max_pct"],
-            f"the parking diode leaves vr {parking_error:.2f}% off its running level, "
+            f"the parking diode leaves vr {parking_error:.2f}% off its running level at {worst_park}, "
             f"the target is {targets['parking']['error_max_pct']:g}%", best, misses)
     dump_width, dump_length, levels, dump_headroom = size_dump(targets, lines, units, diodes, corner_list)
     sizes["dump"]["wn"], sizes["dump"]["ln"], sizes["dump"]["ng"] = dump_width, dump_length, 1
 
     predictions = {}
-    for name in names:
+    for condition in everything:
+        name = condition["name"]
         line = lines[name]
-        predictions[name] = {
+        r2, compression = line_figures(line)
+        knees = units[name][1]
+        table = {
             "f10_ghz": line["freq"][dac.SLOPE_CODE] / 1e9,
             "slope_pct": line["slope_pct"],
             "i10_ua": line["current"][dac.SLOPE_CODE] * 1e6,
             "vr_code0": line["vr"][0],
             "vr_code10": line["vr"][10],
             "vr_code20": line["vr"][20],
+            "r2": r2,
+            "compression": compression,
+            "unit_knee_v": knees["base"],
+            "steered_knee_v": knees["steered"],
+            "saturation_margin_v": condition["vdd"] - line["vr"][20] - knees["steered"],
             "park_error_pct": max(abs(value) for value in park_errors[name]),
-            "dump_code0": levels[name][0],
-            "dump_code10": levels[name][1],
-            "dump_code20": levels[name][2],
-            "r2": line_r2(line["freq"]),
             "ring_fit_pct": ring_models[name].residual_pct(),
         }
-    line = lines[crossing["name"]]
-    crossing_figures = {"vr_code20": line["vr"][20], "f10_ghz": line["freq"][dac.SLOPE_CODE] / 1e9,
-                        "unit_knee_v": units[crossing["name"]][1]}
+        if name in names:
+            table.update({"dump_code0": levels[name][0], "dump_code10": levels[name][1],
+                          "dump_code20": levels[name][2]})
+        else:
+            table = dict({key: condition[key] for key in ("process", "vdd", "temp", "res", "cap")}, **table)
+        predictions[name] = table
     summary = {"ring": chosen, "n0": plan["n0"], "iref_ua": sizes["bias"]["iref_ua"],
                "exponent": exponent, "unit_sigma_pct": unit_sigma, "dac_sigma_pct": dac_share,
                "ring_sigma_pct": ring_sigma, "sigma_pct": sigma, "bias_sigma_pct": bias_share,
                "bench_sigma_pct": bench_sigma, "dump_headroom_v": dump_headroom,
-               "misses": misses,
+               "knee_drop_pct": targets["dac"]["knee_drop_pct"],
+               "corners": names, "misses": misses, "candidates": candidates, "held": held,
                "seconds": time.monotonic() - started}
-    return sizes, predictions, crossing, crossing_figures, summary
+    return sizes, predictions, summary
+
+
+def line_compression(freq):
+    # the same figure as the bench's compression
+    try:
+        return compression(dac.CODES, freq)
+    except MeasureError as error:
+        raise SizeError(f"predicted line: {error}") from None
 
 
 def line_r2(freq):
@@ -525,12 +608,13 @@ def write_sizes(sizes, path, command, misses):
     Path(path).write_text("\n".join(lines).rstrip() + "\n")
 
 
-def write_predictions(predictions, crossing, crossing_figures, summary, path, command):
+def write_predictions(predictions, summary, path, command):
     lines = header(command, summary["misses"])
     for name, table in predictions.items():
-        lines += table_lines(f"corner.{name}", table)
-    lines += table_lines(f"crossing.{crossing['name']}", crossing_figures)
-    sizing = {key: value for key, value in summary.items() if key not in ("misses", "ring", "seconds")}
+        kind = "corner" if name in summary["corners"] else "crossing"
+        lines += table_lines(f"{kind}.{name}", table)
+    sizing = {key: value for key, value in summary.items()
+              if key not in ("misses", "ring", "seconds", "corners", "candidates", "held")}
     sizing["ring"] = [float(width) for width in summary["ring"]]
     lines += table_lines("sizing", sizing)
     Path(path).write_text("\n".join(lines).rstrip() + "\n")

@@ -110,14 +110,23 @@ def test_knee_of_a_unit():
     drain = np.arange(0.0, 1.2001, 0.01)
     saturated = 2e-6 * (1 - 0.02 * (drain - 0.6))
     current = np.where(drain > 1.0, saturated * (1.2 - drain) / 0.2, saturated)
-    headroom = characterise.knee(drain, current, 1.2)
-    assert 0.185 <= headroom <= 0.2
+    # the current over its saturated line is (1.2 - V) / 0.2, which is 0.99 at 0.198 V below VDD
+    # and 0.98 at 0.196 V
+    assert characterise.knee(drain, current, 1.2, 0.01) == pytest.approx(0.198, abs=1e-6)
+    assert characterise.knee(drain, current, 1.2, 0.02) == pytest.approx(0.196, abs=1e-6)
 
 
 def test_knee_without_leaving_saturation_fails():
     drain = np.arange(0.0, 1.2001, 0.01)
     with pytest.raises(CharacteriseError, match="never leaves"):
-        characterise.knee(drain, np.full_like(drain, 2e-6), 1.2)
+        characterise.knee(drain, np.full_like(drain, 2e-6), 1.2, 0.01)
+
+
+@pytest.mark.parametrize("drop", [0.0, 1.0, -0.01])
+def test_knee_at_a_drop_that_is_no_fraction_fails(drop):
+    drain = np.arange(0.0, 1.2001, 0.01)
+    with pytest.raises(CharacteriseError, match="not a fraction"):
+        characterise.knee(drain, np.full_like(drain, 2e-6), 1.2, drop)
 
 
 # characterisation decks and files
@@ -168,9 +177,16 @@ def test_missing_ring_run_fails(tmp_path):
         characterise.read_ring(tmp_path / "ring.txt")
 
 
+def test_unit_sweep_with_two_columns_fails(tmp_path):
+    path = tmp_path / "unit.txt"
+    path.write_text("0.0 1e-6\n0.1 1e-6\n")
+    with pytest.raises(CharacteriseError, match="3 columns"):
+        characterise.read_unit(path)
+
+
 def test_garbled_unit_sweep_fails(tmp_path):
     path = tmp_path / "unit.txt"
-    path.write_text("0.0 1e-6\n0.1 garbled\n")
+    path.write_text("0.0 1e-6 1e-6\n0.1 garbled 1e-6\n")
     with pytest.raises(CharacteriseError, match="not a table"):
         characterise.read_unit(path)
 
@@ -193,7 +209,8 @@ def test_unit_currents_need_two(tmp_path):
 
 def test_targets_of_the_cell_load():
     targets = size.load_targets(TARGETS)
-    assert targets["headroom"]["crossing"]["temp"] == -40
+    assert targets["crossings"]["ss_cold"]["temp"] == -40
+    assert targets["compression"]["crossings"] == ["ss_cold"]
 
 
 @pytest.mark.parametrize("case, message", [
@@ -203,6 +220,10 @@ def test_targets_of_the_cell_load():
     ("targets_negative.toml", "must be a positive number"),
     ("targets_window.toml", "i10_min_ua lies above"),
     ("targets_rings.toml", "pairs of positive widths"),
+    ("targets_knee.toml", "knee_drop_pct must lie below 100"),
+    ("targets_r2.toml", "r2_min must lie below 1"),
+    ("targets_crossing.toml", "ff_hot has no process"),
+    ("targets_compression_crossing.toml", "crossing 'ss_hot' is not in"),
 ])
 def test_bad_targets_fail(case, message):
     with pytest.raises(SizeError, match=message):
@@ -243,11 +264,28 @@ def test_cmim_side_against_hand_calculation():
 # choice of the ring
 
 CORNERS = ["tt", "ss", "ff"]
+HELD = ["tt", "ss", "ff", "ss_cold"]
 
 
-def plan(f10, vr20_crossing):
-    lines = {name: {"freq": np.full(21, value * 1e9), "vr": np.full(21, 0.8)} for name, value in f10.items()}
-    lines["ss_cold"] = {"freq": np.full(21, 1e9), "vr": np.full(21, vr20_crossing)}
+def bent_line(f10_ghz, squeeze, zigzag=0.0):
+    # f = 1 + b c + k c^2 has the fitted slope b + 2 k c over five codes centred on c, so
+    # k = b (squeeze - 1) / (36 - 4 squeeze) gives that compression; a zigzag on codes 5 to 15
+    # lowers R2 and leaves both ends alone
+    codes = dac.CODES
+    slope = 0.01
+    bend = slope * (squeeze - 1) / (36 - 4 * squeeze)
+    line = 1 + slope * codes + bend * codes ** 2
+    line = line + zigzag * np.where((codes >= 5) & (codes <= 15), (-1.0) ** codes, 0.0)
+    return line / line[10] * f10_ghz * 1e9
+
+
+def plan(f10, squeeze=None, zigzag=None):
+    # f10 by corner; squeeze and zigzag by corner or crossing, 0.9 and none where not given
+    squeeze, zigzag = squeeze or {}, zigzag or {}
+    lines = {}
+    for name in HELD:
+        freq = bent_line(f10.get(name, 1.0), squeeze.get(name, 0.9), zigzag.get(name, 0.0))
+        lines[name] = {"freq": freq, "vr": np.full(21, 0.8)}
     return {"n0": 70, "iref": 14.4e-6, "lines": lines}
 
 
@@ -255,70 +293,103 @@ def targets():
     return size.load_targets(TARGETS)
 
 
-@pytest.mark.parametrize("slow, passes", [(1.301, True), (1.299, False)])
-def test_frequency_floor_edge(slow, passes):
-    candidates = {(6, 6): plan({"tt": 1.5, "ss": slow, "ff": 1.7}, 0.85)}
+def choose(candidates, best=False):
+    return size.choose(targets(), candidates, CORNERS, HELD, best)
+
+
+def test_bent_line_against_hand_calculation():
+    freq = bent_line(1.2, 0.6)
+    assert size.line_compression(freq) == pytest.approx(0.6, abs=1e-9)
+    assert freq[10] == pytest.approx(1.2e9)
+    assert size.line_r2(bent_line(1.2, 1.0)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("squeeze, passes", [(0.601, True), (0.599, False)])
+def test_compression_edge(squeeze, passes):
+    candidates = {(6, 6): plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, {"ss_cold": squeeze})}
     if passes:
-        assert size.choose(targets(), candidates, CORNERS, "ss_cold", best=False) == ((6, 6), [])
+        assert choose(candidates) == ((6, 6), [])
     else:
-        with pytest.raises(SizeError, match=r"f\(10\) at ss is 1.299 GHz"):
-            size.choose(targets(), candidates, CORNERS, "ss_cold", best=False)
+        with pytest.raises(SizeError, match="compression at ss_cold is 0.599 against a least of 0.6"):
+            choose(candidates)
 
 
-@pytest.mark.parametrize("vr20, passes", [(0.879, True), (0.881, False)])
-def test_vr_ceiling_edge(vr20, passes):
-    candidates = {(6, 6): plan({"tt": 1.5, "ss": 1.35, "ff": 1.7}, vr20)}
-    if passes:
-        assert size.choose(targets(), candidates, CORNERS, "ss_cold", best=False)[0] == (6, 6)
-    else:
-        with pytest.raises(SizeError, match="ceiling of 0.88 V"):
-            size.choose(targets(), candidates, CORNERS, "ss_cold", best=False)
+def test_r2_edge():
+    # a zigzag of 0.0084 on codes 5 to 15 of a straight line gives R2 of 0.99006, one of 0.0085
+    # gives 0.98983, with the compression at 1
+    straight = {"ss": 1.0}
+    assert size.line_r2(bent_line(1.0, 1.0, 0.0084)) > 0.99 > size.line_r2(bent_line(1.0, 1.0, 0.0085))
+    assert choose({(6, 6): plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, straight, {"ss": 0.0084})})[0] == (6, 6)
+    with pytest.raises(SizeError, match="R2 at ss is 0.98"):
+        choose({(6, 6): plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, straight, {"ss": 0.0085})})
 
 
-@pytest.mark.parametrize("ss, ff, slowest", [(1.2, 1.25, "ss"), (1.25, 1.2, "ff")])
-def test_slowest_corner_in_both_orders(ss, ff, slowest):
-    candidates = {(6, 6): plan({"tt": 1.5, "ss": ss, "ff": ff}, 0.85)}
-    with pytest.raises(SizeError, match=rf"f\(10\) at {slowest} is 1.200 GHz"):
-        size.choose(targets(), candidates, CORNERS, "ss_cold", best=False)
+@pytest.mark.parametrize("ss, ff, winner", [(1.0, 1.1, (8, 8)), (1.1, 1.0, (4, 4))])
+def test_fastest_slowest_corner_wins_in_both_orders(ss, ff, winner):
+    # (4, 4) is slowest at ss and (8, 8) at ff, at 1.05 GHz against the other's ss or ff
+    first = plan({"tt": 1.2, "ss": ss, "ff": 1.3})
+    second = plan({"tt": 1.2, "ss": 1.05, "ff": ff})
+    for candidates in ({(4, 4): first, (8, 8): second}, {(8, 8): second, (4, 4): first}):
+        assert choose(candidates)[0] == winner
 
 
-def test_infeasible_target_names_the_binding_constraint():
-    # a 5 GHz floor: no ring reaches it, and the error gives the best frequency of the search
-    wanted = targets()
-    wanted["frequency"]["f10_floor_ghz"] = 5.0
-    candidates = {(4, 4): plan({"tt": 1.6, "ss": 1.4, "ff": 1.8}, 0.87),
-                  (8, 8): plan({"tt": 1.3, "ss": 1.1, "ff": 1.5}, 0.84)}
-    with pytest.raises(SizeError, match=r"best f\(10\) at ss is 1.400 GHz .*\(wn 4, wp 4\)"):
-        size.choose(wanted, candidates, CORNERS, "ss_cold", best=False)
+def test_infeasible_names_the_binding_constraint():
+    candidates = {(4, 4): plan({"tt": 1.3, "ss": 1.1, "ff": 1.4}, {"ss": 0.3, "ss_cold": 0.2}),
+                  (8, 8): plan({"tt": 1.1, "ss": 0.95, "ff": 1.2}, {"ss": 0.5, "ss_cold": 0.4})}
+    with pytest.raises(SizeError, match=r"compression ss_cold: best the compression at ss_cold is 0.400 .*"
+                                        r"\(wn 8, wp 8\)"):
+        choose(candidates)
 
 
-def test_best_takes_the_least_vr_excess_in_both_orders():
-    lower = plan({"tt": 1.3, "ss": 1.05, "ff": 1.4}, 0.90)
-    higher = plan({"tt": 1.4, "ss": 1.27, "ff": 1.5}, 0.95)
-    for candidates in ({(6, 6): lower, (4, 4): higher}, {(4, 4): higher, (6, 6): lower}):
-        chosen, misses = size.choose(targets(), candidates, CORNERS, "ss_cold", best=True)
+def test_best_takes_the_least_miss_in_both_orders():
+    closer = plan({"tt": 1.1, "ss": 1.02, "ff": 1.2}, {"ss_cold": 0.55})
+    farther = plan({"tt": 1.3, "ss": 1.2, "ff": 1.4}, {"ss_cold": 0.4})
+    for candidates in ({(6, 6): closer, (4, 4): farther}, {(4, 4): farther, (6, 6): closer}):
+        chosen, misses = choose(candidates, best=True)
         assert chosen == (6, 6)
-        assert len(misses) == 2 and "0.900 V" in misses[1]
+        assert any("0.550" in miss for miss in misses)
 
 
 @pytest.mark.parametrize("slow, chosen", [(1.001, (8, 8)), (0.999, (4, 4))])
 def test_best_keeps_the_least_frequency(slow, chosen):
-    candidates = {(8, 8): plan({"tt": 1.2, "ss": slow, "ff": 1.3}, 0.90),
-                  (4, 4): plan({"tt": 1.4, "ss": 1.2, "ff": 1.5}, 0.95)}
-    assert size.choose(targets(), candidates, CORNERS, "ss_cold", best=True)[0] == chosen
+    candidates = {(8, 8): plan({"tt": 1.2, "ss": slow, "ff": 1.3}, {"ss_cold": 0.55}),
+                  (4, 4): plan({"tt": 1.4, "ss": 1.2, "ff": 1.5}, {"ss_cold": 0.3})}
+    assert choose(candidates, best=True)[0] == chosen
 
 
 def test_best_without_the_least_frequency_fails():
-    candidates = {(8, 8): plan({"tt": 1.1, "ss": 0.95, "ff": 1.2}, 0.90)}
+    candidates = {(8, 8): plan({"tt": 1.1, "ss": 0.95, "ff": 1.2}, {"ss_cold": 0.5})}
     with pytest.raises(SizeError, match="the fastest reaches 0.950 GHz"):
-        size.choose(targets(), candidates, CORNERS, "ss_cold", best=True)
+        choose(candidates, best=True)
 
 
-def test_feasible_ring_nearest_the_aim_wins_in_both_orders():
-    near = plan({"tt": 1.45, "ss": 1.32, "ff": 1.6}, 0.85)
-    far = plan({"tt": 1.7, "ss": 1.5, "ff": 1.9}, 0.87)
-    for candidates in ({(4, 4): far, (6, 6): near}, {(6, 6): near, (4, 4): far}):
-        assert size.choose(targets(), candidates, CORNERS, "ss_cold", best=False) == ((6, 6), [])
+def test_window_currents_from_the_top():
+    wanted = targets()
+    wanted["dac"].update(i10_min_ua=130, i10_max_ua=150, i10_step_ua=7.5)
+    assert np.allclose(size.window_currents(wanted), [150e-6, 142.5e-6, 135e-6, 130e-6])
+    wanted["dac"]["i10_step_ua"] = 10
+    assert np.allclose(size.window_currents(wanted), [150e-6, 140e-6, 130e-6])
+
+
+@pytest.mark.parametrize("edge, taken", [(0.601, 150e-6), (0.599, 147.5e-6)])
+def test_plan_takes_the_highest_current_that_holds(monkeypatch, edge, taken):
+    # the compression at ss_cold falls by 0.01 for every 2.5 uA; at 150 uA it is the edge
+    def fake_line(targets, models, units, tt, names, i10):
+        squeeze = edge + (150e-6 - i10) / 2.5e-6 * 0.01
+        result = plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, {"ss_cold": squeeze})
+        result["i10"] = i10
+        return result
+    monkeypatch.setattr(size, "line_at", fake_line)
+    assert size.plan_candidate(targets(), {}, {}, "tt", HELD, HELD)["i10"] == pytest.approx(taken)
+
+
+def test_plan_without_a_current_that_holds_keeps_the_lowest(monkeypatch):
+    def fake_line(targets, models, units, tt, names, i10):
+        result = plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, {"ss_cold": 0.3})
+        result["i10"] = i10
+        return result
+    monkeypatch.setattr(size, "line_at", fake_line)
+    assert size.plan_candidate(targets(), {}, {}, "tt", HELD, HELD)["i10"] == pytest.approx(130e-6)
 
 
 # written files
@@ -337,12 +408,18 @@ def test_sizes_round_trip(tmp_path):
 
 def test_predictions_read_by_the_bench(tmp_path):
     from caslock.measure import read_prediction
-    predictions = {"tt": {"f10_ghz": 1.19, "slope_pct": 1.002}, "ss": {"f10_ghz": 1.04, "slope_pct": 0.77}}
-    summary = {"misses": [], "ring": (5, 7.5), "seconds": 1.0, "n0": 58}
+    figures = {"f10_ghz": 1.19, "slope_pct": 1.002, "r2": 0.9996, "compression": 0.9, "vr_code20": 0.88}
+    predictions = {"tt": figures, "ss": dict(figures, f10_ghz=1.04, slope_pct=0.77),
+                   "ss_cold": dict(figures, process="ss", vdd=1.08, temp=-40.0, f10_ghz=0.95)}
+    summary = {"misses": [], "ring": (5, 7.5), "seconds": 1.0, "n0": 58, "corners": ["tt", "ss"],
+               "candidates": {}, "held": []}
     path = tmp_path / "predictions.toml"
-    size.write_predictions(predictions, {"name": "ss_cold"}, {"vr_code20": 0.98}, summary, path, "caslock size")
-    assert read_prediction(path, "ss") == {"f10_ghz": 1.04, "slope_pct": 0.77}
-    assert read_prediction(path, "tt")["f10_ghz"] == 1.19
+    size.write_predictions(predictions, summary, path, "caslock size")
+    text = path.read_text()
+    assert "[corner.ss]" in text and "[crossing.ss_cold]" in text and 'process = "ss"' in text
+    assert "candidates" not in text
+    assert read_prediction(path, "ss")["f10_ghz"] == 1.04
+    assert read_prediction(path, "tt")["slope_pct"] == 1.002
 
 
 def test_line_r2_of_a_straight_and_a_bent_line():
@@ -407,16 +484,28 @@ def test_ring_mismatch_edge(ring_sigma, met):
         assert len(mismatch_case(0.1, ring_sigma, best=True)[3]) == 1
 
 
-# the current window at code 10
+# the line at one code-10 current
 
-@pytest.mark.parametrize("wanted_ua, i10_ua", [(149.0, 149.0), (151.0, 150.0), (131.0, 131.0), (129.0, 130.0)])
-def test_current_window_edge(wanted_ua, i10_ua):
+@pytest.mark.parametrize("i10", [130e-6, 150e-6])
+def test_line_at_holds_the_current(i10):
+    # flat units: iref scales so that N0 + 10 units carry the code-10 current exactly
     ring = hand_ring()
-    wanted = targets()
-    wanted["frequency"]["f10_ghz"] = ring.frequency(wanted_ua * 1e-6) / 1e9
-    plan = size.plan_candidate(wanted, {"tt": ring, "cold": ring}, {"tt": (flat_unit(), 0.2), "cold": (flat_unit(), 0.2)}, "tt",
-                               ["tt"], "cold")
-    assert plan["lines"]["tt"]["current"][10] == pytest.approx(i10_ua * 1e-6, rel=1e-6)
+    plan = size.line_at(targets(), {"tt": ring, "ss": ring}, {"tt": (flat_unit(), {}), "ss": (flat_unit(), {})},
+                        "tt", ["tt", "ss"], i10)
+    assert plan["lines"]["tt"]["current"][10] == pytest.approx(i10, rel=1e-6)
+    assert abs(plan["n0"] - 70) <= 2
+    assert plan["iref"] == pytest.approx(14.4e-6 * i10 / ((plan["n0"] + 10) * 1.8e-6), rel=1e-9)
+
+
+def test_line_at_counts_the_steered_units():
+    # steered units at half the base current: 10 of them carry what 5 base units carry
+    ring = hand_ring()
+    drain = np.linspace(0.0, 1.2, 121)
+    unit = UnitCurve(drain, np.full_like(drain, 1.8e-6), 14.4e-6, np.full_like(drain, 0.9e-6))
+    plan = size.line_at(targets(), {"tt": ring}, {"tt": (unit, {})}, "tt", ["tt"], 140e-6)
+    assert plan["iref"] == pytest.approx(14.4e-6 * 140e-6 / ((plan["n0"] + 5) * 1.8e-6), rel=1e-9)
+    line = plan["lines"]["tt"]
+    assert line["current"][20] - line["current"][10] == pytest.approx(10 * 0.9e-6 * plan["iref"] / 14.4e-6, rel=1e-6)
 
 
 def diode_set(vdd):
@@ -449,6 +538,25 @@ def test_dump_against_hand_calculation():
     assert width == pytest.approx(4.0)
     assert levels["tt"][0] == pytest.approx(0.4 + math.sqrt(55.8 / 200), abs=2e-3)
     assert headroom == pytest.approx(1.08 - levels["ss"][0])
+
+
+def test_dump_level_at_its_own_node():
+    # units that give 2 uA x (1.2 - V) / 0.4 each: 31 of them against the 4 um diode,
+    # 200 uA (V - 0.4)^2 = 155 uA (1.2 - V), so x = V - 0.4 solves 200 x^2 + 155 x - 124 = 0,
+    # x = 0.49008 and V = 0.8901; the units' current at a vr of 0.8 V would give 0.9568 V
+    voltage, curves = diode_set(1.2)
+    drain = np.linspace(0.0, 1.2, 1201)
+    unit = UnitCurve(drain, 2e-6 * (1.2 - drain) / 0.4, 14.4e-6)
+    level = size.dump_level(voltage, curves, unit, 4.0, 0.5, 31)
+    assert level == pytest.approx(0.8901, abs=1e-3)
+
+
+def test_dump_level_without_a_crossing_fails():
+    voltage, curves = diode_set(1.2)
+    drain = np.linspace(0.0, 1.2, 121)
+    unit = UnitCurve(drain, np.full_like(drain, 1e-3), 14.4e-6)
+    with pytest.raises(SizeError, match="finds no level for 31 units"):
+        size.dump_level(voltage, curves, unit, 0.5, 0.5, 31)
 
 
 @pytest.mark.parametrize("headroom, fits", [(0.150, True), (0.153, False)])
@@ -484,6 +592,6 @@ def test_size_without_wiring_fails(tmp_path):
 
 def test_crossing_named_like_a_corner_fails():
     wanted = targets()
-    wanted["headroom"]["crossing"]["name"] = "ss"
+    wanted["crossings"]["ss"] = wanted["crossings"]["ss_cold"]
     with pytest.raises(SizeError, match="has the name of a corner"):
         size.corner_set(wanted, size.kit.LIMITS)

@@ -1,0 +1,46 @@
+# Targets of osc_cell for `python3 -m caslock size targets/osc_cell.toml`. The corners are those of
+# signoff/array.limits.toml, and the crossings below are sized for as well.
+
+[frequency]
+slope_pct = 1.0
+# with --best, the least f(10) at the slowest corner that a sizing may keep
+f10_least_ghz = 1.0
+
+[dac]
+i10_min_ua = 130
+i10_max_ua = 150
+i10_step_ua = 2.5
+# the knee of a unit lies where its current falls this far below its saturated line
+knee_drop_pct = 1.0
+
+[compression]
+# local slope at code 20 over that at code 0, and R2 over codes 0 to 20, held at every corner
+# and at the crossings named here
+min = 0.6
+r2_min = 0.99
+crossings = ["ss_hot"]
+
+[crossings]
+ss_cold = {process = "ss", vdd = 1.08, temp = -40, res = "wcs", cap = "wcs"}
+ff_hot = {process = "ff", vdd = 1.08, temp = 125, res = "bcs", cap = "bcs"}
+
+[mismatch]
+sigma_max_pct = 0.7
+ring_samples = 12
+
+[parking]
+error_max_pct = 1.0
+codes = [0, 20]
+
+[dump]
+# VDD less the dump node, for the unit's knee and its switch's drop; the margin covers the
+# model's error against the extracted cell
+headroom_min_v = 0.2
+margin_v = 0.02
+
+[bank]
+c_unit_ff = 8.0
+
+[search]
+rings = [[4, 4], [4, 6], [5, 5], [5, 7.5], [6, 6], [6, 9], [8, 8], [8, 12], [10, 10], [10, 15]]
+currents_ua = [110, 140, 175]
