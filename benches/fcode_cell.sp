@@ -38,7 +38,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   alterparam code = $k
   reset
   tran 2p 10n
-  wrdata code_{$k}.txt v(xdut.n_0) v(xdut.vr)
+  wrdata code_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xdut.dump) v(vdd_c)
   destroy all
 end
 .endc

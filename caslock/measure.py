@@ -10,9 +10,14 @@ from caslock import tomlfile
 
 ROOT = Path(__file__).resolve().parent.parent
 PREDICTIONS = ROOT / "design" / "predictions.toml"
-PREDICTED = ("f10_ghz", "slope_pct")
+LIMITS = ROOT / "signoff" / "array.limits.toml"
+PREDICTED = ("f10_ghz", "slope_pct", "r2", "compression", "vr_code20")
+# the run's vdd and temp come as text (-40.0 at a crossing, 125 at a corner), so they are matched as numbers
+POINT_TOLERANCE = 1e-6
 
 COLUMNS = ("time", "v(xdut.n_0)", "v(xdut.vr)")
+# fcode_cell adds the supply and the dump node for the headroom of the DAC units
+CODE_COLUMNS = COLUMNS + ("v(xdut.dump)", "v(vdd_c)")
 CODES = range(21)
 SPREAD_CODE = 10
 RUN_END = 10e-9
@@ -142,22 +147,39 @@ def compression(codes, freqs):
 
 # settle
 
-def settle_time(time, vr, crossings, t_trig, v_run):
+def settle_time(time, vr, crossings, t_trig, v_park, v_run):
+    # stretches run from trig to the first rising edge, then edge to edge
     edges = crossings[(crossings > t_trig) & (crossings <= RUN_END)]
-    averages = np.array([window_mean(time, vr, first, last) for first, last in zip(edges[:-1], edges[1:])])
-    outside = np.flatnonzero(np.abs(averages - v_run) > SETTLE_BAND * v_run)
+    bounds = np.concatenate(([t_trig], edges))
+    deviations = np.array([abs(window_mean(time, vr, first, last) - v_run)
+                           for first, last in zip(bounds[:-1], bounds[1:])])
+
+    # the first stretch is judged by the parked level too, because vr can leave it and come back
+    # within the stretch and so hide the step in the stretch's mean
+    deviations[0] = max(deviations[0], abs(v_park - v_run))
+
+    outside = np.flatnonzero(deviations > SETTLE_BAND * v_run)
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    if last == averages.size - 1:
+    if last == deviations.size - 1:
         raise MeasureError(f"vr never settles within {SETTLE_BAND * 100:g}% of {v_run:.4f} V")
-    return edges[last + 1] - t_trig
+    return bounds[last + 1] - t_trig
+
+
+# headroom
+
+def headroom(time, vr, dump, vdd, t_trig):
+    # least supply margin over the higher of vr and the dump node, from trig to the end of the run
+    after = time >= t_trig
+    return float(np.min(vdd[after] - np.maximum(vr[after], dump[after])))
 
 
 # one code file
 
-def measure_code(path, t_trig):
-    time, ring, vr = read_wave(path)
+def measure_code(path, t_trig, columns=COLUMNS):
+    waves = dict(zip(columns, read_wave(path, columns)))
+    time, ring, vr = (waves[name] for name in COLUMNS)
     start = t_trig + WINDOW_DELAY
     if start >= RUN_END:
         raise MeasureError(f"trig at {t_trig * 1e9:g} ns leaves no window before {RUN_END * 1e9:g} ns")
@@ -180,10 +202,13 @@ def measure_code(path, t_trig):
     if v_run <= 0:
         raise MeasureError(f"{path}: vr is {v_run:.4f} V over the window")
     try:
-        settle = settle_time(time, vr, crossings, t_trig, v_run)
+        settle = settle_time(time, vr, crossings, t_trig, v_park, v_run)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
-    return {"freq": freq, "v_park": v_park, "v_run": v_run, "settle": settle}
+    result = {"freq": freq, "v_park": v_park, "v_run": v_run, "settle": settle}
+    if "v(vdd_c)" in waves:
+        result["headroom"] = headroom(time, vr, waves["v(xdut.dump)"], waves["v(vdd_c)"], t_trig)
+    return result
 
 
 # one inference
@@ -222,61 +247,162 @@ def code_step(folder, low, high, freqs):
 
 # predictions
 
-def read_prediction(path, corner):
+def operating_point(environ):
+    corner = environ.get("SIGNOFF_CORNER", "").strip()
+    if not corner:
+        raise MeasureError("no corner given (SIGNOFF_CORNER is unset or empty), so no prediction can be chosen")
+    process = environ.get("SIGNOFF_PROCESS", "").strip()
+    if not process:
+        raise MeasureError("SIGNOFF_PROCESS is unset or empty, so the prediction's process cannot be checked")
+
+    point = {"process": process}
+    for key in ("vdd", "temp"):
+        name = f"SIGNOFF_{key.upper()}"
+        text = environ.get(name, "").strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {text!r}, not a number, so the prediction's {key} cannot be checked")
+        point[key] = value
+    return corner, point
+
+
+def read_point(table, where):
+    process = table.get("process")
+    if not isinstance(process, str) or not process.strip():
+        raise MeasureError(f"{where} has no process name")
+    vdd = tomlfile.positive(table.get("vdd"), f"{where} vdd = {table.get('vdd')!r}", MeasureError)
+    temp = table.get("temp")
+    if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not math.isfinite(temp):
+        raise MeasureError(f"{where} temp = {temp!r} is not a finite number")
+    return {"process": process.strip(), "vdd": float(vdd), "temp": float(temp)}
+
+
+def same_point(first, second):
+    return (first["process"].lower() == second["process"].lower()
+            and math.isclose(first["vdd"], second["vdd"], rel_tol=0, abs_tol=POINT_TOLERANCE)
+            and math.isclose(first["temp"], second["temp"], rel_tol=0, abs_tol=POINT_TOLERANCE))
+
+
+def describe_point(point):
+    return f"{point['process']}, {point['vdd']:g} V, {point['temp']:g} C"
+
+
+def corner_point(limits, corner):
+    limits = Path(limits)
+    tables = tomlfile.read(limits, MeasureError).get("corner")
+    for table in tables if isinstance(tables, list) else []:
+        if isinstance(table, dict) and table.get("name") == corner:
+            return read_point(table, f"{limits}: [[corner]] {corner}")
+    raise MeasureError(f"{limits}: no [[corner]] named {corner!r}")
+
+
+def crossing_points(path, predictions):
+    # every crossing is checked, so that a garbled one fails at the corners too
+    crossings = predictions.get("crossing", {})
+    if not isinstance(crossings, dict):
+        raise MeasureError(f"{path}: crossing is not a set of [crossing.NAME] tables")
+    points = {}
+    for name, table in crossings.items():
+        if not isinstance(table, dict):
+            raise MeasureError(f"{path}: [crossing.{name}] is not a table")
+        points[name] = read_point(table, f"{path}: [crossing.{name}]")
+    return crossings, points
+
+
+def choose_table(path, predictions, corner, point, limits):
+    # the corner's own table where the run is at the corner, else the crossing at the run's point
+    crossings, points = crossing_points(path, predictions)
+    own = None if point is None else corner_point(limits, corner)
+    if point is None or same_point(point, own):
+        corners = predictions.get("corner")
+        table = corners.get(corner) if isinstance(corners, dict) else None
+        if not isinstance(table, dict):
+            raise MeasureError(f"{path}: no [corner.{corner}] table")
+        return f"[corner.{corner}]", table
+
+    matches = [name for name, crossing in points.items() if same_point(point, crossing)]
+    if not matches:
+        raise MeasureError(
+            f"{path}: no prediction for {describe_point(point)}: [corner.{corner}] is for "
+            f"{describe_point(own)} and no [crossing] table matches")
+    if len(matches) > 1:
+        labels = " and ".join(f"[crossing.{name}]" for name in matches)
+        raise MeasureError(f"{path}: {labels} both predict {describe_point(point)}")
+    return f"[crossing.{matches[0]}]", crossings[matches[0]]
+
+
+def read_prediction(path, corner, point=None, limits=LIMITS):
+    # point is the process, vdd and temp of the run; without it the corner's own table is taken
     path = Path(path)
     if not corner:
         raise MeasureError("no corner given (SIGNOFF_CORNER is unset or empty), so no prediction can be chosen")
     predictions = tomlfile.read(path, MeasureError)
-
-    corners = predictions.get("corner")
-    table = corners.get(corner) if isinstance(corners, dict) else None
-    if not isinstance(table, dict):
-        raise MeasureError(f"{path}: no [corner.{corner}] table")
+    label, table = choose_table(path, predictions, corner, point, limits)
 
     prediction = {}
     for key in PREDICTED:
         if key not in table:
-            raise MeasureError(f"{path}: [corner.{corner}] has no key '{key}'")
+            raise MeasureError(f"{path}: {label} has no key '{key}'")
         value = table[key]
-        where = f"{path}: [corner.{corner}] {key} = {value!r}"
+        where = f"{path}: {label} {key} = {value!r}"
         prediction[key] = float(tomlfile.positive(value, where, MeasureError))
     return prediction
 
 
+def signed_error(simulated, predicted):
+    # prediction less simulation, in % of the simulated value
+    if simulated == 0:
+        raise MeasureError("the simulated value is 0, so no error in % can be given")
+    return (predicted - simulated) / abs(simulated) * 100
+
+
 def relative_error(simulated, predicted):
-    return abs(simulated - predicted) / predicted * 100
+    return abs(signed_error(simulated, predicted))
 
 
 # commands
 
 def fcode_cell(folder, t_trig, prediction):
-    results = [measure_code(Path(folder) / f"code_{code}.txt", t_trig) for code in CODES]
+    results = [measure_code(Path(folder) / f"code_{code}.txt", t_trig, CODE_COLUMNS) for code in CODES]
     codes = np.array(CODES)
     freqs = np.array([result["freq"] for result in results])
     v_park = np.array([result["v_park"] for result in results])
     v_run = np.array([result["v_run"] for result in results])
     settle = np.array([result["settle"] for result in results])
+    margins = np.array([result["headroom"] for result in results])
 
     slope, _, r2 = line_fit(codes, freqs)
     f10 = freqs[10]
     slope_pct = slope / f10 * 100
     steps = np.abs(v_park - v_run) / v_run * 100
     worst = int(np.argmax(steps))
+    least = int(np.argmin(margins))
 
     figures = {f"f_code{code}_ghz": freq / 1e9 for code, freq in zip(codes, freqs)}
     figures.update({
         "r2": r2,
+        "r2_predicted": prediction["r2"],
         "slope_mhz": slope / 1e6,
         "slope_pct": slope_pct,
+        "slope_predicted_pct": prediction["slope_pct"],
+        "slope_error_pct": relative_error(slope_pct, prediction["slope_pct"]),
+        "slope_signed_error_pct": signed_error(slope_pct, prediction["slope_pct"]),
         "f10_ghz": f10 / 1e9,
+        "f10_predicted_ghz": prediction["f10_ghz"],
+        "f10_error_pct": relative_error(f10 / 1e9, prediction["f10_ghz"]),
+        "f10_signed_error_pct": signed_error(f10 / 1e9, prediction["f10_ghz"]),
+        "compression": compression(codes, freqs),
+        "compression_predicted": prediction["compression"],
         "vr20": v_run[20],
+        "vr20_predicted": prediction["vr_code20"],
         "vr_step_pct": steps[worst],
         "vr_step_code": int(codes[worst]),
         "vr_settle_ns": settle.max() * 1e9,
-        "f10_predicted_ghz": prediction["f10_ghz"],
-        "f10_error_pct": relative_error(f10 / 1e9, prediction["f10_ghz"]),
-        "slope_predicted_pct": prediction["slope_pct"],
-        "slope_error_pct": relative_error(slope_pct, prediction["slope_pct"]),
+        "headroom_v": margins[least],
+        "headroom_code": int(codes[least]),
     })
     return figures
 
@@ -345,7 +471,6 @@ def levels_cell(folder, t_trig):
         figures[f"vr_code{code}"] = run["vr"]
         figures[f"dump_code{code}"] = run["dump"]
         figures[f"dump_gap_code{code}"] = run["vr"] - run["dump"]
-    figures["dump_headroom_v"] = min(run["vdd"] - run["dump"] for run in runs.values())
 
     figures["f10_cc0_ghz"] = runs[10]["freq"] / 1e9
     for cc, run in coupled.items():
@@ -369,6 +494,7 @@ def main(argv=None):
     parser.add_argument("--trig-ns", type=float, required=True)
     parser.add_argument("--dir", default=None)
     parser.add_argument("--predictions", default=PREDICTIONS, help="predictions file (design/predictions.toml)")
+    parser.add_argument("--limits", default=LIMITS, help="corners of the specification (signoff/array.limits.toml)")
     args = parser.parse_args(argv)
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
@@ -379,8 +505,8 @@ def main(argv=None):
             raise MeasureError(f"{folder}: no such run folder")
         extra = {}
         if args.bench == "fcode_cell":
-            corner = os.environ.get("SIGNOFF_CORNER", "").strip()
-            extra["prediction"] = read_prediction(args.predictions, corner)
+            corner, point = operating_point(os.environ)
+            extra["prediction"] = read_prediction(args.predictions, corner, point, args.limits)
         figures = COMMANDS[args.bench](folder, args.trig_ns * 1e-9, **extra)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)

@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from caslock import tomlfile
 from caslock.measure import (
-    MeasureError, compression, fcode_cell, levels_cell, line_fit, main, measure_code, read_prediction, read_wave, recode,
-    relative_error, rising_crossings, window_mean)
+    CODE_COLUMNS, LIMITS, MeasureError, compression, corner_point, fcode_cell, levels_cell, line_fit, main,
+    measure_code, operating_point, read_prediction, read_wave, recode, relative_error, rising_crossings,
+    signed_error, window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,10 +23,13 @@ FIRST_RISE = 1.1e-9
 EDGE = 40e-12
 DUTY = 0.35
 HEADER = " time            v(xdut.n_0)     v(xdut.vr)     "
+CODE_HEADER = " " + "  ".join(CODE_COLUMNS)
+DUMP = 0.6
 
-# the synthetic cell exactly: 1.5 GHz at code 10, 50 MHz a code
-PREDICTION = {"f10_ghz": 1.5, "slope_pct": 50e6 / 1.5e9 * 100}
+# the synthetic cell exactly: 1.5 GHz at code 10, 50 MHz a code, a straight line and 0.80 V at code 20
+PREDICTION = {"f10_ghz": 1.5, "slope_pct": 50e6 / 1.5e9 * 100, "r2": 1.0, "compression": 1.0, "vr_code20": 0.80}
 HAND = CASES / "predictions_hand.toml"
+CORNERS = CASES / "predictions_corners.toml"
 
 
 # synthetic waveforms
@@ -62,25 +67,38 @@ def ring_wave(time, period, stop=None, first_rise=FIRST_RISE):
     return VDD * np.where(running, wave, 0.0)
 
 
-def write_wave(path, time, ring, vr):
-    rows = [f" {t:.12e}  {r:.12e}  {v:.12e} " for t, r, v in zip(time, ring, vr)]
-    path.write_text("\n".join([HEADER, *rows]) + "\n")
+# with dump and vdd, the file holds the five columns of fcode_cell
+def write_wave(path, time, ring, vr, dump=None, vdd=None):
+    columns = [time, ring, vr] if dump is None else [time, ring, vr, dump, vdd]
+    rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*columns)]
+    path.write_text("\n".join([HEADER if dump is None else CODE_HEADER, *rows]) + "\n")
     return path
 
 
-# vr holds each level of (start, value) until the next start
-def write_code(path, freq, levels, stop=None, seed=0):
+def flat(level):
+    return lambda time: np.full_like(time, level)
+
+
+def dip(level, start, stop):
+    return lambda time: np.where((time >= start) & (time < stop), level, VDD)
+
+
+# vr holds each level of (start, value) until the next start; dump and vdd are functions of time
+def write_code(path, freq, levels, stop=None, seed=0, dump=None, vdd=None):
     starts = np.array([start for start, _ in levels[1:]])
     values = np.array([value for _, value in levels])
     # a 1 fs step keeps the cycle averages exact on the uneven grid
     time = time_grid(seed, np.concatenate((starts - 1e-15, starts)))
     vr = values[np.searchsorted(starts, time, side="right")]
-    return write_wave(path, time, ring_wave(time, 1 / freq, stop), vr)
+    supply = {} if dump is None else {"dump": dump(time), "vdd": vdd(time)}
+    return write_wave(path, time, ring_wave(time, 1 / freq, stop), vr, **supply)
 
 
-def write_fcode(folder, step_pct=None, settle_cycles=None):
+def write_fcode(folder, step_pct=None, settle_cycles=None, dump=None, vdd=None):
     step_pct = step_pct or {}
     settle_cycles = settle_cycles or {}
+    dump = dump or {}
+    vdd = vdd or {}
     for code in range(21):
         freq = code_freq(code)
         v_run = code_vr(code)
@@ -89,12 +107,23 @@ def write_fcode(folder, step_pct=None, settle_cycles=None):
         levels = [(0.0, park), (T_TRIG, v_run * 1.05 if cycles else v_run)]
         if cycles:
             levels.append((crossing(1 / freq, cycles), v_run))
-        write_code(folder / f"code_{code}.txt", freq, levels, seed=code)
+        write_code(folder / f"code_{code}.txt", freq, levels, seed=code,
+                   dump=dump.get(code, flat(DUMP)), vdd=vdd.get(code, flat(VDD)))
     return folder
 
 
+# what signoff sets at a corner of predictions_corners.toml, with any of it changed
+def signoff_env(corner, **changes):
+    tables = {table["name"]: table for table in tomlfile.read(CORNERS, AssertionError)["corner"]}
+    table = tables.get(corner, {"process": corner, "vdd": VDD, "temp": 27})
+    env = {"SIGNOFF_CORNER": corner, "SIGNOFF_PROCESS": table["process"],
+           "SIGNOFF_VDD": str(table["vdd"]), "SIGNOFF_TEMP": str(table["temp"])}
+    env.update({f"SIGNOFF_{key.upper()}": value for key, value in changes.items()})
+    return {key: value for key, value in env.items() if value is not None}
+
+
 def run_command(*args, cwd, env_extra=None):
-    env = {key: value for key, value in os.environ.items() if key not in ("SIGNOFF_DIR", "SIGNOFF_CORNER")}
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     env["PYTHONPATH"] = str(ROOT)
     env.update(env_extra or {})
     return subprocess.run(
@@ -123,19 +152,34 @@ def test_fixture_matches_ngspice(tmp_path):
         cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
 
-    fresh = (tmp_path / "code_10.txt").read_text().splitlines()
-    kept = (FIXTURES / "measure_wrdata_code_10.txt").read_text().splitlines()
-    assert fresh[0] == kept[0]
-    np.testing.assert_allclose(np.loadtxt(fresh[1:]), np.loadtxt(kept[1:]), rtol=1e-6, atol=1e-12)
+    for name in ("code_10.txt", "fcode_10.txt"):
+        fresh = (tmp_path / name).read_text().splitlines()
+        kept = (FIXTURES / f"measure_wrdata_{name}").read_text().splitlines()
+        assert fresh[0] == kept[0]
+        np.testing.assert_allclose(np.loadtxt(fresh[1:]), np.loadtxt(kept[1:]), rtol=1e-6, atol=1e-12)
 
 
 def test_fixture_measures():
     time, ring, vr = read_wave(FIXTURES / "measure_wrdata_code_10.txt")
-    assert time.size == 1014
+    assert time.size == 514
     result = measure_code(FIXTURES / "measure_wrdata_code_10.txt", T_TRIG)
     assert result["freq"] == pytest.approx(1.5e9, rel=1e-3)
     assert result["v_park"] == pytest.approx(0.90, abs=1e-6)
     assert result["v_run"] == pytest.approx(0.85, abs=1e-3)
+    assert "headroom" not in result
+
+
+def test_fixture_headroom():
+    # vdd_c bottoms out at 1.05 V 0.3 ns after trig (1.31 ns), where vr is
+    # 0.85 + 0.05 exp(-0.75) + 0.004 sin(2 pi 0.9) = 0.871267 V above the 0.60 V dump node,
+    # so the least margin is 1.05 - 0.871267 = 0.178733 V
+    path = FIXTURES / "measure_wrdata_fcode_10.txt"
+    time, ring, vr, dump, vdd = read_wave(path, CODE_COLUMNS)
+    assert time.size == 514
+    assert dump[0] > vr[0]
+    result = measure_code(path, T_TRIG, CODE_COLUMNS)
+    assert result["freq"] == pytest.approx(1.5e9, rel=1e-3)
+    assert result["headroom"] == pytest.approx(0.178733, abs=2e-4)
 
 
 # frequency
@@ -242,8 +286,37 @@ def test_settle_band_edge(tmp_path, deviation, settle_ns):
 
 
 def test_settle_zero_when_always_inside(tmp_path):
-    path = write_code(tmp_path / "code_10.txt", 1.5e9, [(0.0, 0.82), (T_TRIG, 0.8)], seed=12)
+    path = write_code(tmp_path / "code_10.txt", 1.5e9, [(0.0, 0.804), (T_TRIG, 0.8)], seed=12)
     assert measure_code(path, T_TRIG)["settle"] == 0.0
+
+
+@pytest.mark.parametrize("levels", [
+    # parked 1.2% high, at its running level from trig
+    [(0.0, 0.8 * 1.012), (T_TRIG, 0.8)],
+    # parked 0.5% high, 3% high for 50 ps after trig: the first stretch averages
+    # 3% * 0.05 / 0.12 = 1.25% high
+    [(0.0, 0.8 * 1.005), (T_TRIG, 0.8 * 1.03), (T_TRIG + 50e-12, 0.8)],
+])
+def test_settle_step_within_first_period(tmp_path, levels):
+    # the first rising edge after trig is at 1.12 ns, so the first stretch takes 0.12 ns
+    path = write_code(tmp_path / "code_10.txt", 1.5e9, levels, seed=14)
+    result = measure_code(path, T_TRIG)
+    assert result["v_run"] == pytest.approx(0.8, rel=1e-9)
+    assert result["settle"] * 1e9 == pytest.approx(0.12, abs=1e-6)
+
+
+@pytest.mark.parametrize("deviation, settle_ns", [(0.0101, 0.12), (0.0099, 0.0)])
+def test_settle_band_edge_first_stretch(tmp_path, deviation, settle_ns):
+    path = write_code(tmp_path / "code_10.txt", 1.5e9, [(0.0, 0.8 * (1 + deviation)), (T_TRIG, 0.8)], seed=15)
+    assert measure_code(path, T_TRIG)["settle"] * 1e9 == pytest.approx(settle_ns, abs=1e-6)
+
+
+def test_vr_steps_away_at_the_end(tmp_path):
+    # vr runs at 0.8 V and rises 3% at 9 ns, so the window mean is 0.5% high and
+    # the last cycle, 9.12 ns to 9.786667 ns, lies 2.5% above it
+    path = write_code(tmp_path / "code_10.txt", 1.5e9, [(0.0, 0.8), (9e-9, 0.8 * 1.03)], seed=16)
+    with pytest.raises(MeasureError, match="never settles"):
+        measure_code(path, T_TRIG)
 
 
 def test_vr_never_settles(tmp_path):
@@ -309,8 +382,10 @@ def test_trig_too_late(tmp_path):
 def test_fcode_cell_figures(tmp_path):
     result = fcode_cell(write_fcode(tmp_path), T_TRIG, PREDICTION)
     names = [f"f_code{code}_ghz" for code in range(21)]
-    names += ["r2", "slope_mhz", "slope_pct", "f10_ghz", "vr20", "vr_step_pct", "vr_step_code", "vr_settle_ns"]
-    names += ["f10_predicted_ghz", "f10_error_pct", "slope_predicted_pct", "slope_error_pct"]
+    names += ["r2", "r2_predicted", "slope_mhz", "slope_pct", "slope_predicted_pct", "slope_error_pct",
+              "slope_signed_error_pct", "f10_ghz", "f10_predicted_ghz", "f10_error_pct", "f10_signed_error_pct",
+              "compression", "compression_predicted", "vr20", "vr20_predicted", "vr_step_pct", "vr_step_code",
+              "vr_settle_ns", "headroom_v", "headroom_code"]
     assert list(result) == names
     for code in range(21):
         assert result[f"f_code{code}_ghz"] == pytest.approx(code_freq(code) / 1e9, rel=1e-6)
@@ -324,6 +399,23 @@ def test_fcode_cell_figures(tmp_path):
     assert result["f10_predicted_ghz"] == 1.5
     assert result["f10_error_pct"] == pytest.approx(0.0, abs=1e-4)
     assert result["slope_error_pct"] == pytest.approx(0.0, abs=1e-4)
+    assert result["compression"] == pytest.approx(1.0, abs=1e-6)
+    assert result["r2_predicted"] == 1.0
+    assert result["compression_predicted"] == 1.0
+    assert result["vr20_predicted"] == 0.80
+    # flat 1.2 V supply and 0.6 V dump node, so vr at code 20 sets the least margin
+    assert result["headroom_v"] == pytest.approx(0.40, abs=1e-9)
+    assert result["headroom_code"] == 20
+
+
+def test_fcode_cell_compression(tmp_path):
+    # code 20 runs 1% slow, which bends only the top fit over codes 16 to 20:
+    # its slope falls by 0.02 GHz * 2 / 10 = 4 MHz from 50 MHz, so 46 / 50 = 0.92
+    write_fcode(tmp_path)
+    write_code(tmp_path / "code_20.txt", code_freq(20) * 0.99, [(0.0, 0.804), (T_TRIG, 0.8)], seed=20,
+               dump=flat(DUMP), vdd=flat(VDD))
+    result = fcode_cell(tmp_path, T_TRIG, PREDICTION)
+    assert result["compression"] == pytest.approx(0.92, abs=1e-5)
 
 
 @pytest.mark.parametrize("step_pct, code", [
@@ -353,32 +445,125 @@ def test_fcode_cell_missing_code(tmp_path):
         fcode_cell(tmp_path, T_TRIG, PREDICTION)
 
 
+# headroom
+
+def test_headroom_hand_calculation(tmp_path):
+    # vdd_c dips to 1.00 V for 50 ps at code 7, where vr runs at 0.735 V over the 0.6 V dump node,
+    # so 1.00 - 0.735 = 0.265 V against 1.2 - 0.80 = 0.40 V at code 20
+    result = fcode_cell(write_fcode(tmp_path, vdd={7: dip(1.00, 2e-9, 2.05e-9)}), T_TRIG, PREDICTION)
+    assert result["headroom_v"] == pytest.approx(0.265, abs=1e-9)
+    assert result["headroom_code"] == 7
+
+
+@pytest.mark.parametrize("margins, code", [
+    ({4: 0.25, 15: 0.30}, 4),
+    ({4: 0.30, 15: 0.25}, 15),
+])
+def test_headroom_least_code(tmp_path, margins, code):
+    vdd = {number: dip(code_vr(number) + margin, 3e-9, 3.05e-9) for number, margin in margins.items()}
+    result = fcode_cell(write_fcode(tmp_path, vdd=vdd), T_TRIG, PREDICTION)
+    assert result["headroom_v"] == pytest.approx(0.25, abs=1e-9)
+    assert result["headroom_code"] == code
+
+
+@pytest.mark.parametrize("dump, low, headroom", [
+    # vr (0.75 V at code 10) above the dump node: 0.98 - 0.75, where the dump node would give 0.48
+    (0.50, 0.98, 0.23),
+    # the dump node above vr: 1.13 - 0.90, where vr would give 0.38
+    (0.90, 1.13, 0.23),
+])
+def test_headroom_takes_the_higher_node(tmp_path, dump, low, headroom):
+    folder = write_fcode(tmp_path, dump={10: flat(dump)}, vdd={10: dip(low, 5e-9, 5.05e-9)})
+    result = fcode_cell(folder, T_TRIG, PREDICTION)
+    assert result["headroom_v"] == pytest.approx(headroom, abs=1e-9)
+    assert result["headroom_code"] == 10
+
+
+@pytest.mark.parametrize("start, headroom, code", [
+    # the supply's dip just after trig counts: 0.95 - 0.70 at code 0
+    (T_TRIG, 0.25, 0),
+    # the same dip before trig does not, so code 20 keeps its 0.40 V
+    (0.5e-9, 0.40, 20),
+])
+def test_headroom_dip_after_trig(tmp_path, start, headroom, code):
+    result = fcode_cell(write_fcode(tmp_path, vdd={0: dip(0.95, start, start + 30e-12)}), T_TRIG, PREDICTION)
+    assert result["headroom_v"] == pytest.approx(headroom, abs=1e-9)
+    assert result["headroom_code"] == code
+
+
+@pytest.mark.parametrize("margin", [0.199, 0.201])
+def test_headroom_limit_edge(tmp_path, margin):
+    # the DAC budget leaves 0.2 V for a unit and its switch
+    result = fcode_cell(write_fcode(tmp_path, vdd={12: dip(code_vr(12) + margin, 6e-9, 6.05e-9)}), T_TRIG, PREDICTION)
+    assert result["headroom_v"] == pytest.approx(margin, abs=1e-9)
+    assert (result["headroom_v"] >= 0.2) == (margin > 0.2)
+
+
+def test_headroom_missing_column(tmp_path):
+    # a code file of the fspread testbench has no dump node or supply
+    write_fcode(tmp_path)
+    write_code(tmp_path / "code_9.txt", code_freq(9), [(0.0, code_vr(9))], seed=9)
+    with pytest.raises(MeasureError, match="code_9.txt: header is"):
+        fcode_cell(tmp_path, T_TRIG, PREDICTION)
+
+
 # commands
 
 def test_fcode_cell_command(tmp_path):
     write_fcode(tmp_path, step_pct={7: 1.5})
     run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND),
-                      cwd=ROOT, env_extra={"SIGNOFF_CORNER": "ss"})
+                      "--limits", str(CORNERS), cwd=ROOT, env_extra=signoff_env("ss"))
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
     printed = figures(run.stdout)
-    assert len(printed) == 33
+    assert len(printed) == 41
     assert printed["f_code0_ghz"] == pytest.approx(1.0, rel=1e-6)
     assert printed["f_code20_ghz"] == pytest.approx(2.0, rel=1e-6)
     assert printed["slope_mhz"] == pytest.approx(50.0, rel=1e-6)
     assert printed["vr_step_pct"] == pytest.approx(1.5, rel=1e-6)
     assert printed["vr_step_code"] == 7
+    # 1.2 GHz against 1.5 GHz and 2.5 %/code against 3.333333 %/code
     assert printed["f10_predicted_ghz"] == 1.2
-    assert printed["f10_error_pct"] == pytest.approx(25.0, abs=1e-4)
+    assert printed["f10_error_pct"] == pytest.approx(20.0, abs=1e-4)
+    assert printed["f10_signed_error_pct"] == pytest.approx(-20.0, abs=1e-4)
     assert printed["slope_predicted_pct"] == 2.5
-    assert printed["slope_error_pct"] == pytest.approx(100 / 3, abs=1e-4)
+    assert printed["slope_error_pct"] == pytest.approx(25.0, abs=1e-4)
+    assert printed["slope_signed_error_pct"] == pytest.approx(-25.0, abs=1e-4)
+    assert printed["r2_predicted"] == 0.998
+    assert printed["compression_predicted"] == 0.9
+    assert printed["vr20_predicted"] == 0.85
+    assert printed["headroom_v"] == pytest.approx(0.40, abs=1e-9)
+    assert printed["headroom_code"] == 20
+
+
+def test_fcode_cell_command_at_a_crossing(tmp_path):
+    # signoff sim --corner ss --at temp=-40 keeps the corner's name and prints the temperature as -40.0
+    write_fcode(tmp_path)
+    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND),
+                      "--limits", str(CORNERS), cwd=ROOT, env_extra=signoff_env("ss", temp="-40.0"))
+    assert run.returncode == 0, run.stderr
+    printed = figures(run.stdout)
+    assert printed["f10_predicted_ghz"] == 1.1
+    assert printed["slope_predicted_pct"] == 2.2
+    assert printed["r2_predicted"] == 0.99
+    assert printed["compression_predicted"] == 0.7
+    assert printed["vr20_predicted"] == 0.9
+
+
+def test_fcode_cell_command_at_no_prediction(tmp_path):
+    write_fcode(tmp_path)
+    run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND),
+                      "--limits", str(CORNERS), cwd=ROOT, env_extra=signoff_env("ss", temp="27"))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert "no prediction for ss, 1.08 V, 27 C" in run.stderr
 
 
 def test_fcode_cell_command_missing_code(tmp_path):
     write_fcode(tmp_path)
     (tmp_path / "code_20.txt").unlink()
     run = run_command("fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND),
-                      cwd=ROOT, env_extra={"SIGNOFF_CORNER": "tt"})
+                      "--limits", str(CORNERS), cwd=ROOT, env_extra=signoff_env("tt"))
     assert run.returncode != 0
     assert run.stdout == ""
     assert "code_20.txt" in run.stderr
@@ -450,64 +635,150 @@ def test_command_needs_trig(tmp_path):
 # predictions
 
 def test_relative_error_hand_calculation():
-    # 1.5 lies 0.3 above 1.2 and 0.5 below 2.0, a quarter of either prediction
-    assert relative_error(1.5, 1.2) == pytest.approx(25.0, rel=1e-12)
-    assert relative_error(1.5, 2.0) == pytest.approx(25.0, rel=1e-12)
-    # the prediction is the reference, so 1.2 against 1.5 is 0.3 / 1.5
-    assert relative_error(1.2, 1.5) == pytest.approx(20.0, rel=1e-12)
+    # the simulated value is the reference: 1.2 lies 0.3 below 1.5 and 2.0 lies 0.5 above it
+    assert relative_error(1.5, 1.2) == pytest.approx(20.0, rel=1e-12)
+    assert relative_error(1.5, 2.0) == pytest.approx(100 / 3, rel=1e-12)
+    assert relative_error(1.2, 1.5) == pytest.approx(25.0, rel=1e-12)
+    assert signed_error(1.5, 1.2) == pytest.approx(-20.0, rel=1e-12)
+    assert signed_error(1.5, 2.0) == pytest.approx(100 / 3, rel=1e-12)
 
 
-@pytest.mark.parametrize("corner, f10_ghz, slope_pct", [("ss", 1.2, 2.5), ("ff", 2.0, 5.0)])
-def test_prediction_error_either_side(tmp_path, corner, f10_ghz, slope_pct):
-    # simulated 1.5 GHz and 3.333333 %/code: f(10) is 25% off 1.2 GHz and 2.0 GHz,
-    # and the slope 0.833333 above 2.5 and 1.666667 below 5.0 is 33.333333% off either
-    prediction = read_prediction(HAND, corner)
-    assert prediction == {"f10_ghz": f10_ghz, "slope_pct": slope_pct}
+def test_relative_error_of_a_high_prediction():
+    # a slope predicted 24% high is 24% off, where a percent of the prediction would give 19.4%
+    assert relative_error(1.0, 1.24) == pytest.approx(24.0, rel=1e-12)
+    assert signed_error(1.0, 1.24) == pytest.approx(24.0, rel=1e-12)
+
+
+def test_relative_error_of_nothing():
+    with pytest.raises(MeasureError, match="simulated value is 0"):
+        relative_error(0.0, 1.0)
+
+
+@pytest.mark.parametrize("corner, f10_ghz, slope_pct, f10_error, slope_error", [
+    ("ss", 1.2, 2.5, -20.0, -25.0),
+    ("ff", 2.0, 5.0, 100 / 3, 50.0),
+])
+def test_prediction_error_either_side(tmp_path, corner, f10_ghz, slope_pct, f10_error, slope_error):
+    # simulated 1.5 GHz and 3.333333 %/code: 1.2 GHz is 0.3 GHz low and 2.0 GHz is 0.5 GHz high,
+    # 2.5 %/code is 0.833333 low and 5.0 %/code is 1.666667 high
+    prediction = read_prediction(HAND, corner, signoff_point(corner), CORNERS)
+    assert prediction["f10_ghz"] == f10_ghz
+    assert prediction["slope_pct"] == slope_pct
     result = fcode_cell(write_fcode(tmp_path), T_TRIG, prediction)
     assert result["f10_predicted_ghz"] == f10_ghz
     assert result["slope_predicted_pct"] == slope_pct
-    assert result["f10_error_pct"] == pytest.approx(25.0, abs=1e-4)
-    assert result["slope_error_pct"] == pytest.approx(100 / 3, abs=1e-4)
+    assert result["f10_error_pct"] == pytest.approx(abs(f10_error), abs=1e-4)
+    assert result["f10_signed_error_pct"] == pytest.approx(f10_error, abs=1e-4)
+    assert result["slope_error_pct"] == pytest.approx(abs(slope_error), abs=1e-4)
+    assert result["slope_signed_error_pct"] == pytest.approx(slope_error, abs=1e-4)
 
 
-@pytest.mark.parametrize("key, figure", [("f10_ghz", "f10_error_pct"), ("slope_pct", "slope_error_pct")])
+@pytest.mark.parametrize("key, figure", [("f10_ghz", "f10"), ("slope_pct", "slope")])
 @pytest.mark.parametrize("side", [1, -1])
-@pytest.mark.parametrize("error", [20.1, 19.9])
+@pytest.mark.parametrize("error", [20.01, 19.99])
 def test_prediction_limit_edge(tmp_path, key, figure, side, error):
-    # the simulated value sits error % of the prediction above it (side 1) or below it (side -1)
+    # the prediction sits error % of the simulated value above it (side 1) or below it (side -1)
     prediction = dict(PREDICTION)
-    prediction[key] = PREDICTION[key] / (1 + side * error / 100)
+    prediction[key] = PREDICTION[key] * (1 + side * error / 100)
     result = fcode_cell(write_fcode(tmp_path), T_TRIG, prediction)
-    assert result[figure] == pytest.approx(error, abs=1e-3)
-    assert (result[figure] > 20) == (error > 20)
+    assert result[f"{figure}_error_pct"] == pytest.approx(error, abs=1e-3)
+    assert result[f"{figure}_signed_error_pct"] == pytest.approx(side * error, abs=1e-3)
+    assert (result[f"{figure}_error_pct"] > 20) == (error > 20)
 
 
-@pytest.mark.parametrize("case, corner, message", [
-    (None, "tt", "predictions.toml: cannot read"),
-    ("predictions_garbled.toml", "tt", "predictions_garbled.toml: not valid TOML"),
-    ("predictions_missing_corner.toml", "ss", "predictions_missing_corner.toml: no [corner.ss] table"),
-    ("predictions_missing_key.toml", "tt", "predictions_missing_key.toml: [corner.tt] has no key 'slope_pct'"),
-    ("predictions_bad_value.toml", "tt", "[corner.tt] f10_ghz = 0.0 must be positive"),
-    ("predictions_bad_value.toml", "ss", "[corner.ss] slope_pct = -2.5 must be positive"),
-    ("predictions_bad_value.toml", "ff", "[corner.ff] f10_ghz = '2.0' is not a number"),
-    ("predictions_bad_value.toml", "fs", "[corner.fs] slope_pct = nan is not finite"),
-    ("predictions_hand.toml", None, "SIGNOFF_CORNER is unset or empty"),
-    ("predictions_hand.toml", " ", "SIGNOFF_CORNER is unset or empty"),
+# choice of the prediction
+
+def signoff_point(corner, **changes):
+    return operating_point(signoff_env(corner, **changes))[1]
+
+
+@pytest.mark.parametrize("corner, changes, f10_ghz, compression", [
+    ("ss", {}, 1.2, 0.9),
+    ("ss", {"temp": "-40.0"}, 1.1, 0.7),
+    ("ss", {"temp": "-40"}, 1.1, 0.7),
+    ("ff", {"temp": "125.0"}, 1.9, 0.85),
+    ("ff", {}, 2.0, 0.8),
 ])
-def test_fcode_cell_bad_prediction(tmp_path, monkeypatch, capsys, case, corner, message):
+def test_prediction_chosen_by_point(corner, changes, f10_ghz, compression):
+    prediction = read_prediction(HAND, corner, signoff_point(corner, **changes), CORNERS)
+    assert prediction["f10_ghz"] == f10_ghz
+    assert prediction["compression"] == compression
+    assert set(prediction) == {"f10_ghz", "slope_pct", "r2", "compression", "vr_code20"}
+
+
+def test_prediction_of_the_corner_without_a_point():
+    assert read_prediction(HAND, "ss") == {
+        "f10_ghz": 1.2, "slope_pct": 2.5, "r2": 0.998, "compression": 0.9, "vr_code20": 0.85}
+
+
+def test_operating_point_as_signoff_prints_it():
+    corner, point = operating_point(signoff_env("ss", temp="-40.0"))
+    assert corner == "ss"
+    assert point == {"process": "ss", "vdd": 1.08, "temp": -40.0}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_specification_corners(corner):
+    point = corner_point(LIMITS, corner)
+    assert point["process"] == corner
+    assert point["vdd"] > 0
+
+
+# a change of None unsets that variable
+@pytest.mark.parametrize("case, corner, changes, message", [
+    (None, "tt", {}, "predictions.toml: cannot read"),
+    ("predictions_garbled.toml", "tt", {}, "predictions_garbled.toml: not valid TOML"),
+    ("predictions_missing_corner.toml", "ss", {}, "predictions_missing_corner.toml: no [corner.ss] table"),
+    ("predictions_missing_key.toml", "tt", {}, "predictions_missing_key.toml: [corner.tt] has no key 'slope_pct'"),
+    ("predictions_missing_key.toml", "ss", {}, "[corner.ss] has no key 'compression'"),
+    ("predictions_missing_key.toml", "ss", {"temp": "-40.0"}, "[crossing.ss_cold] has no key 'vr_code20'"),
+    ("predictions_bad_value.toml", "tt", {}, "[corner.tt] f10_ghz = 0.0 must be positive"),
+    ("predictions_bad_value.toml", "ss", {}, "[corner.ss] slope_pct = -2.5 must be positive"),
+    ("predictions_bad_value.toml", "ff", {}, "[corner.ff] f10_ghz = '2.0' is not a number"),
+    ("predictions_bad_value.toml", "fs", {}, "[corner.fs] slope_pct = nan is not finite"),
+    ("predictions_bad_value.toml", "tt", {"temp": "-40.0"}, "[crossing.tt_cold] compression = '0.8' is not a number"),
+    ("predictions_bad_value.toml", "tt", {"temp": "125.0"}, "[crossing.tt_hot] r2 = -0.5 must be positive"),
+    ("predictions_crossing_garbled.toml", "ss", {}, "[crossing.ss_cold] temp = 'cold' is not a finite number"),
+    ("predictions_crossing_no_process.toml", "ff", {}, "[crossing.ff_hot] has no process name"),
+    ("predictions_crossing_twice.toml", "ss", {"temp": "-40.0"},
+     "[crossing.ss_cold] and [crossing.cold_slow] both predict ss, 1.08 V, -40 C"),
+    ("predictions_hand.toml", "ss", {"temp": "27"},
+     "no prediction for ss, 1.08 V, 27 C: [corner.ss] is for ss, 1.08 V, 125 C and no [crossing] table matches"),
+    ("predictions_hand.toml", "ss", {"vdd": "1.2", "temp": "-40.0"}, "no prediction for ss, 1.2 V, -40 C"),
+    ("predictions_hand.toml", "ss", {"process": "ff"}, "no prediction for ff, 1.08 V, 125 C"),
+    ("predictions_hand.toml", "sf", {}, "predictions_corners.toml: no [[corner]] named 'sf'"),
+    ("predictions_hand.toml", None, {}, "SIGNOFF_CORNER is unset or empty"),
+    ("predictions_hand.toml", " ", {}, "SIGNOFF_CORNER is unset or empty"),
+    ("predictions_hand.toml", "ss", {"process": None}, "SIGNOFF_PROCESS is unset or empty"),
+    ("predictions_hand.toml", "ss", {"temp": None}, "SIGNOFF_TEMP is '', not a number"),
+    ("predictions_hand.toml", "ss", {"temp": "hot"}, "SIGNOFF_TEMP is 'hot', not a number"),
+    ("predictions_hand.toml", "ss", {"vdd": "nan"}, "SIGNOFF_VDD is 'nan', not a number"),
+])
+def test_fcode_cell_bad_prediction(tmp_path, monkeypatch, capsys, case, corner, changes, message):
     folder = tmp_path / "run"
     folder.mkdir()
     write_fcode(folder)
     path = CASES / case if case else tmp_path / "predictions.toml"
-    if corner is None:
-        monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
-    else:
-        monkeypatch.setenv("SIGNOFF_CORNER", corner)
-    assert main(["fcode_cell", "--trig-ns", "1", "--dir", str(folder), "--predictions", str(path)]) == 1
+    for name in ("CORNER", "PROCESS", "VDD", "TEMP"):
+        monkeypatch.delenv(f"SIGNOFF_{name}", raising=False)
+    if corner is not None:
+        for name, value in signoff_env(corner, **changes).items():
+            monkeypatch.setenv(name, value)
+    arguments = ["fcode_cell", "--trig-ns", "1", "--dir", str(folder), "--predictions", str(path)]
+    assert main([*arguments, "--limits", str(CORNERS)]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("measure fcode_cell: ")
     assert message in captured.err
+
+
+def test_fcode_cell_missing_limits(tmp_path, monkeypatch, capsys):
+    write_fcode(tmp_path)
+    for name, value in signoff_env("ss").items():
+        monkeypatch.setenv(name, value)
+    arguments = ["fcode_cell", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(HAND)]
+    assert main([*arguments, "--limits", str(tmp_path / "limits.toml")]) == 1
+    assert "limits.toml: cannot read" in capsys.readouterr().err
 
 
 def test_fcode_cell_command_without_corner(tmp_path):
@@ -731,22 +1002,12 @@ def test_levels_hand_calculation(tmp_path):
     assert figures["x1_run"] == pytest.approx(0.35, abs=0.02)
 
 
-@pytest.mark.parametrize("dump, code, headroom", [
-    ({0: 0.95, 20: 0.90}, 0, 0.25),
-    ({0: 0.90, 20: 0.95}, 20, 0.25),
-])
-def test_levels_headroom_takes_the_highest_dump(tmp_path, dump, code, headroom):
+@pytest.mark.parametrize("dump, code", [({0: 0.95, 20: 0.90}, 0), ({0: 0.90, 20: 0.95}, 20)])
+def test_levels_dump_each_code(tmp_path, dump, code):
     write_level_set(tmp_path, dump=dump)
     figures = levels_cell(tmp_path, T_TRIG)
-    assert figures["dump_headroom_v"] == pytest.approx(headroom, abs=1e-9)
     assert figures[f"dump_code{code}"] == pytest.approx(0.95, abs=1e-9)
-
-
-@pytest.mark.parametrize("dump, headroom", [(0.999, 0.201), (1.001, 0.199)])
-def test_levels_headroom_edge(tmp_path, dump, headroom):
-    # the DAC budget leaves 0.2 V for a unit and its switch
-    write_level_set(tmp_path, dump={0: dump})
-    assert levels_cell(tmp_path, T_TRIG)["dump_headroom_v"] == pytest.approx(headroom, abs=1e-9)
+    assert figures[f"dump_gap_code{code}"] == pytest.approx(0.80 + 0.002 * code - 0.95, abs=1e-9)
 
 
 def test_levels_missing_coupling_run(tmp_path):
@@ -787,4 +1048,5 @@ def test_levels_command(tmp_path):
     assert run.returncode == 0, run.stderr
     names = [line.split(" = ")[0] for line in run.stdout.splitlines()]
     assert names[:3] == ["vr_code0", "dump_code0", "dump_gap_code0"]
-    assert "dump_headroom_v" in names and "f10_cc7_ghz" in names and "x_peak_over_vdd" in names
+    assert "f10_cc7_ghz" in names and "x_peak_over_vdd" in names
+    assert not any("headroom" in name for name in names)

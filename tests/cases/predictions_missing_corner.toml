@@ -1,6 +1,12 @@
 [corner.tt]
 f10_ghz = 1.5
 slope_pct = 3.3333333
+r2 = 0.999
+compression = 0.95
+vr_code20 = 0.80
 [corner.ff]
 f10_ghz = 2.0
 slope_pct = 5.0
+r2 = 0.997
+compression = 0.8
+vr_code20 = 0.75
