@@ -26,7 +26,7 @@ NUMBER = (int, float)
 TARGETS = {
     "frequency": {"f10_least_ghz": NUMBER, "slope_pct": NUMBER},
     "dac": {"i10_min_ua": NUMBER, "i10_max_ua": NUMBER, "i10_step_ua": NUMBER, "knee_drop_pct": NUMBER},
-    "compression": {"min": NUMBER, "r2_min": NUMBER, "crossings": list},
+    "compression": {"min": NUMBER, "margin": NUMBER, "r2_min": NUMBER, "crossings": list},
     "crossings": {},
     "mismatch": {"sigma_max_pct": NUMBER, "ring_samples": int},
     "parking": {"error_max_pct": NUMBER, "codes": list},
@@ -135,7 +135,9 @@ def ring_sizes(sizes, wn, wp):
     return trial
 
 
-def characterise_rings(targets, sizes, wiring, corner_list, cache):
+def characterise_rings(targets, sizes, wiring, corner_list, cache, report=print):
+    # a ring whose run gives no frequency (too slow to count in the window, for one) is left
+    # out of the search with its reason
     jobs, keys = [], []
     for wn, wp in targets["search"]["rings"]:
         trial = ring_sizes(sizes, wn, wp)
@@ -146,14 +148,22 @@ def characterise_rings(targets, sizes, wiring, corner_list, cache):
                 jobs.append(lambda text=text: kit.cached_run(text, cache, "ring.txt"))
     folders = kit.run_all(jobs)
 
-    points = {}
+    points, failed = {}, {}
     for key, folder in zip(keys, folders):
-        freq, vr = characterise.read_ring(folder / "ring.txt")
+        try:
+            freq, vr = characterise.read_ring(folder / "ring.txt")
+        except characterise.CharacteriseError as error:
+            failed.setdefault(key[:2], f"{key[2]}, {key[3] * 1e6:g} uA: {error}")
+            continue
         points.setdefault(key[:3], []).append((key[3], freq, vr))
     models = {}
     for (wn, wp, name), rows in points.items():
+        if (wn, wp) in failed:
+            continue
         current, freq, vr = zip(*rows)
         models.setdefault((wn, wp), {})[name] = RingModel(current, freq, vr)
+    for (wn, wp), reason in failed.items():
+        report(f"ring wn {wn:g} wp {wp:g} left out: {reason}")
     return models
 
 
@@ -255,12 +265,13 @@ def shortfalls(targets, plan, held):
     # relative misses of the compression bounds at each corner or crossing where they are held;
     # zero where met
     bound = targets["compression"]
+    least = bound["min"] + bound["margin"]
     misses = {}
     for name in held:
         r2, compression = line_figures(plan["lines"][name])
         misses[f"compression {name}"] = (
-            max(0.0, (bound["min"] - compression) / bound["min"]),
-            f"the compression at {name} is {compression:.3f} against a least of {bound['min']:g}")
+            max(0.0, (least - compression) / least),
+            f"the compression at {name} is {compression:.3f} against a least of {least:g}")
         misses[f"r2 {name}"] = (
             max(0.0, (bound["r2_min"] - r2) / (1 - bound["r2_min"])),
             f"R2 at {name} is {r2:.5f} against a least of {bound['r2_min']:g}")
@@ -329,18 +340,11 @@ def diode_widths():
 
 
 def size_parking(targets, lines, diodes, corner_names):
-    codes = targets["parking"]["codes"]
     best = None
     for length in characterise.DIODE_LENGTHS:
         for width in diode_widths():
-            errors = {}
             try:
-                for name in corner_names:
-                    voltage, curves = diodes[name]
-                    line = lines[name]
-                    errors[name] = [
-                        (diode_level(voltage, curves, "parking", length, width, line["current"][code])
-                         / line["vr"][code] - 1) * 100 for code in codes]
+                errors = parking_errors(targets, lines, diodes, corner_names, width, length)
             except SizeError:
                 continue
             worst = max(abs(value) for values in errors.values() for value in values)
@@ -349,6 +353,34 @@ def size_parking(targets, lines, diodes, corner_names):
     if best is None:
         raise SizeError("no parking diode of the grid carries the ring current at every corner")
     return best
+
+
+def choose_parking(targets, lines, diodes, corner_names, every_name):
+    # the diode that holds the target at the corners and the crossings; where none does, the
+    # one that holds the corners best, because the crossings are checked outside sign-off, with
+    # what it and the best diode over all of them leave at each crossing
+    limit = targets["parking"]["error_max_pct"]
+    overall, width, length, errors = size_parking(targets, lines, diodes, every_name)
+    if overall <= limit:
+        return width, length, errors, []
+    _, width, length, _ = size_parking(targets, lines, diodes, corner_names)
+    errors = parking_errors(targets, lines, diodes, every_name, width, length)
+    worst = {name: max(abs(value) for value in errors[name]) for name in every_name}
+    misses = [f"no parking diode holds vr within {limit:g}% at every corner and crossing; the best "
+              f"over all of them leaves {overall:.2f}%"]
+    misses += [f"the parking diode leaves vr {worst[name]:.2f}% off its running level at {name}, "
+               f"the target is {limit:g}%" for name in every_name if worst[name] > limit]
+    return width, length, errors, misses
+
+
+def parking_errors(targets, lines, diodes, names, width, length):
+    errors = {}
+    for name in names:
+        voltage, curves = diodes[name]
+        line = lines[name]
+        errors[name] = [(diode_level(voltage, curves, "parking", length, width, line["current"][code])
+                         / line["vr"][code] - 1) * 100 for code in targets["parking"]["codes"]]
+    return errors
 
 
 def dump_level(voltage, curves, unit, width, length, steered):
@@ -453,10 +485,12 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
 
     started = time.monotonic()
     try:
-        models = characterise_rings(targets, sizes, wiring, searched, cache)
+        models = characterise_rings(targets, sizes, wiring, searched, cache, report)
         units = characterise_units(sizes, everything, sizes["bias"]["iref_ua"] * 1e-6, drop, cache)
     except (kit.KitError, characterise.CharacteriseError, RingError, dac.DacError) as error:
         raise SizeError(f"characterisation: {error}") from None
+    if not models:
+        raise SizeError("no ring of the search gives a frequency at every corner and crossing")
     report(f"characterised {len(models)} rings at {len(searched)} corners and crossings "
            f"in {time.monotonic() - started:.0f} s")
 
@@ -483,7 +517,10 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
         ring_models = dict(models[chosen])
         if rest:
             chosen_targets = dict(targets, search=dict(targets["search"], rings=[list(chosen)]))
-            ring_models.update(characterise_rings(chosen_targets, sizes, wiring, rest, cache)[chosen])
+            extra = characterise_rings(chosen_targets, sizes, wiring, rest, cache, report)
+            if chosen not in extra:
+                raise SizeError(f"the chosen ring gives no frequency at {', '.join(c['name'] for c in rest)}")
+            ring_models.update(extra[chosen])
         units = characterise_units(sizes, everything, iref, drop, cache)
         lines = {name: dac.code_line(ring_models[name], units[name][0], plan["n0"]) for name in every_name}
         i10 = lines[tt]["current"][dac.SLOPE_CODE]
@@ -507,12 +544,10 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     bias_share = dac.mismatch_pct(unit_sigma, sizes["bias"]["diode_units"], exponent)
     bench_sigma = math.hypot(sigma, bias_share)
 
-    parking_error, park_width, park_length, park_errors = size_parking(targets, lines, diodes, every_name)
+    park_width, park_length, park_errors, park_misses = choose_parking(targets, lines, diodes, names, every_name)
     sizes["parking"]["wn"], sizes["parking"]["ln"] = park_width, park_length
-    worst_park = max(every_name, key=lambda name: max(abs(value) for value in park_errors[name]))
-    require(parking_error <= targets["parking"]["error_max_pct"],
-            f"the parking diode leaves vr {parking_error:.2f}% off its running level at {worst_park}, "
-            f"the target is {targets['parking']['error_max_pct']:g}%", best, misses)
+    for miss in park_misses:
+        require(False, miss, best, misses)
     dump_width, dump_length, levels, dump_headroom = size_dump(targets, lines, units, diodes, corner_list)
     sizes["dump"]["wn"], sizes["dump"]["ln"], sizes["dump"]["ng"] = dump_width, dump_length, 1
 

@@ -40,24 +40,24 @@ XMIC1P icb_1 ic_1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIC1N icb_1 ic_1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMIC2P icb_2 ic_2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMIC2N icb_2 ic_2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMRP0 o_0 n_0 vr vr sg13_lv_pmos w=7.5u l=0.13u ng=2 m=1
-XMRN0 o_0 n_0 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+XMRP0 o_0 n_0 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+XMRN0 o_0 n_0 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMGN0 o_0 trig n_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMGP0 o_0 trigb n_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMTPE0 tp_0 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTPD0 n_0 icb_0 tp_0 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTND0 n_0 icb_0 tn_0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMTNE0 tn_0 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMRP1 o_1 n_1 vr vr sg13_lv_pmos w=7.5u l=0.13u ng=2 m=1
-XMRN1 o_1 n_1 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+XMRP1 o_1 n_1 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+XMRN1 o_1 n_1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMGN1 o_1 trig n_2 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMGP1 o_1 trigb n_2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMTPE1 tp_1 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTPD1 n_1 icb_1 tp_1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTND1 n_1 icb_1 tn_1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMTNE1 tn_1 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMRP2 o_2 n_2 vr vr sg13_lv_pmos w=7.5u l=0.13u ng=2 m=1
-XMRN2 o_2 n_2 vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=1
+XMRP2 o_2 n_2 vr vr sg13_lv_pmos w=6u l=0.13u ng=2 m=1
+XMRN2 o_2 n_2 vss vss sg13_lv_nmos w=6u l=0.13u ng=2 m=1
 XMGN2 o_2 trig n_0 vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMGP2 o_2 trigb n_0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMTPE2 tp_2 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1

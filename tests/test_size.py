@@ -304,13 +304,14 @@ def test_bent_line_against_hand_calculation():
     assert size.line_r2(bent_line(1.2, 1.0)) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("squeeze, passes", [(0.601, True), (0.599, False)])
+@pytest.mark.parametrize("squeeze, passes", [(0.631, True), (0.629, False)])
 def test_compression_edge(squeeze, passes):
+    # the bound of 0.6 with its margin of 0.03
     candidates = {(6, 6): plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, {"ss_cold": squeeze})}
     if passes:
         assert choose(candidates) == ((6, 6), [])
     else:
-        with pytest.raises(SizeError, match="compression at ss_cold is 0.599 against a least of 0.6"):
+        with pytest.raises(SizeError, match="compression at ss_cold is 0.629 against a least of 0.63"):
             choose(candidates)
 
 
@@ -371,9 +372,9 @@ def test_window_currents_from_the_top():
     assert np.allclose(size.window_currents(wanted), [150e-6, 140e-6, 130e-6])
 
 
-@pytest.mark.parametrize("edge, taken", [(0.601, 150e-6), (0.599, 147.5e-6)])
+@pytest.mark.parametrize("edge, taken", [(0.631, 150e-6), (0.629, 147.5e-6)])
 def test_plan_takes_the_highest_current_that_holds(monkeypatch, edge, taken):
-    # the compression at ss_cold falls by 0.01 for every 2.5 uA; at 150 uA it is the edge
+    # the compression at ss_cold rises by 0.01 for every 2.5 uA less; at 150 uA it is the edge
     def fake_line(targets, models, units, tt, names, i10):
         squeeze = edge + (150e-6 - i10) / 2.5e-6 * 0.01
         result = plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, {"ss_cold": squeeze})
@@ -518,6 +519,38 @@ def diode_set(vdd):
             curves[("dump", width, length)] = current
             curves[("parking", width, length)] = current
     return voltage, curves
+
+
+def parking_case(widths_at):
+    # one corner and one crossing; the square-law diode sits at 0.4 + sqrt(I / (50 uA W)),
+    # and vr at each is what widths_at gives for codes 0 and 20
+    wanted = targets()
+    wanted["parking"]["codes"] = [0, 20]
+    lines, diodes = {}, {}
+    for name, width in widths_at.items():
+        current = np.array([25e-6] * 21)
+        level = 0.4 + math.sqrt(25e-6 / (50e-6 * width))
+        lines[name] = {"current": current, "vr": np.full(21, level)}
+        diodes[name] = diode_set(1.2)
+    return wanted, lines, diodes
+
+
+def test_parking_held_at_corner_and_crossing():
+    wanted, lines, diodes = parking_case({"tt": 2.0, "cold": 2.0})
+    width, length, errors, misses = size.choose_parking(wanted, lines, diodes, ["tt"], ["tt", "cold"])
+    assert width == pytest.approx(2.0) and misses == []
+
+
+@pytest.mark.parametrize("order", [("tt", "cold"), ("cold", "tt")])
+def test_parking_missed_at_a_crossing_keeps_the_corners(order):
+    # the crossing wants a 1 um diode and the corner a 2 um one: the corner's is kept, and the
+    # crossing's miss is named with the best over both
+    wanted, lines, diodes = parking_case({name: {"tt": 2.0, "cold": 1.0}[name] for name in order})
+    width, length, errors, misses = size.choose_parking(wanted, lines, diodes, ["tt"], list(order))
+    assert width == pytest.approx(2.0)
+    assert max(abs(value) for value in errors["tt"]) < 0.5
+    assert any("at cold" in miss for miss in misses) and not any("at tt" in miss for miss in misses)
+    assert misses[0].startswith("no parking diode holds vr within 1%")
 
 
 def dump_case(headroom):

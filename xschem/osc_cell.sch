@@ -235,7 +235,7 @@ N 3100 150 3100 180 {lab=vss}
 C {devices/lab_pin.sym} 3100 180 0 1 {name=l3100_180 sig_type=std_logic lab=vss}
 
 T {ring stage 0} -100 400 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MRP0 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MRP0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 500 -50 500 {lab=n_0}
 C {devices/lab_pin.sym} -50 500 0 0 {name=lm50_500 sig_type=std_logic lab=n_0}
 N 20 500 70 500 {lab=vr}
@@ -245,7 +245,7 @@ C {devices/lab_pin.sym} 20 440 0 1 {name=l20_440 sig_type=std_logic lab=vr}
 N 20 530 20 560 {lab=o_0}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l20_560 sig_type=std_logic lab=o_0}
 N 20 560 20 590 {lab=o_0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MRN0 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MRN0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -20 620 -50 620 {lab=n_0}
 C {devices/lab_pin.sym} -50 620 0 0 {name=lm50_620 sig_type=std_logic lab=n_0}
 N 20 620 70 620 {lab=vss}
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} 910 860 0 1 {name=l910_860 sig_type=std_logic lab=vss}
 N 860 890 860 920 {lab=vss}
 C {devices/lab_pin.sym} 860 920 0 1 {name=l860_920 sig_type=std_logic lab=vss}
 T {ring stage 1} 1020 400 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MRP1 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 500 0 0 {name=MRP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1100 500 1070 500 {lab=n_1}
 C {devices/lab_pin.sym} 1070 500 0 0 {name=l1070_500 sig_type=std_logic lab=n_1}
 N 1140 500 1190 500 {lab=vr}
@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 1140 440 0 1 {name=l1140_440 sig_type=std_logic lab=vr}
 N 1140 530 1140 560 {lab=o_1}
 C {devices/lab_pin.sym} 1140 560 0 1 {name=l1140_560 sig_type=std_logic lab=o_1}
 N 1140 560 1140 590 {lab=o_1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MRN1 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 620 0 0 {name=MRN1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1100 620 1070 620 {lab=n_1}
 C {devices/lab_pin.sym} 1070 620 0 0 {name=l1070_620 sig_type=std_logic lab=n_1}
 N 1140 620 1190 620 {lab=vss}
@@ -373,7 +373,7 @@ C {devices/lab_pin.sym} 2030 860 0 1 {name=l2030_860 sig_type=std_logic lab=vss}
 N 1980 890 1980 920 {lab=vss}
 C {devices/lab_pin.sym} 1980 920 0 1 {name=l1980_920 sig_type=std_logic lab=vss}
 T {ring stage 2} 2140 400 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 500 0 0 {name=MRP2 l=0.13u w=7.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 500 0 0 {name=MRP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2220 500 2190 500 {lab=n_2}
 C {devices/lab_pin.sym} 2190 500 0 0 {name=l2190_500 sig_type=std_logic lab=n_2}
 N 2260 500 2310 500 {lab=vr}
@@ -383,7 +383,7 @@ C {devices/lab_pin.sym} 2260 440 0 1 {name=l2260_440 sig_type=std_logic lab=vr}
 N 2260 530 2260 560 {lab=o_2}
 C {devices/lab_pin.sym} 2260 560 0 1 {name=l2260_560 sig_type=std_logic lab=o_2}
 N 2260 560 2260 590 {lab=o_2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 620 0 0 {name=MRN2 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 620 0 0 {name=MRN2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2220 620 2190 620 {lab=n_2}
 C {devices/lab_pin.sym} 2190 620 0 0 {name=l2190_620 sig_type=std_logic lab=n_2}
 N 2260 620 2310 620 {lab=vss}

@@ -15,8 +15,9 @@ knee_drop_pct = 1.0
 
 [compression]
 # local slope at code 20 over that at code 0, and R2 over codes 0 to 20, held at every corner
-# and at the crossings named here
+# and at the crossings named here; the margin covers the model's error against the extracted cell
 min = 0.6
+margin = 0.03
 r2_min = 0.99
 crossings = ["ss_cold"]
 
