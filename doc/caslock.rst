@@ -19,33 +19,50 @@ Targets
    * - target
      - key in ``targets/osc_cell.toml``
      - value
-   * - f(10) at tt
-     - ``frequency.f10_ghz``
-     - 1.5 GHz (aim)
-   * - f(10) at the slowest corner
-     - ``frequency.f10_floor_ghz``
-     - at least 1.3 GHz
-   * - least f(10) that ``--best`` keeps
-     - ``frequency.f10_least_ghz``
-     - 1.0 GHz (20 cycles within a ``t_sample`` of 20 ns)
-   * - relative slope
+   * - compression of the code line at every corner and at the cold slow crossing
+     - ``compression.min``, ``compression.margin``
+     - at least 0.6, sized with 0.03 of margin
+   * - R2 of the code line over codes 0 to 20, at the same places
+     - ``compression.r2_min``
+     - at least 0.99
+   * - where the compression is held besides the corners
+     - ``compression.crossings``
+     - ``ss_cold``
+   * - the crossings that are sized for
+     - ``crossings``
+     - ``ss_cold`` (ss, 1.08 V, -40 C) and ``ff_hot`` (ff, 1.08 V, 125 C)
+   * - knee of a DAC unit
+     - ``dac.knee_drop_pct``
+     - where the current falls 1% below its saturated line
+   * - relative slope at tt
      - ``frequency.slope_pct``
      - 1% of f(10) a code
+   * - least f(10) at the slowest corner that ``--best`` keeps
+     - ``frequency.f10_least_ghz``
+     - 1.0 GHz
    * - DAC current at code 10, tt
-     - ``dac.i10_min_ua``, ``dac.i10_max_ua``
-     - 130 to 150 uA
-   * - ``vr`` at code 20 at ss, 1.08 V, -40 C
-     - ``headroom.vr20_max``, ``headroom.vr20_aim``
-     - at most 0.88 V (aim 0.80 V)
+     - ``dac.i10_min_ua``, ``dac.i10_max_ua``, ``dac.i10_step_ua``
+     - 130 to 150 uA, tried in steps of 2.5 uA from the top
    * - 1-sigma frequency mismatch
      - ``mismatch.sigma_max_pct``
      - at most 0.7%
    * - parking error at codes 0 and 20
      - ``parking.error_max_pct``
-     - at most 1% at every corner
+     - at most 1% at every corner and crossing
+   * - VDD less the dump node
+     - ``dump.headroom_min_v``, ``dump.margin_v``
+     - at least 0.2 V, sized with 0.02 V of margin
    * - ``C_unit``
      - ``bank.c_unit_ff``
      - 8 fF (an input until the coupling is sized)
+
+The compression is the local slope of the code line at code 20 over its local slope at code 0,
+each a straight fit over five codes (16 to 20 and 0 to 4). It is the same figure that the
+``fcode_cell`` bench prints (``caslock.measure.compression``). On a line that bends evenly, a
+compression of 0.6 goes with an R2 of 0.993, and an R2 of 0.99 allows about 0.54. The frequency of
+the ring at the slowest corner is not a target any more: among the sizings that hold the bounds,
+caslock takes the one with the highest f(10) at the slowest corner, because DOM needs the ring's
+cycles within ``t_sample`` more than it needs a straight code line.
 
 The search lists the ring inverters to try (``search.rings``, NMOS and PMOS width in two fingers
 of 0.13 um) and the ring currents of the characterisation (``search.currents_ua``).
@@ -68,13 +85,22 @@ each volt of ``vr``, is one constant at each corner (the mean over the three poi
 is a quadratic in ln I through the three points. The fit leaves at most ``ring_fit_pct`` of
 ``design/predictions.toml`` between the model and the characterised points.
 
-*DAC.* The unit's drain current is swept at the gate bias of the diode of 8 units on ``iref``.
-The DAC and the ring then agree on a current, I = (N0 + code) I_unit(vr(I)), which is found by
-bisection, so a unit that runs out of headroom at high ``vr`` bends the line as it does in the
-cell. ``N0`` is the count whose fitted slope over codes 0 to 20 at tt lies nearest the target,
-and ``iref`` gives the code-10 current that reaches the f(10) aim at tt, held within the current
-window. The unit is then simulated again at the chosen ``iref``, and every prediction comes from
-that run.
+*DAC.* Two units are swept at the gate bias of the diode of 8 units on ``iref``: a base unit with
+its drain on the swept node, and a steered unit that reaches the node through its share of a
+binary group's switch (0.4 um by 0.13 um a unit, held on). The DAC and the ring then agree on a
+current, I = N0 I_base(vr) + code I_steered(vr), with vr = vr(I), which is found by bisection, so a
+unit that runs out of headroom at high ``vr`` bends the line as it does in the cell. The knee of
+each unit is the voltage below VDD at which its current falls ``dac.knee_drop_pct`` below the
+line fitted through its saturated part (0.3 to 0.6 V below VDD), interpolated between the sweep's
+10 mV steps. The steered unit's knee holds the switch's drop. At 1% the base unit's knee is 0.23 V
+at every corner and crossing, and the steered unit's is 0.24 V at tt, 0.26 V at ss and 0.27 V at
+the cold slow crossing (design/predictions.toml, ``unit_knee_v`` and ``steered_knee_v``).
+``saturation_margin_v`` is VDD less ``vr`` at code 20 less the steered knee, and is negative where
+the top codes run compressed. For each code-10 current of the window, from the top down, ``N0``
+is the count whose fitted slope over codes 0 to 20 at tt lies nearest the target, and ``iref``
+gives that current. The highest current whose line holds the compression and R2 bounds is kept.
+The unit is then simulated again at the chosen ``iref``, every prediction comes from that run,
+and a bound that the re-run line misses is reported as a miss.
 
 *Mismatch.* A fixed-seed mismatch run of 40 units on one bias gives the unit's current spread,
 and 12 fixed-seed runs of the ring at tt and the code-10 current give the ring's frequency spread.
@@ -83,24 +109,32 @@ the units at code 10. Where the two together exceed the target, the unit grows i
 W/L until the DAC's share fits.
 
 *Parking and dump.* NMOS diodes of 0.5 to 4 um by 0.2 to 1 um are swept behind the parking switch
-and alone. The parking diode is the one whose level at the current of codes 0 and 20 lies nearest
-the running ``vr`` at every corner. The dump diode carries the steered units, 31 at code 0, and
-of the widths that keep VDD less ``dump`` at ``dump.headroom_min_v`` plus ``dump.margin_v`` (0.22 V)
-or more at every corner, it is the one whose level lies nearest ``vr`` over codes 0, 10 and 20.
+and alone, at every corner and crossing. The parking diode is the one whose level at the current
+of codes 0 and 20 lies nearest the running ``vr`` at every corner and crossing. Where no diode
+holds the target everywhere, the one that is best at the corners is taken, because only the
+corners are signed off, and the figure that it leaves at each crossing is written down as a miss
+with the best that any one diode reaches over all five. The dump diode carries the steered units,
+31 at code 0. The dump node settles where the diode carries what those units give at the node's
+own level, which is found from the steered unit's curve. An earlier rule took the units' current
+at ``vr`` instead, which put ``dump`` 20 to 25 mV low at ss at codes 10 and 20. Of the widths that
+keep VDD less ``dump`` at ``dump.headroom_min_v`` plus ``dump.margin_v`` (0.22 V) or more at every
+corner, the dump diode is the one whose level lies nearest ``vr`` over codes 0, 10 and 20.
 The first rule, a diode at ``vr`` of code 0 at tt alone, gave a 0.75 um diode that left only
 0.144 V at ss on the extracted cell, which failed row ``dump_headroom``.
 
 Choice of the ring
 ------------------
 
-Every candidate ring gets its own ``N0`` and ``iref``. Among those that meet the frequency floor at
-the slowest corner and the ``vr`` ceiling at the crossing, the one nearest the f(10) aim at tt is
-taken. Where none meets both, ``caslock size`` stops and names, for each target that binds, the
-best value that the search reached and the ring that reached it. ``--best`` then writes the
-closest sizing instead: of the rings that keep f(10) at the slowest corner at ``f10_least_ghz`` or
-more, the one whose ``vr`` at the crossing exceeds the ceiling by the least, because the DAC's
-saturation carries the specification's linearity row. Every missed target is written at the top
-of both output files and printed.
+Every candidate ring gets its own code-10 current, ``N0`` and ``iref``. Among those that hold the
+compression and R2 bounds at every corner and at the crossings named in ``compression.crossings``,
+the one with the highest f(10) at its slowest corner is taken. Where none holds them, ``caslock
+size`` stops and names, for each bound that binds, the best value that the search reached and the
+ring that reached it. ``--best`` then writes the closest sizing instead: of the rings that keep
+f(10) at the slowest corner at ``f10_least_ghz`` or more, the one that misses the bounds by the
+least relative amount. A ring whose characterisation gives no frequency at some corner (the
+widest ring of the search is too slow at 110 uA to show four edges in the 6 ns window) is left out
+with its reason. The parking, dump and mismatch targets are checked after the choice. Every missed
+target is written at the top of both output files and printed.
 
 Cache
 -----
@@ -129,77 +163,124 @@ was kept, so that the cache above stays valid.
 Sizing of osc_cell
 ------------------
 
-On the targets above no ring of the search meets the frequency floor and the ``vr`` ceiling
-together, so ``caslock size targets/osc_cell.toml`` stops, and the committed sizes come from
-``caslock size targets/osc_cell.toml --best``. Every ring reaches the 150 uA end of the current
-window before it reaches the 1.5 GHz aim. The search gave, with the wiring of the extraction of
-commit 6907052:
+``python3 -m caslock size targets/osc_cell.toml --best`` on commit 888a141's sources, with
+``design/wiring.toml`` as committed, gave the search below. Each ring is shown at the highest
+code-10 current of the window that holds the bounds (at least 0.63 with the margin, and R2 of
+0.99), or at the bottom of the window where none does. The 10 / 15 um ring was left out, because
+at 110 uA at the cold slow crossing it ran too slowly to count in the characterisation window.
 
 .. list-table::
    :header-rows: 1
 
    * - ring (um)
      - ``N0``
-     - f(10) tt, GHz
+     - I10 at tt, uA
      - f(10) ss, GHz
-     - slope at ss, %
-     - ``vr`` at code 20, ss -40 C, V
+     - compression ss
+     - R2 ss
+     - compression ss -40 C
+     - R2 ss -40 C
    * - 4 / 4
-     - 57
-     - 1.319
-     - 1.089
-     - 0.51
-     - 1.008
-   * - 4 / 6
      - 58
-     - 1.259
-     - 1.079
-     - 0.64
-     - 0.993
+     - 130.0
+     - 1.025
+     - 0.575
+     - 0.99106
+     - 0.565
+     - 0.99039
+
+   * - 4 / 6
+     - 59
+     - 132.5
+     - 1.012
+     - 0.637
+     - 0.99434
+     - 0.664
+     - 0.99542
+
    * - 5 / 5
-     - 57
-     - 1.258
-     - 1.078
-     - 0.65
-     - 0.993
+     - 58
+     - 132.5
+     - 1.010
+     - 0.636
+     - 0.99432
+     - 0.660
+     - 0.99530
+
    * - 5 / 7.5
      - 58
-     - 1.185
-     - 1.037
-     - 0.77
-     - 0.978
+     - 147.5
+     - 1.026
+     - 0.639
+     - 0.99447
+     - 0.663
+     - 0.99540
+
    * - 6 / 6
      - 58
-     - 1.198
-     - 1.045
-     - 0.75
-     - 0.981
+     - 147.5
+     - 1.034
+     - 0.631
+     - 0.99406
+     - 0.638
+     - 0.99463
+
    * - 6 / 9
      - 58
-     - 1.118
-     - 0.987
-     - 0.85
-     - 0.964
+     - 150.0
+     - 0.986
+     - 0.702
+     - 0.99630
+     - 0.730
+     - 0.99723
+
    * - 8 / 8
      - 57
-     - 1.092
-     - 0.964
-     - 0.89
-     - 0.959
+     - 150.0
+     - 0.963
+     - 0.727
+     - 0.99713
+     - 0.752
+     - 0.99776
 
-The fastest ring reaches 1.09 GHz at ss against the 1.3 GHz floor, and the widest leaves ``vr``
-at 0.96 V at the cold crossing against the 0.88 V ceiling. The wiring of the cell (23 fF on
-``n_0`` alone) and the fixed loads hold the ring's switched charge near 120 to 150 fF a volt, so
-1.3 GHz at ss would need more current than the window allows, which would raise ``vr`` further.
-The narrow rings also push the DAC out of saturation at ss, where VDD is 1.08 V, and the slope at
-ss falls to half the target. ``--best`` takes the 5 / 7.5 um ring, the one with the least ``vr``
-among those above 1.0 GHz at ss after the 6 / 9 and 8 / 8 rings drop below it. The parking diode
-misses its 1% at ff (1.56% predicted), because one NMOS diode cannot follow the ring's ``vr`` over
-codes and corners.
+   * - 8 / 12
+     - 57
+     - 150.0
+     - 0.889
+     - 0.801
+     - 0.99864
+     - 0.808
+     - 0.99877
 
-The mismatch prediction counts the DAC units (0.16%) and the ring (0.29%, from 12 samples), 0.33%
+   * - 10 / 10
+     - 56
+     - 150.0
+     - 0.887
+     - 0.806
+     - 0.99873
+     - 0.809
+     - 0.99881
+
+The 6 / 6 um ring on 147.5 uA is committed, because it holds both bounds with the highest f(10)
+at ss (1.034 GHz). The 4 / 4 um ring is faster, but even at 130 uA its line compresses to 0.575
+at ss and 0.565 at the cold slow crossing. The 5 / 7.5 um ring of the earlier sizing holds the
+bounds only below 150 uA (0.629 at ss on 150 uA), and at 147.5 uA it is 0.8% slower at ss than
+6 / 6. A wider ring buys headroom at the cost of frequency: 6 / 9 um reaches a compression of 0.70
+for 4.6% less f(10) at ss, and 8 / 12 um 0.80 for 14%. The DAC unit stays at 3 um by 1 um, sized
+for matching, because the ring side holds the bounds. A wider unit would barely move its knee (the
+plan's finding on the DAC's headroom).
+
+The strict ``python3 -m caslock size targets/osc_cell.toml`` holds the compression and R2 bounds
+and then stops at the parking target: "no parking diode holds vr within 1% at every corner and
+crossing; the best over all of them leaves 7.40%". The committed sizes therefore come from
+``--best``, whose parking diode (1.65 um by 0.35 um, unchanged) is the best at the three corners
+and misses by 1.34% at tt, 0.92% at ss and 1.25% at ff, and by 8.88% at the cold slow crossing
+and 11.75% at the fast hot one. Over the five points, one NMOS diode does not follow the running
+ring's ``vr`` across temperature and supply together.
+
+The mismatch prediction counts the DAC units (0.16%) and the ring (0.28%, from 12 samples), 0.32%
 together. The ``fspread`` bench also draws its own bias diode of 8 units in every sample, which the
-array shares between its rings, and that adds 0.46% (0.57% in all).
+array shares between its rings, and that adds 0.46% (0.56% in all).
 
 Predictions against the extracted cell
 --------------------------------------

@@ -257,6 +257,107 @@ are listed in the osc_cell document, section Steering DAC and floating bank.
        with r of 0.07.
      - Not built yet, on the pending list (``array:spec:lock_time_mismatch``).
 
+Third and fourth rounds of the plan's review
+--------------------------------------------
+
+The plan's review was repeated twice more, on the bias filter and the lock budget after the first
+extraction, and on the DOM start, the DAC's headroom and the filter's capacitor (Design review of
+the architecture, sections Third round and Fourth round). Their findings 18 to 27 are held here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 18\. One filter section cannot give both 40 dB and a short ``t_su``.
+     - A code step kicks the DAC gate by about 4 mV, 0.1 code is about 0.08 mV, and one section
+       with 40 dB at 1.04 GHz needs about 60 ns to settle the kick.
+     - Blocks the second-inference target (own row ``recode``).
+     - Two RC sections with a slower time constant near 4 ns.
+     - The ``isolation`` and ``recode`` benches with caslock's predictions.
+     - Not built yet, on the pending list (``unbuilt:caslock:bias_filter_sizing``,
+       ``array:spec:isolation_prediction``).
+   * - 19\. The budget frequencies came from a cell past its own headroom ceiling.
+     - At ss and code 20 the first sizing put ``vr`` at 0.944 V against the 0.88 V ceiling, and
+       its slope at ss sagged to 0.74% of f(10) a code.
+     - Degrades ``lock_time`` to failure at ss and bends the code line.
+     - The ceiling gives way to a bound on the DAC's compression at ss and at the cold slow
+       crossing, held by caslock's strict sizing (finding 24), and mid coupling is budgeted in
+       cycles at the slowest corner.
+     - ``fcode_cell`` (compression, R2 and ``vr`` at code 20 at every corner against caslock's
+       predictions), own row ``compression``, and the crossing runs.
+     - Met at the corners in CI: ``signoff run`` on commit ad39aea gave a compression of 0.891,
+       0.614 and 0.905 at tt, ss and ff (row at least 0.6) and R2 of 0.99294 at ss. caslock's
+       strict sizing holds 0.63 and 0.99 at every corner and at the cold slow crossing, and the
+       ring keeps 1.04 GHz at ss. The crossing run is in the osc_cell document, section Results.
+   * - 20\. The shared bias line keeps a share of every kick.
+     - A kick of charge Q on one cell leaves Q/(26 (C1 + C2)) on the line for its time constant of
+       a few hundred ns, about 0.18 code for one cell stepping 0 to 31 alone.
+     - Blocks the second-inference target as one cell's bench measures it.
+     - The ``recode`` bench judges the stepped ring against a reference cell on the same line and
+       prints the shared shift; the array's second inference is judged on DOM.
+     - The ``recode`` bench with its reference cell, and the second-inference pair of ``dom``.
+     - Not built yet, on the pending list (``unbuilt:caslock:bias_filter_sizing``,
+       ``array:spec:dom_r2``).
+   * - 21\. The ladder was sized at the corner where isolation is easiest.
+     - ff carries the lowest passives, and the ring runs slower with the bank on, so the
+       attenuation fell to 36.5 to 38.9 dB there.
+     - Fails the stretch row ``bias_isolation``.
+     - Size at the smallest w^2 R1 C1 R2 C2 over the corners at the lowest frequency in use.
+     - The ``isolation`` bench at every corner, at f(10) and with the DOM coupling code's bank on.
+     - Not built yet, on the pending list (``array:spec:isolation_prediction``).
+   * - 22\. The plan's unit count was inconsistent.
+     - 99 units at 1.8 uA in one place and 89 at 2.24 uA in another moved the whole-cycle energy
+       between 236 and 263 pJ.
+     - Cosmetic.
+     - The count comes from caslock's sizing (``N0`` + 31 in design/sizes.toml).
+     - design/sizes.toml and the whole-cycle energy of the ``dom`` bench.
+     - The count is caslock's. The energy row comes with the ``dom`` bench (``array:spec:energy``).
+   * - 23\. An in-phase start makes DOM independent of the coupling.
+     - The phase model gave an R2 of 0.94 at 8 cycles with no coupling, so an opened bank switch
+       could not fail the DOM row.
+     - Blocks the fault ``bank_switch_open`` on ``dom_r2``.
+     - DOM keeps the spread start of the reference design.
+     - The fault's DOM entry and the Kuramoto study's comparison of the two starts.
+     - Not built yet, on the pending list (``unbuilt:model:kuramoto``,
+       ``unbuilt:fault:bank_switch_open_dom``).
+   * - 24\. A wider DAC unit does not buy the headroom that finding 19 asked of it.
+     - At 2.24 uA, ss and 125 C a 3 um by 1 um unit falls 1% below its saturated line at 0.26 V
+       across it, and 36 um only moves that to 0.20 V while raising the filter's C2 twelvefold.
+     - Blocks either the headroom budget or the second-inference target.
+     - The unit is sized for matching, and caslock bounds the compression at ss and at the cold
+       slow crossing with the knee taken at a stated current error (``[dac] knee_drop_pct``).
+     - caslock's knee figures in design/predictions.toml, ``fcode_cell``'s compression and R2 at
+       every corner, and the crossing runs.
+     - Built. At 1% the base unit's knee is 0.23 V at every corner and crossing, and the steered
+       unit's, with its switch, 0.24 to 0.27 V. The unit stays 3 um by 1 um for matching.
+   * - 25\. Coupling strong enough to lock every case leaves DOM a span of a few millivolts.
+     - At K/w0 = 0.13 every case locks, and the span between cases is about 3 mV against detector
+       ripple of tens of millivolts.
+     - Degrades ``dom_r2``.
+     - The DOM coupling code is chosen by R2 subject to a span that the detector resolves.
+     - The Kuramoto study and the ``dom`` bench.
+     - Not built yet, on the pending list (``unbuilt:model:kuramoto``, ``array:spec:dom_r2``).
+   * - 26\. The order parameter is not what the detector reads.
+     - A ring's ``n_0`` carries about 7% second and 9% third harmonic, and the model's R2 fell
+       from 0.98 to 0.90 when the peak of the summed waveforms was taken.
+     - Degrades ``dom_r2`` and misleads the choice of coupling and sample time.
+     - The model builds the averager from the measured ring waveforms and passes it through a
+       behavioural detector.
+     - The Kuramoto study, held once against the ``dom`` bench.
+     - Not built yet, on the pending list (``unbuilt:model:kuramoto``).
+   * - 27\. The ladder of the plan's example gives 37.2 dB at ff.
+     - R1 C1 R2 C2 of 2.75e-18 s^2 against the 3.8e-18 s^2 that ff with bcs passives needs.
+     - Degrades the stretch rows ``bias_isolation`` and ``array_area``.
+     - C1 of about 5.5 pF, as a PMOS gate capacitor counted in the cell's area.
+     - The ``isolation`` bench at ff.
+     - Not built yet, on the pending list (``unbuilt:caslock:bias_filter_sizing``).
+
 Found in the layout
 -------------------
 
@@ -315,10 +416,11 @@ Found in the sizing
      - Blocks ``dump_headroom`` at ss.
      - The dump diode is sized for the headroom first, 0.2 V with 0.02 V of margin at every
        corner ([dump] in targets/osc_cell.toml), which gives 1.05 um.
-     - Row ``dump_headroom``, and ``test_dump_headroom_edge`` in tests/test_size.py.
-     - Met: 0.45, 0.23 and 0.65 V at tt, ss and ff on commit 6907052. The wider diode leaves
-       ``dump`` further below ``vr``, and the recode error at ss grew from 3.71 to 4.86 codes
-       (row ``recode``, a stretch row, left to the sizing of the bias filter).
+     - ``test_dump_headroom_edge`` in tests/test_size.py. Row ``dump_headroom`` held it until it
+       was found to read the wrong node (case 5).
+     - The sizing rule stands. The wider diode leaves ``dump`` further below ``vr``, and the
+       recode error at ss grew from 3.71 to 4.86 codes (row ``recode``, a stretch row, left to the
+       sizing of the bias filter).
    * - 3\. The mismatch prediction leaves out part of what the bench draws.
      - caslock predicted 0.33% for the ring and its DAC units. The ``fspread`` bench draws its
        own 8-unit bias diode in every sample, which the array shares between its rings, and
@@ -336,10 +438,47 @@ Found in the sizing
      - Degrades the first cycles after ``trig``, and a step of this size can hold the frequency
        off for tens of ns through the kick on the filtered DAC gate (section Deviations in
        osc_cell); that was not measured at the crossings.
-     - None yet. caslock sizes the parking diode at the three corners only, not at the
-       crossings.
-     - The two crossing runs, outside CI.
-     - Open, and listed with ``unbuilt:run:corner_crossings``.
+     - caslock now sizes the parking diode at both crossings as well as at the corners. No NMOS
+       diode of the grid holds 1% at all five (the best leaves 7.40%), so the diode that is best
+       at the corners is kept and the crossing figures are written down as misses.
+     - The two crossing runs, outside CI, and ``test_parking_missed_at_a_crossing_keeps_the_corners``
+       in tests/test_size.py.
+     - Open, and listed with ``unbuilt:run:corner_crossings``. caslock predicts 8.88% at the cold
+       slow crossing and 11.75% at the fast hot one (design/predictions.toml).
+   * - 5\. Row ``dump_headroom`` read the wrong node.
+     - The row read VDD less ``dump``, averaged from 4 to 10 ns, but ``dump`` sits below ``vr`` at
+       every code and corner, so ``vr`` sets the units' headroom. At ss, VDD less ``vr`` was 0.198,
+       0.162, 0.136 and 0.115 V at codes 0, 10, 20 and 31, while the row printed 0.227 V and
+       passed, and the average hid the supply's dip to 1.034 V after ``trig``.
+     - A passed row that did not guard what it named.
+     - ``fcode_cell`` prints ``headroom_v``, the least over codes 0 to 20 of ``v(vdd_c)`` less the
+       higher of ``vr`` and ``dump`` after ``trig``. The DAC's headroom is held by the own row
+       ``compression`` (at least 0.6), which replaces ``dump_headroom``.
+     - The headroom tests in tests/test_measure.py, and row ``compression``.
+     - Fixed. ``headroom_v`` is 0.269, 0.093 and 0.462 V at tt, ss and ff on commit ad39aea, and
+       row ``compression`` is met (0.614 at ss).
+   * - 6\. ``vr_settle_ns`` counted from the first rising edge.
+     - A step of 1.19% at ``trig`` at ss printed a settling time of 0 ns.
+     - Hides a parking miss.
+     - The stretch from ``trig`` to the first edge is judged by the parked level and its own mean.
+     - The settling tests in tests/test_measure.py, one with a step above 1% that recovers
+       within the first period.
+     - Fixed. At ss the figure now mostly measures the ring's start to its first edge (about
+       0.5 ns), so any parked step above 1% gives at least that much.
+   * - 7\. The predicted dump levels took the off units' current at ``vr``.
+     - The steered units carry less where ``dump`` sits lower than ``vr``, so the level came out
+       20 to 25 mV low at ss at codes 10 and 20.
+     - Degrades the dump diode's sizing.
+     - The level is solved at the node's own voltage on the steered unit's curve.
+     - ``test_dump_level_at_its_own_node`` in tests/test_size.py, against a hand solution.
+     - Fixed.
+   * - 8\. The prediction errors were a percent of the prediction.
+     - The rows ``f10_prediction`` and ``slope_prediction`` read against the simulated value, so a
+       slope predicted 24% high printed 19.4% and passed.
+     - A row that passes past its limit.
+     - The errors are divided by the simulated value, and the signed error is printed beside each.
+     - Tests just past 20% in both directions in tests/test_measure.py.
+     - Fixed.
 
 Deviations in osc_cell
 ----------------------

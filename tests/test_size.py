@@ -153,6 +153,36 @@ def test_ring_deck_holds_the_corner_and_loads():
     assert ".option seed=7" in characterise.ring_deck(corner, sizes, {}, 140e-6, seed=7)
 
 
+def test_unit_deck_steers_through_the_switch():
+    corner = {"name": "ss_cold", "process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs"}
+    sizes = size.load_sizes()
+    text = characterise.dac_deck(corner, sizes, 17.6e-6)
+    assert "mos_ss" in text and ".temp -40" in text and "Iref vg 0 1.76e-05" in text
+    assert "XW steer on unit vdd sg13_lv_pmos w=0.4u l=0.13u" in text
+    assert "wrdata unit.txt i(Vbase) i(Vsteer)" in text and "dc Vd 0 1.08 0.01" in text
+
+
+def test_a_ring_without_a_frequency_is_left_out(monkeypatch, tmp_path):
+    # the 8 / 8 ring gives no frequency at one corner and is left out; the 4 / 4 ring stays
+    wanted = targets()
+    wanted["search"]["rings"] = [[4, 4], [8, 8]]
+    corners = [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27}]
+    monkeypatch.setattr(size.kit, "run_all", lambda jobs: [tmp_path] * len(jobs))
+    calls = iter(range(100))
+
+    def fake_read(path):
+        index = next(calls)
+        if index == 4:
+            raise CharacteriseError("no oscillation")
+        current = wanted["search"]["currents_ua"][index % 3] * 1e-6
+        return current / (CHARGE * hand_vr(current)), hand_vr(current)
+    monkeypatch.setattr(size.characterise, "read_ring", fake_read)
+    reports = []
+    models = size.characterise_rings(wanted, size.load_sizes(), {}, corners, tmp_path, reports.append)
+    assert list(models) == [(4, 4)]
+    assert reports == ["ring wn 8 wp 8 left out: tt, 140 uA: no oscillation"]
+
+
 def test_read_wiring_of_an_extraction(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text("* cell\n.subckt cell a b\nC1 n_0 vss 1e-15\nC2 n_0 codeb_1 2e-15\n"
