@@ -455,7 +455,49 @@ which bounds what the lost headroom does to the code line. ``vr`` back within 1%
 from ``trig``: at ss the step at ``trig`` is 0.89%, but ``vr`` over the stretch from ``trig`` to
 the first edge lies more than 1% off, so the figure is 0.56 ns where the earlier count gave 0.
 
-CROSSINGS
+The two crossings were run once outside CI on the extracted cell of commit 9778b02 (the sizes of
+ad39aea), with ``OMP_NUM_THREADS=1 signoff sim signoff/array.toml fcode_cell --corner ss --at
+temp=-40 --out build/crossing_cold`` for the cold slow crossing (ss, 1.08 V, -40 C) and
+``--corner ff --at temp=125 --at vdd=1.08 --out build/crossing_hot`` for the fast hot one (ff,
+1.08 V, 125 C). ``fcode_cell`` takes its predictions from the crossing tables of
+design/predictions.toml, which it picks by process, supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, simulated / predicted
+     - ss, 1.08 V, -40 C
+     - ff, 1.08 V, 125 C
+   * - f(10), GHz
+     - 0.925 / 0.941
+     - 1.419 / 1.384
+   * - slope, % of f(10) a code
+     - 0.860 / 0.841
+     - 0.905 / 0.894
+   * - R2 over codes 0 to 20
+     - 0.99473 / 0.99471
+     - 0.99883 / 0.99950
+   * - compression
+     - 0.645 / 0.640
+     - 0.849 / 0.876
+   * - ``vr`` at code 20, V
+     - 0.970 / 0.977
+     - 0.772 / 0.762
+   * - least VDD less the higher of ``vr`` and ``dump`` after ``trig``, V
+     - 0.104 (code 20)
+     - 0.179 (code 20)
+   * - largest ``vr`` step at ``trig``, % (caslock's parking error)
+     - 7.39, code 0 (8.88)
+     - 11.21, code 0 (11.75)
+   * - ``vr`` back within 1% after ``trig``, ns
+     - 2.04
+     - 3.32
+
+At the cold slow crossing the code line holds the sizing's bounds (compression 0.645, R2 0.99473).
+The parking load misses its 1% at both crossings by seven and eleven times, as caslock predicted.
+The passives at the opposite extreme to the transistors were not run: ``signoff sim`` refuses
+``--at res=...`` on a bench that does not use ``{res}``, and the corner tables tie each process
+to its own passives.
 
 The earlier sizing of commit 6907052 (ring 5 / 7.5 um on 150 uA, ``iref`` 17.9 uA) gave f(10) of
 1.187, 1.040 and 1.329 GHz, R2 of 0.99962, 0.99269 and 0.99965 and ``vr`` at code 20 of 0.886,
