@@ -444,7 +444,14 @@ Found in the sizing
      - The two crossing runs, outside CI, and ``test_parking_missed_at_a_crossing_keeps_the_corners``
        in tests/test_size.py.
      - Open, and listed with ``unbuilt:run:corner_crossings``. caslock predicts 8.88% at the cold
-       slow crossing and 11.75% at the fast hot one (design/predictions.toml).
+       slow crossing and 11.75% at the fast hot one (design/predictions.toml), and the crossing
+       runs on commit 9778b02 gave 7.39% and 11.21%. Two other loads were tried on caslock's
+       characterisation of the present ring (a script outside the repository, on the cached
+       runs): two NMOS diodes of different lengths in parallel reached at best 8.4% over the five
+       points (2.8% at the corners), and an NMOS diode beside a PMOS diode to ground at best 7.5%
+       (3.5% at the corners). The diode parks low at both -40 C points and high at the hot fast
+       one, so no mix of diode thresholds follows the running ring. A replica ring that runs
+       while ``trig`` is low is the remaining route and is not built.
    * - 5\. Row ``dump_headroom`` read the wrong node.
      - The row read VDD less ``dump``, averaged from 4 to 10 ns, but ``dump`` sits below ``vr`` at
        every code and corner, so ``vr`` sets the units' headroom. At ss, VDD less ``vr`` was 0.198,
