@@ -449,8 +449,9 @@ Found in the sizing
        characterisation of the present ring (a script outside the repository, on the cached
        runs): two NMOS diodes of different lengths in parallel reached at best 8.4% over the five
        points (2.8% at the corners), and an NMOS diode beside a PMOS diode to ground at best 7.5%
-       (3.5% at the corners). The diode parks low at both -40 C points and high at the hot fast
-       one, so no mix of diode thresholds follows the running ring. A replica ring that runs
+       (3.5% at the corners). The diode parks 8.9% low at the cold slow crossing and 11.6% high
+       at the fast hot one, while it stays within 1.4% either way at the corners, and neither mix
+       moved both crossings toward the running ring at once. A replica ring that runs
        while ``trig`` is low is the remaining route and is not built.
    * - 5\. Row ``dump_headroom`` read the wrong node.
      - The row read VDD less ``dump``, averaged from 4 to 10 ns, but ``dump`` sits below ``vr`` at
