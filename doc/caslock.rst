@@ -148,11 +148,14 @@ Run time
 --------
 
 A benchmark, not a timed test: ``time python3 -m caslock size targets/osc_cell.toml --best`` on
-the sources of commit 6907052 with ``design/wiring.toml`` as committed, on a machine of 8 cores
-with ``OMP_NUM_THREADS=1``. From an empty ``build/caslock`` it took 430 s of wall time and 57
-minutes of processor time (352 s of it for the seven rings at four corners, 104 run folders in
-all, 17 MB). The second run read every result from the cache and took 3 s, and wrote the same two
-files.
+a machine of 8 cores with ``OMP_NUM_THREADS=1``. On the sources of commit 6907052 (seven rings at
+four points) it took 430 s of wall time and 57 minutes of processor time from an empty
+``build/caslock``, and 3 s from the cache. On the sources of commit 888a141 (ten rings at the
+three corners and the cold slow crossing, 120 ring runs, and the units and diodes at five points)
+with ``CASLOCK_WORKERS=6``, while a sign-off run and layout builds shared the machine, the cold
+run took 12.5 minutes of wall time and 43 minutes of processor time. It then stopped at the
+10 / 15 um ring, which gave no frequency at the cold slow crossing, and caslock was changed to
+leave such a ring out. The next run read every ring from the cache and took 53 s.
 
 The same day ``make layout`` and ``signoff extract signoff/array.toml osc_cell`` were run again on
 that commit, and ``python3 -m caslock wiring`` on the result differed from the committed
@@ -163,8 +166,9 @@ was kept, so that the cache above stays valid.
 Sizing of osc_cell
 ------------------
 
-``python3 -m caslock size targets/osc_cell.toml --best`` on commit 888a141's sources, with
-``design/wiring.toml`` as committed, gave the search below. Each ring is shown at the highest
+``python3 -m caslock size targets/osc_cell.toml --best`` on the sources of commit ad39aea, with
+``design/wiring.toml`` as committed (the extraction of the 5 / 7.5 um ring of commit 6907052),
+gave the search below. Each ring is shown at the highest
 code-10 current of the window that holds the bounds (at least 0.63 with the margin, and R2 of
 0.99), or at the bottom of the window where none does. The 10 / 15 um ring was left out, because
 at 110 uA at the cold slow crossing it ran too slowly to count in the characterisation window.
@@ -285,53 +289,64 @@ array shares between its rings, and that adds 0.46% (0.56% in all).
 Predictions against the extracted cell
 --------------------------------------
 
-``signoff run signoff/array.toml`` on commit 6907052, ``fcode_cell`` and ``levels_cell`` at each
-corner and ``fspread`` over 40 samples at tt, against ``design/predictions.toml``:
+``signoff run signoff/array.toml`` on commit ad39aea, ``fcode_cell`` at each corner and
+``fspread`` over 40 samples at tt, against design/predictions.toml (predicted / simulated):
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - tt predicted / simulated
-     - ss predicted / simulated
-     - ff predicted / simulated
+     - tt
+     - ss
+     - ff
    * - f(10), GHz
-     - 1.185 / 1.187
-     - 1.037 / 1.040
-     - 1.317 / 1.329
-   * - error of f(10) (row ``f10_prediction``, at most 20%)
-     - 0.14%
-     - 0.27%
-     - 0.93%
+     - 1.184 / 1.190
+     - 1.034 / 1.042
+     - 1.312 / 1.327
+
+   * - error of f(10) (row ``f10_prediction``, at most 20% of the simulated value)
+     - 0.44%
+     - 0.74%
+     - 1.12%
+
    * - slope, % of f(10) a code
-     - 1.002 / 1.016
-     - 0.767 / 0.737
-     - 1.021 / 1.099
+     - 0.994 / 1.014
+     - 0.749 / 0.739
+     - 1.027 / 1.110
+
    * - error of the slope (row ``slope_prediction``, at most 20%)
+     - 2.0%
      - 1.4%
-     - 3.9%
-     - 7.6%
+     - 7.5%
+
    * - R2 over codes 0 to 20
-     - 0.9997 / 0.9996
-     - 0.9945 / 0.9927
-     - 0.9996 / 0.9997
+     - 0.99969 / 0.99959
+     - 0.99410 / 0.99294
+     - 0.99958 / 0.99968
+
+   * - compression
+     - 0.901 / 0.891
+     - 0.632 / 0.614
+     - 0.886 / 0.905
+
    * - ``vr`` at code 20, V
-     - 0.886 / 0.886
-     - 0.944 / 0.944
-     - 0.790 / 0.791
-   * - ``dump`` at code 0, V
-     - 0.743 / 0.748
-     - 0.845 / 0.853
-     - 0.666 / 0.671
+     - 0.884 / 0.884
+     - 0.942 / 0.943
+     - 0.787 / 0.789
+
    * - parking error at ``trig``, % (largest over the codes)
-     - 1.15 / 0.56
-     - 1.43 / 1.19
-     - 1.56 / 1.81
+     - 1.34 / 0.76
+     - 0.92 / 0.89
+     - 1.25 / 1.51
+
    * - sigma/mean of f(10), with the bench's bias diode
-     - 0.57% / 0.72%
+     - 0.56% / 0.57%
      -
      -
 
+The compression is predicted 2.9% high at ss and 2.1% low at ff. At the two crossings (doc/osc_cell.rst,
+section Results) it came within 0.8% at the cold slow crossing and 3.1% high at the fast hot one.
 The parking figure is predicted at codes 0 and 20 from the diode's DC curve and the ring's
 running ``vr``, and the bench takes the worst step over all 21 codes, so the two differ in what
-they count as well as in value.
+they count as well as in value. The figures of the earlier sizing (commit 6907052) are in the
+osc_cell document, section Results.
