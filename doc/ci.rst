@@ -34,9 +34,17 @@ Run time
        samples) on the extracted netlist
      - 6
 
+   * - ``.ci/run`` on a clean clone of commit ffa3538, 8 cores, 2026-12-23, empty HOME
+     - 320 tests, the osc_cell netlist and layout on the sizes of the compression bound, DRC, LVS
+       and extraction, ``fcode_cell`` and ``recode`` at three corners and ``fspread`` (40
+       samples) on the extracted netlist; ``levels_cell`` is no longer run, because no row reads
+       it
+     - 9
+
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
 process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
-corner) beside ``fcode_cell``. In the fourth it took 355 s. CI does not run ``caslock size``,
+corner) beside ``fcode_cell``. In the fourth it took 355 s, and in the fifth 520 s while a layout helper's builds
+shared the machine. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
 sizing on hand-made models.
