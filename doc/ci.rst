@@ -44,7 +44,7 @@ Run time
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
 process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
-corner) beside ``fcode_cell``. In the fourth it took 355 s, and in the fifth 520 s while a layout helper's builds
+corner) beside ``fcode_cell``. In the fourth it took 355 s, and in the fifth 520 s while layout builds of the search's extremes
 shared the machine. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
 sizing on hand-made models.
