@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from caslock.schematic import SIZES, SchematicError, bank_groups, dac_groups, describe, load_sizes
+from caslock.schematic import DAC_ROWS, SIZES, SchematicError, bank_groups, dac_groups, describe, load_sizes
 
 OUTPUT = Path("build") / "layout" / "sizes.tcl"
 
@@ -22,6 +22,7 @@ def tcl_text(sizes, source):
     banks = [f"{{{group['bit']} {group['units']} {number(group['w_switch'])}}}"
              for group in bank_groups(sizes)]
     lines.append(f"set bank_groups {{{' '.join(banks)}}}")
+    lines.append(f"set dac_rows {DAC_ROWS}")
     return "\n".join(lines) + "\n"
 
 

@@ -30,6 +30,8 @@ SCHEMA = {
 }
 
 DAC_BITS = 5
+# the layout's DAC rows, each with a dummy unit at both ends
+DAC_ROWS = 4
 BANK_BITS = 3
 MIN_WIDTH = 0.15
 FINGER_WIDTH = 4.0
@@ -160,7 +162,7 @@ def render(sizes_path=SIZES, templates=TEMPLATES, output=None, bias=None):
     sizes = load_sizes(sizes_path)
     templates = Path(templates)
     output = Path(output) if output is not None else templates
-    context = dict(sizes, dac_groups=dac_groups(sizes), bank_groups=bank_groups(sizes))
+    context = dict(sizes, dac_groups=dac_groups(sizes), bank_groups=bank_groups(sizes), dac_rows=DAC_ROWS)
     env = environment(templates)
 
     sources = sorted(templates.glob("*.sch.j2"))

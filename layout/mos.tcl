@@ -24,7 +24,9 @@ proc mos::layer_bounds {layer x0 y0 x1 y1} {
     return $bounds
 }
 
-proc mos_draw {kind instance x y w l nf} {
+# a tied device has its gates joined to the first source strip inside the footprint
+# and no gate stub, so a dummy needs no track of its own above the row
+proc mos_draw {kind instance x y w l nf {tied 0}} {
     set x [on_grid $x]
     set y [on_grid $y]
     set m2_space $mos::m2_space
@@ -136,8 +138,16 @@ proc mos_draw {kind instance x y w l nf} {
     set terms {}
     foreach gx $gates {
         paint_via via1 $gx $gate_y
+        if {$tied} continue
         paint_rect m2 [expr {$gx - $half_stub}] $gate_y [expr {$gx + $half_stub}] $y1
         lappend terms [list g $gx $y1 top]
+    }
+    if {$tied} {
+        set sx [lindex $strips 0]
+        paint_rect m2 [expr {$sx - $half_stub}] [expr {$m2_strip_top - $via_end}] \
+            [expr {$sx + $half_stub}] [expr {$gate_y + $half_via}]
+        paint_rect m2 [expr {$sx - $half_stub}] [expr {$gate_y - $half_via}] \
+            $m2_gate_left [expr {$gate_y + $half_via}]
     }
 
     # sources and drains

@@ -54,7 +54,6 @@ foreach group $dac_groups {
         lappend order [list [expr {($unit + 0.5) / $units}] $tag $unit]
     }
 }
-set dac_rows 4
 set per_row [expr {int(ceil([llength $order] / double($dac_rows)))}]
 set dac_row_lists {}
 set row {}
@@ -68,6 +67,15 @@ foreach entry [lsort -real -index 0 $order] {
     }
 }
 if {[llength $row]} {lappend dac_row_lists $row}
+
+# a dummy unit at each end of every dac row, so that no counted unit lies at a row end
+set dummy [list $sizes(dac.w_unit) $sizes(dac.l_unit) 1 {s vdd g vdd d vdd}]
+set index 0
+set dac_row_lists [lmap row $dac_row_lists {
+    incr index
+    list [list pmos MDUMMY${index}_left {*}$dummy] {*}$row [list pmos MDUMMY${index}_right {*}$dummy]
+}]
+
 # steering pairs, side by side with their dac_<tag> strips next to each other; an odd
 # finger count puts vr on the source strip of MSW, which LVS accepts since it permutes
 # source and drain

@@ -41,7 +41,9 @@ proc rows::draw_device {device x y} {
     switch -- $kind {
         nmos - pmos {
             lassign [lrange $device 2 4] w l nf
-            return [mos_draw $kind $name $x $y $w $l $nf]
+            set nets [lindex $device end]
+            set tied [expr {[dict get $nets g] eq [dict get $nets s]}]
+            return [mos_draw $kind $name $x $y $w $l $nf $tied]
         }
         cap {
             return [cap_draw $name $x $y [lindex $device 2]]

@@ -167,6 +167,14 @@ XMDN dump dump vss vss sg13_lv_nmos w=1.05u l=0.5u ng=1 m=1
 XRF vbias vg vss rppd w=0.5u l=25u m=1 b=0
 XCF vg vdd cap_cmim w=26u l=26u m=1
 XCD vr vss cap_cmim w=17u l=17u m=1
+XMDUMMY[7] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[6] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[5] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[4] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[3] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[2] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[1] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY[0] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMBS0 avg ccb_0 x_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XCB0[0] x_0 n_0 cap_cmim w=2.26u l=2.26u m=1
 XMBS1 avg ccb_1 x_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1

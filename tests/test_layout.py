@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from caslock.layout import tcl_text
-from caslock.schematic import bank_groups, dac_groups, load_sizes
+from caslock.schematic import DAC_ROWS, bank_groups, dac_groups, load_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -64,6 +64,10 @@ def test_bank_groups_match_schematic(written):
     sizes = load_sizes(SIZES)
     values = tcl_values(written, "foreach g $bank_groups {puts $g}")
     assert values == [f"{g['bit']} {g['units']} {g['w_switch']:.10g}" for g in bank_groups(sizes)]
+
+
+def test_dac_rows_match_schematic(written):
+    assert tcl_values(written, "puts $dac_rows") == [str(DAC_ROWS)]
 
 
 def test_n0_follows_sizes(tmp_path):

@@ -141,6 +141,14 @@ def test_steering_nets():
     assert pins["MDN"] == ("dump", "dump", "vss", "vss")
 
 
+def test_dac_dummies_tied_to_vdd():
+    pins = netlist_pins()
+    dummies = sorted(name for name in pins if name.startswith("MDUMMY"))
+    assert dummies == [f"MDUMMY[{index}]" for index in range(2 * schematic.DAC_ROWS)]
+    for name in dummies:
+        assert pins[name] == ("vdd", "vdd", "vdd", "vdd")
+
+
 def test_bank_units_float():
     pins = netlist_pins()
     assert not [name for name in pins if name.startswith("MBU")]
@@ -167,6 +175,19 @@ def test_dac_unit_sizes(devices, sizes):
     for device in sources:
         assert device["w"] == schematic.micron(dac["w_unit"]) == "3u"
         assert device["l"] == schematic.micron(dac["l_unit"]) == "1u"
+
+
+def test_dac_dummy_sizes(devices, sizes):
+    dummy = devices[f"MDUMMY[{2 * schematic.DAC_ROWS - 1}:0]"]
+    assert (dummy["w"], dummy["l"], dummy["ng"]) == ("3u", "1u", "1")
+    assert dummy["w"] == schematic.micron(sizes["dac"]["w_unit"])
+
+
+def test_dac_dummies_follow_the_unit(tmp_path):
+    path = sizes_with(tmp_path, "dac", "w_unit", 4.5)
+    found = instances(render(path, schematic.TEMPLATES, tmp_path / "out")[0].read_text())
+    assert found[f"MDUMMY[{2 * schematic.DAC_ROWS - 1}:0]"]["w"] == "4.5u"
+    assert units(found, "MU") == load_sizes(path)["dac"]["n0"] + 31
 
 
 def test_dac_switch_sizes(devices):

@@ -608,6 +608,16 @@ N 4200 1070 4200 1040 {lab=vr}
 C {devices/lab_pin.sym} 4200 1040 0 1 {name=l4200_1040 sig_type=std_logic lab=vr}
 N 4200 1130 4200 1160 {lab=vss}
 C {devices/lab_pin.sym} 4200 1160 0 1 {name=l4200_1160 sig_type=std_logic lab=vss}
+T {dac dummies, one at each end of every dac row} 4380 1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 1100 0 0 {name=MDUMMY[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4460 1100 4430 1100 {lab=vdd}
+C {devices/lab_pin.sym} 4430 1100 0 0 {name=l4430_1100 sig_type=std_logic lab=vdd}
+N 4500 1100 4550 1100 {lab=vdd}
+C {devices/lab_pin.sym} 4550 1100 0 1 {name=l4550_1100 sig_type=std_logic lab=vdd}
+N 4500 1070 4500 1040 {lab=vdd}
+C {devices/lab_pin.sym} 4500 1040 0 1 {name=l4500_1040 sig_type=std_logic lab=vdd}
+N 4500 1130 4500 1160 {lab=vdd}
+C {devices/lab_pin.sym} 4500 1160 0 1 {name=l4500_1160 sig_type=std_logic lab=vdd}
 T {capacitor bank on n_0, off units float on the switch leakage} -100 1500 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MBS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 1600 -50 1600 {lab=ccb_0}

@@ -127,6 +127,11 @@ C {devices/{{ kind }}.sym} {{ -640 if kind == 'ipin' else -760 }} {{ -100 + loop
 {{ cap(x + pitch, 1100, 'CF', 'vg', 'vdd', filter.c_side) -}}
 {{ cap(x + 2 * pitch, 1100, 'CD', 'vr', 'vss', decap.c_side) -}}
 
+{% set x = (dac_groups|length * 2 + 4) * pitch %}
+{{ title(x - 100, 1000, 'dac dummies, one at each end of every dac row') -}}
+{{ column(x, 1100, [
+    mos('pmos', 'MDUMMY[' ~ (2 * dac_rows - 1) ~ ':0]', 'vdd', 'vdd', 'vdd', 'vdd', dac.w_unit, dac.l_unit)]) -}}
+
 {{ title(-100, 1500, 'capacitor bank on n_0, off units float on the switch leakage') -}}
 {% for group in bank_groups %}
 {% set x = loop.index0 * 2 * pitch %}
