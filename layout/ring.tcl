@@ -438,14 +438,19 @@ proc ring_draw {instance x y} {
         ring::slim $p_info
         ring::slim $n_info
 
-        # inverter gates joined across the well gap at the top, and the riser down to the channel
-        foreach info [list $p_info $n_info] {
-            set device_top [lindex [dict get $info footprint] 3]
-            foreach gate [ring::xs $info g] {
-                if {$device_top < $top} {ring::wire2 $gate $device_top $top}
-            }
-        }
+        # inverter gates joined across the well gap at the top, and the riser down to the channel;
+        # each device's gate pad is filled up to the top bar, because a pad that ends less than
+        # 0.21 um under the bar leaves a notch (M2.b), as NMOS fingers 0.5 um wider than the
+        # PMOS ones did
         set half_pad [expr {$mos::via / 2.0 + $mos::via_end}]
+        foreach info [list $p_info $n_info] {
+            lassign [dict get $info footprint] fx0 fy0 fx1 fy1
+            set gates [ring::xs $info g]
+            lassign [mos::layer_bounds via1 [expr {[lindex $gates 0] - 0.05}] $fy0 \
+                [expr {[lindex $gates 0] + 0.05}] $fy1] - pad_bottom
+            paint_rect m2 [expr {[lindex $gates 0] - $half_pad}] $pad_bottom \
+                [expr {[lindex $gates end] + $half_pad}] $top
+        }
         paint_rect m2 [expr {[lindex [ring::xs $p_info g] 0] - $half_pad}] [expr {$top - 0.25}] \
             [expr {[lindex [ring::xs $n_info g] end] + $half_pad}] $top
         ring::drop n_$k $riser $top $n_level
