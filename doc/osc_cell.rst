@@ -161,11 +161,10 @@ Layout
 ------
 
 The layout is drawn by ``layout/osc_cell.tcl`` in Magic from the kit's device generators, with
-the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). The cell
-is 74 um wide and 136 um tall (10,086 um², from ``signoff run signoff/array.toml`` on commit
-723d9bb). Devices are
-placed in rows, bottoms aligned, and every row has its own well, with a tap about every 12 um.
-From the bottom up:
+the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). On the
+present sizes the cell is 73.8 um wide and 136.9 um tall (10,103 um², from ``signoff run
+signoff/array.toml --only drc,lvs`` on commit 694d452). Devices are placed in rows, bottoms
+aligned, and every row has its own well, with a tap about every 12 um. From the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -178,7 +177,8 @@ From the bottom up:
      - PMOS of the input inverters
    * - DAC, four rows
      - the 99 unit sources, 25 to a row, with the units of every group spread evenly
-       through the four rows so that a gradient moves each group's current by the same fraction
+       through the four rows so that a gradient moves each group's current by the same
+       fraction, and a dummy unit at each end of every row
    * - DAC switches
      - the ``vr`` and dump switches of each binary group side by side, so that their shared
        ``dac_`` net stays short
@@ -200,6 +200,21 @@ in a scratch cell to learn where every stub lands, then the channels are sized a
 drawn in place (``layout/rows.tcl``). Ports and the probed nets ``n_0``, ``vr`` and ``vg`` are
 labelled on Metal3 tracks.
 
+The dummy units are PMOS of the unit's size with source, drain, gate and well on ``vdd``. A
+device whose gate net is its source net is drawn with its gate pad joined to its first source
+strip on Metal2 and without a gate stub, so the dummies need no track above their row. The
+dummies keep every counted unit away from a row end, but the n-taps inside a row still sit
+between some pairs of units, so a unit beside a tap has a tap on one side and a unit on the
+other. The kit's netgen setup does not drop a device whose terminals are all on one net (netgen
+with that setup reported 3 devices against 2 for a pair of test netlists that differed by two
+such PMOS), so the schematic carries the same eight dummies (``MDUMMY[7:0]``), and the LVS of
+``signoff run`` reports 171 devices, the schematic's count. That LVS drops every device whose
+drain, gate and source share a net from both views before it compares them. It passed a layout
+without the dummies against the schematic with them, and the layout with them against a
+schematic without them, so it cannot tell whether the dummies are drawn. The netlist that Magic
+extracts for LVS on the present sizes holds eight PMOS of 3 / 1 um with all four terminals on
+``vdd``.
+
 The ring core holds the three stage columns side by side. In each column the inverter PMOS (on
 the ``vr`` well) and NMOS sit on top, and the loop gate and tri-state driver below them, drawn
 upside down so that their drains face the inverter. One channel of Metal1 tracks between the two
@@ -208,13 +223,100 @@ only Metal1 and Metal2, so risers may pass over it. The horizontal positions of 
 follow the device footprints that the kit's generators draw at the present sizes, and each
 inverter pair is centred over its stage's input strips, or moved to the nearest place within 2 um
 where the channel wires keep their spacing. The build stops with a message when no such place
-exists. The vertical dimensions (channel height and track levels) are fixed numbers. Builds
-outside CI passed DRC and LVS with loop gates of 1 to 7 um, tri-state drivers of 0.15 to 1 um and
-inverters of 3 + 3 fingers. Inverters with one PMOS finger, or with 4 + 4 fingers, find no place
-in the channel.
+exists. The vertical dimensions (channel height and track levels) are fixed numbers. They do not
+depend on the inverter widths, which set only the height of the upper row, while the horizontal
+footprint of an inverter depends on its length and finger count alone. The gate pads of both
+inverter devices are filled up to the Metal2 bar that joins them at the top of the row, because
+a pad that ended less than 0.21 um under the bar left a notch (M2.b) in some of the builds below.
+Earlier builds outside CI passed DRC and LVS with loop gates of 1 to 7 um and tri-state drivers
+of 0.15 to 1 um.
 
 Magic writes the rppd without EXTBlock, so ``layout/marks.py`` adds EXTBlock and pSD, grown by
 0.18 um, over every resistor body and its heads after Magic has written the GDS.
+
+The sizing's search covers ring inverters of two fingers each at L = 0.13 um from 3 / 3 um to
+10 / 15 um (NMOS / PMOS), DAC units from 3 by 1 um to 6 by 2 um, and parking and dump diodes from
+0.5 to 4 um wide and 0.2 to 1 um long. The layout was built at the extremes of that search outside
+CI, on commit 694d452. For each build ``design/sizes.toml`` was given the sizes below, with every
+other value left as committed, and ``python3 -m caslock schematic && make netlist layout && signoff
+run signoff/array.toml --only drc,lvs`` was run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - build
+     - ring NMOS / PMOS (um)
+     - DAC unit (um)
+     - parking diode (um)
+     - dump diode (um)
+     - DRC
+     - LVS
+     - area (um²)
+   * - smallest
+     - 3 / 3
+     - 3 by 1
+     - 0.5 / 0.2
+     - 0.5 / 0.2
+     - clean
+     - 171 devices match
+     - 9,937
+   * - largest
+     - 10 / 15
+     - 6 by 2
+     - 4 / 1
+     - 4 / 1
+     - clean
+     - 171 devices match
+     - 14,761
+   * - narrow ring
+     - 4 / 4
+     - 3 by 1
+     - 1.65 / 0.35
+     - 1.05 / 0.5
+     - clean
+     - 171 devices match
+     - 9,974
+   * - wide ring
+     - 8 / 12
+     - 3 by 1
+     - 1.65 / 0.35
+     - 1.05 / 0.5
+     - clean
+     - 171 devices match
+     - 10,269
+   * - present sizes
+     - 5 / 7.5
+     - 3 by 1
+     - 1.65 / 0.35
+     - 1.05 / 0.5
+     - clean
+     - 171 devices match
+     - 10,103
+
+The same command, run on copies of the tree with the same scripts, built a wider set. These
+builds gave clean DRC and 171 matching devices:
+
+- 190 rings: every pair of whole-um widths from 3 to 10 um (NMOS) and 3 to 15 um (PMOS),
+  half-um steps along wp = wn and wp = 1.5 wn, ten pairs drawn at random on the 0.01 um grid,
+  PMOS widths from 4 to 6 um in 0.05 um steps beside an NMOS of 5 um, and NMOS widths from 9 to
+  10 um in 0.05 um steps beside a PMOS of 10 um. Before the gate pads were filled, nine of these
+  failed M2.b: the seven with NMOS fingers 0.5 um wider than the PMOS fingers, and two random
+  pairs with PMOS fingers 0.11 and 0.17 um wider.
+- 25 DAC units: 21 steps along the sizing's growth from 3 by 1 um to 6 by 2 um on the 0.01 um
+  grid, and 3 by 2, 6 by 1, 4.37 by 1.46 and 5.19 by 1.73 um.
+- 70 diode builds, which gave both the parking and the dump diode each pairing of 14 widths
+  from 0.5 to 4 um (0.5, 0.55, 0.6, 0.65, 0.75, 0.9, 1, 1.25, 1.5, 2, 2.55, 3, 3.45 and 4 um)
+  with the five lengths of the search (0.2, 0.35, 0.5, 0.75 and 1 um).
+- Outside the search: rings of 1 / 1, 2 / 2, 12 / 18, 16 / 24 and 20 / 30 um, a ring of 3 + 3
+  fingers (6 / 9 um), a PMOS of one finger (7.5 um beside an NMOS of 5 um in two), DAC units of
+  2 by 0.5, 8 by 2.67 and 12 by 4 um, and both diodes at 0.15 / 0.13, 0.3 / 0.13 and 8 / 2 um.
+
+Inverters of 4 + 4 fingers (8 / 12 um) still find no place in the ring channel. Within the search
+every size that was tried draws clean, and no bound needs to be put into the targets. Not built: ring lengths other than 0.13 um, a dump
+diode of more than one finger, the diode widths of the 0.05 um grid that are not listed above, and
+any change of the logic, loop gate, switch or passive sizes. None of these builds went through
+extraction or the benches, so the cell's figures at the extremes of the search are not known from
+the layout.
 
 The ring's speed depends on the wiring of its six nodes. In a first version (commit 632db0b) the
 ring devices sat in three ordinary rows, so every ring node crossed three rows on risers of 20 to
