@@ -27,6 +27,16 @@ def run_size(args):
         print(f"not met: {miss}")
 
 
+def run_dummies(args):
+    sizes = schematic.load_sizes(args.sizes)
+    found = layout.dummy_count(args.extracted, sizes)
+    wanted = 2 * schematic.DAC_ROWS
+    if found != wanted:
+        raise schematic.SchematicError(f"{args.extracted}: {found} DAC dummies, {wanted} drawn "
+                                       f"({schematic.DAC_ROWS} rows with one at each end)")
+    print(f"{args.extracted}: {found} DAC dummies")
+
+
 def run_wiring(args):
     print(f"wrote {size.describe(size.write_wiring(args.extracted, args.output))}")
 
@@ -55,6 +65,11 @@ def main(argv=None):
     sizing.add_argument("--wiring", default=size.WIRING, help="wiring of the last extraction (design/wiring.toml)")
     sizing.add_argument("--predictions", default=size.PREDICTIONS, help="design/predictions.toml")
     sizing.set_defaults(run=run_size)
+
+    dummies = commands.add_parser("dummies", help="count the DAC dummies in the extracted layout")
+    dummies.add_argument("extracted", help="Magic's netlist of osc_cell (build/signoff/array/netlists/osc_cell.spice)")
+    dummies.add_argument("--sizes", default=schematic.SIZES, help="sizes file (design/sizes.toml)")
+    dummies.set_defaults(run=run_dummies)
 
     wiring = commands.add_parser("wiring", help="write the wiring of the last extraction for the ring model")
     wiring.add_argument("--extracted", default=str(schematic.ROOT / "build" / "extracted" / "osc_cell.spice"),

@@ -26,6 +26,44 @@ def tcl_text(sizes, source):
     return "\n".join(lines) + "\n"
 
 
+def dummy_count(extracted, sizes, cell="osc_cell"):
+    # DAC dummies in Magic's extraction: PMOS of the unit's size with every terminal on vdd.
+    # signoff's LVS drops a device whose drain, gate and source share a net, so it cannot count them
+    extracted = Path(extracted)
+    try:
+        lines = extracted.read_text().splitlines()
+    except OSError as error:
+        raise SchematicError(f"{extracted}: cannot read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise SchematicError(f"{extracted}: not a text file") from None
+    if not any(line.split()[:2] == [".subckt", cell] for line in lines if line.strip()):
+        raise SchematicError(f"{extracted}: no .subckt {cell}")
+
+    unit = (sizes["dac"]["w_unit"], sizes["dac"]["l_unit"])
+    count = devices = 0
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or not fields[0][:1] in ("X", "x", "M", "m"):
+            continue
+        if len(fields) < 6:
+            raise SchematicError(f"{extracted}:{number}: cannot read the device '{line}'")
+        devices += 1
+        terminals, model = fields[1:5], fields[5]
+        values = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        try:
+            size = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")))
+        except (KeyError, ValueError):
+            if model.startswith("sg13_lv_"):
+                raise SchematicError(f"{extracted}:{number}: no w and l in '{line}'") from None
+            continue
+        if model == "sg13_lv_pmos" and set(terminals) == {"vdd"} and \
+                all(abs(a - b) < 1e-6 for a, b in zip(size, unit)):
+            count += 1
+    if devices == 0:
+        raise SchematicError(f"{extracted}: no devices")
+    return count
+
+
 def write(sizes_path=SIZES, output=OUTPUT):
     sizes = load_sizes(sizes_path)
     output = Path(output)

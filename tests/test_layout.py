@@ -102,3 +102,62 @@ def test_command_output_is_a_folder(tmp_path):
     assert run.returncode != 0
     assert "cannot write" in run.stderr
     assert "Traceback" not in run.stderr
+
+
+# dac dummies in the extraction
+
+UNIT_LINE = "X{n} vdd vdd vdd vdd sg13_lv_pmos ad=0.9p pd=6.6u as=0.9p ps=6.6u w=3u l=1u pre_layout=0"
+
+
+def extracted(tmp_path, dummies, extra=()):
+    lines = ["* osc_cell, extracted by Magic", ".subckt osc_cell vdd vss vbias avg trig",
+             "X0 vr vg vdd vdd sg13_lv_pmos ad=1.02p pd=6.68u as=1.02p ps=6.68u w=3u l=1u pre_layout=0"]
+    lines += [UNIT_LINE.format(n=index + 1) for index in range(dummies)]
+    lines += list(extra) + [".ends"]
+    path = tmp_path / "osc_cell.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_dummies(path):
+    return subprocess.run([sys.executable, "-m", "caslock", "dummies", str(path)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("count, passes", [(7, False), (8, True), (9, False)])
+def test_dummy_count_edge(tmp_path, count, passes):
+    from caslock.layout import dummy_count
+    path = extracted(tmp_path, count)
+    assert dummy_count(path, load_sizes(SIZES)) == count
+    run = run_dummies(path)
+    assert (run.returncode == 0) == passes, run.stderr
+    if not passes:
+        assert f"{count} DAC dummies, {2 * DAC_ROWS} drawn" in run.stderr
+
+
+def test_dummy_of_another_size_or_net_is_not_counted(tmp_path):
+    from caslock.layout import dummy_count
+    others = ["X20 vdd vdd vdd vdd sg13_lv_pmos w=3u l=0.5u", "X21 vdd vdd vss vdd sg13_lv_pmos w=3u l=1u",
+              "X22 vdd vdd vdd vdd sg13_lv_nmos w=3u l=1u"]
+    assert dummy_count(extracted(tmp_path, 8, others), load_sizes(SIZES)) == 8
+
+
+@pytest.mark.parametrize("extra, message", [
+    (["X30 vdd vdd"], "cannot read the device"),
+    (["X31 vdd vdd vdd vdd sg13_lv_pmos w=garbled l=1u"], "no w and l"),
+])
+def test_garbled_extraction_fails(tmp_path, extra, message):
+    run = run_dummies(extracted(tmp_path, 8, extra))
+    assert run.returncode != 0 and message in run.stderr
+
+
+def test_extraction_of_another_cell_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other a b\nX1 a b a b sg13_lv_pmos w=1u l=1u\n.ends\n")
+    run = run_dummies(path)
+    assert run.returncode != 0 and "no .subckt osc_cell" in run.stderr
+
+
+def test_missing_extraction_fails(tmp_path):
+    run = run_dummies(tmp_path / "none.spice")
+    assert run.returncode != 0 and "cannot read" in run.stderr
