@@ -84,7 +84,7 @@ Sizes
      - two NMOS, two PMOS in series
      - 0.15 / 0.13
    * - DAC unit
-     - PMOS, 58 + 31 repeated devices
+     - PMOS, 58 + 31 repeated devices, and 8 dummies tied to ``vdd``
      - 3 / 1
    * - DAC switches
      - two PMOS per binary group, to ``vr`` and to ``dump``
@@ -213,7 +213,9 @@ drain, gate and source share a net from both views before it compares them. It p
 without the dummies against the schematic with them, and the layout with them against a
 schematic without them, so it cannot tell whether the dummies are drawn. The netlist that Magic
 extracts for LVS on the present sizes holds eight PMOS of 3 / 1 um with all four terminals on
-``vdd``.
+``vdd``. CI therefore counts them after the sign-off run with ``python3 -m caslock dummies
+build/signoff/array/netlists/osc_cell.spice``, which fails unless it finds exactly two for each of
+the four DAC rows.
 
 The ring core holds the three stage columns side by side. In each column the inverter PMOS (on
 the ``vr`` well) and NMOS sit on top, and the loop gate and tri-state driver below them, drawn
