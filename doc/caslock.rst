@@ -65,7 +65,10 @@ caslock takes the one with the highest f(10) at the slowest corner, because DOM 
 cycles within ``t_sample`` more than it needs a straight code line.
 
 The search lists the ring inverters to try (``search.rings``, NMOS and PMOS width in two fingers
-of 0.13 um) and the ring currents of the characterisation (``search.currents_ua``).
+of 0.13 um) and the ring currents of the characterisation (``search.currents_ua``). The Magic
+scripts drew every ring of the search, the DAC unit up to 6 by 2 um and the diodes over their
+whole grid clean in DRC and LVS (the osc_cell document, section Layout), so the search carries no
+bound from the layout.
 
 Models
 ------
