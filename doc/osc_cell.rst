@@ -162,8 +162,9 @@ Layout
 
 The layout is drawn by ``layout/osc_cell.tcl`` in Magic from the kit's device generators, with
 the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). On the
-present sizes the cell is 73.8 um wide and 136.9 um tall (10,103 um², from ``signoff run
-signoff/array.toml --only drc,lvs`` on commit 694d452). Devices are placed in rows, bottoms
+sizes of commit 694d452 (the 5 / 7.5 um ring) the cell was 73.8 um wide and 136.9 um tall
+(10,103 um², from ``signoff run signoff/array.toml --only drc,lvs`` on that commit), and on the
+present sizes it is 10,047 um² (``signoff run`` on commit eef1742). Devices are placed in rows, bottoms
 aligned, and every row has its own well, with a tap about every 12 um. From the bottom up:
 
 .. list-table::
@@ -487,10 +488,12 @@ Results
 -------
 
 The sizes of commit ad39aea come from ``python3 -m caslock size targets/osc_cell.toml --best``
-(doc/caslock.rst, section Sizing of osc_cell). Extracted layout, ``signoff run
-signoff/array.toml`` on that commit (``fcode_cell`` and ``recode`` at each corner, ``fspread``
-over 40 mismatch samples at tt), against caslock's predictions. DRC, LVS and pex pass, and the
-cell is 10,010 um².
+(doc/caslock.rst, section Sizing of osc_cell). Extracted layout with the DAC dummies, ``signoff
+run signoff/array.toml`` on commit eef1742 (``fcode_cell`` and ``recode`` at each corner,
+``fspread`` over 40 mismatch samples at tt), against caslock's predictions. DRC, LVS (171 devices
+and 16 ports) and pex pass, and the cell is 10,047 um². The same run on commit ad39aea, before the
+dummies, gave f(10) within 0.001 GHz of these, R2 within 0.0002, the compression within 0.001,
+the percentages within 0.12 of a point, the recode errors within 0.03 code and a spread of 0.57%.
 
 .. list-table::
    :header-rows: 1
@@ -500,51 +503,51 @@ cell is 10,010 um².
      - ss
      - ff
    * - f(10), GHz, simulated / predicted
-     - 1.190 / 1.184
-     - 1.042 / 1.034
-     - 1.327 / 1.312
+     - 1.189 / 1.184
+     - 1.041 / 1.034
+     - 1.326 / 1.312
    * - error of f(10), over the simulated value (row ``f10_prediction``, at most 20%)
-     - 0.44%
-     - 0.74%
-     - 1.12%
+     - 0.39%
+     - 0.71%
+     - 1.07%
    * - slope, % of f(10) a code, simulated / predicted
-     - 1.014 / 0.994
-     - 0.739 / 0.749
-     - 1.110 / 1.027
+     - 1.015 / 0.994
+     - 0.740 / 0.749
+     - 1.111 / 1.027
    * - error of the slope (row ``slope_prediction``, at most 20%)
-     - 2.0%
-     - 1.4%
-     - 7.5%
+     - 2.1%
+     - 1.2%
+     - 7.6%
    * - R2 over codes 0 to 20, simulated / predicted (row ``freq_linearity_cell``, at least 0.98)
-     - 0.99959 / 0.99969
-     - 0.99294 / 0.99410
-     - 0.99968 / 0.99958
+     - 0.99962 / 0.99969
+     - 0.99307 / 0.99410
+     - 0.99970 / 0.99958
    * - compression, simulated / predicted (own row ``compression``, at least 0.6)
      - 0.891 / 0.901
      - 0.614 / 0.632
-     - 0.905 / 0.886
+     - 0.906 / 0.886
    * - ``vr`` at code 20, V, simulated / predicted
      - 0.884 / 0.884
      - 0.943 / 0.942
      - 0.789 / 0.787
    * - least VDD (at ``vdd_c``) less the higher of ``vr`` and ``dump`` after ``trig``, V
-     - 0.269 (code 20)
-     - 0.093 (code 20)
-     - 0.462 (code 20)
+     - 0.271 (code 20)
+     - 0.094 (code 20)
+     - 0.463 (code 20)
    * - largest ``vr`` step at ``trig``, %
-     - 0.76 (code 0)
+     - 0.74 (code 0)
      - 0.89 (code 9)
-     - 1.51 (code 2)
+     - 1.53 (code 2)
    * - ``vr`` back within 1% after ``trig``, ns
      - 0
      - 0.56
      - 1.23
    * - recode error, codes (row ``recode``, at most 0.1, stretch)
-     - 3.01
-     - 4.79
-     - 2.92
+     - 3.00
+     - 4.78
+     - 2.91
    * - sigma/mean of f(10) (row ``freq_spread``, at most 1.5%)
-     - 0.57%
+     - 0.60%
      -
      -
 
@@ -552,7 +555,7 @@ The compression at ss is 0.614, 0.014 above the row, and caslock predicted it 2.
 the 0.03 of margin that the sizing holds. At ss the units run out of headroom at the high codes:
 ``vr`` at code 20 is 0.943 V, so VDD less ``vr`` is 0.137 V against a steered unit's knee of
 0.257 V (caslock's ``saturation_margin_v`` is -0.119 V), and the least headroom after ``trig`` is
-0.093 V, most of it lost in the supply's dip just after ``trig``. The row ``dump_headroom`` (VDD
+0.094 V, most of it lost in the supply's dip just after ``trig``. The row ``dump_headroom`` (VDD
 less ``dump``, at least 0.2 V) read a node that sits below ``vr`` and printed 0.227 V at ss on
 the earlier cell while the units had 0.115 to 0.198 V. It is replaced by the row ``compression``,
 which bounds what the lost headroom does to the code line. ``vr`` back within 1% is now counted
@@ -698,7 +701,9 @@ On the sizes of commit ad39aea, from ``caslock size --best`` and the ``signoff r
   sized.
 - At ss the DAC's top codes run compressed (0.614 against the row's 0.6), because ``vr`` at code
   20 leaves the units 0.137 V against their 0.257 V knee.
-- The parking diode misses 1% at tt and ff (predicted 1.34% and 1.25%, simulated steps of 0.76%
-  and 1.51%) and misses by far at both crossings (see Results).
-- The recode error (3.01, 4.79 and 2.92 codes at tt, ss and ff) is on the pending list with the
+- The parking diode misses 1% at tt and ff (predicted 1.34% and 1.25%, simulated steps of 0.74%
+  and 1.53%) and misses by far at both crossings (see Results).
+- The recode error (3.00, 4.78 and 2.91 codes at tt, ss and ff) is on the pending list with the
   bias filter's sizing.
+- The n-taps inside each DAC row still sit between some pairs of units, so not every counted unit
+  has a unit on both sides (section Layout).
