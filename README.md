@@ -27,7 +27,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
+| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
 | `targets/` | target files of `caslock size` |
 | `design/` | sizes that both views read, caslock's predictions, and the wiring of the last extraction |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
