@@ -5,9 +5,9 @@ from pathlib import Path
 
 import numpy as np
 
-from caslock import characterise, dac, kit, tomlfile
+from caslock import characterise, dac, kit, measure, tomlfile
 from caslock.ring import RingError, RingModel
-from caslock.measure import MeasureError, compression, line_fit
+from caslock.measure import MeasureError, line_fit
 from caslock.schematic import ROOT, SIZES, SchematicError, describe, load_sizes
 
 PREDICTIONS = ROOT / "design" / "predictions.toml"
@@ -61,12 +61,12 @@ def load_targets(path):
             if kind is NUMBER and not (math.isfinite(value) and value > 0):
                 raise SizeError(f"{where} must be a positive number")
 
-    dac_targets, compression = targets["dac"], targets["compression"]
+    dac_targets, bounds = targets["dac"], targets["compression"]
     if dac_targets["i10_min_ua"] > dac_targets["i10_max_ua"]:
         raise SizeError(f"{path}: [dac] i10_min_ua lies above i10_max_ua")
     if not dac_targets["knee_drop_pct"] < 100:
         raise SizeError(f"{path}: [dac] knee_drop_pct must lie below 100")
-    if not compression["r2_min"] < 1:
+    if not bounds["r2_min"] < 1:
         raise SizeError(f"{path}: [compression] r2_min must lie below 1")
     crossings = targets["crossings"]
     if not crossings:
@@ -80,7 +80,7 @@ def load_targets(path):
                 raise SizeError(f"{path}: [crossings] {name} has no {key} of the right type")
         if not crossing["vdd"] > 0:
             raise SizeError(f"{path}: [crossings] {name} vdd must be positive")
-    for name in compression["crossings"]:
+    for name in bounds["crossings"]:
         if name not in crossings:
             raise SizeError(f"{path}: [compression] crossing '{name}' is not in [crossings]")
     rings = targets["search"]["rings"]
@@ -399,7 +399,7 @@ def dump_level(voltage, curves, unit, width, length, steered):
     return float(low + (high - low) * -excess[index] / (excess[index + 1] - excess[index]))
 
 
-def dump_levels(voltage, curves, units, lines, name, width, length):
+def dump_levels(voltage, curves, units, name, width, length):
     return [dump_level(voltage, curves, units[name][0], width, length, CODE_STEER - code) for code in DUMP_CODES]
 
 
@@ -410,7 +410,7 @@ def size_dump(targets, lines, units, diodes, corners, length=DUMP_LENGTH):
     best = None
     for width in diode_widths():
         try:
-            levels = {corner["name"]: dump_levels(*diodes[corner["name"]], units, lines, corner["name"],
+            levels = {corner["name"]: dump_levels(*diodes[corner["name"]], units, corner["name"],
                                                   width, length) for corner in corners}
         except SizeError:
             continue
@@ -591,7 +591,7 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
 def line_compression(freq):
     # the same figure as the bench's compression
     try:
-        return compression(dac.CODES, freq)
+        return measure.compression(dac.CODES, freq)
     except MeasureError as error:
         raise SizeError(f"predicted line: {error}") from None
 
