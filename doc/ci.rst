@@ -40,6 +40,10 @@ Run time
        samples) on the extracted netlist; ``levels_cell`` is no longer run, because no row reads
        it
      - 9
+   * - ``.ci/run`` on a clean clone of commit 1563de2, 8 cores, 2026-12-23, empty HOME
+     - 332 tests, the same benches on the cell with the DAC dummies, and ``python3 -m caslock
+       dummies`` on the extraction after the sign-off (8 found)
+     - 9
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
