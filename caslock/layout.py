@@ -1,5 +1,6 @@
 from pathlib import Path
 
+from caslock import tomlfile
 from caslock.schematic import DAC_ROWS, SIZES, SchematicError, bank_groups, dac_groups, describe, load_sizes
 
 OUTPUT = Path("build") / "layout" / "sizes.tcl"
@@ -30,12 +31,7 @@ def dummy_count(extracted, sizes, cell="osc_cell"):
     # DAC dummies in Magic's extraction: PMOS of the unit's size with every terminal on vdd.
     # signoff's LVS drops a device whose drain, gate and source share a net, so it cannot count them
     extracted = Path(extracted)
-    try:
-        lines = extracted.read_text().splitlines()
-    except OSError as error:
-        raise SchematicError(f"{extracted}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise SchematicError(f"{extracted}: not a text file") from None
+    lines = tomlfile.text_lines(extracted, SchematicError)
     if not any(line.split()[:2] == [".subckt", cell] for line in lines if line.strip()):
         raise SchematicError(f"{extracted}: no .subckt {cell}")
 

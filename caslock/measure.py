@@ -55,12 +55,7 @@ class MeasureError(Exception):
 
 def read_wave(path, columns=COLUMNS):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
+    lines = tomlfile.text_lines(path, MeasureError)
     lines = [(number, line) for number, line in enumerate(lines, start=1) if line.strip()]
     if not lines:
         raise MeasureError(f"{path}: empty file")

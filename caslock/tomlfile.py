@@ -15,6 +15,17 @@ def read(path, error, hint=""):
         raise error(f"{path}: not valid TOML ({problem})") from None
 
 
+def text_lines(path, error):
+    # the lines of a text file; an unreadable or binary file raises `error`
+    path = Path(path)
+    try:
+        return path.read_text().splitlines()
+    except OSError as problem:
+        raise error(f"{path}: cannot read ({problem.strerror})") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: not a text file") from None
+
+
 def positive(value, where, error):
     # a finite number above zero; `where` names the key and its value in the message
     if isinstance(value, bool) or not isinstance(value, (int, float)):
