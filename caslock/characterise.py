@@ -85,9 +85,10 @@ def cap(name, top, bottom, side):
 
 # ring
 
-def ring_core(sizes):
-    # the ring of osc_cell with its fixed loads: transmission gates, ic drivers, the bank
-    # at coupling code 0 (inner nodes floating), the parking load and the vr decoupling
+def ring_core(sizes, coupling=0):
+    # the ring of osc_cell with its fixed loads: transmission gates, ic drivers, the bank at
+    # the coupling code (off units with their inner nodes floating), the parking load and the
+    # vr decoupling
     ring, gate, tri = sizes["ring"], sizes["gate"], sizes["tristate"]
     lines = []
     for stage in range(3):
@@ -106,7 +107,8 @@ def ring_core(sizes):
         ]
     bank = sizes["bank"]
     for bit in range(3):
-        lines.append(mos(f"BS{bit}", "pmos", "avg", "vdd", f"x_{bit}", "vdd",
+        gate = "vss" if (coupling >> bit) & 1 else "vdd"
+        lines.append(mos(f"BS{bit}", "pmos", "avg", gate, f"x_{bit}", "vdd",
                          bank["w_switch_unit"] * 2 ** bit, LMIN))
         lines += [cap(f"CB{bit}_{unit}", f"x_{bit}", "n_0", bank["c_unit_side"]) for unit in range(2 ** bit)]
     park = sizes["parking"]
@@ -154,9 +156,10 @@ def wiring_lines(wiring):
             for index, ((a, b), value) in enumerate(sorted(wiring.items()))]
 
 
-def ring_deck(corner, sizes, wiring, current, seed=None):
+def ring_deck(corner, sizes, wiring, current, seed=None, coupling=0):
     vdd = corner["vdd"]
-    lines = [f"* ring of osc_cell on {current * 1e6:.4g} uA, {corner['name']}"]
+    lines = [f"* ring of osc_cell on {current * 1e6:.4g} uA, {corner['name']}"
+             + (f", coupling code {coupling}" if coupling else "")]
     lines += kit.library_lines(corner, mismatch=seed is not None)
     if seed is not None:
         lines.append(f".option seed={seed}")
@@ -169,7 +172,7 @@ def ring_deck(corner, sizes, wiring, current, seed=None):
         f"Vtrigb trigb 0 pwl(0 {vdd} {RING_TRIG:.6g} {vdd} {RING_TRIG + 20e-12:.6g} 0)",
     ]
     lines += [f"Vicb{stage} icb_{stage} 0 {0 if bit else vdd}" for stage, bit in enumerate(IC_PATTERN)]
-    lines += ring_core(sizes)
+    lines += ring_core(sizes, coupling)
     lines += wiring_lines(wiring)
     lines += [
         ".control",
@@ -332,3 +335,237 @@ def read_diodes(path):
             curves[("dump", width, length)] = np.abs(table[:, index + 1])
             index += 2
     return voltage, curves
+
+
+# bias filter: resistors, the gate capacitor and the kick of a code step
+
+RPPD_WIDTHS = (0.5, 1.0, 2.0, 4.0)
+RPPD_LENGTHS = (1.0, 10.0)
+RPPD_DROP = 0.05
+
+AC_POINTS = 20
+AC_SPAN = (1e6, 1e10)
+
+KICK_STEP = 2e-9
+KICK_EDGE = 20e-12
+KICK_STOP = 40e-9
+KICK_PRINT = 5e-12
+KICK_OFFSET = 1e-3
+
+
+def rppd(name, plus, minus, width, length):
+    return f"X{name} {plus} {minus} vss rppd w={width:.6g}u l={length:.6g}u b=0 m=1"
+
+
+def rppd_deck(corner):
+    # each rppd of the grid across a small drop, so that its resistance is read at the corner's
+    # temperature and sheet
+    lines = [f"* rppd of the filter grid, {corner['name']}"]
+    lines += kit.library_lines(corner)
+    lines += ["Vss vss 0 0", f"Vr r 0 {RPPD_DROP}"]
+    probes = []
+    for width in RPPD_WIDTHS:
+        for length in RPPD_LENGTHS:
+            tag = f"{width:g}_{length:g}".replace(".", "p")
+            lines += [f"V{tag} r a{tag} 0", rppd(f"R{tag}", f"a{tag}", "vss", width, length)]
+            probes.append(f"i(V{tag})")
+    lines += [".control", "op", f"print {' '.join(probes)} > rppd.txt", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_rppd(path):
+    # resistance of each (width, length) of the grid, in ohm
+    currents = read_units(path)
+    count = len(RPPD_WIDTHS) * len(RPPD_LENGTHS)
+    if currents.size != count:
+        raise CharacteriseError(f"{path}: expected {count} rppd currents, found {currents.size}")
+    if np.any(currents <= 0):
+        raise CharacteriseError(f"{path}: an rppd of the grid carries no current")
+    resistances = RPPD_DROP / currents
+    table = {}
+    index = 0
+    for width in RPPD_WIDTHS:
+        for length in RPPD_LENGTHS:
+            table[(width, length)] = float(resistances[index])
+            index += 1
+    return table
+
+
+def bias_lines(sizes, iref):
+    # the array's bias generator, iref into a diode of DAC units
+    dac, bias = sizes["dac"], sizes["bias"]
+    lines = [f"Iref vb 0 {iref:.6g}"]
+    lines += [mos(f"D{unit}", "pmos", "vb", "vb", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
+              for unit in range(bias["diode_units"])]
+    return lines
+
+
+def gate_cap_deck(corner, sizes, iref, width, length, fingers):
+    # one gate capacitor device at the level of the bias line, driven from an ideal copy of it,
+    # and the generator's own diode node for its output conductance
+    vdd = corner["vdd"]
+    lines = [f"* gate capacitor of {fingers} x {width:g}/{length:g} um at the bias level, {corner['name']}"]
+    lines += kit.library_lines(corner)
+    lines += [f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += bias_lines(sizes, iref)
+    lines += ["Eb vc 0 vb 0 1", "Vc vc gate dc 0 ac 1",
+              mos("C", "pmos", "vdd", "gate", "vdd", "vdd", width * fingers, length, fingers),
+              "Id vdd vb dc 0 ac 0"]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "op",
+        "print v(vb) > level.txt",
+        f"ac dec {AC_POINTS} {AC_SPAN[0]:.6g} {AC_SPAN[1]:.6g}",
+        "wrdata cap.txt i(Vc)",
+        "destroy all",
+        "alter Id acmag = 1",
+        "alter Vc acmag = 0",
+        f"ac dec {AC_POINTS} {AC_SPAN[0]:.6g} {AC_SPAN[1]:.6g}",
+        "wrdata diode.txt v(vb)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def read_ac(path, columns=3):
+    # frequency and one complex probe from wrdata
+    table = read_table(path, columns)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise CharacteriseError(f"{path}: the frequencies do not rise")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+def read_level(path):
+    values = read_units_any(path)
+    if values.size != 1:
+        raise CharacteriseError(f"{path}: expected one value, found {values.size}")
+    return float(values[0])
+
+
+def read_units_any(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"{path}: cannot read ({error.strerror})") from None
+    values = []
+    for line in text.splitlines():
+        if "=" in line:
+            try:
+                values.append(float(line.split("=")[1]))
+            except ValueError:
+                raise CharacteriseError(f"{path}: cannot read '{line}'") from None
+    return np.array(values)
+
+
+def read_gate_cap(folder):
+    # bias level, the device's capacitance and conductance against frequency, and the
+    # generator's output resistance at its lowest frequency
+    folder = Path(folder)
+    level = read_level(folder / "level.txt")
+    freq, current = read_ac(folder / "cap.txt")
+    _, diode = read_ac(folder / "diode.txt")
+    omega = 2 * np.pi * freq
+    # the probe drives the gate at -1, so the current into it is -Y
+    admittance = -current
+    capacitance = admittance.imag / omega
+    if np.any(capacitance <= 0):
+        raise CharacteriseError(f"{folder}: the gate capacitor reads no positive capacitance")
+    diode_admittance = 1 / diode[0]
+    return {"level": level, "freq": freq, "admittance": admittance,
+            "diode_ohm": float(abs(diode[0])), "diode_pf": float(diode_admittance.imag / omega[0] * 1e12)}
+
+
+def dac_lines(sizes, drain="vrd"):
+    # the DAC of osc_cell with its gate on vg: the base units into the ring, every binary group
+    # steered to the ring or the dump node, and the dump diode
+    from caslock.schematic import dac_groups
+
+    dac = sizes["dac"]
+    lines = []
+    for group in dac_groups(sizes):
+        tag = group["tag"]
+        target = drain if tag == "base" else f"dac_{tag}"
+        lines += [mos(f"U{tag}_{unit}", "pmos", target, "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
+                  for unit in range(group["units"])]
+        if tag != "base":
+            lines += [
+                mos(f"SW{tag}", "pmos", drain, f"codeb_{tag}", f"dac_{tag}", "vdd",
+                    group["w_switch"], dac["l_switch"], group["ng_switch"]),
+                mos(f"SD{tag}", "pmos", "dump", f"code_{tag}", f"dac_{tag}", "vdd",
+                    group["w_switch"], dac["l_switch"], group["ng_switch"]),
+            ]
+    dump = sizes["dump"]
+    lines.append(mos("DN", "nmos", "dump", "dump", "vss", "vss", dump["wn"], dump["ln"], dump["ng"]))
+    return lines
+
+
+def code_sources(vdd, first, second, step, edge):
+    lines = []
+    for bit in range(5):
+        low, high = (first >> bit) & 1, (second >> bit) & 1
+        level = f"pwl(0 {vdd * low:.6g} {step:.6g} {vdd * low:.6g} {step + edge:.6g} {vdd * high:.6g})"
+        inverse = (f"pwl(0 {vdd * (1 - low):.6g} {step:.6g} {vdd * (1 - low):.6g} "
+                   f"{step + edge:.6g} {vdd * (1 - high):.6g})")
+        lines += [f"Vcode{bit} code_{bit} 0 {level}", f"Vcodeb{bit} codeb_{bit} 0 {inverse}"]
+    return lines
+
+
+def kick_deck(corner, sizes, wiring, iref, first, second):
+    # osc_cell with trig low and its DAC gate held at the bias level by an ideal copy of the
+    # line: the gate's capacitance and its sensitivity at the first code, then the charge that a
+    # code step drives into the held gate as the switches, the dump node and the parked vr move
+    vdd = corner["vdd"]
+    lines = [f"* kick of a code step {first} to {second} on the held DAC gate, {corner['name']}"]
+    lines += kit.library_lines(corner)
+    lines += [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vavg avg 0 " + f"{vdd - 0.1:.6g}",
+              "Vtrig trig 0 0", f"Vtrigb trigb 0 {vdd}"]
+    lines += [f"Vicb{stage} icb_{stage} 0 {0 if bit else vdd}" for stage, bit in enumerate(IC_PATTERN)]
+    lines += bias_lines(sizes, iref)
+    lines += ["Eg vgh 0 vb 0 1", "Vg vgh vg dc 0 ac 1", "Vring vrd vr 0"]
+    lines += code_sources(vdd, first, second, KICK_STEP, KICK_EDGE)
+    lines += dac_lines(sizes)
+    lines += ring_core(sizes)
+    lines += wiring_lines(wiring)
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        f"dc Vg {-KICK_OFFSET:.6g} {KICK_OFFSET:.6g} {KICK_OFFSET:.6g}",
+        "wrdata sense.txt i(Vring)",
+        "destroy all",
+        f"ac dec {AC_POINTS} {AC_SPAN[0]:.6g} {AC_SPAN[1]:.6g}",
+        "wrdata gate.txt i(Vg)",
+    ]
+    if first != second:
+        lines += ["destroy all", f"tran {KICK_PRINT:.6g} {KICK_STOP:.6g}", "wrdata kick.txt i(Vg) v(vr) v(dump)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_kick(folder, n0, code, stepped=True):
+    # the gate's admittance and the codes that a millivolt of gate is at the first code, and
+    # the current that the step drives into the gate
+    folder = Path(folder)
+    table = read_table(folder / "sense.txt", 2)
+    offset, current = table[:, 0], np.abs(table[:, 1])
+    if offset.size != 3 or not np.all(current > 0):
+        raise CharacteriseError(f"{folder / 'sense.txt'}: expected three positive ring currents")
+    # the probe lowers the gate as its offset rises
+    gain = (current[2] - current[0]) / (offset[2] - offset[0])
+    if not gain > 0:
+        raise CharacteriseError(f"{folder / 'sense.txt'}: the DAC current does not rise as its gate falls")
+    unit = current[1] / (n0 + code)
+    freq, probe = read_ac(folder / "gate.txt")
+    result = {"freq": freq, "admittance": -probe, "codes_per_mv": float(gain * 1e-3 / unit),
+              "ring_ua": float(current[1] * 1e6)}
+    if result["admittance"].imag.min() <= 0:
+        raise CharacteriseError(f"{folder / 'gate.txt'}: the DAC gate reads no positive capacitance")
+    if stepped:
+        table = read_table(folder / "kick.txt", 4)
+        if np.any(np.diff(table[:, 0]) <= 0):
+            raise CharacteriseError(f"{folder / 'kick.txt'}: the times do not rise")
+        # the source holds the gate, so the kick is what it takes away
+        result["time"], result["current"] = table[:, 0], -table[:, 1]
+    return result

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caslock import characterise, dac, kit, measure, tomlfile
+from caslock import bias_filter, characterise, dac, kit, measure, tomlfile
 from caslock.ring import RingError, RingModel
 from caslock.measure import MeasureError, line_fit
 from caslock.schematic import ROOT, SIZES, SchematicError, describe, load_sizes
@@ -33,6 +33,10 @@ TARGETS = {
     "dump": {"headroom_min_v": NUMBER, "margin_v": NUMBER},
     "bank": {"c_unit_ff": NUMBER},
     "search": {"rings": list, "currents_ua": list},
+    "filter": {"attenuation_min_db": NUMBER, "margin_db": NUMBER, "c1_area_max_um2": NUMBER,
+               "c1_w": NUMBER, "c1_l": NUMBER, "c1_ng": int, "rppd_widths": list,
+               "rppd_length_min": NUMBER, "rppd_length_max": NUMBER, "rppd_length_step": NUMBER,
+               "coupling_code": int, "t_su_max_ns": NUMBER},
 }
 CROSSING_KEYS = {"process": str, "vdd": NUMBER, "temp": NUMBER, "res": str, "cap": str}
 
@@ -95,6 +99,21 @@ def load_targets(path):
     codes = targets["parking"]["codes"]
     if not codes or not all(isinstance(code, int) and 0 <= code <= 20 for code in codes):
         raise SizeError(f"{path}: [parking] codes must be codes from 0 to 20")
+    ladder = targets["filter"]
+    widths = ladder["rppd_widths"]
+    if not widths or not all(isinstance(width, NUMBER) and not isinstance(width, bool) and width > 0
+                             for width in widths):
+        raise SizeError(f"{path}: [filter] rppd_widths must be a list of positive widths")
+    missing = [width for width in widths if width not in characterise.RPPD_WIDTHS]
+    if missing:
+        raise SizeError(f"{path}: [filter] rppd width {missing[0]:g} um is not one of the characterised "
+                        f"{', '.join(f'{width:g}' for width in characterise.RPPD_WIDTHS)} um")
+    if ladder["rppd_length_min"] > ladder["rppd_length_max"]:
+        raise SizeError(f"{path}: [filter] rppd_length_min lies above rppd_length_max")
+    if not ladder["c1_ng"] > 0:
+        raise SizeError(f"{path}: [filter] c1_ng must be a positive number of fingers")
+    if not 0 <= ladder["coupling_code"] < 2 ** 3:
+        raise SizeError(f"{path}: [filter] coupling_code must be a coupling code from 0 to 7")
     return targets
 
 
@@ -443,6 +462,111 @@ def size_mismatch(sizes, unit_sigma, ring_sigma, units_at_10, exponent, budget, 
     return unit_sigma, dac_share
 
 
+# bias filter
+
+KICK_RUNS = {"up": (0, CODE_STEER), "down": (CODE_STEER, 0)}
+
+
+def characterise_filter(targets, sizes, wiring, corner_list, iref, cache):
+    # each corner's rppd, gate capacitor, DAC gate and code-step kicks, and the ring with the
+    # bank of the coupling code on
+    spec = targets["filter"]
+    n0 = sizes["dac"]["n0"]
+    jobs, keys = [], []
+    for corner in corner_list:
+        name = corner["name"]
+        decks = [("rppd", characterise.rppd_deck(corner), "rppd.txt"),
+                 ("unit", characterise.gate_cap_deck(corner, sizes, iref, spec["c1_w"], spec["c1_l"],
+                                                     spec["c1_ng"]), "diode.txt"),
+                 ("gate", characterise.kick_deck(corner, sizes, wiring, iref, dac.SLOPE_CODE, dac.SLOPE_CODE),
+                  "gate.txt")]
+        decks += [(run, characterise.kick_deck(corner, sizes, wiring, iref, first, second), "kick.txt")
+                  for run, (first, second) in KICK_RUNS.items()]
+        decks += [(("ring", current), characterise.ring_deck(corner, sizes, wiring, current * 1e-6,
+                                                              coupling=spec["coupling_code"]), "ring.txt")
+                  for current in targets["search"]["currents_ua"]]
+        for key, text, result in decks:
+            keys.append((name, key))
+            jobs.append(lambda text=text, result=result: kit.cached_run(text, cache, result))
+    folders = dict(zip(keys, kit.run_all(jobs)))
+
+    data = {}
+    for corner in corner_list:
+        name = corner["name"]
+        unit = characterise.read_gate_cap(folders[(name, "unit")])
+        gate = characterise.read_kick(folders[(name, "gate")], n0, dac.SLOPE_CODE, stepped=False)
+        kicks = {run: characterise.read_kick(folders[(name, run)], n0, first)
+                 for run, (first, _) in KICK_RUNS.items()}
+        rows = [(current * 1e-6, *characterise.read_ring(folders[(name, ("ring", current))] / "ring.txt"))
+                for current in targets["search"]["currents_ua"]]
+        current, freq, vr = zip(*rows)
+        data[name] = {"rppd": characterise.read_rppd(folders[(name, "rppd")] / "rppd.txt"),
+                      "unit": (unit["freq"], unit["admittance"]), "gate": (gate["freq"], gate["admittance"]),
+                      "line": (unit["diode_ohm"], unit["diode_pf"]), "level": unit["level"],
+                      "kicks": kicks, "bank": RingModel(current, freq, vr)}
+    return data
+
+
+def size_filter(targets, data, lines, corner_list, best, misses):
+    # the ladder for the attenuation at the lowest ring frequency in use, then t_su at every
+    # corner from its own kicks on the bench's bias line
+    spec = targets["filter"]
+    names = [corner["name"] for corner in corner_list]
+    corners = {}
+    for name in names:
+        i10 = lines[name]["current"][dac.SLOPE_CODE]
+        corners[name] = dict(data[name], f_low=data[name]["bank"].frequency(i10),
+                             f10=lines[name]["freq"][dac.SLOPE_CODE])
+    try:
+        ladder, figures, miss = bias_filter.size_ladder(spec, corners, closest_ok=best)
+    except bias_filter.FilterError as error:
+        raise SizeError(f"bias filter: {error}") from None
+    if miss:
+        require(False, f"bias filter: {miss}", best, misses)
+
+    predictions = {}
+    for name in names:
+        corner, figure = corners[name], figures[name]
+        kicks = corner["kicks"]
+        table = {
+            "f10_bank_ghz": corner["f_low"] / 1e9,
+            "r1_ohm": figure["r1_ohm"], "r2_ohm": figure["r2_ohm"],
+            "c1_pf": figure["c1_pf"], "c2_pf": figure["c2_pf"],
+            "isolation_db": bias_filter.attenuation_at(ladder, corner, corner["rppd"], corner["f10"]),
+            "isolation_bank_db": figure["attenuation_db"],
+            "tau_slow_ns": figure["tau_slow_ns"], "tau_fast_ns": figure["tau_fast_ns"],
+        }
+        other = (figure["r1_ohm"], figure["c1_pf"] * 1e-12, figure["r2_ohm"], figure["c2_pf"] * 1e-12)
+        settle = {}
+        for run, (first, second) in KICK_RUNS.items():
+            # the tolerance and the stepped gate's capacitance are those of the code stepped to
+            after = kicks["down" if run == "up" else "up"]
+            tolerance = bias_filter.TOLERANCE_CODES / after["codes_per_mv"] * 1e-3
+            cell = (other[0], other[1], other[2], bias_filter.capacitance_at(after["freq"], after["admittance"]))
+            kick = kicks[run]
+            try:
+                settle[run] = bias_filter.predicted_settling(
+                    cell, other, corner["line"], kick["time"], kick["current"], characterise.KICK_STEP,
+                    tolerance)
+            except bias_filter.FilterError as error:
+                raise SizeError(f"bias filter at {name}, code step {first} to {second}: {error}") from None
+            charge = float(np.trapezoid(kick["current"], kick["time"]))
+            table.update({f"t_su_{run}_ns": settle[run] * 1e9, f"tolerance_{run}_mv": tolerance * 1e3,
+                          f"kick_{run}_fc": charge * 1e15})
+        table["t_su_ns"] = max(settle.values()) * 1e9
+        table["codes_per_mv_code0"] = kicks["up"]["codes_per_mv"]
+        table["codes_per_mv_code31"] = kicks["down"]["codes_per_mv"]
+        table["c1_ff_um2"] = figure["c1_pf"] * 1e3 / (ladder["c1_count"] * spec["c1_w"] * spec["c1_l"] * spec["c1_ng"])
+        predictions[name] = table
+
+    worst = max(names, key=lambda name: predictions[name]["t_su_ns"])
+    require(predictions[worst]["t_su_ns"] <= spec["t_su_max_ns"],
+            f"the bias filter settles a code step to {bias_filter.TOLERANCE_CODES:g} code in "
+            f"{predictions[worst]['t_su_ns']:.1f} ns at {worst}, the target is {spec['t_su_max_ns']:g} ns",
+            best, misses)
+    return ladder, predictions
+
+
 # the whole sizing
 
 def require(met, message, best, misses):
@@ -551,6 +675,12 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     dump_width, dump_length, levels, dump_headroom = size_dump(targets, lines, units, diodes, corner_list)
     sizes["dump"]["wn"], sizes["dump"]["ln"], sizes["dump"]["ng"] = dump_width, dump_length, 1
 
+    try:
+        filter_data = characterise_filter(targets, sizes, wiring, corner_list, iref, cache)
+    except (kit.KitError, characterise.CharacteriseError, RingError) as error:
+        raise SizeError(f"characterisation: {error}") from None
+    sizes["filter"], filter_predictions = size_filter(targets, filter_data, lines, corner_list, best, misses)
+
     predictions = {}
     for condition in everything:
         name = condition["name"]
@@ -575,6 +705,7 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
         if name in names:
             table.update({"dump_code0": levels[name][0], "dump_code10": levels[name][1],
                           "dump_code20": levels[name][2]})
+            table.update(filter_predictions[name])
         else:
             table = dict({key: condition[key] for key in ("process", "vdd", "temp", "res", "cap")}, **table)
         predictions[name] = table

@@ -45,3 +45,20 @@ c_unit_ff = 8.0
 [search]
 rings = [[4, 4], [4, 6], [5, 5], [5, 7.5], [6, 6], [6, 9], [8, 8], [8, 12], [10, 10], [10, 15]]
 currents_ua = [110, 140, 175]
+
+[filter]
+# two rppd sections around a PMOS gate capacitor of c1_ng fingers of c1_w by c1_l, repeated,
+# with the DAC gates as the second capacitor; the attenuation is held at every corner at f(10)
+# with the bank of coupling_code on
+attenuation_min_db = 40
+margin_db = 0.5
+c1_area_max_um2 = 600
+c1_w = 4.0
+c1_l = 1.0
+c1_ng = 10
+rppd_widths = [0.5, 1.0, 2.0, 4.0]
+rppd_length_min = 0.5
+rppd_length_max = 20.0
+rppd_length_step = 0.1
+coupling_code = 7
+t_su_max_ns = 20
