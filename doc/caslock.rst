@@ -4,7 +4,7 @@ caslock
 caslock sizes ``osc_cell`` from a target file. ``python3 -m caslock size targets/osc_cell.toml``
 characterises the ring, the DAC unit and the diode loads with short ngspice runs at every corner
 of ``signoff/array.limits.toml`` and at the cold slow crossing, sizes the ring inverters, ``N0``,
-``iref``, the DAC unit area, the parking diode and the dump diode, and writes
+``iref``, the DAC unit area, the parking diode, the dump diode and the bias filter, and writes
 ``design/sizes.toml`` and ``design/predictions.toml``. Both files begin with the command that
 wrote them. ``python3 -m caslock schematic`` and ``make netlist`` then rebuild the schematic, the
 netlist and the benches' bias generator (``benches/bias.inc``), and ``make layout`` redraws the
@@ -55,6 +55,22 @@ Targets
    * - ``C_unit``
      - ``bank.c_unit_ff``
      - 8 fF (an input until the coupling is sized)
+   * - bias filter attenuation from ``vbias`` to ``vg`` at every corner, at f(10) with the bank
+       of ``filter.coupling_code`` on
+     - ``filter.attenuation_min_db``, ``filter.margin_db``, ``filter.coupling_code``
+     - at least 40 dB, sized with 0.5 dB of margin, with the bank of code 7 on (until the DOM
+       coupling code is chosen)
+   * - gate area of the filter capacitor C1
+     - ``filter.c1_area_max_um2``
+     - at most 600 um², in devices of 10 fingers of 4 um by 1 um (``c1_w``, ``c1_l``, ``c1_ng``)
+   * - rppd of the two sections
+     - ``filter.rppd_widths``, ``filter.rppd_length_min``, ``filter.rppd_length_max``,
+       ``filter.rppd_length_step``
+     - 0.5, 1, 2 or 4 um wide, 0.5 to 20 um long in steps of 0.1 um
+   * - ``t_su``, the time after a code step 0 to 31 or 31 to 0 after which the stepped cell's
+       own gate error stays within 0.1 code
+     - ``filter.t_su_max_ns``
+     - at most 20 ns at every corner
 
 The compression is the local slope of the code line at code 20 over its local slope at code 0,
 each a straight fit over five codes (16 to 20 and 0 to 4). It is the same figure that the
@@ -124,6 +140,47 @@ keep VDD less ``dump`` at ``dump.headroom_min_v`` plus ``dump.margin_v`` (0.22 V
 corner, the dump diode is the one whose level lies nearest ``vr`` over codes 0, 10 and 20.
 The first rule, a diode at ``vr`` of code 0 at tt alone, gave a 0.75 um diode that left only
 0.144 V at ss on the extracted cell, which failed row ``dump_headroom``.
+
+*Bias filter.* The filter is a ladder of two sections: rppd R1 from ``vbias`` to ``vf``, the
+PMOS gate capacitor C1 from ``vf`` to VDD, and rppd R2 from ``vf`` to ``vg``, whose capacitance C2
+is the gates of the DAC units. Above both corners the attenuation goes as 1/(w^2 R1 C1 R2 C2),
+so two sections give 40 dB with a slower time constant of about 4 ns, where one section needs
+15 ns or more. Each corner's elements come from one characterisation run each:
+
+* every rppd width of the grid at 1 um and 10 um of length, across 50 mV, which gives the head
+  and the sheet at the corner's resistor models and temperature (the kit's rppd is linear in its
+  length),
+* one C1 device (10 fingers of 4 um by 1 um) with its gate on an ideal copy of the bias line's
+  level and source, drain and bulk on VDD, in an AC sweep from 1 MHz to 10 GHz, and the output
+  resistance and capacitance of the generator's diode of 8 units,
+* the whole cell with ``trig`` low and its DAC gate held at the bias level by an ideal copy of the
+  line: an AC sweep of the gate at codes 0, 10 and 31 (C2), a DC step of 1 mV on the gate (the
+  ring current that a millivolt moves, in units of the code's unit current), and a transient of
+  the code step 0 to 31 and 31 to 0 that records the current the held gate takes as the switches,
+  the dump node and the parked ``vr`` move. That current is the kick.
+* the chosen ring with the bank of ``filter.coupling_code`` on and the averager held at VDD less
+  0.1 V, at the three currents of the search, for f(10) with the bank on.
+
+The attenuation is that of the ladder from its input to ``vg`` with each capacitor's admittance at
+the frequency (the characterised C1 and C2 include their conductance). Every pair of rppd of the
+grid and every count of C1 devices within the area bound is tried, and of the ladders that give
+the attenuation with its margin at every corner at f(10) with the bank on, the one with the
+shortest slower time constant at its slowest corner is taken; ladders within 0.5% of the shortest
+count as equal, and the smallest of them in area wins. Where none gives the attenuation, ``caslock
+size`` stops and names the best attenuation reached and the corner where it falls short.
+
+``t_su`` is found on the bench's bias line: the diode with its output resistance and capacitance,
+100 ohm of wire, the stepped cell, a reference cell and a stand-in for the other 24 cells, each
+cell with the corner's R1, C1, R2 and C2. The kick's current is driven into the stepped cell's
+gate, the network is stepped by the trapezoidal rule for 400 ns, and the stepped gate less the
+reference gate is the own error. ``t_su`` is the time after the step from which that error stays
+within 0.1 code at the code stepped to (``tolerance_up_mv`` and ``tolerance_down_mv``), and an
+error still outside it at 400 ns fails the sizing. The PMOS gate capacitor holds its value over
+the corners within 6% (9.36, 9.97 and 10.58 fF/um² at ss, tt and ff), against 10% for cap_cmim,
+in a seventh of the area. The kit's MOS model is quasi-static, so the channel resistance in series
+with C1 is not simulated. By hand it is about 14 ohm for the 15 devices at tt (a sheet of about
+100 kohm in moderate inversion, 1 um channels contacted on both sides), against 34 ohm of C1's
+reactance at the bank-on frequency at ss, which would cost about 0.7 dB there.
 
 Choice of the ring
 ------------------

@@ -362,3 +362,47 @@ def test_read_kick_of_a_case():
 def test_bad_kick_files_fail(folder, message):
     with pytest.raises(CharacteriseError, match=message):
         characterise.read_kick(CASES / folder, 58, 0)
+
+
+# t_su in the sizing
+
+def hand_data(charge=12e-15, sheet=260.0):
+    from caslock.ring import RingModel
+
+    corner = hand_corner(sheet=sheet)
+    time, current = hand_kick(charge=charge)
+    freq, admittance = corner["gate"]
+    kicks = {run: {"codes_per_mv": per_mv, "freq": freq, "admittance": admittance, "time": time,
+                   "current": current * sign}
+             for run, per_mv, sign in (("up", 0.73, 1), ("down", 1.08, -1))}
+    currents = np.array([110e-6, 140e-6, 175e-6])
+    bank = RingModel(currents, currents / 150e-15, 0.8 * (currents / 140e-6) ** 0.2)
+    return dict(corner, line=LINE, kicks=kicks, bank=bank)
+
+
+def hand_lines(names):
+    current = np.full(21, 147e-6)
+    return {name: {"current": current, "freq": np.full(21, 1.18e9)} for name in names}
+
+
+def test_t_su_follows_the_kick_and_names_the_slowest_corner_in_both_orders():
+    corner_list = [{"name": "tt"}, {"name": "ss"}]
+    for small, large in (("tt", "ss"), ("ss", "tt")):
+        data = {small: hand_data(charge=6e-15), large: hand_data(charge=24e-15)}
+        _, predictions = size.size_filter({"filter": spec()}, data, hand_lines(["tt", "ss"]), corner_list,
+                                          best=False, misses=[])
+        assert predictions[large]["t_su_ns"] > predictions[small]["t_su_ns"]
+        # the tolerance is that of the code stepped to
+        assert predictions[large]["tolerance_up_mv"] == pytest.approx(0.1 / 1.08)
+        assert predictions[large]["kick_up_fc"] == pytest.approx(24, rel=0.01)
+
+        limit = predictions[large]["t_su_ns"]
+        size.size_filter({"filter": spec(t_su_max_ns=limit + 0.01)}, data, hand_lines(["tt", "ss"]),
+                         corner_list, best=False, misses=[])
+        with pytest.raises(size.SizeError, match=f"ns at {large}, the target is"):
+            size.size_filter({"filter": spec(t_su_max_ns=limit - 0.01)}, data, hand_lines(["tt", "ss"]),
+                             corner_list, best=False, misses=[])
+        misses = []
+        size.size_filter({"filter": spec(t_su_max_ns=limit - 0.01)}, data, hand_lines(["tt", "ss"]),
+                         corner_list, best=True, misses=misses)
+        assert len(misses) == 1 and large in misses[0]
