@@ -6,6 +6,7 @@ namespace eval ring {
     # 1.8 um from the vr wells above (NW.b1)
     variable channel 2.13
     variable level_pitch 0.40
+    # devices are drawn apart below y = 0, under every row, before they are moved in
     variable scratch_y -400.0
     variable m2_space 0.21
     variable m1_space 0.18
@@ -254,7 +255,7 @@ proc ring_draw {instance x y} {
     set ring::wires {}
     set ring::vias {}
     set ring::tracks {}
-    set scratch [expr {$y + $ring::scratch_y}]
+    set scratch $ring::scratch_y
     set drawn 0
 
     # inverter groups (vr tap, pmos, nmos, substrate tap), drawn apart and moved in later
