@@ -25,7 +25,8 @@ SCHEMA = {
     "dump": {"wn": LENGTH, "ln": LENGTH, "ng": COUNT},
     "bank": {"c_unit_side": LENGTH, "w_switch_unit": LENGTH},
     "parking": {"w_switch": LENGTH, "wn": LENGTH, "ln": LENGTH},
-    "filter": {"r_w": LENGTH, "r_l": LENGTH, "c_side": LENGTH},
+    "filter": {"r1_w": LENGTH, "r1_l": LENGTH, "r2_w": LENGTH, "r2_l": LENGTH,
+               "c1_w": LENGTH, "c1_l": LENGTH, "c1_ng": COUNT, "c1_count": COUNT},
     "decap": {"c_side": LENGTH},
 }
 

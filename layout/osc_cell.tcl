@@ -8,7 +8,7 @@ source [file join $here .. build layout sizes.tcl]
 
 set lmin 0.13
 set ports {vdd vss vbias avg trig code_0 code_1 code_2 code_3 code_4 ic_0 ic_1 ic_2 cc_0 cc_1 cc_2}
-set probes {n_0 vr vg}
+set probes {n_0 vr vg vf}
 
 proc inverter {name input output wp wn} {
     global lmin
@@ -92,7 +92,17 @@ foreach group $dac_groups {
         [list pmos MSD$tag $w_switch $sizes(dac.l_switch) $fingers [list s dac_$tag g code_$tag d dump]]
 }
 
-# coupling bank above the ring, then decoupling and filter
+# bias filter: pmos gate capacitors from vf to vdd and the two rppd sections; both
+# resistors have their vf end on top, beside the capacitors' gates
+set capacitors {}
+set c1_width [expr {$sizes(filter.c1_ng) * $sizes(filter.c1_w)}]
+for {set unit 0} {$unit < $sizes(filter.c1_count)} {incr unit} {
+    lappend capacitors [list pmos MCF$unit $c1_width $sizes(filter.c1_l) $sizes(filter.c1_ng) {s vdd g vf d vdd}]
+}
+set resistors [list [list rppd RF1 $sizes(filter.r1_w) $sizes(filter.r1_l) {plus vf minus vbias}] \
+    [list rppd RF2 $sizes(filter.r2_w) $sizes(filter.r2_l) {plus vf minus vg}]]
+
+# coupling bank above the ring, then decoupling
 set passive_row {}
 foreach group $bank_groups {
     lassign $group bit units w_switch
@@ -100,15 +110,14 @@ foreach group $bank_groups {
         lappend passive_row [list cap CB${bit}_$unit $sizes(bank.c_unit_side) [list top x_$bit bottom n_0]]
     }
 }
-lappend passive_row [list cap CD $sizes(decap.c_side) {top vr bottom vss}] \
-    [list cap CF $sizes(filter.c_side) {top vg bottom vdd}] \
-    [list rppd RF $sizes(filter.r_w) $sizes(filter.r_l) {plus vbias minus vg}]
+lappend passive_row [list cap CD $sizes(decap.c_side) {top vr bottom vss}]
 
 # the ring sits right under the coupling bank, because every um of wire on n_0 slows it
 set rows [list [list nmos vss $logic_nmos] [list pmos vdd $logic_pmos]]
 foreach row $dac_row_lists {
     lappend rows [list pmos vdd $row]
 }
+set switch_row [llength $rows]
 lappend rows [list pmos vdd $switches] [list pmos vr $vr_row] [list pmos vdd $pmos_row] \
     [list block - $ring_row] [list passive - $passive_row]
 
@@ -117,6 +126,9 @@ drc off
 snap internal
 cellname rename (UNNAMED) osc_cell
 set rows::wide_nets {vdd vss vr}
+
+# the filter capacitors fill the switch row, right above the dac, and rows of their own above it
+set rows [rows::pour osc_cell $rows $switch_row $capacitors $resistors]
 lassign [rows::build osc_cell $rows] tracks bounds
 rows::label_nets $tracks [concat $ports $probes]
 select top cell

@@ -61,9 +61,25 @@ proc rows::draw_device {device x y} {
     }
 }
 
-# draws one row at y and returns {top right stubs}, a stub being {net x y side}
-proc rows::lay_row {row index y} {
+proc rows::transistor {device} {
+    return [expr {[lindex $device 0] in {nmos pmos}}]
+}
+
+proc rows::tap_due {x last_tap} {
     variable tap_pitch
+    return [expr {$last_tap eq "" || $x - $last_tap > $tap_pitch}]
+}
+
+proc rows::draw_tap {kind name x y} {
+    if {$kind eq "nmos"} {
+        return [ptap_draw $name $x $y]
+    }
+    return [ntap_draw $name $x $y]
+}
+
+# draws one row at y and returns {top right stubs}, a stub being {net x y side}; in a row of
+# transistors, resistors may follow the last transistor, past its end tap and off its well
+proc rows::lay_row {row index y} {
     lassign $row kind bulk devices
     set x 0.0
     set top $y
@@ -71,25 +87,28 @@ proc rows::lay_row {row index y} {
     set stubs {}
     set last_tap ""
     set taps 0
+    set well_right ""
+    set well_top $y
     foreach device [concat $devices [list end]] {
-        if {$kind in {nmos pmos} && ($last_tap eq "" || $device eq "end" || $x - $last_tap > $tap_pitch)} {
+        set transistor [expr {$device ne "end" && [transistor $device]}]
+        if {$kind in {nmos pmos} && $well_right eq "" && (!$transistor || [tap_due $x $last_tap])} {
             set name tap${index}_[incr taps]
-            if {$kind eq "nmos"} {
-                set info [ptap_draw $name $x $y]
-            } else {
-                set info [ntap_draw $name $x $y]
-            }
             set last_tap $x
-            take $info [list bulk $bulk] $name $y 1
+            take [draw_tap $kind $name $x $y] [list bulk $bulk] $name $y 1
+            set well_top $top
+            if {!$transistor} {set well_right $x}
+        } elseif {$transistor && $well_right ne ""} {
+            error "rows: [lindex $device 1] lies past the end tap of its row"
         }
         if {$device eq "end"} break
         take [draw_device $device $x $y] [lindex $device end] [lindex $device 1] $y \
             [expr {$kind ne "block"}]
+        if {$transistor} {set well_top $top}
     }
 
     if {$kind eq "pmos"} {
-        # one well under the whole row, so the taps hold every device
-        paint_rect nwell $left $y $x $top
+        # one well under the row's transistors, so the taps hold every device
+        paint_rect nwell $left $y $well_right $well_top
     }
     return [list $top $x $stubs]
 }
@@ -159,6 +178,123 @@ proc rows::pack {spans} {
     return [list $levels $widths]
 }
 
+# draws the rows in a scratch cell and returns {heights widths stubs}, a list of each by row;
+# the rows lie apart, because the device generators are measured by what lies under their boxes
+proc rows::measure {cell rows} {
+    set heights {}
+    set widths {}
+    set stubs {}
+    load rows_scratch
+    set y 0.0
+    set index 0
+    foreach row $rows {
+        lassign [lay_row $row $index $y] top right row_stubs
+        lappend heights [expr {$top - $y}]
+        lappend widths $right
+        lappend stubs $row_stubs
+        set y [expr {$top + 20.0}]
+        incr index
+    }
+    load $cell
+    cellname delete rows_scratch
+    return [list $heights $widths $stubs]
+}
+
+# footprint widths of a tap of the row kind and of each device, drawn apart in a scratch cell;
+# devices that differ only by name and nets are drawn once
+proc rows::footprint_widths {cell kind devices} {
+    load rows_scratch
+    set y 0.0
+    lassign [dict get [draw_tap $kind tap 0.0 $y] footprint] x0 - x1 top
+    set tap [expr {$x1 - $x0}]
+    set known {}
+    set widths {}
+    foreach device $devices {
+        set key [lrange $device 2 end-1]
+        if {[transistor $device]} {
+            set nets [lindex $device end]
+            lappend key [expr {[dict get $nets g] eq [dict get $nets s]}]
+        }
+        set key [list [lindex $device 0] {*}$key]
+        if {![dict exists $known $key]} {
+            set y [expr {$top + 20.0}]
+            lassign [dict get [draw_device $device 0.0 $y] footprint] x0 - x1 top
+            dict set known $key [expr {$x1 - $x0}]
+        }
+        lappend widths [dict get $known $key]
+    }
+    load $cell
+    cellname delete rows_scratch
+    return [list $tap $widths]
+}
+
+# width of a row of transistors and its resistors, by the tap rule of lay_row
+proc rows::span {tap transistors resistors} {
+    set x 0.0
+    set last_tap ""
+    foreach width $transistors {
+        if {[tap_due $x $last_tap]} {
+            set last_tap $x
+            set x [expr {$x + $tap}]
+        }
+        set x [expr {$x + $width}]
+    }
+    set x [expr {$x + $tap}]
+    foreach width $resistors {
+        set x [expr {$x + $width}]
+    }
+    return $x
+}
+
+# adds transistors to row index after its own devices, and then to new rows of its kind and
+# bulk right above it, each no wider than the widest other row; the resistors end the first of
+# these rows that has room for them, or a row of their own; returns the new list of rows
+proc rows::pour {cell rows index transistors resistors} {
+    lassign [lindex $rows $index] kind bulk own
+    lassign [measure $cell [lreplace $rows $index $index]] - widths
+    set limit [tcl::mathfunc::max {*}$widths]
+    lassign [footprint_widths $cell $kind [concat $own $transistors $resistors]] tap measured
+    set own_count [llength $own]
+    set poured_count [llength $transistors]
+    set own_widths [lrange $measured 0 [expr {$own_count - 1}]]
+    set poured_widths [lrange $measured $own_count [expr {$own_count + $poured_count - 1}]]
+    set resistor_widths [lrange $measured [expr {$own_count + $poured_count}] end]
+
+    # a row is {devices widths}; the resistors take the first row only if they fit beside its own
+    set filled [list [list $own $own_widths]]
+    set resistor_row -1
+    if {[span $tap $own_widths $resistor_widths] <= $limit} {set resistor_row 0}
+    foreach device $transistors width $poured_widths {
+        set last [expr {[llength $filled] - 1}]
+        lassign [lindex $filled $last] devices row_widths
+        set beside {}
+        if {$resistor_row == $last} {set beside $resistor_widths}
+        if {[llength $devices] && [span $tap [concat $row_widths $width] $beside] > $limit} {
+            lappend filled [list [list $device] [list $width]]
+        } else {
+            lset filled $last [list [concat $devices [list $device]] [concat $row_widths $width]]
+        }
+    }
+    if {$resistor_row < 0 && [llength $resistors]} {
+        set last [expr {[llength $filled] - 1}]
+        set resistor_row $last
+        if {[span $tap [lindex $filled $last 1] $resistor_widths] > $limit} {
+            lappend filled [list {} {}]
+            incr resistor_row
+        }
+    }
+
+    set new_rows {}
+    set number 0
+    foreach row $filled {
+        set devices [lindex $row 0]
+        if {$number == $resistor_row} {lappend devices {*}$resistors}
+        lappend new_rows [list $kind $bulk $devices]
+        incr number
+    }
+    return [lreplace $rows $index $index {*}$new_rows]
+}
+
 # places and routes the rows from y = 0 up in the edit cell; a row is {kind bulk devices}, kind
 # nmos, pmos, block (taps and wells of its own, no Metal3 or Metal4) or passive, and a device is
 # {nmos|pmos name w l nf nets}, {cap name side nets}, {rppd name w l nets} or {ring name nets};
@@ -170,23 +306,8 @@ proc rows::build {cell rows} {
     variable via_overhang
     variable min_track
 
-    # measure every row in a scratch cell, apart, because the device generators are
-    # measured by what lies under their boxes
     set count [llength $rows]
-    set heights {}
-    set widths {}
-    set measured {}
-    load rows_scratch
-    set y 0.0
-    for {set index 0} {$index < $count} {incr index} {
-        lassign [lay_row [lindex $rows $index] $index $y] top right stubs
-        lappend heights [expr {$top - $y}]
-        lappend widths $right
-        lappend measured $stubs
-        set y [expr {$top + 20.0}]
-    }
-    load $cell
-    cellname delete rows_scratch
+    lassign [measure $cell $rows] heights widths measured
     set width [tcl::mathfunc::max {*}$widths]
 
     # half channels: 2i below row i, 2i + 1 above it

@@ -97,6 +97,127 @@ def test_command_bad_sizes(tmp_path, name, message):
     assert not output.exists()
 
 
+def filter_changed(tmp_path, key, value):
+    # the committed sizes with one [filter] value replaced, or left out when value is None
+    text = SIZES.read_text()
+    line = re.compile(rf"^{key} = .*\n", re.MULTILINE)
+    section = text.index("[filter]\n")
+    found = line.search(text, section)
+    assert found, f"no [filter] {key} in {SIZES}"
+    replaced = "" if value is None else f"{key} = {value}\n"
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:found.start()] + replaced + text[found.end():])
+    return path
+
+
+def test_filter_counts_reach_tcl_as_integers(written):
+    sizes = load_sizes(SIZES)["filter"]
+    text = written.read_text()
+    assert f"set sizes(filter.c1_ng) {sizes['c1_ng']}\n" in text
+    assert f"set sizes(filter.c1_count) {sizes['c1_count']}\n" in text
+    assert tcl_values(written, "puts [string is integer -strict $sizes(filter.c1_count)]") == ["1"]
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("c1_count", None, r"\[filter\] has no key 'c1_count'"),
+    ("r2_l", None, r"\[filter\] has no key 'r2_l'"),
+    ("c1_count", "13.0", r"\[filter\] c1_count = 13.0 must be a whole number"),
+    ("c1_ng", "10.0", r"\[filter\] c1_ng = 10.0 must be a whole number"),
+    ("c1_w", '"4.0"', r"\[filter\] c1_w = '4.0' is not a number"),
+])
+def test_command_bad_filter(tmp_path, key, value, message):
+    output = tmp_path / "sizes.tcl"
+    run = run_command("--sizes", filter_changed(tmp_path, key, value), "--output", output)
+    assert run.returncode != 0
+    assert run.stderr.startswith("caslock layout-sizes: ")
+    assert re.search(message, run.stderr)
+    assert "Traceback" not in run.stderr
+    assert not output.exists()
+
+
+# filter rows: rows::pour with the drawing left out, each device as wide as the table says and
+# every tap 1 um wide, so that a device wider than the tap pitch has a tap of its own
+
+POUR = """
+source {%s}
+set widths {%s}
+proc rows::measure {cell rows} {
+    global widths
+    set result {}
+    foreach row $rows {
+        set total 0.0
+        foreach device [lindex $row 2] {set total [expr {$total + [dict get $widths [lindex $device 1]]}]}
+        lappend result $total
+    }
+    return [list {} $result {}]
+}
+proc rows::footprint_widths {cell kind devices} {
+    global widths
+    return [list 1.0 [lmap device $devices {dict get $widths [lindex $device 1]}]]
+}
+proc devices {kind names} {
+    return [lmap name $names {list $kind $name 1 1 1 {}}]
+}
+set rows [list [list nmos vss [devices nmos A]] [list pmos vdd [devices pmos {%s}]] [list pmos vr [devices pmos P]]]
+set rows [rows::pour test $rows 1 [devices pmos {%s}] [devices rppd {%s}]]
+foreach row $rows {puts [concat [lrange $row 0 1] [lmap device [lindex $row 2] {lindex $device 1}]]}
+"""
+
+
+def pour(widths, own, transistors, resistors=("R1", "R2")):
+    tclsh = shutil.which("tclsh")
+    if tclsh is None:
+        pytest.fail("tclsh is not installed")
+    table = " ".join(f"{name} {width}" for name, width in widths.items())
+    script = POUR % (ROOT / "layout" / "rows.tcl", table, " ".join(own), " ".join(transistors),
+                     " ".join(resistors))
+    run = subprocess.run([tclsh], input=script, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.splitlines()
+
+
+def capacitors(count, width=13.0):
+    return {f"C{index}": width for index in range(count)}
+
+
+@pytest.mark.parametrize("other, widest", [(20.0, 43.0), (43.0, 20.0)])
+def test_pour_fills_up_to_the_widest_other_row(other, widest):
+    # a row of three 13 um devices with their taps is exactly 43 um wide
+    widths = {"A": other, "P": widest, "S": 13.0, "R1": 2.0, "R2": 2.0, **capacitors(5)}
+    assert pour(widths, ["S"], list(capacitors(5))) == [
+        "nmos vss A", "pmos vdd S C0 R1 R2", "pmos vdd C1 C2 C3", "pmos vdd C4", "pmos vr P"]
+
+
+def test_pour_just_past_the_width_starts_a_row():
+    widths = {"A": 42.99, "P": 20.0, "S": 13.0, "R1": 2.0, "R2": 2.0, **capacitors(5)}
+    assert pour(widths, ["S"], list(capacitors(5))) == [
+        "nmos vss A", "pmos vdd S C0 R1 R2", "pmos vdd C1 C2", "pmos vdd C3 C4", "pmos vr P"]
+
+
+def test_pour_resistors_end_the_last_row():
+    # the own row is wider than the others and sets no width; counted, it would take four to a row
+    widths = {"A": 43.0, "P": 20.0, "S": 60.0, "R1": 2.0, "R2": 2.0, **capacitors(5)}
+    assert pour(widths, ["S"], list(capacitors(5))) == [
+        "nmos vss A", "pmos vdd S", "pmos vdd C0 C1 C2", "pmos vdd C3 C4 R1 R2", "pmos vr P"]
+
+
+def test_pour_resistors_in_a_row_of_their_own():
+    widths = {"A": 43.0, "P": 20.0, "S": 60.0, "R1": 2.0, "R2": 2.0, **capacitors(3)}
+    assert pour(widths, ["S"], list(capacitors(3))) == [
+        "nmos vss A", "pmos vdd S", "pmos vdd C0 C1 C2", "pmos vdd R1 R2", "pmos vr P"]
+
+
+def test_pour_device_wider_than_the_rows_stands_alone():
+    widths = {"A": 43.0, "P": 20.0, "S": 13.0, "R1": 2.0, "R2": 2.0, **capacitors(2, 50.0)}
+    assert pour(widths, ["S"], list(capacitors(2))) == [
+        "nmos vss A", "pmos vdd S R1 R2", "pmos vdd C0", "pmos vdd C1", "pmos vr P"]
+
+
+def test_pour_nothing_keeps_the_rows():
+    widths = {"A": 43.0, "P": 20.0, "S": 13.0}
+    assert pour(widths, ["S"], [], []) == ["nmos vss A", "pmos vdd S", "pmos vr P"]
+
+
 def test_command_output_is_a_folder(tmp_path):
     run = run_command("--output", tmp_path)
     assert run.returncode != 0

@@ -18,9 +18,9 @@ NOTE = "Written by `python3 -m caslock schematic` from design/sizes.toml."
 
 # helpers
 
-def sizes_with(tmp_path, section, key, value):
-    # the committed sizes with one value replaced
-    lines = SIZES.read_text().splitlines()
+def sizes_with(tmp_path, section, key, value, base=SIZES):
+    # the committed sizes, or those of base, with one value replaced
+    lines = Path(base).read_text().splitlines()
     current = None
     for index, line in enumerate(lines):
         header = re.fullmatch(r"\[(\w+)\]", line.strip())
@@ -30,9 +30,37 @@ def sizes_with(tmp_path, section, key, value):
             lines[index] = f"{key} = {value}"
             break
     else:
-        raise AssertionError(f"no [{section}] {key} in {SIZES}")
+        raise AssertionError(f"no [{section}] {key} in {base}")
     path = tmp_path / "sizes.toml"
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def sizes_without(tmp_path, section, key):
+    # the committed sizes with one key of one section left out
+    lines = SIZES.read_text().splitlines()
+    current = None
+    kept = []
+    for line in lines:
+        header = re.fullmatch(r"\[(\w+)\]", line.strip())
+        if header:
+            current = header.group(1)
+        elif current == section and line.split("=")[0].strip() == key:
+            continue
+        kept.append(line)
+    assert len(kept) == len(lines) - 1, f"no [{section}] {key} in {SIZES}"
+    path = tmp_path / "sizes.toml"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def sizes_with_section(tmp_path, section, body):
+    # the committed sizes with the body of one section replaced
+    text = SIZES.read_text()
+    match = re.search(rf"^\[{section}\]\n(.*?)(?=^\[|\Z)", text, re.MULTILINE | re.DOTALL)
+    assert match, f"no [{section}] in {SIZES}"
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:match.start(1)] + body + "\n" + text[match.end(1):])
     return path
 
 
@@ -121,13 +149,13 @@ def test_two_switches_per_binary_group(devices):
         "MSD0", "MSD1", "MSD2", "MSD3", "MSD4", "MSW0", "MSW1", "MSW2", "MSW3", "MSW4"]
 
 
-def netlist_pins():
-    # drain gate source bulk of every device in the committed netlist
+def netlist_pins(prefix="XM", count=4):
+    # the first terminals of every device in the committed netlist, drain gate source bulk for a mos
     pins = {}
     for line in NETLIST.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("XM"):
-            pins[fields[0][1:]] = tuple(fields[1:5])
+        if fields and fields[0].startswith(prefix):
+            pins[fields[0][1:]] = tuple(fields[1:1 + count])
     return pins
 
 
@@ -208,13 +236,61 @@ def test_parking_sizes(devices, sizes):
     assert devices["MPS"]["w"] == "8u"
 
 
-def test_bank_and_filter_sizes(devices, sizes):
+def test_bank_and_decap_sizes(devices, sizes):
     assert [devices[f"MBS{bit}"]["w"] for bit in range(3)] == ["1u", "2u", "4u"]
     side = schematic.micron(sizes["bank"]["c_unit_side"])
     assert devices["CB2[3:0]"]["w"] == devices["CB2[3:0]"]["l"] == side
-    assert (devices["RF"]["w"], devices["RF"]["l"]) == ("0.5u", "25u")
-    assert devices["CF"]["w"] == "26u"
     assert devices["CD"]["w"] == "17u"
+
+
+def test_filter_sizes(devices, sizes):
+    table = sizes["filter"]
+    for name, prefix in (("RF1", "r1"), ("RF2", "r2")):
+        assert devices[name]["w"] == schematic.micron(table[f"{prefix}_w"])
+        assert devices[name]["l"] == schematic.micron(table[f"{prefix}_l"])
+    capacitor = devices[f"MCF[{table['c1_count'] - 1}:0]"]
+    assert capacitor["w"] == schematic.micron(table["c1_ng"] * table["c1_w"])
+    assert (capacitor["l"], capacitor["ng"]) == (schematic.micron(table["c1_l"]), str(table["c1_ng"]))
+    assert capacitor["symbol"] == "sg13g2_pr/sg13_lv_pmos.sym"
+    assert capacitor["m"] == "1"
+    assert not [name for name in devices if name.startswith("CF")]
+
+
+def filter_sizes(tmp_path, **values):
+    path = SIZES
+    for key, value in values.items():
+        path = sizes_with(tmp_path, "filter", key, value, base=path)
+    return instances(render(path, schematic.TEMPLATES, tmp_path / "out")[0].read_text())
+
+
+def test_filter_follows_the_sizes(tmp_path):
+    found = filter_sizes(tmp_path, c1_count=30, c1_ng=20, c1_w=1.1, c1_l=0.3, r2_l=30.0)
+    assert (found["MCF[29:0]"]["w"], found["MCF[29:0]"]["l"], found["MCF[29:0]"]["ng"]) == ("22u", "0.3u", "20")
+    assert units(found, "MCF") == 30
+    assert found["RF2"]["l"] == "30u"
+
+
+def test_filter_width_in_floating_point(tmp_path):
+    # 3 fingers of 1.1 um are 3.3000000000000003 um in floating point
+    found = filter_sizes(tmp_path, c1_count=13, c1_ng=3, c1_w=1.1)
+    assert (found["MCF[12:0]"]["w"], found["MCF[12:0]"]["ng"]) == ("3.3u", "3")
+
+
+def test_one_filter_capacitor(tmp_path):
+    found = filter_sizes(tmp_path, c1_count=1)
+    assert "MCF[0:0]" in found
+    assert units(found, "MCF") == 1
+
+
+def test_filter_nets(sizes):
+    pins = netlist_pins()
+    capacitors = sorted(name for name in pins if name.startswith("MCF"))
+    assert capacitors == sorted(f"MCF[{unit}]" for unit in range(sizes["filter"]["c1_count"]))
+    for name in capacitors:
+        assert pins[name] == ("vdd", "vf", "vdd", "vdd")
+    resistors = netlist_pins("XRF", 3)
+    assert resistors == {"RF1": ("vbias", "vf", "vss"), "RF2": ("vf", "vg", "vss")}
+    assert not netlist_pins("XCF")
 
 
 def test_base_group_has_no_switch(sizes):
@@ -248,6 +324,25 @@ def test_zero_count_fails(tmp_path):
 
 def test_one_count_passes(tmp_path):
     assert load_sizes(sizes_with(tmp_path, "dac", "n0", 1))["dac"]["n0"] == 1
+
+
+@pytest.mark.parametrize("key", ["c1_ng", "c1_count"])
+def test_filter_count_limits(tmp_path, key):
+    with pytest.raises(SchematicError, match=rf"\[filter\] {key} = 0 must be positive"):
+        load_sizes(sizes_with(tmp_path, "filter", key, 0))
+    assert load_sizes(sizes_with(tmp_path, "filter", key, 1))["filter"][key] == 1
+
+
+@pytest.mark.parametrize("key, value", [("c1_ng", "10.0"), ("c1_count", "13.0"), ("c1_count", "1.5")])
+def test_filter_float_count_fails(tmp_path, key, value):
+    with pytest.raises(SchematicError, match=rf"\[filter\] {key} = {value} must be a whole number"):
+        load_sizes(sizes_with(tmp_path, "filter", key, value))
+
+
+def test_filter_counts_are_integers(sizes):
+    assert isinstance(sizes["filter"]["c1_ng"], int)
+    assert isinstance(sizes["filter"]["c1_count"], int)
+    assert isinstance(sizes["filter"]["c1_l"], float)
 
 
 def test_float_count_fails(tmp_path):
@@ -293,6 +388,34 @@ def test_bad_sizes_file(name, message):
     with pytest.raises(SchematicError, match=message) as error:
         load_sizes(CASES / name)
     assert str(CASES / name) in str(error.value)
+
+
+@pytest.mark.parametrize("key", ["r1_w", "r1_l", "r2_w", "r2_l", "c1_w", "c1_l", "c1_ng", "c1_count"])
+def test_missing_filter_key(tmp_path, key):
+    with pytest.raises(SchematicError, match=rf"\[filter\] has no key '{key}'"):
+        load_sizes(sizes_without(tmp_path, "filter", key))
+
+
+def test_one_section_filter_keys_fail(tmp_path):
+    path = sizes_with_section(tmp_path, "filter", "r_w = 0.5\nr_l = 25.0\nc_side = 26.0")
+    with pytest.raises(SchematicError, match=r"\[filter\] has no key 'r1_w'"):
+        load_sizes(path)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("c1_ng", '"10"', "is not a number"),
+    ("c1_w", "true", "is not a number"),
+    ("r2_l", "-3.3", "must be positive"),
+    ("r1_w", "nan", "is not finite"),
+])
+def test_garbled_filter_value(tmp_path, key, value, message):
+    with pytest.raises(SchematicError, match=rf"\[filter\] {key} = .* {message}"):
+        load_sizes(sizes_with(tmp_path, "filter", key, value))
+
+
+def test_garbled_filter_line(tmp_path):
+    with pytest.raises(SchematicError, match="not valid TOML"):
+        load_sizes(sizes_with(tmp_path, "filter", "c1_count", "1 3"))
 
 
 def test_missing_sizes_file(tmp_path):

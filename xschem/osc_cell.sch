@@ -592,32 +592,41 @@ N 3380 1070 3380 1040 {lab=dump}
 C {devices/lab_pin.sym} 3380 1040 0 1 {name=l3380_1040 sig_type=std_logic lab=dump}
 N 3380 1130 3380 1160 {lab=vss}
 C {devices/lab_pin.sym} 3380 1160 0 1 {name=l3380_1160 sig_type=std_logic lab=vss}
-T {bias filter and supply decoupling} 3540 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF w=0.5u l=25u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias filter of two rc sections, pmos gate capacitor, and supply decoupling} 3540 1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF1 w=2u l=2.2u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 3640 1070 3640 1040 {lab=vbias}
 C {devices/lab_pin.sym} 3640 1040 0 1 {name=l3640_1040 sig_type=std_logic lab=vbias}
-N 3640 1130 3640 1160 {lab=vg}
-C {devices/lab_pin.sym} 3640 1160 0 1 {name=l3640_1160 sig_type=std_logic lab=vg}
-C {sg13g2_pr/cap_cmim.sym} 3920 1100 0 0 {name=CF model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-N 3920 1070 3920 1040 {lab=vg}
-C {devices/lab_pin.sym} 3920 1040 0 1 {name=l3920_1040 sig_type=std_logic lab=vg}
-N 3920 1130 3920 1160 {lab=vdd}
-C {devices/lab_pin.sym} 3920 1160 0 1 {name=l3920_1160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 4200 1100 0 0 {name=CD model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
-N 4200 1070 4200 1040 {lab=vr}
-C {devices/lab_pin.sym} 4200 1040 0 1 {name=l4200_1040 sig_type=std_logic lab=vr}
-N 4200 1130 4200 1160 {lab=vss}
-C {devices/lab_pin.sym} 4200 1160 0 1 {name=l4200_1160 sig_type=std_logic lab=vss}
-T {dac dummies, one at each end of every dac row} 4380 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4480 1100 0 0 {name=MDUMMY[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 4460 1100 4430 1100 {lab=vdd}
-C {devices/lab_pin.sym} 4430 1100 0 0 {name=l4430_1100 sig_type=std_logic lab=vdd}
-N 4500 1100 4550 1100 {lab=vdd}
-C {devices/lab_pin.sym} 4550 1100 0 1 {name=l4550_1100 sig_type=std_logic lab=vdd}
-N 4500 1070 4500 1040 {lab=vdd}
-C {devices/lab_pin.sym} 4500 1040 0 1 {name=l4500_1040 sig_type=std_logic lab=vdd}
-N 4500 1130 4500 1160 {lab=vdd}
-C {devices/lab_pin.sym} 4500 1160 0 1 {name=l4500_1160 sig_type=std_logic lab=vdd}
+N 3640 1130 3640 1160 {lab=vf}
+C {devices/lab_pin.sym} 3640 1160 0 1 {name=l3640_1160 sig_type=std_logic lab=vf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1100 0 0 {name=MCF[12:0] l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3900 1100 3870 1100 {lab=vf}
+C {devices/lab_pin.sym} 3870 1100 0 0 {name=l3870_1100 sig_type=std_logic lab=vf}
+N 3940 1100 3990 1100 {lab=vdd}
+C {devices/lab_pin.sym} 3990 1100 0 1 {name=l3990_1100 sig_type=std_logic lab=vdd}
+N 3940 1070 3940 1040 {lab=vdd}
+C {devices/lab_pin.sym} 3940 1040 0 1 {name=l3940_1040 sig_type=std_logic lab=vdd}
+N 3940 1130 3940 1160 {lab=vdd}
+C {devices/lab_pin.sym} 3940 1160 0 1 {name=l3940_1160 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 4200 1100 0 0 {name=RF2 w=1u l=3.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+N 4200 1070 4200 1040 {lab=vf}
+C {devices/lab_pin.sym} 4200 1040 0 1 {name=l4200_1040 sig_type=std_logic lab=vf}
+N 4200 1130 4200 1160 {lab=vg}
+C {devices/lab_pin.sym} 4200 1160 0 1 {name=l4200_1160 sig_type=std_logic lab=vg}
+C {sg13g2_pr/cap_cmim.sym} 4480 1100 0 0 {name=CD model=cap_cmim w=17u l=17u m=1 spiceprefix=X}
+N 4480 1070 4480 1040 {lab=vr}
+C {devices/lab_pin.sym} 4480 1040 0 1 {name=l4480_1040 sig_type=std_logic lab=vr}
+N 4480 1130 4480 1160 {lab=vss}
+C {devices/lab_pin.sym} 4480 1160 0 1 {name=l4480_1160 sig_type=std_logic lab=vss}
+T {dac dummies, one at each end of every dac row} 4660 1000 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 1100 0 0 {name=MDUMMY[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4740 1100 4710 1100 {lab=vdd}
+C {devices/lab_pin.sym} 4710 1100 0 0 {name=l4710_1100 sig_type=std_logic lab=vdd}
+N 4780 1100 4830 1100 {lab=vdd}
+C {devices/lab_pin.sym} 4830 1100 0 1 {name=l4830_1100 sig_type=std_logic lab=vdd}
+N 4780 1070 4780 1040 {lab=vdd}
+C {devices/lab_pin.sym} 4780 1040 0 1 {name=l4780_1040 sig_type=std_logic lab=vdd}
+N 4780 1130 4780 1160 {lab=vdd}
+C {devices/lab_pin.sym} 4780 1160 0 1 {name=l4780_1160 sig_type=std_logic lab=vdd}
 T {capacitor bank on n_0, off units float on the switch leakage} -100 1500 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MBS0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -20 1600 -50 1600 {lab=ccb_0}

@@ -122,12 +122,15 @@ C {devices/{{ kind }}.sym} {{ -640 if kind == 'ipin' else -760 }} {{ -100 + loop
     mos('nmos', 'MDN', 'dump', 'dump', 'vss', 'vss', dump.wn, dump.ln, dump.ng)]) -}}
 
 {% set x = (dac_groups|length * 2 + 1) * pitch %}
-{{ title(x - 100, 1000, 'bias filter and supply decoupling') -}}
-{{ resistor(x, 1100, 'RF', 'vbias', 'vg', 'vss', filter.r_w, filter.r_l) -}}
-{{ cap(x + pitch, 1100, 'CF', 'vg', 'vdd', filter.c_side) -}}
-{{ cap(x + 2 * pitch, 1100, 'CD', 'vr', 'vss', decap.c_side) -}}
+{{ title(x - 100, 1000, 'bias filter of two rc sections, pmos gate capacitor, and supply decoupling') -}}
+{{ resistor(x, 1100, 'RF1', 'vbias', 'vf', 'vss', filter.r1_w, filter.r1_l) -}}
+{{ column(x + pitch, 1100, [
+    mos('pmos', 'MCF[' ~ (filter.c1_count - 1) ~ ':0]', 'vdd', 'vf', 'vdd', 'vdd',
+        filter.c1_ng * filter.c1_w, filter.c1_l, filter.c1_ng)]) -}}
+{{ resistor(x + 2 * pitch, 1100, 'RF2', 'vf', 'vg', 'vss', filter.r2_w, filter.r2_l) -}}
+{{ cap(x + 3 * pitch, 1100, 'CD', 'vr', 'vss', decap.c_side) -}}
 
-{% set x = (dac_groups|length * 2 + 4) * pitch %}
+{% set x = (dac_groups|length * 2 + 5) * pitch %}
 {{ title(x - 100, 1000, 'dac dummies, one at each end of every dac row') -}}
 {{ column(x, 1100, [
     mos('pmos', 'MDUMMY[' ~ (2 * dac_rows - 1) ~ ':0]', 'vdd', 'vdd', 'vdd', 'vdd', dac.w_unit, dac.l_unit)]) -}}
