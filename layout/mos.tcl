@@ -12,6 +12,14 @@ namespace eval mos {
     # half the diffusion spacing, so that two nmos footprints can touch
     variable diff_margin 0.105
     variable well_surround 0.31
+    # a pmos diffusion longer than this between the row's taps gets a tie strip (LU.a
+    # allows 20 um to a tie, and a tap may stand up to a tap pitch away)
+    variable tie_reach 18.0
+    # tie strip below the diffusion: clear of the gate's pSD (pSD.i, 0.30, and pSD.d1,
+    # 0.03) and inside the well by NW.e
+    variable tie_gap 0.35
+    variable tie_height 0.40
+    variable tie_well 0.24
 }
 
 # bounding box of one layer of the instance lying under the box
@@ -25,8 +33,10 @@ proc mos::layer_bounds {layer x0 y0 x1 y1} {
 }
 
 # a tied device has its gates joined to the first source strip inside the footprint
-# and no gate stub, so a dummy needs no track of its own above the row
-proc mos_draw {kind instance x y w l nf {tied 0}} {
+# and no gate stub, so a dummy needs no track of its own above the row; a long pmos
+# with source and drain on its bulk net (a gate capacitor, on_bulk 1) gets an n-tap
+# strip along its bottom edge, joined to its source and drain strips on metal1
+proc mos_draw {kind instance x y w l nf {tied 0} {on_bulk 0}} {
     set x [on_grid $x]
     set y [on_grid $y]
     set m2_space $mos::m2_space
@@ -100,9 +110,19 @@ proc mos_draw {kind instance x y w l nf {tied 0}} {
     set m1_bottom [expr {floor($m1_bottom * 200.0 + 1e-6) / 200.0}]
     set m2_strip_top [expr {$via_top + $via_end}]
 
+    # tie strip
+    set tie [expr {$on_bulk && $kind eq "pmos" && $dx1 - $dx0 > $mos::tie_reach}]
+    set bottom [expr {min($by0, $m1_bottom)}]
+    if {$tie} {
+        lassign [mos::layer_bounds pdiff {*}$inner] ax0 ay0 ax1
+        set tie_top [on_grid [expr {$ay0 - $mos::tie_gap}]]
+        set tie_bottom [on_grid [expr {$tie_top - $mos::tie_height}]]
+        set m1_bottom [on_grid [expr {$tie_bottom + 0.07}]]
+        set bottom [expr {min($bottom, $tie_bottom - $mos::tie_well)}]
+    }
+
     # footprint, then shift everything so that its corner lands on x y
-    set extent [list [expr {$bx0 - $margin}] [expr {min($by0, $m1_bottom)}] \
-                    [expr {$bx1 + $margin}] $by1]
+    set extent [list [expr {$bx0 - $margin}] $bottom [expr {$bx1 + $margin}] $by1]
     set shift_x [on_grid [expr {$x - [lindex $extent 0]}]]
     set shift_y [on_grid [expr {$y - [lindex $extent 1]}]]
     select cell $instance
@@ -116,6 +136,15 @@ proc mos_draw {kind instance x y w l nf {tied 0}} {
     set gates [lmap value $gates {on_grid [expr {$value + $shift_x}]}]
     foreach name {gate_y via_top via_bottom m1_bottom m2_strip_top dy1} {
         set $name [on_grid [expr {[set $name] + $shift_y}]]
+    }
+    if {$tie} {
+        set ax0 [on_grid [expr {$ax0 + $shift_x}]]
+        set ax1 [on_grid [expr {$ax1 + $shift_x}]]
+        set tie_top [on_grid [expr {$tie_top + $shift_y}]]
+        set tie_bottom [on_grid [expr {$tie_bottom + $shift_y}]]
+        paint_rect nsd $ax0 $tie_bottom $ax1 $tie_top
+        paint_rect nsc [expr {$ax0 + 0.07}] [expr {$tie_bottom + 0.07}] [expr {$ax1 - 0.07}] [expr {$tie_top - 0.07}]
+        paint_rect m1 $ax0 [expr {$tie_bottom + 0.07}] $ax1 [expr {$tie_top - 0.07}]
     }
     set gate_left [on_grid [expr {$gate_left + $shift_x}]]
     set gate_right [on_grid [expr {$gate_right + $shift_x}]]

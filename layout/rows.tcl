@@ -35,7 +35,7 @@ proc rows::width {net} {
     return $track_width
 }
 
-proc rows::draw_device {device x y} {
+proc rows::draw_device {device x y bulk} {
     set kind [lindex $device 0]
     set name [lindex $device 1]
     switch -- $kind {
@@ -43,7 +43,8 @@ proc rows::draw_device {device x y} {
             lassign [lrange $device 2 4] w l nf
             set nets [lindex $device end]
             set tied [expr {[dict get $nets g] eq [dict get $nets s]}]
-            return [mos_draw $kind $name $x $y $w $l $nf $tied]
+            set on_bulk [expr {[dict get $nets s] eq $bulk && [dict get $nets d] eq $bulk}]
+            return [mos_draw $kind $name $x $y $w $l $nf $tied $on_bulk]
         }
         cap {
             return [cap_draw $name $x $y [lindex $device 2]]
@@ -101,7 +102,7 @@ proc rows::lay_row {row index y} {
             error "rows: [lindex $device 1] lies past the end tap of its row"
         }
         if {$device eq "end"} break
-        take [draw_device $device $x $y] [lindex $device end] [lindex $device 1] $y \
+        take [draw_device $device $x $y $bulk] [lindex $device end] [lindex $device 1] $y \
             [expr {$kind ne "block"}]
         if {$transistor} {set well_top $top}
     }
@@ -202,7 +203,7 @@ proc rows::measure {cell rows} {
 
 # footprint widths of a tap of the row kind and of each device, drawn apart in a scratch cell;
 # devices that differ only by name and nets are drawn once
-proc rows::footprint_widths {cell kind devices} {
+proc rows::footprint_widths {cell kind bulk devices} {
     load rows_scratch
     set y 0.0
     lassign [dict get [draw_tap $kind tap 0.0 $y] footprint] x0 - x1 top
@@ -213,12 +214,12 @@ proc rows::footprint_widths {cell kind devices} {
         set key [lrange $device 2 end-1]
         if {[transistor $device]} {
             set nets [lindex $device end]
-            lappend key [expr {[dict get $nets g] eq [dict get $nets s]}]
+            lappend key [dict get $nets g] [dict get $nets s] [dict get $nets d]
         }
         set key [list [lindex $device 0] {*}$key]
         if {![dict exists $known $key]} {
             set y [expr {$top + 20.0}]
-            lassign [dict get [draw_device $device 0.0 $y] footprint] x0 - x1 top
+            lassign [dict get [draw_device $device 0.0 $y $bulk] footprint] x0 - x1 top
             dict set known $key [expr {$x1 - $x0}]
         }
         lappend widths [dict get $known $key]
@@ -253,7 +254,7 @@ proc rows::pour {cell rows index transistors resistors} {
     lassign [lindex $rows $index] kind bulk own
     lassign [measure $cell [lreplace $rows $index $index]] - widths
     set limit [tcl::mathfunc::max {*}$widths]
-    lassign [footprint_widths $cell $kind [concat $own $transistors $resistors]] tap measured
+    lassign [footprint_widths $cell $kind $bulk [concat $own $transistors $resistors]] tap measured
     set own_count [llength $own]
     set poured_count [llength $transistors]
     set own_widths [lrange $measured 0 [expr {$own_count - 1}]]

@@ -151,7 +151,7 @@ proc rows::measure {cell rows} {
     }
     return [list {} $result {}]
 }
-proc rows::footprint_widths {cell kind devices} {
+proc rows::footprint_widths {cell kind bulk devices} {
     global widths
     return [list 1.0 [lmap device $devices {dict get $widths [lindex $device 1]}]]
 }
