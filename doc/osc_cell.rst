@@ -62,8 +62,9 @@ Ports
      - input
      - coupling code, high connects a group of 1, 2 or 4 units to ``avg``
 
-Inner nets that testbenches probe are ``n_0`` (ring node with the bank), ``vr`` (ring rail) and
-``vg`` (filtered DAC gate). They are labelled in the layout.
+Inner nets that testbenches probe are ``n_0`` (ring node with the bank), ``vr`` (ring rail),
+``vf`` (the bias filter's middle node, between its two sections) and ``vg`` (filtered DAC gate).
+They are labelled in the layout.
 
 Sizes
 -----
@@ -161,11 +162,13 @@ Layout
 ------
 
 The layout is drawn by ``layout/osc_cell.tcl`` in Magic from the kit's device generators, with
-the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). On the
-sizes of commit 694d452 (the 5 / 7.5 um ring) the cell was 73.8 um wide and 136.9 um tall
-(10,103 um², from ``signoff run signoff/array.toml --only drc,lvs`` on that commit), and on the
-present sizes it is 10,047 um² (``signoff run`` on commit eef1742). Devices are placed in rows, bottoms
-aligned, and every row has its own well, with a tap about every 12 um. From the bottom up:
+the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). With the
+two-section bias filter on its provisional sizes the cell is 67.2 um wide and 146.2 um tall
+(9,829 um², from ``signoff run signoff/array.toml --only drc,lvs`` on commit e5fe9a1). With the
+single section of commit d46c8e5 it was 73.8 um wide and 136.1 um tall (10,047 um²), its width set
+by the 26 um filter capacitor beside the decoupling capacitor, and on the sizes of commit 694d452
+(the 5 / 7.5 um ring) it was 10,103 um². Devices are placed in rows, bottoms aligned, and every
+row has its own well, with a tap about every 12 um. From the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -180,9 +183,12 @@ aligned, and every row has its own well, with a tap about every 12 um. From the 
      - the 99 unit sources, 25 to a row, with the units of every group spread evenly
        through the four rows so that a gradient moves each group's current by the same
        fraction, and a dummy unit at each end of every row
-   * - DAC switches
+   * - DAC switches and filter
      - the ``vr`` and dump switches of each binary group side by side, so that their shared
-       ``dac_`` net stays short
+       ``dac_`` net stays short, then as many filter capacitors as the row has room for, and the
+       two filter resistors
+   * - filter capacitors
+     - the other filter capacitors, in as many rows as they need
    * - parking switch
      - PMOS on its own well, tied to ``vr``
    * - bank switches
@@ -190,16 +196,41 @@ aligned, and every row has its own well, with a tap about every 12 um. From the 
    * - ring
      - the ring core, drawn as one block (``layout/ring.tcl``)
    * - capacitors
-     - the seven coupling units, the ``vr`` decoupling capacitor, the filter capacitor and the
-       filter rppd
+     - the seven coupling units and the ``vr`` decoupling capacitor
 
-Gate stubs (and the top end of the rppd) leave a row upwards on Metal2 and all other terminals
+Gate stubs (and the top end of an rppd) leave a row upwards on Metal2 and all other terminals
 leave downwards, into a routing channel between rows. Each net has a Metal3 track in every half
 channel that it uses, and tracks whose spans do not overlap share a level. A net that uses
 several half channels is joined by a vertical Metal4 riser, at 1 um pitch. Rows are drawn once
 in a scratch cell to learn where every stub lands, then the channels are sized and the rows
-drawn in place (``layout/rows.tcl``). Ports and the probed nets ``n_0``, ``vr`` and ``vg`` are
-labelled on Metal3 tracks.
+drawn in place (``layout/rows.tcl``). Ports and the probed nets ``n_0``, ``vr``, ``vf`` and ``vg``
+are labelled on Metal3 tracks.
+
+The bias filter sits right above the DAC. Its capacitor C1 is ``c1_count`` PMOS devices of
+``c1_ng`` fingers (``MCF[c1_count-1:0]`` in the schematic), each with its gate on ``vf`` and its
+source, drain and well on ``vdd``. Every source and drain strip is contacted and tied to ``vdd``,
+so each finger's channel is fed from both sides. The capacitors first fill the DAC
+switch row and then rows of their own directly above it, each row no wider than the widest other
+row, so the filter adds height to the cell but no width. On the provisional sizes the switch row
+holds two capacitors and the three rows above it hold four, four and three. RF1 and RF2 end the
+first of these rows that has room for them, which for every size in the ranges below is the switch
+row. They lie past the row's last tap and off its well, so their bodies are on the substrate
+(``vss``) as in the schematic, and a long resistor makes its row taller. Both resistors have their
+``vf`` end on top, in the half channel of the capacitor gates, and their ``vbias`` and ``vg`` ends
+below, in the channel over the top DAC row, whose gates bring ``vg`` into the other half of it.
+``vf`` therefore runs only through the half channels above the filter rows and one Metal4 riser
+across them.
+
+The row taps stand beside a device and never inside it, while LU.a allows at most 20 um from any
+P+ Activ to a tie. A gate capacitor whose diffusion is longer than 18 um is therefore drawn with
+an n-tap strip under its diffusion, joined to its source and drain strips on Metal1. Without the
+strip, capacitors of 20 fingers at L = 2 um (48.5 um long) failed LU.a. On the provisional sizes
+a capacitor has 14 um of diffusion and no strip.
+
+The LVS of ``signoff run`` compares C1 as one device of the whole gate area after it merges the
+parallel capacitors (W = 520 um and L = 1 um on the provisional sizes, or 130 fingers of 4 um on
+``vf`` in Magic's extraction). A test build outside CI with one capacitor left out of the layout
+failed it (W = 480 um in the layout).
 
 The dummy units are PMOS of the unit's size with source, drain, gate and well on ``vdd``. A
 device whose gate net is its source net is drawn with its gate pad joined to its first source
@@ -209,7 +240,8 @@ between some pairs of units, so a unit beside a tap has a tap on one side and a 
 other. The kit's netgen setup does not drop a device whose terminals are all on one net (netgen
 with that setup reported 3 devices against 2 for a pair of test netlists that differed by two
 such PMOS), so the schematic carries the same eight dummies (``MDUMMY[7:0]``), and the LVS of
-``signoff run`` reports 171 devices, the schematic's count. That LVS drops every device whose
+``signoff run`` reports the schematic's count, 171 + ``c1_count`` devices (184 on the provisional
+filter sizes). That LVS drops every device whose
 drain, gate and source share a net from both views before it compares them. It passed a layout
 without the dummies against the schematic with them, and the layout with them against a
 schematic without them, so it cannot tell whether the dummies are drawn. The netlist that Magic
@@ -320,6 +352,52 @@ diode of more than one finger, the diode widths of the 0.05 um grid that are not
 any change of the logic, loop gate, switch or passive sizes. None of these builds went through
 extraction or the benches, so the cell's figures at the extremes of the search are not known from
 the layout.
+
+The bias filter was built at the extremes of its sizes outside CI, with the scripts of commit
+e5fe9a1. Each build ran ``python3 -m caslock schematic && make netlist layout && signoff run
+signoff/array.toml --only drc,lvs`` on a copy of the tree whose ``[filter]`` section held the values
+below, with the other filter values as committed (RF1 2 by 2.2 um, RF2 1 by 3.3 um, 13 capacitors
+of 10 fingers of 4 / 1 um). All 67 builds gave clean DRC, and LVS matched 171 + ``c1_count``
+devices and 16 ports in every one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - builds
+     - filter values (um, and counts)
+     - area (um²)
+   * - 16 capacitor corners
+     - ``c1_w`` 1 and 8, ``c1_l`` 0.3 and 2, ``c1_ng`` 1 and 20 and ``c1_count`` 1 and 30, in
+       every combination
+     - 8,471 to 31,379
+   * - 7 resistor corners
+     - RF1 and RF2 both 0.5 by 0.5, 0.5 by 30, 4 by 0.5 and 4 by 30, then RF1 4 by 30 with RF2
+       0.5 by 0.5, the same pair the other way round, and RF1 0.5 by 30 with RF2 4 by 0.5
+     - 9,829 to 11,613
+   * - 2 whole corners
+     - every filter value at the low end of its range, and every one at the high end
+     - 8,428 and 33,174
+   * - 19 capacitor counts
+     - ``c1_count`` 1 to 12, 14 to 17, 20, 24 and 30
+     - 8,481 to 11,625
+   * - 3 finger counts
+     - ``c1_ng`` 12 (16.7 um of diffusion, no tie strip), 13 (the first with a strip) and 20
+     - 10,278, 10,506 and 11,496
+   * - 20 random sizes
+     - each value drawn uniformly from its range (Python's ``random`` with seed 1), lengths on
+       the 0.01 um grid
+     - 9,748 to 29,069
+
+The ranges were rppd widths of 0.5 to 4 um and lengths of 0.5 to 30 um, and capacitor fingers of 1
+to 8 um by 0.3 to 2 um, 1 to 20 fingers and 1 to 30 devices. The area grows with the capacitor
+rows, and a resistor longer than the row's capacitors makes the switch row taller (4 by 30 um
+resistors add 1,784 um² to the provisional cell). Before the tie strip, the five builds with 20
+fingers at L = 2 um (four capacitor corners and the high whole corner) failed LU.a, and the 33
+others of that run were clean. The high whole corner first stopped in Magic, because the ring
+core's devices were drawn apart 400 um under the ring's row, which in that cell lay on the filter
+rows. They are now drawn below y = 0, under every row. A resistor that needs a row of its own does
+not occur in these ranges, and the packing that would give it one is covered only by the tests.
+None of these builds went through extraction or the benches.
 
 The ring's speed depends on the wiring of its six nodes. In a first version (commit 632db0b) the
 ring devices sat in three ordinary rows, so every ring node crossed three rows on risers of 20 to
