@@ -164,7 +164,9 @@ XMU4[0] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW4 vr codeb_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMSD4 dump code_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMDN dump dump vss vss sg13_lv_nmos w=1.05u l=0.5u ng=1 m=1
-XRF1 vbias vf vss rppd w=2u l=2.2u m=1 b=0
+XRF1 vbias vf vss rppd w=1u l=1u m=1 b=0
+XMCF[14] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
+XMCF[13] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[12] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[11] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[10] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
@@ -178,7 +180,7 @@ XMCF[3] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[2] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[1] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[0] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XRF2 vf vg vss rppd w=1u l=3.3u m=1 b=0
+XRF2 vf vg vss rppd w=1u l=3.4u m=1 b=0
 XCD vr vss cap_cmim w=17u l=17u m=1
 XMDUMMY[7] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMDUMMY[6] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
