@@ -93,9 +93,15 @@ Sizes
    * - dump load
      - NMOS diode
      - 1.05 / 0.5
-   * - bias filter
-     - rppd, cap_cmim to VDD
-     - 0.5 by 25, 26 by 26
+   * - bias filter R1, from ``vbias`` to ``vf``
+     - rppd
+     - 1 by 1
+   * - bias filter C1, from ``vf`` to VDD
+     - PMOS gate capacitor, 15 repeated devices of 10 fingers, source, drain and bulk on ``vdd``
+     - 4 / 1 a finger (600 um² of gate)
+   * - bias filter R2, from ``vf`` to ``vg``
+     - rppd
+     - 1 by 3.4
    * - ``vr`` decoupling
      - cap_cmim to ground
      - 17 by 17
@@ -149,10 +155,11 @@ the DAC's headroom. A wider diode (4 um by 0.5 um) sat 0.26 to 0.50 V below ``vr
 (1 um by 1 um) rose to 0.95 V at ss and code 0, above the headroom, and a PMOS and NMOS diode in
 series sat near 1.1 V.
 
-*Bias filter.* The rppd of 0.5 um by 25 um is 50 squares at about 260 ohm, or 13 kohm with its
-heads. The filter capacitor is 676 um² at 1.5 fF/um², about 1.0 pF, and the gates of the 99 DAC
-units add about 1.4 pF to VDD. The corner is then about 5 MHz (time constant near 30 ns), which is
-below the planned 12 MHz and gives more than 40 dB at f(10).
+*Bias filter.* The first filter was one section, an rppd of 0.5 um by 25 um (50 squares at about
+260 ohm, or 13 kohm with its heads) into a cap_cmim of 676 um² at 1.5 fF/um², about 1.0 pF, with
+the gates of the DAC units on the same node. Its corner near 5 MHz gave more than 40 dB at f(10),
+but it settled a code step over several tens of ns (section Steering DAC and floating bank), and caslock now
+sizes a ladder of two sections instead (section Bias filter).
 
 *Parking.* The NMOS diode was sized by simulation so that ``vr`` at ``trig`` lies within about 1%
 of its running level at codes 0 and 20 at the three corners. A diode-connected inverter pair, as
@@ -561,6 +568,65 @@ that kick. At ss the local slope at code 31 is half the mean, because the units 
 with ``vr`` at 0.95 V, which also inflates the error in codes there. The fix is the bias filter's
 sizing (a shorter time constant at the 40 dB isolation target, predicted ``t_su``), and the row
 stays a stretch row until then.
+
+Bias filter
+-----------
+
+The DAC gate ``vg`` is fed from the shared bias line through two RC sections: R1 from ``vbias``
+to ``vf``, the PMOS gate capacitor C1 from ``vf`` to VDD, and R2 from ``vf`` to ``vg``, whose own
+capacitance C2 is the gates of the 89 DAC units. C1 is tied to the cell's own VDD, because the DAC
+gate is referred to it. The first section is short and C1 large, because C2 is large and both
+time constants must be short. ``python3 -m caslock size targets/osc_cell.toml --best`` on the
+sources of commit 40493a6 sized the ladder (doc/caslock.rst, section Models) and predicted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - R1 / R2, ohm
+     - 327 / 944
+     - 352 / 1044
+     - 304 / 853
+   * - C1 / C2, pF
+     - 5.98 / 2.25
+     - 5.61 / 2.48
+     - 6.35 / 2.35
+   * - f(10) / with the bank of code 7 on, GHz
+     - 1.184 / 0.955
+     - 1.034 / 0.835
+     - 1.312 / 1.064
+   * - attenuation at f(10) / with the bank on, dB
+     - 45.8 / 42.2
+     - 44.1 / 40.5
+     - 47.1 / 43.5
+   * - slower / faster time constant, ns
+     - 3.69 / 1.13
+     - 4.23 / 1.21
+     - 3.56 / 1.09
+   * - charge of the kick, 0 to 31 / 31 to 0, fC
+     - 12.3 / -12.3
+     - 29.2 / -29.3
+     - 10.6 / -10.6
+   * - 0.1 code at code 31 / at code 0, mV of gate
+     - 0.092 / 0.138
+     - 0.308 / 0.195
+     - 0.077 / 0.117
+   * - ``t_su`` after 0 to 31 / 31 to 0, ns
+     - 15.5 / 13.4
+     - 17.1 / 16.7
+     - 14.4 / 12.5
+
+ss binds the attenuation, because its ring runs slowest and its rppd sheet is highest only by
+10%, and the area bound of C1 (600 um²) binds the time constant. At ss the kick is more than twice
+that of tt, because the units at code 31 leave saturation there, and for the same reason 0.1 code
+at code 31 is three times as many millivolts. Every ``t_su`` lies within the plan's 20 ns. The
+single section that the ladder replaced (13 kohm into 1.0 pF with the same C2) had a time
+constant of about 43 ns and ran the second inference 3.00, 4.78 and 2.91 codes off a fresh start
+at tt, ss and ff on the extracted cell of commit eef1742 (section Results keeps
+its figures).
 
 Results
 -------
