@@ -1,4 +1,4 @@
-* recode: frequency of a second inference after a code change, against fresh starts at the same code
+* recode: frequency of a second inference after a code step, against fresh starts at the same code
 * Each run starts from the operating point with trig low. In a recode run the five code bits step
 * as trig falls at 21 ns, and trig rises again at 41 ns. caslock.measure reads the waveforms.
 
@@ -9,29 +9,39 @@
 .param t_trig = 1n
 .param t_fall = 21n
 .param t_retrig = 41n
+.param t_code = 21n
+.param trig_on = 1
 * code bit of weight 1, 2, 4, 8 or 16
 .func bit(code, weight) = floor(code/weight) - 2*floor(code/(2*weight))
+
 * package: 1 nF on the board, then 0.2 ohm and 0.5 nH of bond wire to the cell's vdd
 Vsup vboard 0 {vdd}
 Cboard vboard 0 1n
 Rpkg vboard vpkg 0.2
 Lpkg vpkg vdd_c 0.5n
+
 * shared bias line: iref into a diode of DAC units (benches/bias.inc); the bias line has its own wire
 .include $ROOT/benches/bias.inc
 Rbias vbias_d vbias 100
-* averager stand-in: 20 kohm to 1.1 V with 0.4 pF (the coupling bank is off here)
+* the other 24 cells of the array
+Xothers vbias vdd_c filter_standin count=24
+
+* averager stand-in: 20 kohm to 1.1 V with 0.4 pF (the coupling banks are off here)
 Vavg vavg_ref 0 1.1
 Ravg vavg_ref avg 20k
 Cavg avg 0 0.4p
+
 * trig: two inferences
-Vtrig trig 0 pwl(0 0 {t_trig} 0 {t_trig+edge} {vdd} {t_fall} {vdd} {t_fall+edge} 0 {t_retrig} 0 {t_retrig+edge} {vdd})
-* code bits: all five step together as trig falls
-Vc0 code_0 0 pwl(0 {vdd*bit(code_first,1)} {t_fall} {vdd*bit(code_first,1)} {t_fall+edge} {vdd*bit(code_second,1)})
-Vc1 code_1 0 pwl(0 {vdd*bit(code_first,2)} {t_fall} {vdd*bit(code_first,2)} {t_fall+edge} {vdd*bit(code_second,2)})
-Vc2 code_2 0 pwl(0 {vdd*bit(code_first,4)} {t_fall} {vdd*bit(code_first,4)} {t_fall+edge} {vdd*bit(code_second,4)})
-Vc3 code_3 0 pwl(0 {vdd*bit(code_first,8)} {t_fall} {vdd*bit(code_first,8)} {t_fall+edge} {vdd*bit(code_second,8)})
-Vc4 code_4 0 pwl(0 {vdd*bit(code_first,16)} {t_fall} {vdd*bit(code_first,16)} {t_fall+edge} {vdd*bit(code_second,16)})
-* ic pattern and coupling code 0
+Vtrig trig 0 pwl(0 0 {t_trig} 0 {t_trig+edge} {vdd*trig_on} {t_fall} {vdd*trig_on} {t_fall+edge} 0 {t_retrig} 0 {t_retrig+edge} {vdd*trig_on})
+
+* code bits: all five step together
+Vc0 code_0 0 pwl(0 {vdd*bit(code_first,1)} {t_code} {vdd*bit(code_first,1)} {t_code+edge} {vdd*bit(code_second,1)})
+Vc1 code_1 0 pwl(0 {vdd*bit(code_first,2)} {t_code} {vdd*bit(code_first,2)} {t_code+edge} {vdd*bit(code_second,2)})
+Vc2 code_2 0 pwl(0 {vdd*bit(code_first,4)} {t_code} {vdd*bit(code_first,4)} {t_code+edge} {vdd*bit(code_second,4)})
+Vc3 code_3 0 pwl(0 {vdd*bit(code_first,8)} {t_code} {vdd*bit(code_first,8)} {t_code+edge} {vdd*bit(code_second,8)})
+Vc4 code_4 0 pwl(0 {vdd*bit(code_first,16)} {t_code} {vdd*bit(code_first,16)} {t_code+edge} {vdd*bit(code_second,16)})
+
+* ic pattern and coupling code 0, for both cells
 Vic0 ic_0 0 {vdd}
 Vic1 ic_1 0 0
 Vic2 ic_2 0 {vdd}
@@ -39,25 +49,33 @@ Vcc0 cc_0 0 0
 Vcc1 cc_1 0 0
 Vcc2 cc_2 0 0
 
+* reference cell at code 10 (bits 1 and 3)
+Vref_high ref_high 0 {vdd}
+
 Xdut vdd_c 0 vbias avg trig code_0 code_1 code_2 code_3 code_4 ic_0 ic_1 ic_2 cc_0 cc_1 cc_2 osc_cell
+Xref vdd_c 0 vbias avg trig 0 ref_high 0 ref_high 0 ic_0 ic_1 ic_2 cc_0 cc_1 cc_2 osc_cell
 
 .control
 set wr_singlescale
 set wr_vecnames
 
 * recode runs
+* A print step of 2 ps made the first steps after the operating point fail on the stand-in's
+* 100 pF (timestep too small), so the print step is 20 ps and the step is capped at 4 ps. Against
+* a cap of 2 ps the errors in codes moved by less than 0.001 code at tt on the schematic, and the
+* runs took half the time.
 alterparam code_first = 0
 alterparam code_second = 31
 reset
-tran 2p 61n
-wrdata up.txt v(xdut.n_0) v(xdut.vr)
+tran 20p 61n 0 4p
+wrdata up.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
 destroy all
 
 alterparam code_first = 31
 alterparam code_second = 0
 reset
-tran 2p 61n
-wrdata down.txt v(xdut.n_0) v(xdut.vr)
+tran 20p 61n 0 4p
+wrdata down.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
 destroy all
 
 * fresh starts, stopped as trig would fall
@@ -65,9 +83,29 @@ foreach k 0 1 30 31
   alterparam code_first = $k
   alterparam code_second = $k
   reset
-  tran 2p 21n
-  wrdata fresh_{$k}.txt v(xdut.n_0) v(xdut.vr)
+  tran 20p 21n 0 4p
+  wrdata fresh_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
   destroy all
 end
+
+* settle runs: trig stays low, so the code step at 5 ns kicks the gate without the parking kick at
+* trig's fall that the recode runs also carry. t_su is the last time that the stepped cell's own gate
+* error, vg of Xdut less vg of Xref and less that difference just before the step, lies outside the
+* gate error that makes 0.1 code at the new code.
+alterparam trig_on = 0
+alterparam t_code = 5n
+alterparam code_first = 0
+alterparam code_second = 31
+reset
+tran 20p 200n
+wrdata settle_up.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
+destroy all
+
+alterparam code_first = 31
+alterparam code_second = 0
+reset
+tran 20p 200n
+wrdata settle_down.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
+destroy all
 .endc
 .end

@@ -33,6 +33,11 @@ REST = 20e-9
 # each recode run ends at the code of its fresh start
 RECODE_RUNS = {"up": 31, "down": 0}
 FRESH_CODES = (0, 1, 30, 31)
+RECODE_COLUMNS = COLUMNS + ("v(xref.n_0)", "v(xdut.vg)", "v(xref.vg)")
+# settle runs, with trig low throughout and the code stepped at SETTLE_STEP
+SETTLE_STEP = 5e-9
+SETTLE_END = 200e-9
+SETTLE_PREDICTED = ("t_su_up_ns", "t_su_down_ns", "t_su_ns", "tolerance_up_mv", "tolerance_down_mv")
 # a parked ring still carries package ringing of a few mV, which must not pass for oscillation
 MIN_SWING = 0.2
 
@@ -42,6 +47,12 @@ LEVEL_COLUMNS = ("time", "v(xdut.n_0)", "v(xdut.vr)", "v(xdut.dump)",
 LEVEL_CODES = (0, 10, 20, 31)
 LEVEL_COUPLINGS = (4, 7)
 BANK_BITS = 3
+
+# isolation, whose AC runs write each node as its real and imaginary part
+AC_NODES = ("v(vbias)", "v(xdut.vg)", "v(vdd_c)")
+# a sweep of fewer points a decade around the frequency is refused, to keep the interpolation well inside 0.1 dB
+MIN_POINTS_PER_DECADE = 50
+ISOLATION_PREDICTED = ("f10_ghz", "f10_bank_ghz", "isolation_db", "isolation_bank_db")
 
 # the stop time comes back rounded to the 9 digits that wrdata prints
 END_TOLERANCE = 1e-6
@@ -81,8 +92,22 @@ def read_wave(path, columns=COLUMNS):
     backwards = np.flatnonzero(np.diff(time) <= 0)
     if backwards.size:
         number = lines[backwards[0] + 2][0]
-        raise MeasureError(f"{path}:{number}: time does not increase ({time[backwards[0] + 1]:.6e} s)")
+        raise MeasureError(f"{path}:{number}: {columns[0]} does not increase ({time[backwards[0] + 1]:.6e})")
     return values
+
+
+def read_columns(path, columns):
+    return dict(zip(columns, read_wave(path, columns)))
+
+
+def read_ac(path, nodes=AC_NODES):
+    columns = ("frequency",) + tuple(name for node in nodes for name in (node, node))
+    values = read_wave(path, columns)
+    frequency = values[0]
+    if frequency[0] <= 0:
+        raise MeasureError(f"{path}: the sweep starts at {frequency[0]:g} Hz, not above 0")
+    response = {node: values[1 + 2 * index] + 1j * values[2 + 2 * index] for index, node in enumerate(nodes)}
+    return frequency, response
 
 
 # crossings
@@ -208,7 +233,7 @@ def measure_code(path, t_trig, columns=COLUMNS):
 
 # one inference
 
-def inference_frequency(path, time, ring, t_trig, stop, label=None):
+def inference_frequency(path, time, ring, t_trig, stop, label=None, node="v(xdut.n_0)"):
     # counted from WINDOW_DELAY after trig to stop; label names the inference of a recode run
     where = f"{path}: {label} inference" if label else f"{path}"
     span = f"the {label} inference, " if label else ""
@@ -222,7 +247,7 @@ def inference_frequency(path, time, ring, t_trig, stop, label=None):
     swing = ring[window].max() - ring[window].min()
     if swing < MIN_SWING:
         raise MeasureError(
-            f"{where}: no oscillation: v(xdut.n_0) swings {swing * 1e3:.1f} mV between "
+            f"{where}: no oscillation: {node} swings {swing * 1e3:.1f} mV between "
             f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_SWING * 1e3:g} mV needed")
     level = (ring[window].max() + ring[window].min()) / 2
     try:
@@ -329,7 +354,7 @@ def choose_table(path, predictions, corner, point, limits):
     return f"[crossing.{matches[0]}]", crossings[matches[0]]
 
 
-def read_prediction(path, corner, point=None, limits=LIMITS):
+def read_prediction(path, corner, point=None, limits=LIMITS, keys=PREDICTED):
     # point is the process, vdd and temp of the run; without it the corner's own table is taken
     path = Path(path)
     if not corner:
@@ -338,7 +363,7 @@ def read_prediction(path, corner, point=None, limits=LIMITS):
     label, table = choose_table(path, predictions, corner, point, limits)
 
     prediction = {}
-    for key in PREDICTED:
+    for key in keys:
         if key not in table:
             raise MeasureError(f"{path}: {label} has no key '{key}'")
         value = table[key]
@@ -407,34 +432,176 @@ def fspread(folder, t_trig):
     return {"f10_ghz": result["freq"] / 1e9}
 
 
-def recode(folder, t_trig):
+def recode(folder, t_trig, prediction):
     folder = Path(folder)
-    fresh = {}
+    fresh, fresh_ref = {}, {}
     for code in FRESH_CODES:
         path = folder / f"fresh_{code}.txt"
-        time, ring, _ = read_wave(path)
-        fresh[code] = inference_frequency(path, time, ring, t_trig, t_trig + INFERENCE, "fresh")
+        waves = read_columns(path, RECODE_COLUMNS)
+        stop = t_trig + INFERENCE
+        fresh[code] = inference_frequency(path, waves["time"], waves["v(xdut.n_0)"], t_trig, stop, "fresh")
+        if code in RECODE_RUNS.values():
+            fresh_ref[code] = inference_frequency(path, waves["time"], waves["v(xref.n_0)"], t_trig, stop,
+                                                  "reference fresh", "v(xref.n_0)")
     steps = {0: code_step(folder, 0, 1, fresh), 31: code_step(folder, 30, 31, fresh)}
 
     figures = {f"f_fresh{code}_ghz": fresh[code] / 1e9 for code in FRESH_CODES}
     figures.update({f"step{code}_mhz": step / 1e6 for code, step in steps.items()})
+    figures.update({f"f_ref_fresh{code}_ghz": freq / 1e9 for code, freq in sorted(fresh_ref.items())})
 
-    errors = []
+    errors, shared = [], []
     for run, code in RECODE_RUNS.items():
         path = folder / f"{run}.txt"
-        time, ring, _ = read_wave(path)
+        waves = read_columns(path, RECODE_COLUMNS)
+        time, ring = waves["time"], waves["v(xdut.n_0)"]
         first = inference_frequency(path, time, ring, t_trig, t_trig + INFERENCE, "first")
         t_second = t_trig + INFERENCE + REST
         second = inference_frequency(path, time, ring, t_second, t_second + INFERENCE, "second")
-        error = (second - fresh[code]) / steps[code]
-        errors.append(error)
+        second_ref = inference_frequency(path, time, waves["v(xref.n_0)"], t_second, t_second + INFERENCE,
+                                         "reference second", "v(xref.n_0)")
+
+        # the bias line moves every ring by the same fraction, so the reference cell's shift is
+        # taken off in the stepped ring's own codes
+        raw = (second - fresh[code]) / steps[code]
+        common = (second_ref / fresh_ref[code] - 1) * fresh[code] / steps[code]
+        errors.append(raw - common)
+        shared.append(common)
         figures.update({
             f"f_{run}_first_ghz": first / 1e9,
             f"f_{run}_ghz": second / 1e9,
-            f"error_{run}_codes": error,
+            f"f_ref_{run}_ghz": second_ref / 1e9,
+            f"raw_{run}_codes": raw,
+            f"shared_{run}_codes": common,
+            f"error_{run}_codes": raw - common,
         })
 
     figures["error_codes"] = max(abs(error) for error in errors)
+    figures["shared_shift_codes"] = max(abs(common) for common in shared)
+    figures.update(settle(folder, prediction))
+    return figures
+
+
+# settling of the gate after a code step
+
+def gate_error(path, time, vg_dut, vg_ref, step):
+    # the reference cell's gate carries what the bias line moves, so the difference is the stepped cell's own part
+    difference = vg_dut - vg_ref
+    before = time < step
+    if not before.any():
+        raise MeasureError(f"{path}: no sample before the code step at {step * 1e9:g} ns")
+    return difference - difference[before][-1]
+
+
+def crossing_time(time, error, step, tolerance):
+    # last time that |error| leaves the tolerance after the step, counted from the step
+    after = time >= step
+    time, error = time[after], error[after]
+    outside = np.flatnonzero(np.abs(error) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == error.size - 1:
+        raise MeasureError(
+            f"the gate error is still {error[-1] * 1e3:+.4f} mV at {time[-1] * 1e9:.3f} ns, outside "
+            f"{tolerance * 1e3:.4f} mV, so the gate has not settled within the run")
+    level = math.copysign(tolerance, error[last])
+    fraction = (level - error[last]) / (error[last + 1] - error[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - step)
+
+
+def settle_run(path, tolerance):
+    waves = read_columns(path, RECODE_COLUMNS)
+    time = waves["time"]
+    if time[0] >= SETTLE_STEP or time[-1] < SETTLE_END * (1 - END_TOLERANCE):
+        raise MeasureError(
+            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+            f"does not cover {SETTLE_STEP * 1e9:g} ns to {SETTLE_END * 1e9:g} ns")
+    error = gate_error(path, time, waves["v(xdut.vg)"], waves["v(xref.vg)"], SETTLE_STEP)
+    try:
+        t_su = crossing_time(time, error, SETTLE_STEP, tolerance)
+    except MeasureError as problem:
+        raise MeasureError(f"{path}: {problem}") from None
+    return t_su, float(np.max(np.abs(error[time >= SETTLE_STEP])))
+
+
+def settle(folder, prediction):
+    figures, times = {}, {}
+    for run in RECODE_RUNS:
+        t_su, kick = settle_run(Path(folder) / f"settle_{run}.txt", prediction[f"tolerance_{run}_mv"] * 1e-3)
+        times[run] = t_su * 1e9
+        predicted = prediction[f"t_su_{run}_ns"]
+        figures.update({
+            f"kick_{run}_mv": kick * 1e3,
+            f"t_su_{run}_ns": times[run],
+            f"t_su_{run}_predicted_ns": predicted,
+            f"t_su_{run}_error_pct": settle_error(f"t_su_{run}", times[run], predicted),
+        })
+    t_su = max(times.values())
+    figures.update({
+        "t_su_ns": t_su,
+        "t_su_predicted_ns": prediction["t_su_ns"],
+        "t_su_error_pct": settle_error("t_su", t_su, prediction["t_su_ns"]),
+    })
+    return figures
+
+
+def settle_error(name, simulated, predicted):
+    try:
+        return signed_error(simulated, predicted)
+    except MeasureError:
+        raise MeasureError(f"{name} is 0 ns, so the error of its prediction in % cannot be given") from None
+
+
+# isolation
+
+def attenuation(frequency, source, target, at):
+    # 20 log10 |source / target| at `at`, interpolated in dB over log frequency
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at / 1e9:.6g} GHz lies outside the sweep, {frequency[0] / 1e9:.6g} GHz "
+                           f"to {frequency[-1] / 1e9:.6g} GHz")
+    upper = min(int(np.searchsorted(frequency, at)), frequency.size - 1)
+    around = [max(upper - 1, 0), upper]
+    spacing = np.log10(frequency[around[1]] / frequency[around[0]])
+    if spacing * MIN_POINTS_PER_DECADE > 1 + 1e-9:
+        raise MeasureError(f"the sweep has {1 / spacing:.4g} points a decade at {at / 1e9:.6g} GHz, "
+                           f"at least {MIN_POINTS_PER_DECADE} needed")
+    if not np.all(np.abs(target[around]) > 0) or not np.all(np.abs(source[around]) > 0):
+        raise MeasureError(f"the response near {at / 1e9:.6g} GHz is zero, so no attenuation can be given")
+    ratio = 20 * np.log10(np.abs(source[around] / target[around]))
+    return float(np.interp(np.log10(at), np.log10(frequency[around]), ratio))
+
+
+def response_attenuation(path, frequency, source, target, at):
+    try:
+        return attenuation(frequency, source, target, at)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def isolation(folder, prediction):
+    folder = Path(folder)
+    line_path, supply_path = folder / "line.txt", folder / "supply.txt"
+    frequency, line = read_ac(line_path)
+    supply_frequency, supply = read_ac(supply_path)
+    f10 = prediction["f10_ghz"] * 1e9
+    f10_bank = prediction["f10_bank_ghz"] * 1e9
+
+    figures = {}
+    for label, at, key in (("", f10, "isolation_db"), ("_bank", f10_bank, "isolation_bank_db")):
+        simulated = response_attenuation(line_path, frequency, line["v(vbias)"], line["v(xdut.vg)"], at)
+        predicted = prediction[key]
+        figures.update({
+            f"f10{label}_predicted_ghz": at / 1e9,
+            f"attenuation{label}_db": simulated,
+            f"isolation{label}_predicted_db": predicted,
+            f"error{label}_db": abs(simulated - predicted),
+            f"error{label}_signed_db": predicted - simulated,
+        })
+
+    # the DAC's gate-source voltage against a ripple on the cell's own supply
+    gate_source = supply["v(xdut.vg)"] - supply["v(vdd_c)"]
+    figures["vdd_rejection_db"] = response_attenuation(
+        supply_path, supply_frequency, supply["v(vdd_c)"], gate_source, f10)
     return figures
 
 
@@ -480,13 +647,18 @@ def levels_cell(folder, t_trig):
     return figures
 
 
-COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread, "recode": recode, "levels_cell": levels_cell}
+COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread, "recode": recode, "levels_cell": levels_cell,
+            "isolation": isolation}
+# predictions that each bench holds its figures against
+PREDICTION_KEYS = {"fcode_cell": PREDICTED, "recode": SETTLE_PREDICTED, "isolation": ISOLATION_PREDICTED}
+# benches without a transient
+NO_TRIG = ("isolation",)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m caslock.measure")
     parser.add_argument("bench", choices=sorted(COMMANDS))
-    parser.add_argument("--trig-ns", type=float, required=True)
+    parser.add_argument("--trig-ns", type=float, default=None, help="time of the first trig edge (transient benches)")
     parser.add_argument("--dir", default=None)
     parser.add_argument("--predictions", default=PREDICTIONS, help="predictions file (design/predictions.toml)")
     parser.add_argument("--limits", default=LIMITS, help="corners of the specification (signoff/array.limits.toml)")
@@ -494,15 +666,24 @@ def main(argv=None):
 
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
     try:
-        if not math.isfinite(args.trig_ns) or args.trig_ns <= 0:
+        timing = []
+        if args.bench in NO_TRIG:
+            if args.trig_ns is not None:
+                raise MeasureError(f"{args.bench} runs no transient, so --trig-ns has no meaning")
+        elif args.trig_ns is None:
+            raise MeasureError(f"{args.bench} needs --trig-ns")
+        elif not math.isfinite(args.trig_ns) or args.trig_ns <= 0:
             raise MeasureError(f"--trig-ns must be a positive number, got {args.trig_ns}")
+        else:
+            timing = [args.trig_ns * 1e-9]
         if not folder.is_dir():
             raise MeasureError(f"{folder}: no such run folder")
         extra = {}
-        if args.bench == "fcode_cell":
+        if args.bench in PREDICTION_KEYS:
             corner, point = operating_point(os.environ)
-            extra["prediction"] = read_prediction(args.predictions, corner, point, args.limits)
-        figures = COMMANDS[args.bench](folder, args.trig_ns * 1e-9, **extra)
+            extra["prediction"] = read_prediction(args.predictions, corner, point, args.limits,
+                                                  PREDICTION_KEYS[args.bench])
+        figures = COMMANDS[args.bench](folder, *timing, **extra)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

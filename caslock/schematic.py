@@ -144,17 +144,53 @@ def describe(path):
 
 
 BIAS = ROOT / "benches" / "bias.inc"
+PREDICTIONS = ROOT / "design" / "predictions.toml"
+# nominal filter of one cell, from caslock's predictions at tt, with the unit of each value
+FILTER = {"r1_ohm": "", "c1_pf": "p", "r2_ohm": "", "c2_pf": "p"}
+FILTER_CORNER = "tt"
+# the array's 26 cells less the two of the recode testbench
+OTHER_CELLS = 24
 
 
-def bias_text(sizes, source):
-    # the benches' stand-in for the array's bias generator
+def filter_values(path=PREDICTIONS):
+    path = Path(path)
+    tables = tomlfile.read(path, SchematicError).get("corner")
+    table = tables.get(FILTER_CORNER) if isinstance(tables, dict) else None
+    if not isinstance(table, dict):
+        raise SchematicError(f"{path}: no [corner.{FILTER_CORNER}] table for the filter stand-in")
+    values = {}
+    for key in FILTER:
+        if key not in table:
+            raise SchematicError(f"{path}: [corner.{FILTER_CORNER}] has no key '{key}' for the filter stand-in")
+        where = f"{path}: [corner.{FILTER_CORNER}] {key} = {table[key]!r}"
+        values[key] = float(tomlfile.positive(table[key], where, SchematicError))
+    return values
+
+
+def bias_text(sizes, source, predictions=PREDICTIONS):
+    # the benches' stand-in for the array's bias generator and for the other cells' filters
     dac, bias = sizes["dac"], sizes["bias"]
-    lines = [f"* bias generator of the benches: iref into a diode of {bias['diode_units']} DAC units",
-             f"* Written by `python3 -m caslock schematic` from {source}; do not edit by hand.",
+    element = {key: f"{value:.6g}{FILTER[key]}" for key, value in filter_values(predictions).items()}
+    lines = [f"* bias generator of the benches: iref into a diode of {bias['diode_units']} DAC units,",
+             "* and the bias filters of the other cells on the bias line",
+             f"* Written by `python3 -m caslock schematic` from {source} and {describe(predictions)}; "
+             "do not edit by hand.",
              f".param iref = {bias['iref_ua']:.6g}u",
              "Iref vbias_d 0 {iref}"]
     lines += [f"Xbd{unit} vbias_d vbias_d vdd_c vdd_c sg13_lv_pmos w={micron(dac['w_unit'])} "
               f"l={micron(dac['l_unit'])} ng=1 m=1" for unit in range(bias["diode_units"])]
+    lines += [
+        "",
+        f"* filters of count cells in parallel as one ideal ladder, nominal at {FILTER_CORNER}",
+        "* (C2 stands for the DAC unit gates)",
+        f".subckt filter_standin line top count={OTHER_CELLS} r1={element['r1_ohm']} c1={element['c1_pf']} "
+        f"r2={element['r2_ohm']} c2={element['c2_pf']}",
+        "R1 line vf {r1/count}",
+        "C1 vf top {count*c1}",
+        "R2 vf vg {r2/count}",
+        "C2 vg top {count*c2}",
+        ".ends filter_standin",
+    ]
     return "\n".join(lines) + "\n"
 
 

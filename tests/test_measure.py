@@ -1,4 +1,6 @@
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -7,11 +9,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from caslock import tomlfile
+from caslock import schematic, tomlfile
 from caslock.measure import (
-    CODE_COLUMNS, LIMITS, MeasureError, compression, corner_point, fcode_cell, levels_cell, line_fit, main,
-    measure_code, operating_point, read_prediction, read_wave, recode, relative_error, rising_crossings,
-    signed_error, window_mean)
+    CODE_COLUMNS, LIMITS, RECODE_COLUMNS, SETTLE_END, SETTLE_STEP, MeasureError, attenuation, compression,
+    corner_point, fcode_cell, isolation, levels_cell, line_fit, main, measure_code, operating_point, read_ac,
+    read_columns, read_prediction, read_wave, recode, relative_error, rising_crossings, settle_run, signed_error,
+    window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -803,63 +806,138 @@ TRIG_FALL = 21e-9
 SECOND_RISE = 41.1e-9
 RECODE_END = 61e-9
 FRESH = {0: 0.500e9, 1: 0.525e9, 30: 0.990e9, 31: 1.000e9}
+# the reference cell's fresh frequency with the stepped cell at each code
+REF_FRESH = {0: 0.800e9, 1: 0.800e9, 30: 0.810e9, 31: 0.810e9}
+RECODE_HEADER = " " + "  ".join(RECODE_COLUMNS)
+VG = 0.70
+FILTER = CASES / "predictions_filter.toml"
+# tolerances of 0.1 mV after the step up and 0.15 mV after the step down
+RECODE_PREDICTION = {"t_su_up_ns": 40.0, "t_su_down_ns": 30.0, "t_su_ns": 40.0,
+                     "tolerance_up_mv": 0.1, "tolerance_down_mv": 0.15}
+SETTLE = {"up": (4e-3, 10e-9), "down": (-3e-3, 12e-9)}
+# 10 ns ln(4 / 0.1) and 12 ns ln(3 / 0.15)
+SETTLE_NS = {"up": 10 * math.log(40), "down": 12 * math.log(20)}
 
 
-def long_grid(seed, stop):
+def long_grid(seed, stop, fine=(2e-12, 15e-12)):
     rng = np.random.default_rng(seed)
-    time = np.concatenate(([0.0], np.cumsum(rng.uniform(2e-12, 15e-12, int(stop / 5e-12)))))
+    time = np.concatenate(([0.0], np.cumsum(rng.uniform(*fine, int(stop / fine[0] / 2.5)))))
     return np.append(time[time < stop], stop)
 
 
-def write_fresh(path, freq, seed):
+def write_recode_wave(path, time, ring, ref_ring, vg_dut=None, vg_ref=None):
+    vg_dut = np.full_like(time, VG) if vg_dut is None else vg_dut
+    vg_ref = np.full_like(time, VG) if vg_ref is None else vg_ref
+    columns = [time, ring, np.full_like(time, 0.8), ref_ring, vg_dut, vg_ref]
+    rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*columns)]
+    path.write_text("\n".join([RECODE_HEADER, *rows]) + "\n")
+    return path
+
+
+def write_fresh(path, freq, ref_freq, seed):
     time = long_grid(seed, TRIG_FALL)
-    return write_wave(path, time, ring_wave(time, 1 / freq), np.full_like(time, 0.8))
+    return write_recode_wave(path, time, ring_wave(time, 1 / freq), ring_wave(time, 1 / ref_freq))
 
 
-# a frequency of None leaves that inference parked low
-def write_recode(path, first, second, seed, second_ring=None):
-    time = long_grid(seed, RECODE_END)
+def inference_pair(time, first, second):
+    # a frequency of None leaves that inference parked low
     ring = np.zeros_like(time)
     if first is not None:
         ring += ring_wave(time, 1 / first, stop=TRIG_FALL)
     if second is not None:
         ring += ring_wave(time, 1 / second, first_rise=SECOND_RISE)
+    return ring
+
+
+def write_recode(path, first, second, seed, ref_first, ref_second, second_ring=None):
+    time = long_grid(seed, RECODE_END)
+    ring = inference_pair(time, first, second)
     if second_ring is not None:
         ring += np.where(time > TRIG_FALL, second_ring(time), 0.0)
-    return write_wave(path, time, ring, np.full_like(time, 0.8))
+    return write_recode_wave(path, time, ring, inference_pair(time, ref_first, ref_second))
 
 
-def write_recode_set(folder, up, down, fresh=None, up_first=FRESH[0], down_first=FRESH[31]):
+def settle_wave(kick, tau):
+    # a first-order step of the own gate error at the code step
+    def error(time):
+        return np.where(time >= SETTLE_STEP, kick * np.exp(-(time - SETTLE_STEP) / tau), 0.0)
+    return error
+
+
+def write_settle(path, error, seed, stop=SETTLE_END, offset=0.2e-3):
+    # the bias line moves both gates by 0.5 mV with 300 ns, and the cells differ by offset before the step
+    time = np.unique(np.append(long_grid(seed, stop, fine=(10e-12, 60e-12)), SETTLE_STEP))
+    line = np.where(time >= SETTLE_STEP, 0.5e-3 * (1 - np.exp(-(time - SETTLE_STEP) / 300e-9)), 0.0)
+    vg_ref = VG + line
+    parked = np.zeros_like(time)
+    return write_recode_wave(path, time, parked, parked, vg_ref + offset + error(time), vg_ref)
+
+
+def write_recode_set(folder, up, down, fresh=None, up_first=FRESH[0], down_first=FRESH[31],
+                     ref_up=REF_FRESH[31], ref_down=REF_FRESH[0], settle=None):
     for seed, (code, freq) in enumerate({**FRESH, **(fresh or {})}.items()):
-        write_fresh(folder / f"fresh_{code}.txt", freq, seed=20 + seed)
-    write_recode(folder / "up.txt", up_first, up, seed=30)
-    write_recode(folder / "down.txt", down_first, down, seed=31)
+        write_fresh(folder / f"fresh_{code}.txt", freq, REF_FRESH[code], seed=20 + seed)
+    write_recode(folder / "up.txt", up_first, up, 30, REF_FRESH[0], ref_up)
+    write_recode(folder / "down.txt", down_first, down, 31, REF_FRESH[31], ref_down)
+    for seed, (run, (kick, tau)) in enumerate({**SETTLE, **(settle or {})}.items()):
+        write_settle(folder / f"settle_{run}.txt", settle_wave(kick, tau), seed=40 + seed)
     return folder
 
 
+def shifted(code, shared):
+    # the reference cell's second inference that makes `shared` codes of the stepped ring
+    step = {31: FRESH[31] - FRESH[30], 0: FRESH[1] - FRESH[0]}[code]
+    return REF_FRESH[code] * (1 + shared * step / FRESH[code])
+
+
 def test_recode_hand_calculation(tmp_path):
-    # up: (1.002 - 1.000) GHz / (1.000 - 0.990) GHz per code = +0.2 codes
-    # down: (0.497 - 0.500) GHz / (0.525 - 0.500) GHz per code = -0.12 codes
-    result = recode(write_recode_set(tmp_path, up=1.002e9, down=0.497e9), T_TRIG)
+    # up: (1.002 - 1.000) GHz / (1.000 - 0.990) GHz per code = +0.2 codes raw; the reference cell
+    # runs 0.810405 / 0.810 - 1 = +0.05% fast, which is 0.0005 * 1.000 GHz / 10 MHz = +0.05 codes
+    # down: (0.497 - 0.500) GHz / (0.525 - 0.500) GHz per code = -0.12 codes raw; the reference
+    # cell runs 0.7976 / 0.800 - 1 = -0.3%, which is -0.003 * 0.500 GHz / 25 MHz = -0.06 codes
+    folder = write_recode_set(tmp_path, up=1.002e9, down=0.497e9, ref_up=0.810405e9, ref_down=0.7976e9)
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
     assert result["f_fresh31_ghz"] == pytest.approx(1.000, rel=1e-9)
     assert result["f_fresh0_ghz"] == pytest.approx(0.500, rel=1e-9)
     assert result["step31_mhz"] == pytest.approx(10.0, rel=1e-6)
     assert result["step0_mhz"] == pytest.approx(25.0, rel=1e-6)
+    assert result["f_ref_fresh0_ghz"] == pytest.approx(0.800, rel=1e-9)
+    assert result["f_ref_fresh31_ghz"] == pytest.approx(0.810, rel=1e-9)
     assert result["f_up_first_ghz"] == pytest.approx(0.500, rel=1e-9)
     assert result["f_up_ghz"] == pytest.approx(1.002, rel=1e-9)
+    assert result["f_ref_up_ghz"] == pytest.approx(0.810405, rel=1e-9)
     assert result["f_down_first_ghz"] == pytest.approx(1.000, rel=1e-9)
     assert result["f_down_ghz"] == pytest.approx(0.497, rel=1e-9)
-    assert result["error_up_codes"] == pytest.approx(0.2, abs=1e-6)
-    assert result["error_down_codes"] == pytest.approx(-0.12, abs=1e-6)
-    assert result["error_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert result["f_ref_down_ghz"] == pytest.approx(0.7976, rel=1e-9)
+    assert result["raw_up_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert result["shared_up_codes"] == pytest.approx(0.05, abs=1e-6)
+    assert result["error_up_codes"] == pytest.approx(0.15, abs=1e-6)
+    assert result["raw_down_codes"] == pytest.approx(-0.12, abs=1e-6)
+    assert result["shared_down_codes"] == pytest.approx(-0.06, abs=1e-6)
+    assert result["error_down_codes"] == pytest.approx(-0.06, abs=1e-6)
+    assert result["error_codes"] == pytest.approx(0.15, abs=1e-6)
+    assert result["shared_shift_codes"] == pytest.approx(0.06, abs=1e-6)
 
 
+def test_recode_ring_moving_with_the_line(tmp_path):
+    # the stepped ring and the reference cell both run 0.2% fast, so none of it is the ring's own
+    folder = write_recode_set(tmp_path, up=FRESH[31] * 1.002, down=FRESH[0],
+                              ref_up=REF_FRESH[31] * 1.002)
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
+    assert result["raw_up_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert result["shared_up_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert result["error_up_codes"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("shared", [0.0, 0.05])
 @pytest.mark.parametrize("error", [0.101, 0.099])
-def test_recode_limit_edge(tmp_path, error):
-    # 10 MHz a code at the top, so the second inference sits error * 10 MHz above fresh 31
-    folder = write_recode_set(tmp_path, up=FRESH[31] + error * 10e6, down=FRESH[0])
-    result = recode(folder, T_TRIG)
+def test_recode_limit_edge(tmp_path, error, shared):
+    # 10 MHz a code at the top, so the second inference sits (error + shared) * 10 MHz above fresh 31
+    folder = write_recode_set(tmp_path, up=FRESH[31] + (error + shared) * 10e6, down=FRESH[0],
+                              ref_up=shifted(31, shared))
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
     assert result["error_down_codes"] == pytest.approx(0.0, abs=1e-6)
+    assert result["shared_up_codes"] == pytest.approx(shared, abs=1e-6)
     assert result["error_codes"] == pytest.approx(error, abs=1e-6)
     assert (result["error_codes"] > 0.1) == (error > 0.1)
 
@@ -874,10 +952,27 @@ def test_recode_limit_edge(tmp_path, error):
 def test_recode_worse_error(tmp_path, up_error, down_error):
     folder = write_recode_set(
         tmp_path, up=FRESH[31] + up_error * 10e6, down=FRESH[0] + down_error * 25e6)
-    result = recode(folder, T_TRIG)
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
     assert result["error_up_codes"] == pytest.approx(up_error, abs=1e-6)
     assert result["error_down_codes"] == pytest.approx(down_error, abs=1e-6)
     assert result["error_codes"] == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("up_shared, down_shared", [
+    (0.05, -0.08),
+    (0.08, -0.05),
+    (-0.08, 0.05),
+])
+def test_recode_larger_shared_shift(tmp_path, up_shared, down_shared):
+    # the stepped ring moves with the line alone, so only the shared parts differ
+    folder = write_recode_set(
+        tmp_path, up=FRESH[31] + up_shared * 10e6, down=FRESH[0] + down_shared * 25e6,
+        ref_up=shifted(31, up_shared), ref_down=shifted(0, down_shared))
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
+    assert result["shared_up_codes"] == pytest.approx(up_shared, abs=1e-6)
+    assert result["shared_down_codes"] == pytest.approx(down_shared, abs=1e-6)
+    assert result["shared_shift_codes"] == pytest.approx(0.08, abs=1e-6)
+    assert result["error_codes"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_recode_window_skips_restart(tmp_path):
@@ -888,30 +983,142 @@ def test_recode_window_skips_restart(tmp_path):
     ring = (ring_wave(time, 1 / FRESH[0], stop=TRIG_FALL)
             + ring_wave(time, 1 / 0.6e9, stop=44e-9, first_rise=SECOND_RISE)
             + ring_wave(time, 1 / 1.002e9, first_rise=44.1e-9))
-    write_wave(folder / "up.txt", time, ring, np.full_like(time, 0.8))
-    result = recode(folder, T_TRIG)
+    write_recode_wave(folder / "up.txt", time, ring, inference_pair(time, REF_FRESH[0], REF_FRESH[31]))
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
     assert result["f_up_ghz"] == pytest.approx(1.002, rel=1e-9)
     assert result["error_up_codes"] == pytest.approx(0.2, abs=1e-6)
 
 
+# settling of the gate
+
+def test_settle_first_order_step(tmp_path):
+    # e(t) = 4 mV exp(-(t - 5 ns) / 10 ns) leaves 0.1 mV at 10 ns ln(40) = 36.888794 ns after the step,
+    # and -3 mV exp(-(t - 5 ns) / 12 ns) leaves 0.15 mV at 12 ns ln(20) = 35.948787 ns
+    result = recode(write_recode_set(tmp_path, up=1.002e9, down=0.497e9), T_TRIG, RECODE_PREDICTION)
+    assert result["kick_up_mv"] == pytest.approx(4.0, rel=1e-9)
+    assert result["kick_down_mv"] == pytest.approx(3.0, rel=1e-9)
+    assert result["t_su_up_ns"] == pytest.approx(36.888794, abs=1e-4)
+    assert result["t_su_down_ns"] == pytest.approx(35.948787, abs=1e-4)
+    assert result["t_su_ns"] == pytest.approx(36.888794, abs=1e-4)
+    # predicted 40 ns and 30 ns: (40 - 36.888794) / 36.888794 = +8.434%, (30 - 35.948787) / 35.948787 = -16.548%
+    assert result["t_su_up_predicted_ns"] == 40.0
+    assert result["t_su_up_error_pct"] == pytest.approx(8.434, abs=1e-3)
+    assert result["t_su_down_error_pct"] == pytest.approx(-16.548, abs=1e-3)
+    assert result["t_su_predicted_ns"] == 40.0
+    assert result["t_su_error_pct"] == pytest.approx(8.434, abs=1e-3)
+
+
+@pytest.mark.parametrize("up_tau, down_tau, run", [(10e-9, 14e-9, "down"), (14e-9, 10e-9, "up")])
+def test_settle_larger_run(tmp_path, up_tau, down_tau, run):
+    # both kicks are 20 times their tolerance, so t_su is tau ln(20) for each run
+    settle = {"up": (2e-3, up_tau), "down": (-3e-3, down_tau)}
+    result = recode(write_recode_set(tmp_path, up=1.002e9, down=0.497e9, settle=settle), T_TRIG, RECODE_PREDICTION)
+    assert result["t_su_ns"] == pytest.approx(14 * math.log(20), abs=1e-4)
+    assert result["t_su_ns"] == result[f"t_su_{run}_ns"]
+    expected = (40 - 14 * math.log(20)) / (14 * math.log(20)) * 100
+    assert result["t_su_error_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("kick, settle_ns", [(1.001e-4, 10 * math.log(1.001)), (0.999e-4, 0.0), (-1.001e-4, 10 * math.log(1.001))])
+def test_settle_tolerance_edge(tmp_path, kick, settle_ns):
+    path = write_settle(tmp_path / "settle_up.txt", settle_wave(kick, 10e-9), seed=3)
+    t_su, peak = settle_run(path, 1e-4)
+    assert t_su * 1e9 == pytest.approx(settle_ns, abs=1e-4)
+    assert (t_su > 0) == (abs(kick) > 1e-4)
+    assert peak == pytest.approx(abs(kick), rel=1e-9)
+
+
+@pytest.mark.parametrize("left, fails", [(1.001, True), (0.999, False)])
+def test_settle_run_end_edge(tmp_path, left, fails):
+    # a slow step leaves left times the tolerance 195 ns after the step, where the run ends
+    tau = 195e-9 / math.log(4e-3 / (left * 1e-4))
+    path = write_settle(tmp_path / "settle_up.txt", settle_wave(4e-3, tau), seed=4)
+    if fails:
+        with pytest.raises(MeasureError, match="settle_up.txt: the gate error is still \\+0.1001 mV at 200.000 ns"):
+            settle_run(path, 1e-4)
+    else:
+        t_su, _ = settle_run(path, 1e-4)
+        assert 194.9 < t_su * 1e9 < 195.0
+
+
+def test_settle_never_leaves(tmp_path, capsys, tt_run):
+    # with no simulated t_su the error of its prediction in % has no meaning, so the bench fails
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9, settle={"down": (-0.1e-3, 12e-9)})
+    assert "t_su_down is 0 ns" in recode_failure(tmp_path, capsys)
+
+
+def test_settle_counts_from_the_step(tmp_path):
+    # the cells differ by 0.2 mV before the step and the line moves both, so neither counts
+    path = write_settle(tmp_path / "settle_up.txt", settle_wave(0.0, 10e-9), seed=5, offset=0.2e-3)
+    t_su, peak = settle_run(path, 1e-4)
+    assert t_su == 0.0
+    assert peak == pytest.approx(0.0, abs=1e-12)
+
+
+def test_settle_run_cut_short(tmp_path):
+    path = write_settle(tmp_path / "settle_up.txt", settle_wave(4e-3, 10e-9), seed=6, stop=150e-9)
+    with pytest.raises(MeasureError, match="does not cover 5 ns to 200 ns"):
+        settle_run(path, 1e-4)
+
+
+# recode command
+
+@pytest.fixture
+def tt_run(monkeypatch):
+    for name, value in signoff_env("tt").items():
+        monkeypatch.setenv(name, value)
+
+
 def test_recode_command_from_signoff_dir(tmp_path):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
-    run = run_command("recode", "--trig-ns", "1", cwd=ROOT, env_extra={"SIGNOFF_DIR": str(tmp_path)})
+    run = run_command("recode", "--trig-ns", "1", "--predictions", str(FILTER), "--limits", str(CORNERS),
+                      cwd=ROOT, env_extra={"SIGNOFF_DIR": str(tmp_path), **signoff_env("tt")})
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
     printed = figures(run.stdout)
     assert list(printed) == [
         "f_fresh0_ghz", "f_fresh1_ghz", "f_fresh30_ghz", "f_fresh31_ghz", "step0_mhz", "step31_mhz",
-        "f_up_first_ghz", "f_up_ghz", "error_up_codes",
-        "f_down_first_ghz", "f_down_ghz", "error_down_codes", "error_codes"]
+        "f_ref_fresh0_ghz", "f_ref_fresh31_ghz",
+        "f_up_first_ghz", "f_up_ghz", "f_ref_up_ghz", "raw_up_codes", "shared_up_codes", "error_up_codes",
+        "f_down_first_ghz", "f_down_ghz", "f_ref_down_ghz", "raw_down_codes", "shared_down_codes",
+        "error_down_codes", "error_codes", "shared_shift_codes",
+        "kick_up_mv", "t_su_up_ns", "t_su_up_predicted_ns", "t_su_up_error_pct",
+        "kick_down_mv", "t_su_down_ns", "t_su_down_predicted_ns", "t_su_down_error_pct",
+        "t_su_ns", "t_su_predicted_ns", "t_su_error_pct"]
     assert printed["error_up_codes"] == pytest.approx(0.2, abs=1e-6)
     assert printed["error_down_codes"] == pytest.approx(-0.12, abs=1e-6)
     assert printed["error_codes"] == pytest.approx(0.2, abs=1e-6)
+    assert printed["shared_shift_codes"] == pytest.approx(0.0, abs=1e-6)
+    # predictions_filter.toml predicts 18 ns at tt
+    assert printed["t_su_predicted_ns"] == 18.0
+    assert printed["t_su_error_pct"] == pytest.approx((18 - SETTLE_NS["up"]) / SETTLE_NS["up"] * 100, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, corner, changes, message", [
+    ("predictions_filter_missing_key.toml", "tt", {}, "[corner.tt] has no key 'tolerance_down_mv'"),
+    ("predictions_filter.toml", "ss", {"temp": "-40.0"}, "[crossing.ss_cold] has no key 't_su_up_ns'"),
+    ("predictions_filter_bad_value.toml", "tt", {}, "[corner.tt] tolerance_up_mv = '0.1' is not a number"),
+    ("predictions_garbled.toml", "tt", {}, "not valid TOML"),
+    (None, "tt", {}, "predictions.toml: cannot read"),
+])
+def test_recode_bad_prediction(tmp_path, monkeypatch, capsys, case, corner, changes, message):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    write_recode_set(folder, up=1.002e9, down=0.497e9)
+    for name, value in signoff_env(corner, **changes).items():
+        monkeypatch.setenv(name, value)
+    path = CASES / case if case else tmp_path / "predictions.toml"
+    assert main(["recode", "--trig-ns", "1", "--dir", str(folder), "--predictions", str(path),
+                 "--limits", str(CORNERS)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
 
 
 def recode_failure(folder, capsys):
     # the command must fail, print no figure and explain on stderr
-    assert main(["recode", "--trig-ns", "1", "--dir", str(folder)]) != 0
+    arguments = ["recode", "--trig-ns", "1", "--dir", str(folder), "--predictions", str(FILTER)]
+    assert main([*arguments, "--limits", str(CORNERS)]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
     return captured.err
@@ -922,40 +1129,68 @@ def package_ringing(time):
 
 
 @pytest.mark.parametrize("second_ring", [None, package_ringing])
-def test_recode_never_restarts(tmp_path, capsys, second_ring):
+def test_recode_never_restarts(tmp_path, capsys, tt_run, second_ring):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
-    write_recode(tmp_path / "up.txt", FRESH[0], None, seed=30, second_ring=second_ring)
+    write_recode(tmp_path / "up.txt", FRESH[0], None, 30, REF_FRESH[0], REF_FRESH[31], second_ring=second_ring)
     assert "up.txt: second inference: no oscillation" in recode_failure(tmp_path, capsys)
 
 
-def test_recode_dead_first_inference(tmp_path, capsys):
+def test_recode_dead_first_inference(tmp_path, capsys, tt_run):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9, down_first=None)
     assert "down.txt: first inference: no oscillation" in recode_failure(tmp_path, capsys)
 
 
-def test_recode_missing_file(tmp_path, capsys):
+def test_recode_dead_reference(tmp_path, capsys, tt_run):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9, ref_down=None)
+    error = recode_failure(tmp_path, capsys)
+    assert "down.txt: reference second inference: no oscillation: v(xref.n_0) swings 0.0 mV" in error
+
+
+def test_recode_dead_reference_fresh(tmp_path, capsys, tt_run):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
-    (tmp_path / "fresh_30.txt").unlink()
-    assert "fresh_30.txt: cannot read" in recode_failure(tmp_path, capsys)
+    time = long_grid(23, TRIG_FALL)
+    write_recode_wave(tmp_path / "fresh_31.txt", time, ring_wave(time, 1 / FRESH[31]), np.zeros_like(time))
+    assert "fresh_31.txt: reference fresh inference: no oscillation" in recode_failure(tmp_path, capsys)
 
 
-def test_recode_garbled_file(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["fresh_30.txt", "settle_down.txt"])
+def test_recode_missing_file(tmp_path, capsys, tt_run, name):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
-    shutil.copy(CASES / "measure_garbled_row.txt", tmp_path / "up.txt")
-    assert "up.txt:4: not a row" in recode_failure(tmp_path, capsys)
+    (tmp_path / name).unlink()
+    assert f"{name}: cannot read" in recode_failure(tmp_path, capsys)
 
 
-def test_recode_run_cut_short(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["up.txt", "settle_up.txt"])
+def test_recode_missing_column(tmp_path, capsys, tt_run, name):
+    # the three columns of the single-cell testbench
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
-    time, ring, vr = read_wave(tmp_path / "down.txt")
-    kept = time <= 50e-9
-    write_wave(tmp_path / "down.txt", time[kept], ring[kept], vr[kept])
+    time = long_grid(7, RECODE_END)
+    write_wave(tmp_path / name, time, ring_wave(time, 1 / FRESH[31]), np.full_like(time, 0.8))
+    assert f"{name}: header is" in recode_failure(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("name", ["up.txt", "settle_down.txt"])
+def test_recode_garbled_line(tmp_path, capsys, tt_run, name):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    path = tmp_path / name
+    lines = path.read_text().splitlines()
+    lines[300] = lines[300].replace("e", "#", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert f"{name}:301: not a row of 6 numbers" in recode_failure(tmp_path, capsys)
+
+
+def test_recode_run_cut_short(tmp_path, capsys, tt_run):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    waves = read_columns(tmp_path / "down.txt", RECODE_COLUMNS)
+    kept = waves["time"] <= 50e-9
+    columns = [waves[name][kept] for name in RECODE_COLUMNS]
+    write_recode_wave(tmp_path / "down.txt", columns[0], columns[1], columns[3], columns[4], columns[5])
     error = recode_failure(tmp_path, capsys)
     assert "down.txt: data from 0.000 ns to 49.99" in error
     assert "does not cover the second inference, 41 ns to 61 ns" in error
 
 
-def test_recode_flat_top_step(tmp_path, capsys):
+def test_recode_flat_top_step(tmp_path, capsys, tt_run):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9, fresh={30: FRESH[31]})
     assert "frequency does not rise from code 30" in recode_failure(tmp_path, capsys)
 
@@ -1050,3 +1285,236 @@ def test_levels_command(tmp_path):
     assert names[:3] == ["vr_code0", "dump_code0", "dump_gap_code0"]
     assert "f10_cc7_ghz" in names and "x_peak_over_vdd" in names
     assert not any("headroom" in name for name in names)
+
+
+# isolation
+
+AC_HEADER = " frequency " + " ".join(f"{node} {node}" for node in ("v(vbias)", "v(xdut.vg)", "v(vdd_c)"))
+SWEEP = np.logspace(6, 10, 401)
+ISOLATION = {"f10_ghz": 1.5, "f10_bank_ghz": 1.2, "isolation_db": 45.0, "isolation_bank_db": 41.0}
+# one cell's ladder in predictions_filter.toml
+LADDER = {"r1": 450.0, "c1": 5.5e-12, "r2": 600.0, "c2": 2.5e-12}
+
+
+def ladder_ratio(frequency):
+    # vbias / vg of the ideal ladder, with the capacitors to an AC ground
+    s = 2j * np.pi * frequency
+    r1, c1, r2, c2 = (LADDER[key] for key in ("r1", "c1", "r2", "c2"))
+    return 1 + s * (r1 * c1 + r1 * c2 + r2 * c2) + s ** 2 * r1 * c1 * r2 * c2
+
+
+def ladder_db(frequency):
+    return 20 * np.log10(np.abs(ladder_ratio(frequency)))
+
+
+def write_ac(path, frequency, vbias, vg, vdd, columns=AC_HEADER):
+    parts = []
+    for node in (vbias, vg, vdd):
+        node = np.broadcast_to(np.asarray(node, dtype=complex), frequency.shape)
+        parts += [node.real, node.imag]
+    rows = [" " + "  ".join(f"{value:.12e}" for value in row) for row in zip(frequency, *parts)]
+    path.write_text("\n".join([columns, *rows]) + "\n")
+    return path
+
+
+def write_isolation(folder, frequency=SWEEP, rejection_db=30.0):
+    # the line drives 20 mV at the port; a 1 V ripple on vdd_c leaves rejection_db on the gate-source voltage
+    line = 0.02 * np.exp(0.3j)
+    write_ac(folder / "line.txt", frequency, line, line / ladder_ratio(frequency), 1e-6)
+    gate_source = 10 ** (-rejection_db / 20) * np.exp(-0.7j)
+    write_ac(folder / "supply.txt", frequency, 1e-3, 1.0 + gate_source, 1.0)
+    return folder
+
+
+def test_isolation_figures(tmp_path):
+    # |vbias / vg| = |1 - w^2 R1 C1 R2 C2 + j w (R1 C1 + R1 C2 + R2 C2)| with 450 ohm, 5.5 pF, 600 ohm, 2.5 pF:
+    # at 1.5 GHz (w = 9.424778e9 /s) |1 - 329.766 + j 48.066| = 332.258, 50.430 dB, 5.430 dB above 45 dB;
+    # at 1.2 GHz (w = 7.539822e9 /s) |1 - 211.050 + j 38.453| = 213.540, 46.590 dB, 5.590 dB above 41 dB
+    result = isolation(write_isolation(tmp_path), ISOLATION)
+    assert list(result) == [
+        "f10_predicted_ghz", "attenuation_db", "isolation_predicted_db", "error_db", "error_signed_db",
+        "f10_bank_predicted_ghz", "attenuation_bank_db", "isolation_bank_predicted_db", "error_bank_db",
+        "error_bank_signed_db", "vdd_rejection_db"]
+    assert result["attenuation_db"] == pytest.approx(50.430, abs=1e-3)
+    assert result["error_db"] == pytest.approx(5.430, abs=1e-3)
+    assert result["error_signed_db"] == pytest.approx(-5.430, abs=1e-3)
+    assert result["attenuation_bank_db"] == pytest.approx(46.590, abs=1e-3)
+    assert result["error_bank_db"] == pytest.approx(5.590, abs=1e-3)
+    assert result["error_bank_signed_db"] == pytest.approx(-5.590, abs=1e-3)
+    assert result["vdd_rejection_db"] == pytest.approx(30.0, abs=1e-9)
+    assert result["f10_predicted_ghz"] == 1.5
+    assert result["isolation_bank_predicted_db"] == 41.0
+
+
+def test_isolation_interpolation(tmp_path):
+    # at 100 points a decade the ladder's attenuation between the points stays far inside 0.1 dB
+    write_isolation(tmp_path)
+    frequency, line = read_ac(tmp_path / "line.txt")
+    for at in np.logspace(6.003, 9.997, 37):
+        found = attenuation(frequency, line["v(vbias)"], line["v(xdut.vg)"], at)
+        assert found == pytest.approx(ladder_db(at), abs=2e-3)
+
+
+def test_isolation_ladder_in_ngspice(tmp_path):
+    # the stand-in at count 1 is one cell's ladder of predictions_filter.toml, and at 1.234 GHz
+    # (w = 7.753451e9 /s) |1 - 223.181 + j 39.543| = 225.672, or 47.070 dB; at 0.987 GHz
+    # (w = 6.201504e9 /s) |1 - 142.778 + j 31.628| = 145.263, or 43.243 dB. The ladder's
+    # capacitors go to vdd_c, so a supply ripple reaches vg - vdd_c through the same ladder.
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH, so the ladder cannot be simulated"
+    text = schematic.bias_text(schematic.load_sizes(), "design/sizes.toml", FILTER)
+    standin = text[text.index(".subckt filter_standin"):]
+    (tmp_path / "standin.inc").write_text(standin)
+    shutil.copy(CASES / "isolation_ladder.cir", tmp_path)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run([ngspice, "-b", "isolation_ladder.cir"], cwd=tmp_path, env=env,
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+    prediction = {"f10_ghz": 1.234, "f10_bank_ghz": 0.987, "isolation_db": 47.0, "isolation_bank_db": 43.0}
+    result = isolation(tmp_path, prediction)
+    assert result["attenuation_db"] == pytest.approx(47.070, abs=0.1)
+    assert result["attenuation_bank_db"] == pytest.approx(43.243, abs=0.1)
+    assert result["vdd_rejection_db"] == pytest.approx(47.070, abs=0.1)
+    assert result["error_db"] == pytest.approx(0.070, abs=0.1)
+
+
+@pytest.mark.parametrize("key, ghz, inside", [
+    ("f10_ghz", 9.999, True),
+    ("f10_ghz", 10.001, False),
+    ("f10_bank_ghz", 0.001001, True),
+    ("f10_bank_ghz", 0.000999, False),
+])
+def test_isolation_frequency_edge_of_sweep(tmp_path, key, ghz, inside):
+    write_isolation(tmp_path)
+    prediction = dict(ISOLATION, **{key: ghz})
+    if inside:
+        result = isolation(tmp_path, prediction)
+        figure = "attenuation_db" if key == "f10_ghz" else "attenuation_bank_db"
+        assert result[figure] == pytest.approx(ladder_db(ghz * 1e9), abs=2e-3)
+    else:
+        with pytest.raises(MeasureError, match=f"line.txt: {ghz:.6g} GHz lies outside the sweep, 0.001 GHz to 10 GHz"):
+            isolation(tmp_path, prediction)
+
+
+@pytest.mark.parametrize("points, passes", [(51, True), (49, False)])
+def test_isolation_sweep_density(tmp_path, points, passes):
+    write_isolation(tmp_path, frequency=np.logspace(6, 10, 4 * points + 1))
+    if passes:
+        assert isolation(tmp_path, ISOLATION)["attenuation_db"] == pytest.approx(50.430, abs=0.01)
+    else:
+        with pytest.raises(MeasureError, match="line.txt: the sweep has 49 points a decade at 1.5 GHz, at least 50"):
+            isolation(tmp_path, ISOLATION)
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("error", [3.01, 2.99])
+def test_isolation_error_limit_edge(tmp_path, side, error):
+    # the prediction lies error dB above (side 1) or below (side -1) the simulated 50.430 dB
+    simulated = float(ladder_db(1.5e9))
+    result = isolation(write_isolation(tmp_path), dict(ISOLATION, isolation_db=simulated + side * error))
+    assert result["error_db"] == pytest.approx(error, abs=1e-3)
+    assert result["error_signed_db"] == pytest.approx(side * error, abs=1e-3)
+    assert (result["error_db"] > 3) == (error > 3)
+
+
+def test_isolation_missing_file(tmp_path):
+    write_isolation(tmp_path)
+    (tmp_path / "supply.txt").unlink()
+    with pytest.raises(MeasureError, match="supply.txt: cannot read"):
+        isolation(tmp_path, ISOLATION)
+
+
+def test_isolation_missing_column(tmp_path):
+    # the supply's node left out of the line run
+    write_isolation(tmp_path)
+    frequency = SWEEP
+    rows = [f" {value:.12e}  2.0e-02  0.0  1.0e-04  0.0" for value in frequency]
+    (tmp_path / "line.txt").write_text("\n".join([" frequency v(vbias) v(vbias) v(xdut.vg) v(xdut.vg)", *rows]) + "\n")
+    with pytest.raises(MeasureError, match="line.txt: header is"):
+        isolation(tmp_path, ISOLATION)
+
+
+def test_isolation_garbled_line(tmp_path):
+    write_isolation(tmp_path)
+    path = tmp_path / "line.txt"
+    lines = path.read_text().splitlines()
+    lines[120] = lines[120][:40]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="line.txt:121: not a row of 7 numbers"):
+        isolation(tmp_path, ISOLATION)
+
+
+def test_isolation_dead_gate(tmp_path):
+    write_isolation(tmp_path)
+    write_ac(tmp_path / "line.txt", SWEEP, 0.02, 0.0, 1e-6)
+    with pytest.raises(MeasureError, match="line.txt: the response near 1.5 GHz is zero"):
+        isolation(tmp_path, ISOLATION)
+
+
+def test_isolation_command(tmp_path):
+    write_isolation(tmp_path)
+    run = run_command("isolation", "--dir", str(tmp_path), "--predictions", str(FILTER), "--limits", str(CORNERS),
+                      cwd=ROOT, env_extra=signoff_env("ss"))
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+    printed = figures(run.stdout)
+    # ss predicts 42 dB at 1.2 GHz and 39 dB at 1.0 GHz
+    assert printed["f10_predicted_ghz"] == 1.2
+    assert printed["attenuation_db"] == pytest.approx(46.590, abs=1e-3)
+    assert printed["error_db"] == pytest.approx(4.590, abs=1e-3)
+    assert printed["f10_bank_predicted_ghz"] == 1.0
+    assert printed["isolation_bank_predicted_db"] == 39.0
+    assert printed["attenuation_bank_db"] == pytest.approx(float(ladder_db(1.0e9)), abs=1e-3)
+    assert printed["vdd_rejection_db"] == pytest.approx(30.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("case, corner, changes, message", [
+    ("predictions_filter_missing_key.toml", "ss", {}, "[corner.ss] has no key 'isolation_bank_db'"),
+    ("predictions_filter.toml", "ss", {"temp": "-40.0"}, "[crossing.ss_cold] has no key 'f10_bank_ghz'"),
+    ("predictions_filter_bad_value.toml", "ss", {}, "[corner.ss] f10_bank_ghz = -1.0 must be positive"),
+    ("predictions_garbled.toml", "tt", {}, "not valid TOML"),
+    ("predictions_hand.toml", "tt", {}, "[corner.tt] has no key 'f10_bank_ghz'"),
+])
+def test_isolation_bad_prediction(tmp_path, case, corner, changes, message):
+    write_isolation(tmp_path)
+    run = run_command("isolation", "--dir", str(tmp_path), "--predictions", str(CASES / case),
+                      "--limits", str(CORNERS), cwd=ROOT, env_extra=signoff_env(corner, **changes))
+    assert run.returncode == 1
+    assert run.stdout == ""
+    assert run.stderr.startswith("measure isolation: ")
+    assert message in run.stderr
+
+
+def test_isolation_takes_no_trig(tmp_path, capsys, tt_run):
+    write_isolation(tmp_path)
+    arguments = ["isolation", "--trig-ns", "1", "--dir", str(tmp_path), "--predictions", str(FILTER)]
+    assert main([*arguments, "--limits", str(CORNERS)]) == 1
+    assert "runs no transient" in capsys.readouterr().err
+
+
+# filter stand-in of the bias line
+
+def test_filter_standin_text():
+    text = schematic.bias_text(schematic.load_sizes(), "design/sizes.toml", FILTER)
+    lines = text.splitlines()
+    start = lines.index(".subckt filter_standin line top count=24 r1=450 c1=5.5p r2=600 c2=2.5p")
+    # count cells in parallel: resistors divided, capacitors multiplied
+    assert lines[start + 1:start + 6] == [
+        "R1 line vf {r1/count}", "C1 vf top {count*c1}", "R2 vf vg {r2/count}", "C2 vg top {count*c2}",
+        ".ends filter_standin"]
+    assert "predictions_filter.toml" in lines[2]
+    assert " m=" not in "\n".join(lines[start:])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("predictions_filter_missing_key.toml", "[corner.tt] has no key 'c2_pf' for the filter stand-in"),
+    ("predictions_filter_bad_value.toml", "[corner.tt] c1_pf = 0.0 must be positive"),
+    ("predictions_garbled.toml", "not valid TOML"),
+    ("predictions_hand.toml", "[corner.tt] has no key 'r1_ohm'"),
+    ("sizes_missing_section.toml", "no [corner.tt] table for the filter stand-in"),
+    ("predictions_absent.toml", "cannot read"),
+])
+def test_filter_standin_bad_predictions(case, message):
+    with pytest.raises(schematic.SchematicError, match=re.escape(message)):
+        schematic.bias_text(schematic.load_sizes(), "design/sizes.toml", CASES / case)
+
