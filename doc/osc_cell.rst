@@ -438,10 +438,9 @@ f(10) at three coupling codes (GHz). The ``avg`` stand-in holds 0.4 pF, so an on
      - 0.823
      - 1.054
 
-Bench ``recode`` runs two transients, a code step of 0 to 31 and one of 31 to 0, each with a
-first inference of 20 ns from 1 ns, ``trig`` low from 21 ns with the codes changed at once, and
-a second inference from 41 ns. Four fresh starts at codes 0, 1, 30 and 31 give the reference
-frequency and the local slope. Each inference is counted from 3 to 20 ns after its ``trig``.
+At that commit bench ``recode`` held one cell alone on the bias line and ran the code steps of
+0 to 31 and 31 to 0 and the four fresh starts that section Testbenches describes, without the
+reference cell, the other cells' filters and the settle runs.
 
 .. list-table::
    :header-rows: 1
@@ -483,6 +482,154 @@ that kick. At ss the local slope at code 31 is half the mean, because the units 
 with ``vr`` at 0.95 V, which also inflates the error in codes there. The fix is the bias filter's
 sizing (a shorter time constant at the 40 dB isolation target, predicted ``t_su``), and the row
 stays a stretch row until then.
+
+Testbenches
+-----------
+
+Every testbench feeds the cell through a package model (1 nF on the board, then 0.2 ohm and
+0.5 nH to the cell's supply ``vdd_c``) and takes its bias line from ``benches/bias.inc``, which
+``python3 -m caslock schematic`` writes. The bias line is ``iref`` into a diode of 8 DAC units,
+100 ohm of wire to ``vbias``, and the bias filters of the array's other cells, lumped as one
+ideal ladder (``filter_standin``) of ``count`` cells in parallel with the nominal elements that
+caslock predicts at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - element
+     - from, to
+     - value
+   * - R1
+     - line, ``vf``
+     - ``r1_ohm`` / count
+   * - C1
+     - ``vf``, local ``vdd``
+     - count x ``c1_pf``
+   * - R2
+     - ``vf``, ``vg``
+     - ``r2_ohm`` / count
+   * - C2 (the DAC unit gates)
+     - ``vg``, local ``vdd``
+     - count x ``c2_pf``
+
+``caslock schematic`` stops with an error when the predictions lack a [corner.tt] table or any
+of these four values. Ideal elements are used only in such stand-ins, never in the cell.
+
+recode
+~~~~~~
+
+Bench ``recode`` places two cells on one bias line with the stand-in of the other 24 cells. The
+cell under test (``Xdut``) takes the code steps, and the reference cell (``Xref``) is held at
+code 10. Both have the same ``ic`` pattern and coupling code 0, and both take the same ``trig``.
+Every run starts from the operating point with ``trig`` low and writes the ring node ``n_0`` of
+both cells, ``vr`` of the cell under test and the gate ``vg`` of both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - ``trig``
+     - code of ``Xdut``
+     - length
+   * - ``up``, ``down``
+     - high from 1 ns, low from 21 ns, high again from 41 ns
+     - 0 to 31 (31 to 0), stepped as ``trig`` falls
+     - 61 ns
+   * - ``fresh_0``, ``fresh_1``, ``fresh_30``, ``fresh_31``
+     - high from 1 ns
+     - 0, 1, 30 or 31
+     - 21 ns
+   * - ``settle_up``, ``settle_down``
+     - low throughout
+     - 0 to 31 (31 to 0), stepped at 5 ns
+     - 200 ns
+
+Each inference is counted from 3 ns after its rising ``trig`` to 20 ns after it. The fresh
+starts give the frequency of a fresh start and the local slope (code 31 less code 30, and code 1
+less code 0), and those at codes 0 and 31 give the reference cell's fresh frequency beside the
+cell under test at the same code.
+
+A kick on one cell's gate leaves part of its charge on the bias line, which all 26 cells share,
+and that part moves every ring by the same fraction. The spread between the rings, which sets
+lock and DOM, is not moved by it, so the shift of the reference cell is taken off the error. It
+is expressed as the same fractional shift of the stepped ring, in that ring's codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``raw_up_codes``, ``raw_down_codes``
+     - second inference less the fresh start at the same code, over the local slope
+   * - ``shared_up_codes``, ``shared_down_codes``
+     - (reference cell's second inference over its fresh frequency, less 1) times the fresh
+       frequency of the stepped ring, over the local slope
+   * - ``error_up_codes``, ``error_down_codes``
+     - raw less shared
+   * - ``error_codes``
+     - the larger magnitude of the two errors (row ``recode``, at most 0.1 code)
+   * - ``shared_shift_codes``
+     - the larger magnitude of the two shared parts
+   * - ``kick_up_mv``, ``kick_down_mv``
+     - largest magnitude of the own gate error after the step
+   * - ``t_su_up_ns``, ``t_su_down_ns``, ``t_su_ns``
+     - settling time of each settle run, and the larger of the two
+   * - ``t_su_up_error_pct``, ``t_su_down_error_pct``, ``t_su_error_pct``
+     - the prediction less the simulation, in % of the simulation
+
+The up and down runs carry the kick of the code step together with the parking kick at the fall
+of ``trig``. The reference cell is parked and released with the same ``trig`` and carries a
+parking kick of its own at code 10. The settle runs keep ``trig`` low, so the rings stay parked
+and the gate carries the code step's kick alone.
+
+The settling time is judged on the own gate error of the stepped cell::
+
+  e(t) = (vg(Xdut) - vg(Xref))(t) - (vg(Xdut) - vg(Xref))(t0)
+
+Here t0 is the last sample before the step. The reference cell's gate carries what the bias line
+moves, so the difference holds the stepped cell's own part. ``t_su`` is the last time that the
+magnitude of e exceeds the tolerance, counted from the step and interpolated between samples,
+and 0 when e never leaves the tolerance. The tolerance is the gate error that makes 0.1 code at
+the new code, ``tolerance_up_mv`` at code 31 and ``tolerance_down_mv`` at code 0. A settle run in
+which e still lies outside the tolerance at its end fails the bench, and so does a ``t_su`` of 0,
+because the error of its prediction in % is then undefined. The tolerances and the predicted
+``t_su_up_ns``, ``t_su_down_ns`` and ``t_su_ns`` come from the table of design/predictions.toml
+that matches the run's process, supply and temperature, and a missing one fails the bench.
+
+The recode runs take steps of at most 4 ps and the settle runs of at most 20 ps.
+
+isolation
+~~~~~~~~~
+
+Bench ``isolation`` runs two AC analyses of the cell with ``trig`` low, at code 10 and coupling
+code 0, on the bias line above with the stand-in of the other 25 cells. In the first, a source in
+series with the bias line, between the wire and ``vbias``, drives the line. In the second, the
+supply source on the board carries the ripple. Both sweep 1 MHz to 10 GHz at 100 points a
+decade. A figure is interpolated linearly in dB over the logarithm of the frequency, which stays
+within 0.002 dB of an ideal two-section ladder at that density. A frequency outside the sweep,
+or a sweep of fewer than 50 points a decade around it, fails the bench. The attenuation is taken between the cell's own port and its gate, so it does
+not depend on where the line is driven or on what else loads it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``attenuation_db``
+     - 20 log10 \|v(vbias) / v(xdut.vg)\| at the predicted f(10), ``f10_ghz`` (row
+       ``bias_isolation``, at least 40 dB, stretch)
+   * - ``error_db``, ``error_signed_db``
+     - magnitude of the attenuation less caslock's ``isolation_db`` (row
+       ``isolation_prediction``, at most 3 dB), and the prediction less the simulation
+   * - ``attenuation_bank_db``, ``error_bank_db``, ``error_bank_signed_db``
+     - the same at ``f10_bank_ghz`` (f(10) with the bank of coupling code 7 on), against
+       ``isolation_bank_db``
+   * - ``vdd_rejection_db``
+     - 20 log10 \|v(vdd_c) / (v(xdut.vg) - v(vdd_c))\| at ``f10_ghz``, from a ripple on the
+       cell's supply to the DAC's gate-source voltage (printed, no row)
+
+The frequencies and predictions come from the table of design/predictions.toml that matches the
+run's process, supply and temperature.
 
 Results
 -------
