@@ -97,14 +97,14 @@ alterparam t_code = 5n
 alterparam code_first = 0
 alterparam code_second = 31
 reset
-tran 20p 200n
+tran 20p 100n 0 100p
 wrdata settle_up.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
 destroy all
 
 alterparam code_first = 31
 alterparam code_second = 0
 reset
-tran 20p 200n
+tran 20p 100n 0 100p
 wrdata settle_down.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
 destroy all
 .endc

@@ -36,7 +36,7 @@ FRESH_CODES = (0, 1, 30, 31)
 RECODE_COLUMNS = COLUMNS + ("v(xref.n_0)", "v(xdut.vg)", "v(xref.vg)")
 # settle runs, with trig low throughout and the code stepped at SETTLE_STEP
 SETTLE_STEP = 5e-9
-SETTLE_END = 200e-9
+SETTLE_END = 100e-9
 SETTLE_PREDICTED = ("t_su_up_ns", "t_su_down_ns", "t_su_ns", "tolerance_up_mv", "tolerance_down_mv")
 # a parked ring still carries package ringing of a few mV, which must not pass for oscillation
 MIN_SWING = 0.2

@@ -686,7 +686,7 @@ both cells, ``vr`` of the cell under test and the gate ``vg`` of both.
    * - ``settle_up``, ``settle_down``
      - low throughout
      - 0 to 31 (31 to 0), stepped at 5 ns
-     - 200 ns
+     - 100 ns
 
 Each inference is counted from 3 ns after its rising ``trig`` to 20 ns after it. The fresh
 starts give the frequency of a fresh start and the local slope (code 31 less code 30, and code 1
@@ -740,7 +740,13 @@ because the error of its prediction in % is then undefined. The tolerances and t
 ``t_su_up_ns``, ``t_su_down_ns`` and ``t_su_ns`` come from the table of design/predictions.toml
 that matches the run's process, supply and temperature, and a missing one fails the bench.
 
-The recode runs take steps of at most 4 ps and the settle runs of at most 20 ps.
+The recode runs take steps of at most 4 ps, and the settle runs, in which the rings stay parked,
+of at most 100 ps. On the extracted cell of commit 747e933 at tt, a settle run of 200 ns with
+steps of at most 20 ps took 81 s and one of 100 ns with steps of at most 100 ps took 15 s, and
+``t_su`` after 0 to 31 moved from 17.544 ns to 17.521 ns. The up run with steps of at most 10 ps
+instead of 4 ps would have taken 69 s instead of 150 s, but it moved the second inference 0.024%
+and the reference cell 0.013%, which is 0.017 code of the stepped ring, so the recode runs keep
+4 ps.
 
 isolation
 ~~~~~~~~~

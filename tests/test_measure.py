@@ -1030,15 +1030,15 @@ def test_settle_tolerance_edge(tmp_path, kick, settle_ns):
 
 @pytest.mark.parametrize("left, fails", [(1.001, True), (0.999, False)])
 def test_settle_run_end_edge(tmp_path, left, fails):
-    # a slow step leaves left times the tolerance 195 ns after the step, where the run ends
-    tau = 195e-9 / math.log(4e-3 / (left * 1e-4))
+    # a slow step leaves left times the tolerance 95 ns after the step, where the run ends
+    tau = 95e-9 / math.log(4e-3 / (left * 1e-4))
     path = write_settle(tmp_path / "settle_up.txt", settle_wave(4e-3, tau), seed=4)
     if fails:
-        with pytest.raises(MeasureError, match="settle_up.txt: the gate error is still \\+0.1001 mV at 200.000 ns"):
+        with pytest.raises(MeasureError, match="settle_up.txt: the gate error is still \\+0.1001 mV at 100.000 ns"):
             settle_run(path, 1e-4)
     else:
         t_su, _ = settle_run(path, 1e-4)
-        assert 194.9 < t_su * 1e9 < 195.0
+        assert 94.9 < t_su * 1e9 < 95.0
 
 
 def test_settle_never_leaves(tmp_path, capsys, tt_run):
@@ -1056,8 +1056,8 @@ def test_settle_counts_from_the_step(tmp_path):
 
 
 def test_settle_run_cut_short(tmp_path):
-    path = write_settle(tmp_path / "settle_up.txt", settle_wave(4e-3, 10e-9), seed=6, stop=150e-9)
-    with pytest.raises(MeasureError, match="does not cover 5 ns to 200 ns"):
+    path = write_settle(tmp_path / "settle_up.txt", settle_wave(4e-3, 10e-9), seed=6, stop=75e-9)
+    with pytest.raises(MeasureError, match="does not cover 5 ns to 100 ns"):
         settle_run(path, 1e-4)
 
 
