@@ -279,7 +279,8 @@ def knee(drain, current, vdd, drop):
     return float(vdd - crossed)
 
 
-def read_units(path):
+def read_printed(path):
+    # the values of ngspice's print, one "name = value" a line
     path = Path(path)
     try:
         text = path.read_text()
@@ -289,12 +290,17 @@ def read_units(path):
     for line in text.splitlines():
         if "=" in line:
             try:
-                values.append(abs(float(line.split("=")[1])))
+                values.append(float(line.split("=")[1]))
             except ValueError:
                 raise CharacteriseError(f"{path}: cannot read '{line}'") from None
-    if len(values) < 2:
-        raise CharacteriseError(f"{path}: fewer than two unit currents")
     return np.array(values)
+
+
+def read_units(path):
+    values = np.abs(read_printed(path))
+    if values.size < 2:
+        raise CharacteriseError(f"{path}: fewer than two unit currents")
+    return values
 
 
 # diode loads
@@ -438,26 +444,10 @@ def read_ac(path, columns=3):
 
 
 def read_level(path):
-    values = read_units_any(path)
+    values = read_printed(path)
     if values.size != 1:
         raise CharacteriseError(f"{path}: expected one value, found {values.size}")
     return float(values[0])
-
-
-def read_units_any(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{path}: cannot read ({error.strerror})") from None
-    values = []
-    for line in text.splitlines():
-        if "=" in line:
-            try:
-                values.append(float(line.split("=")[1]))
-            except ValueError:
-                raise CharacteriseError(f"{path}: cannot read '{line}'") from None
-    return np.array(values)
 
 
 def read_gate_cap(folder):

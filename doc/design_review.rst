@@ -225,12 +225,15 @@ are listed in the osc_cell document, section Steering DAC and floating bank.
      - Degrades the second inference.
      - The steering DAC of finding 13. caslock's filter model counts the unit gates and predicts
        ``t_su`` from the kick of one unit.
-     - The ``recode`` bench against caslock's ``t_su`` prediction.
-     - Open, and listed. ``recode`` runs in CI as a stretch row (see the osc_cell document for
-       its figures). The steering removes the triode step, but the drains of every unit still
-       move with ``vr`` and with the distance from ``vr`` to the dump node, and the present
-       filter settles too slowly for 0.1 code at 20 ns. The filter sizing and the ``t_su``
-       prediction are on the pending list (``unbuilt:caslock:bias_filter_sizing``).
+     - The ``recode`` bench against caslock's ``t_su`` prediction, and the test that holds the
+       predicted ``t_su`` against an ngspice transient of the ladder and the bias line with the
+       same kick.
+     - Met in CI. caslock takes C2 from an AC run of the DAC gate at its operating point (2.25,
+       2.48 and 2.35 pF at tt, ss and ff) and the kick from a transient of the whole code step
+       at each corner (12.3, 29.2 and 10.6 fC for 0 to 31). ``signoff run`` on commit 747e933 gave
+       ``recode`` 0.012, 0.044 and 0.006 code (row at most 0.1), and the settling runs gave
+       ``t_su`` of 17.5, 18.6 and 16.3 ns against 15.5, 17.1 and 14.4 ns predicted, 8 to 12%
+       short.
    * - 15\. The averager is not reset within ``t_rest``.
      - Through 20 kOhm with 8 ns, about 12 mV of a 0.15 V step remain after 20 ns, against a DOM
        span near 40 mV.
@@ -280,8 +283,11 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - Blocks the second-inference target (own row ``recode``).
      - Two RC sections with a slower time constant near 4 ns.
      - The ``isolation`` and ``recode`` benches with caslock's predictions.
-     - Not built yet, on the pending list (``unbuilt:caslock:bias_filter_sizing``,
-       ``array:spec:isolation_prediction``).
+     - Met in CI. The ladder is R1 of 327 ohm, C1 of 5.98 pF (a PMOS gate capacitor) and R2 of
+       944 ohm at tt, with a slower time constant of 3.7 to 4.2 ns. ``signoff run`` on commit
+       747e933 gave 46.6, 44.9 and 47.8 dB at f(10) at tt, ss and ff, 0.69 to 0.78 dB above
+       caslock's prediction (row ``isolation_prediction``, at most 3 dB), and ``recode`` within
+       0.1 code at every corner.
    * - 19\. The budget frequencies came from a cell past its own headroom ceiling.
      - At ss and code 20 the first sizing put ``vr`` at 0.944 V against the 0.88 V ceiling, and
        its slope at ss sagged to 0.74% of f(10) a code.
@@ -302,15 +308,21 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - The ``recode`` bench judges the stepped ring against a reference cell on the same line and
        prints the shared shift; the array's second inference is judged on DOM.
      - The ``recode`` bench with its reference cell, and the second-inference pair of ``dom``.
-     - Not built yet, on the pending list (``unbuilt:caslock:bias_filter_sizing``,
-       ``array:spec:dom_r2``).
+     - The ``recode`` part is met in CI. ``signoff run`` on commit 747e933 gave a shared shift of
+       0.084, 0.222 and 0.086 code at tt, ss and ff, larger than the stepped ring's own error
+       (0.012, 0.044 and 0.006 code), as this finding expects. The ``dom`` pair is not built yet
+       and stays on the pending list (``array:spec:dom_r2``).
    * - 21\. The ladder was sized at the corner where isolation is easiest.
      - ff carries the lowest passives, and the ring runs slower with the bank on, so the
        attenuation fell to 36.5 to 38.9 dB there.
      - Fails the stretch row ``bias_isolation``.
      - Size at the smallest w^2 R1 C1 R2 C2 over the corners at the lowest frequency in use.
      - The ``isolation`` bench at every corner, at f(10) and with the DOM coupling code's bank on.
-     - Not built yet, on the pending list (``array:spec:isolation_prediction``).
+     - Met. caslock sizes the ladder at every corner at f(10) with the bank of coupling code 7
+       on (0.955, 0.835 and 1.064 GHz predicted), where ss binds, because its ring is slowest
+       and its rppd sheet only 10% above tt. ``signoff run`` on commit 747e933 gave 42.9, 41.2
+       and 44.1 dB at those frequencies at tt, ss and ff. The DOM coupling code is not chosen
+       yet, so code 7 stands in for it.
    * - 22\. The plan's unit count was inconsistent.
      - 99 units at 1.8 uA in one place and 89 at 2.24 uA in another moved the whole-cycle energy
        between 236 and 263 pJ.
@@ -356,7 +368,11 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - Degrades the stretch rows ``bias_isolation`` and ``array_area``.
      - C1 of about 5.5 pF, as a PMOS gate capacitor counted in the cell's area.
      - The ``isolation`` bench at ff.
-     - Not built yet, on the pending list (``unbuilt:caslock:bias_filter_sizing``).
+     - Met. C1 is 15 PMOS devices of 10 fingers of 4 um by 1 um (600 um² of gate, 6.35 pF at ff,
+       within 6% over the corners), and ``isolation`` gave 47.8 dB at f(10) and 44.1 dB with the
+       bank on at ff on commit 747e933. The cell grew from 10,047 to 10,278 um². The kit's
+       quasi-static MOS model leaves out the channel resistance in series with C1, which a hand
+       estimate puts at about 14 ohm, or about 0.7 dB at ss (doc/caslock.rst, section Models).
 
 Found in the layout
 -------------------
@@ -487,6 +503,17 @@ Found in the sizing
      - The errors are divided by the simulated value, and the signed error is printed beside each.
      - Tests just past 20% in both directions in tests/test_measure.py.
      - Fixed.
+   * - 9\. The predicted ``t_su`` is short of the simulated one.
+     - caslock's ``t_su`` came out 15.5, 17.1 and 14.4 ns at tt, ss and ff, and the ``recode``
+       settling runs on the extracted cell of commit 747e933 gave 17.5, 18.6 and 16.3 ns. The
+       model leaves out the extracted wiring on ``vf`` and ``vg``, and its kick is taken with the
+       gate held, so the feedback from the moving gate through the parked ``vr`` is missing.
+       Which of these makes the difference has not been measured.
+     - A setup time 8 to 12% longer than planned. All three stay under the plan's 20 ns.
+     - None yet. The error is printed by ``recode`` (``t_su_error_pct``) at every corner.
+     - ``recode`` in every ``signoff run``, and the test that holds the model against an ngspice
+       transient of the same ladder and line (tests/test_bias_filter.py).
+     - Open, printed.
 
 Deviations in osc_cell
 ----------------------

@@ -406,3 +406,20 @@ def test_t_su_follows_the_kick_and_names_the_slowest_corner_in_both_orders():
         size.size_filter({"filter": spec(t_su_max_ns=limit - 0.01)}, data, hand_lines(["tt", "ss"]),
                          corner_list, best=True, misses=misses)
         assert len(misses) == 1 and large in misses[0]
+
+
+def test_read_gate_cap_of_a_case():
+    unit = characterise.read_gate_cap(CASES / "filter_gate_cap")
+    assert unit["level"] == pytest.approx(0.732282)
+    assert bias_filter.capacitance_at(unit["freq"], unit["admittance"]) == pytest.approx(0.4e-12, rel=1e-6)
+    assert unit["diode_ohm"] == pytest.approx(4400, rel=1e-3)
+    assert unit["diode_pf"] == pytest.approx(0.12, rel=1e-3)
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("filter_gate_cap_negative", "no positive capacitance"),
+    ("filter_gate_cap_missing", "cannot read"),
+])
+def test_bad_gate_cap_files_fail(folder, message):
+    with pytest.raises(CharacteriseError, match=message):
+        characterise.read_gate_cap(CASES / folder)
