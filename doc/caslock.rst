@@ -217,6 +217,11 @@ run took 12.5 minutes of wall time and 43 minutes of processor time. It then sto
 10 / 15 um ring, which gave no frequency at the cold slow crossing, and caslock was changed to
 leave such a ring out. The next run read every ring from the cache and took 53 s.
 
+The bias filter adds 24 decks: at each corner the rppd grid, the gate capacitor, three runs of the
+held DAC gate (codes 10, 0 to 31 and 31 to 0) and the ring at three currents with the bank on. On
+the sources of commit d2ae945, with everything else in the cache, a run with these decks cold took
+103 s of wall time and 9 minutes of processor time, and a run from the cache 24 s.
+
 The same day ``make layout`` and ``signoff extract signoff/array.toml osc_cell`` were run again on
 that commit, and ``python3 -m caslock wiring`` on the result differed from the committed
 ``design/wiring.toml`` in three pairs: 0.06 fF on ``pk`` to ``vss``, 0.0006 fF on ``trig`` to

@@ -555,18 +555,17 @@ reference cell, the other cells' filters and the settle runs.
      - +3.60
      - +2.32
 
-The row ``recode`` asks for 0.1 code and is missed by a factor of 25 to 50. Steering removes the
+The row ``recode`` asked for 0.1 code and was missed by a factor of 25 to 50. Steering removes the
 step of units that fall into triode, but the drains of all 99 units still move when the code
 changes. The 68 base units follow ``vr``, which rises by about 0.09 V from code 0 to code 31,
 and the 31 steered units move by ``vr`` less ``dump``. Through the gate-drain capacitance this
 moves the filtered gate ``vg``. In a schematic transient of the recode timeline at tt (outside
 CI, with a first dump diode of 4 um by 0.5 um), ``vg`` rose by 4.2 mV after the step up and was
 still 3.7 mV high at the second ``trig``, because the present filter settles with a time constant
-of several tens of nanoseconds. A slower ring after a step up and a faster one after a step down are the sign of
-that kick. At ss the local slope at code 31 is half the mean, because the units leave saturation
-with ``vr`` at 0.95 V, which also inflates the error in codes there. The fix is the bias filter's
-sizing (a shorter time constant at the 40 dB isolation target, predicted ``t_su``), and the row
-stays a stretch row until then.
+of several tens of nanoseconds. A slower ring after a step up and a faster one after a step down
+are the sign of that kick. At ss the local slope at code 31 is half the mean, because the units
+leave saturation with ``vr`` at 0.95 V, which also inflates the error in codes there. The row was a
+stretch row until the two-section filter of section Bias filter met it.
 
 Bias filter
 -----------
@@ -784,13 +783,14 @@ run's process, supply and temperature.
 Results
 -------
 
-The sizes of commit ad39aea come from ``python3 -m caslock size targets/osc_cell.toml --best``
-(doc/caslock.rst, section Sizing of osc_cell). Extracted layout with the DAC dummies, ``signoff
-run signoff/array.toml`` on commit eef1742 (``fcode_cell`` and ``recode`` at each corner,
-``fspread`` over 40 mismatch samples at tt), against caslock's predictions. DRC, LVS (171 devices
-and 16 ports) and pex pass, and the cell is 10,047 um². The same run on commit ad39aea, before the
-dummies, gave f(10) within 0.001 GHz of these, R2 within 0.0002, the compression within 0.001,
-the percentages within 0.12 of a point, the recode errors within 0.03 code and a spread of 0.57%.
+The sizes of the ring and the DAC come from ``python3 -m caslock size targets/osc_cell.toml
+--best`` on commit ad39aea (doc/caslock.rst, section Sizing of osc_cell), and those of the bias
+filter from the same command on commit 40493a6. Extracted layout with the two-section filter,
+``signoff run signoff/array.toml`` on commit 5071b43 (``fcode_cell``, ``recode`` and
+``isolation`` at each corner, ``fspread`` over 40 mismatch samples at tt), against caslock's
+predictions. DRC, LVS (184 devices and 16 ports) and pex pass, and the cell is 10,278 um². The
+run of 22 minutes before it, on commit 747e933 with settle runs of 200 ns, gave the same figures
+within 0.02 ns of ``t_su``.
 
 .. list-table::
    :header-rows: 1
@@ -800,63 +800,111 @@ the percentages within 0.12 of a point, the recode errors within 0.03 code and a
      - ss
      - ff
    * - f(10), GHz, simulated / predicted
-     - 1.189 / 1.184
-     - 1.041 / 1.034
-     - 1.326 / 1.312
+     - 1.192 / 1.184
+     - 1.043 / 1.034
+     - 1.327 / 1.312
    * - error of f(10), over the simulated value (row ``f10_prediction``, at most 20%)
-     - 0.39%
-     - 0.71%
-     - 1.07%
+     - 0.64%
+     - 0.85%
+     - 1.14%
    * - slope, % of f(10) a code, simulated / predicted
-     - 1.015 / 0.994
-     - 0.740 / 0.749
+     - 1.016 / 0.994
+     - 0.738 / 0.749
      - 1.111 / 1.027
    * - error of the slope (row ``slope_prediction``, at most 20%)
-     - 2.1%
-     - 1.2%
+     - 2.2%
+     - 1.5%
      - 7.6%
    * - R2 over codes 0 to 20, simulated / predicted (row ``freq_linearity_cell``, at least 0.98)
      - 0.99962 / 0.99969
-     - 0.99307 / 0.99410
-     - 0.99970 / 0.99958
+     - 0.99305 / 0.99410
+     - 0.99971 / 0.99958
    * - compression, simulated / predicted (own row ``compression``, at least 0.6)
      - 0.891 / 0.901
      - 0.614 / 0.632
-     - 0.906 / 0.886
+     - 0.908 / 0.886
    * - ``vr`` at code 20, V, simulated / predicted
      - 0.884 / 0.884
      - 0.943 / 0.942
-     - 0.789 / 0.787
+     - 0.788 / 0.787
    * - least VDD (at ``vdd_c``) less the higher of ``vr`` and ``dump`` after ``trig``, V
-     - 0.271 (code 20)
-     - 0.094 (code 20)
-     - 0.463 (code 20)
+     - 0.265 (code 20)
+     - 0.089 (code 20)
+     - 0.457 (code 20)
    * - largest ``vr`` step at ``trig``, %
-     - 0.74 (code 0)
-     - 0.89 (code 9)
-     - 1.53 (code 2)
+     - 0.76 (code 0)
+     - 0.92 (code 13)
+     - 1.56 (code 2)
    * - ``vr`` back within 1% after ``trig``, ns
      - 0
      - 0.56
      - 1.23
-   * - recode error, codes (row ``recode``, at most 0.1, stretch)
-     - 3.00
-     - 4.78
-     - 2.91
+   * - attenuation from ``vbias`` to ``vg`` at f(10), dB, simulated / predicted (row
+       ``bias_isolation``, at least 40 dB, stretch)
+     - 46.59 / 45.82
+     - 44.88 / 44.10
+     - 47.76 / 47.07
+   * - error of the attenuation (row ``isolation_prediction``, at most 3 dB)
+     - 0.76
+     - 0.78
+     - 0.69
+   * - attenuation with the bank of code 7 on, dB, simulated / predicted
+     - 42.86 / 42.18
+     - 41.23 / 40.51
+     - 44.14 / 43.53
+   * - attenuation from a ripple on ``vdd`` to the DAC's gate-source voltage at f(10), dB
+     - 27.8
+     - 22.0
+     - 28.3
+   * - second inference against a fresh start after 0 to 31 / 31 to 0, codes
+     - -0.097 / +0.057
+     - -0.178 / +0.100
+     - -0.092 / +0.055
+   * - shift of the reference cell in the stepped ring's codes, 0 to 31 / 31 to 0
+     - -0.084 / +0.050
+     - -0.222 / +0.067
+     - -0.086 / +0.050
+   * - recode error, the first less the second (row ``recode``, at most 0.1 code)
+     - 0.012
+     - 0.044
+     - 0.006
+   * - largest own gate error after 0 to 31 / 31 to 0, mV
+     - 2.94 / 3.51
+     - 5.62 / 7.47
+     - 2.65 / 3.13
+   * - ``t_su`` after 0 to 31 / 31 to 0, ns, simulated / predicted
+     - 17.5 / 15.5, 14.7 / 13.4
+     - 18.6 / 17.1, 18.2 / 16.7
+     - 16.3 / 14.4, 13.7 / 12.5
+   * - error of ``t_su`` (the larger of the two)
+     - -11.9%
+     - -7.8%
+     - -12.0%
    * - sigma/mean of f(10) (row ``freq_spread``, at most 1.5%)
-     - 0.60%
+     - 0.57%
      -
      -
+
+The two-section filter brought the recode error from 3.00, 4.78 and 2.91 codes (the single
+section, on the extracted cell of commit eef1742) to 0.012, 0.044 and 0.006 code, so the row
+``recode`` is now met at every corner and is no longer a stretch row. Most of what remains of a
+second inference against a fresh start is the bias line's shared shift, which the reference cell
+carries as well. At ss the shared part after 0 to 31 (0.22 code) is larger than the stepped ring's
+own error against a fresh start, so the own error there has the opposite sign. caslock predicts
+the attenuation 0.7 to 0.8 dB low at every corner, and ``t_su`` 8 to 12% short (the design
+review, sizing case 9). The ring and DAC figures moved by less than 0.01 GHz, 0.001 of R2 and
+0.002 of compression from the single-section cell of commit eef1742, because the filter does not
+enter the ring at DC.
 
 The compression at ss is 0.614, 0.014 above the row, and caslock predicted it 2.9% high, within
 the 0.03 of margin that the sizing holds. At ss the units run out of headroom at the high codes:
 ``vr`` at code 20 is 0.943 V, so VDD less ``vr`` is 0.137 V against a steered unit's knee of
 0.257 V (caslock's ``saturation_margin_v`` is -0.119 V), and the least headroom after ``trig`` is
-0.094 V, most of it lost in the supply's dip just after ``trig``. The row ``dump_headroom`` (VDD
+0.089 V, most of it lost in the supply's dip just after ``trig``. The row ``dump_headroom`` (VDD
 less ``dump``, at least 0.2 V) read a node that sits below ``vr`` and printed 0.227 V at ss on
 the earlier cell while the units had 0.115 to 0.198 V. It is replaced by the row ``compression``,
 which bounds what the lost headroom does to the code line. ``vr`` back within 1% is now counted
-from ``trig``: at ss the step at ``trig`` is 0.89%, but ``vr`` over the stretch from ``trig`` to
+from ``trig``: at ss the step at ``trig`` is 0.92%, but ``vr`` over the stretch from ``trig`` to
 the first edge lies more than 1% off, so the figure is 0.56 ns where the earlier count gave 0.
 
 The two crossings were run once outside CI on the extracted cell of commit 9778b02 (the sizes of
@@ -1000,7 +1048,13 @@ On the sizes of commit ad39aea, from ``caslock size --best`` and the ``signoff r
   20 leaves the units 0.137 V against their 0.257 V knee.
 - The parking diode misses 1% at tt and ff (predicted 1.34% and 1.25%, simulated steps of 0.74%
   and 1.53%) and misses by far at both crossings (see Results).
-- The recode error (3.00, 4.78 and 2.91 codes at tt, ss and ff) is on the pending list with the
-  bias filter's sizing.
+- The recode error is met (0.012, 0.044 and 0.006 code at tt, ss and ff on commit 5071b43), but
+  ``t_su`` is predicted 8 to 12% short, and its measured 17.5, 18.6 and 16.3 ns leave little of the
+  plan's 20 ns. The filter is sized at the three corners only, and neither it nor ``recode`` has
+  been run at the crossings.
+- The filter is sized for f(10) with the bank of coupling code 7 on, which stands in for the DOM
+  coupling code until the coupling is sized.
+- The channel resistance in series with the PMOS gate capacitor C1 is not in the kit's model and
+  is estimated by hand only (about 14 ohm, doc/caslock.rst, section Models).
 - The n-taps inside each DAC row still sit between some pairs of units, so not every counted unit
   has a unit on both sides (section Layout).
