@@ -409,6 +409,11 @@ Predictions against the extracted cell
      -
      -
 
+The bias filter's predictions were held against ``signoff run`` on commit 5071b43 (the osc_cell
+document, section Results): the attenuation at f(10) came out 0.69 to 0.78 dB above caslock's
+figure at every corner (row ``isolation_prediction``, at most 3 dB), and the settling time of the
+gate after a code step 8 to 12% above caslock's ``t_su``.
+
 The compression is predicted 2.9% high at ss and 2.1% low at ff. At the two crossings (doc/osc_cell.rst,
 section Results) it came within 0.8% at the cold slow crossing and 3.1% high at the fast hot one.
 The parking figure is predicted at codes 0 and 20 from the diode's DC curve and the ring's
