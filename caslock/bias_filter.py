@@ -282,10 +282,10 @@ def ladder_figures(ladder, corners, elements, resistance, options, index):
     return figures
 
 
-def attenuation_at(ladder, corner, resistance_table, at):
+def attenuation_at(ladder, corner, at):
     # the sized ladder at one frequency, for the figures at f(10)
-    r1 = float(rppd_resistance(resistance_table, ladder["r1_w"], ladder["r1_l"]))
-    r2 = float(rppd_resistance(resistance_table, ladder["r2_w"], ladder["r2_l"]))
+    r1 = float(rppd_resistance(corner["rppd"], ladder["r1_w"], ladder["r1_l"]))
+    r2 = float(rppd_resistance(corner["rppd"], ladder["r2_w"], ladder["r2_l"]))
     y1 = ladder["c1_count"] * admittance_at(*corner["unit"], at)
     y2 = admittance_at(*corner["gate"], at)
     return float(attenuation_db(r1, y1, r2, y2))

@@ -532,9 +532,10 @@ def size_filter(targets, data, lines, corner_list, best, misses):
             "f10_bank_ghz": corner["f_low"] / 1e9,
             "r1_ohm": figure["r1_ohm"], "r2_ohm": figure["r2_ohm"],
             "c1_pf": figure["c1_pf"], "c2_pf": figure["c2_pf"],
-            "isolation_db": bias_filter.attenuation_at(ladder, corner, corner["rppd"], corner["f10"]),
+            "isolation_db": bias_filter.attenuation_at(ladder, corner, corner["f10"]),
             "isolation_bank_db": figure["attenuation_db"],
             "tau_slow_ns": figure["tau_slow_ns"], "tau_fast_ns": figure["tau_fast_ns"],
+            "vbias_v": corner["level"],
         }
         other = (figure["r1_ohm"], figure["c1_pf"] * 1e-12, figure["r2_ohm"], figure["c2_pf"] * 1e-12)
         settle = {}

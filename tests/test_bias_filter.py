@@ -377,7 +377,7 @@ def hand_data(charge=12e-15, sheet=260.0):
              for run, per_mv, sign in (("up", 0.73, 1), ("down", 1.08, -1))}
     currents = np.array([110e-6, 140e-6, 175e-6])
     bank = RingModel(currents, currents / 150e-15, 0.8 * (currents / 140e-6) ** 0.2)
-    return dict(corner, line=LINE, kicks=kicks, bank=bank)
+    return dict(corner, line=LINE, kicks=kicks, bank=bank, level=0.73)
 
 
 def hand_lines(names):
