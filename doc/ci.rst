@@ -44,11 +44,17 @@ Run time
      - 332 tests, the same benches on the cell with the DAC dummies, and ``python3 -m caslock
        dummies`` on the extraction after the sign-off (8 found)
      - 9
+   * - ``.ci/run`` on a clean clone of commit 73e4f2a, 8 cores, 2026-12-23, empty HOME
+     - 478 tests, the cell with the two-section bias filter, ``fcode_cell``, ``recode`` (two cells
+       on one bias line, ten transients) and ``isolation`` (two AC runs) at three corners and
+       ``fspread`` (40 samples) on the extracted netlist
+     - 18
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
 process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
 corner) beside ``fcode_cell``. In the fourth it took 355 s, and in the fifth 520 s while layout builds of the search's extremes
-shared the machine. CI does not run ``caslock size``,
+shared the machine. In the last it took 1040 s, most of it ``recode``, whose two cells and steps of
+at most 4 ps take about 15 minutes at each corner while the other benches share the cores. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
 sizing on hand-made models.
