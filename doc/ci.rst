@@ -54,7 +54,8 @@ The time is the whole script, read from its last line. In the second run the spe
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
 process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
 corner) beside ``fcode_cell``. In the fourth it took 355 s, and in the fifth 520 s while layout builds of the search's extremes
-shared the machine. In the last it took 1040 s, most of it ``recode``, whose two cells and steps of
-at most 4 ps take about 15 minutes at each corner while the other benches share the cores. CI does not run ``caslock size``,
+shared the machine. In the last it took 1040 s. ``recode`` (two cells, steps of at most 4 ps) and
+``fcode_cell`` each took 11 to 13 minutes at each corner while the other benches shared the
+cores, and ``fspread`` followed them. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
 sizing on hand-made models.
