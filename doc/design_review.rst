@@ -507,8 +507,12 @@ Found in the sizing
      - caslock's ``t_su`` came out 15.5, 17.1 and 14.4 ns at tt, ss and ff, and the ``recode``
        settling runs on the extracted cell of commit 747e933 gave 17.5, 18.6 and 16.3 ns. The
        model leaves out the extracted wiring on ``vf`` and ``vg``, and its kick is taken with the
-       gate held, so the feedback from the moving gate through the parked ``vr`` is missing.
-       Which of these makes the difference has not been measured.
+       gate held, so the feedback from the moving gate through the parked ``vr`` is missing. The
+       wiring is not the cause: the settle run after 0 to 31 at tt on the schematic netlist
+       (outside CI, on commit a1c34e9) gave 17.9 ns and a largest own error of 3.56 mV, against
+       17.5 ns and 2.94 mV extracted. Against caslock's transient, the simulated error was about
+       20% larger in its first nanoseconds and decayed with about 4.3 ns where the model's
+       slower time constant is 3.7 ns. The cause within the cell has not been found.
      - A setup time 8 to 12% longer than planned. All three stay under the plan's 20 ns.
      - None yet. The error is printed by ``recode`` (``t_su_error_pct``) at every corner.
      - ``recode`` in every ``signoff run``, and the test that holds the model against an ngspice
