@@ -246,7 +246,7 @@ def size_ladder(spec, corners, closest_ok=False):
     if best is None:
         margin, count, index = closest
         ladder = ladder_at(options, count, index, spec)
-        figures = ladder_figures(ladder, corners, elements, resistance, options, index)
+        figures = ladder_figures(ladder, elements, resistance, index)
         worst = min(names, key=lambda name: figures[name]["attenuation_db"])
         miss = (f"no ladder of the grid gives {least:g} dB ({spec['attenuation_min_db']:g} dB and "
                 f"{spec['margin_db']:g} dB of margin) at every corner within {spec['c1_area_max_um2']:g} um2 "
@@ -256,7 +256,7 @@ def size_ladder(spec, corners, closest_ok=False):
         return ladder, figures, miss
     _, count, index = best
     ladder = ladder_at(options, count, index, spec)
-    return ladder, ladder_figures(ladder, corners, elements, resistance, options, index), None
+    return ladder, ladder_figures(ladder, elements, resistance, index), None
 
 
 def ladder_at(options, count, index, spec):
@@ -266,11 +266,10 @@ def ladder_at(options, count, index, spec):
             "c1_count": int(count)}
 
 
-def ladder_figures(ladder, corners, elements, resistance, options, index):
+def ladder_figures(ladder, elements, resistance, index):
     figures = {}
     count = ladder["c1_count"]
-    for name, corner in corners.items():
-        element = elements[name]
+    for name, element in elements.items():
         r1, r2 = resistance[name][index[0]], resistance[name][index[1]]
         slow, fast = time_constants(r1, count * element["c1"], r2, element["c2"])
         figures[name] = {

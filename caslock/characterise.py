@@ -199,17 +199,23 @@ def read_ring(path):
 
 # DAC unit
 
+def diode_lines(sizes, node):
+    # the bias diode of DAC units on iref
+    dac = sizes["dac"]
+    return [mos(f"D{unit}", "pmos", node, node, "vdd", "vdd", dac["w_unit"], dac["l_unit"])
+            for unit in range(sizes["bias"]["diode_units"])]
+
+
 def dac_deck(corner, sizes, iref):
     # a base unit with its drain at the swept node, and a steered unit that reaches the same
     # node through its share of a binary group's switch, held on
-    dac, bias = sizes["dac"], sizes["bias"]
+    dac = sizes["dac"]
     vdd = corner["vdd"]
     lines = [f"* DAC unit on {iref * 1e6:.4g} uA of iref, {corner['name']}"]
     lines += kit.library_lines(corner)
     lines += [f"Vdd vdd 0 {vdd}", f"Iref vg 0 {iref:.6g}", "Vd drain 0 0", "Vbase drain base 0",
               "Vsteer drain steer 0", "Von on 0 0"]
-    lines += [mos(f"D{unit}", "pmos", "vg", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
-              for unit in range(bias["diode_units"])]
+    lines += diode_lines(sizes, "vg")
     lines += [
         mos("U", "pmos", "base", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]),
         mos("S", "pmos", "unit", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]),
@@ -221,13 +227,12 @@ def dac_deck(corner, sizes, iref):
 
 
 def dac_mismatch_deck(corner, sizes, iref, seed):
-    dac, bias = sizes["dac"], sizes["bias"]
+    dac = sizes["dac"]
     vdd = corner["vdd"]
     lines = [f"* {DAC_SAMPLES} DAC units with mismatch, {corner['name']}, seed {seed}"]
     lines += kit.library_lines(corner, mismatch=True)
     lines += [f".option seed={seed}", f"Vdd vdd 0 {vdd}", f"Iref vg 0 {iref:.6g}"]
-    lines += [mos(f"D{unit}", "pmos", "vg", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
-              for unit in range(bias["diode_units"])]
+    lines += diode_lines(sizes, "vg")
     for unit in range(DAC_SAMPLES):
         lines.append(f"V{unit} d{unit} 0 {DAC_MISMATCH_DRAIN}")
         lines.append(mos(f"U{unit}", "pmos", f"d{unit}", "vg", "vdd", "vdd", dac["w_unit"], dac["l_unit"]))
@@ -399,11 +404,7 @@ def read_rppd(path):
 
 def bias_lines(sizes, iref):
     # the array's bias generator, iref into a diode of DAC units
-    dac, bias = sizes["dac"], sizes["bias"]
-    lines = [f"Iref vb 0 {iref:.6g}"]
-    lines += [mos(f"D{unit}", "pmos", "vb", "vb", "vdd", "vdd", dac["w_unit"], dac["l_unit"])
-              for unit in range(bias["diode_units"])]
-    return lines
+    return [f"Iref vb 0 {iref:.6g}"] + diode_lines(sizes, "vb")
 
 
 def gate_cap_deck(corner, sizes, iref, width, length, fingers):
