@@ -9,7 +9,7 @@ layout:
 	sh layout/build.sh
 
 signoff: netlist layout
-	signoff run signoff/array.toml
+	OMP_NUM_THREADS=1 OMP_WAIT_POLICY=passive signoff run signoff/array.toml
 
 test:
 	python3 -m pytest -q tests

@@ -71,7 +71,7 @@ def run_deck(text, folder, timeout=TIMEOUT):
         (folder / ".spiceinit").write_text(spiceinit.read_text())
     except OSError as error:
         raise KitError(f"{spiceinit}: cannot read ({error.strerror})") from None
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive", PDK=KIT)
     try:
         run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                              env=env, timeout=timeout)
