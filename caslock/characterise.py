@@ -105,18 +105,25 @@ def ring_core(sizes, coupling=0):
             mos(f"TND{stage}", "nmos", f"n_{stage}", f"icb_{stage}", f"tn_{stage}", "vss", tri["wn"], LMIN),
             mos(f"TNE{stage}", "nmos", f"tn_{stage}", "trigb", "vss", "vss", tri["wn"], LMIN),
         ]
-    bank = sizes["bank"]
-    for bit in range(3):
-        gate = "vss" if (coupling >> bit) & 1 else "vdd"
-        lines.append(mos(f"BS{bit}", "pmos", "avg", gate, f"x_{bit}", "vdd",
-                         bank["w_switch_unit"] * 2 ** bit, LMIN))
-        lines += [cap(f"CB{bit}_{unit}", f"x_{bit}", "n_0", bank["c_unit_side"]) for unit in range(2 ** bit)]
+    lines += bank_lines(sizes, coupling)
     park = sizes["parking"]
     lines += [
         mos("PS", "pmos", "pk", "trig", "vr", "vr", park["w_switch"], LMIN),
         mos("PN", "nmos", "pk", "pk", "vss", "vss", park["wn"], park["ln"]),
         cap("CD", "vr", "vss", sizes["decap"]["c_side"]),
     ]
+    return lines
+
+
+def bank_lines(sizes, coupling, ring="n_0", avg="avg", mark=""):
+    # the bank's PMOS switches and units, off units with their inner nodes floating
+    bank = sizes["bank"]
+    lines = []
+    for bit in range(3):
+        gate = "vss" if (coupling >> bit) & 1 else "vdd"
+        inner = f"x_{bit}{mark}"
+        lines.append(mos(f"BS{bit}{mark}", "pmos", avg, gate, inner, "vdd", bank["w_switch_unit"] * 2 ** bit, LMIN))
+        lines += [cap(f"CB{bit}_{unit}{mark}", inner, ring, bank["c_unit_side"]) for unit in range(2 ** bit)]
     return lines
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from caslock import bias_filter, characterise, dac, kit, measure, tomlfile
+from caslock import bias_filter, characterise, coupling, dac, kit, measure, tomlfile
 from caslock.ring import RingError, RingModel
 from caslock.measure import MeasureError, line_fit
 from caslock.schematic import ROOT, SIZES, SchematicError, describe, load_sizes
@@ -16,6 +16,7 @@ WIRING = ROOT / "design" / "wiring.toml"
 # typical cap_cmim of the kit: 1.5 fF/um2 and 0.04 fF/um of edge
 CMIM_AREA = 1.5
 CMIM_EDGE = 0.04
+CMIM_SIDE_MIN = 1.14
 GRID = 0.01
 DIODE_GRID = 0.05
 CODE_STEER = 31
@@ -31,7 +32,9 @@ TARGETS = {
     "mismatch": {"sigma_max_pct": NUMBER, "ring_samples": int},
     "parking": {"error_max_pct": NUMBER, "codes": list},
     "dump": {"headroom_min_v": NUMBER, "margin_v": NUMBER},
-    "bank": {"c_unit_ff": NUMBER},
+    "coupling": {"k_min": NUMBER, "lock_max_ns": NUMBER, "sides": list, "side_step": NUMBER,
+                 "avg_external_ff": NUMBER, "avg_bias_kohm": NUMBER, "impulse_points": int,
+                 "impulse_fc": NUMBER},
     "search": {"rings": list, "currents_ua": list},
     "filter": {"attenuation_min_db": NUMBER, "margin_db": NUMBER, "c1_area_max_um2": NUMBER,
                "c1_w": NUMBER, "c1_l": NUMBER, "c1_ng": int, "rppd_widths": list,
@@ -114,6 +117,13 @@ def load_targets(path):
         raise SizeError(f"{path}: [filter] c1_ng must be a positive number of fingers")
     if not 0 <= ladder["coupling_code"] < 2 ** 3:
         raise SizeError(f"{path}: [filter] coupling_code must be a coupling code from 0 to 7")
+    bank = targets["coupling"]
+    sides = bank["sides"]
+    if not sides or not all(isinstance(side, NUMBER) and not isinstance(side, bool) and side >= CMIM_SIDE_MIN
+                            for side in sides) or sorted(sides) != sides or len(set(sides)) != len(sides):
+        raise SizeError(f"{path}: [coupling] sides must rise, each at least {CMIM_SIDE_MIN:g} um")
+    if bank["impulse_points"] < 8:
+        raise SizeError(f"{path}: [coupling] impulse_points must be at least 8")
     return targets
 
 
@@ -139,6 +149,10 @@ def write_wiring(extracted, path=WIRING):
     lines += [f'"{a} {b}" = {value:.4f}' for (a, b), value in sorted(wiring.items())]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+def cmim_capacitance(side):
+    return CMIM_AREA * side ** 2 + 4 * CMIM_EDGE * side
 
 
 def cmim_side(capacitance_ff):
@@ -568,6 +582,102 @@ def size_filter(targets, data, lines, corner_list, best, misses):
     return ladder, predictions
 
 
+# coupling bank
+
+def coupling_at(targets, sizes, wiring, operating, corner_list, side, codes, cache):
+    trial = copy.deepcopy(sizes)
+    trial["bank"]["c_unit_side"] = side
+    try:
+        data = coupling.characterise_coupling(corner_list, trial, wiring, operating, codes, targets["coupling"], cache)
+        return {key: dict(coupling.figures(entry), freq=entry["freq"], entry=entry) for key, entry in data.items()}
+    except (kit.KitError, coupling.CouplingError, characterise.CharacteriseError) as error:
+        raise SizeError(f"coupling at C_unit side {side:g} um: {error}") from None
+
+
+def coupling_shortfall(spec, figures, names):
+    # the larger miss of K/w0 and of the lock time at mid coupling, as a fraction; 0 when both are met
+    mid = {name: figures[(name, coupling.MID_CODE)] for name in names}
+    slowest = min(names, key=lambda name: mid[name]["freq"])
+    least = min(names, key=lambda name: mid[name]["k_w0"])
+    k_miss = max(0.0, 1 - mid[least]["k_w0"] / spec["k_min"])
+    lock_miss = max(0.0, mid[slowest]["lock_ns"] / spec["lock_max_ns"] - 1)
+    messages = []
+    if k_miss:
+        messages.append(f"mid coupling gives K/w0 of {mid[least]['k_w0']:.4g} at {least}, the target is {spec['k_min']:g}")
+    if lock_miss:
+        messages.append(f"mid coupling locks in a predicted {mid[slowest]['lock_ns']:.1f} ns at {slowest} "
+                        f"({mid[slowest]['freq'] / 1e9:.3f} GHz with the mid bank on), the target is {spec['lock_max_ns']:g} ns")
+    return max(k_miss, lock_miss), messages
+
+
+def size_coupling(targets, sizes, wiring, lines, corner_list, cache, best, misses, report=print):
+    # the smallest C_unit side that meets K/w0 and the lock time at mid coupling, from the grid of
+    # sides and then halved down to side_step; the bank's load on n_0 moves the frequency with it
+    spec = targets["coupling"]
+    names = [corner["name"] for corner in corner_list]
+    operating = {name: (lines[name]["current"][dac.SLOPE_CODE], lines[name]["freq"][dac.SLOPE_CODE]) for name in names}
+
+    def trial(side):
+        figures = coupling_at(targets, sizes, wiring, operating, corner_list, side, [coupling.MID_CODE], cache)
+        miss, messages = coupling_shortfall(spec, figures, names)
+        mid = {name: figures[(name, coupling.MID_CODE)] for name in names}
+        report(f"C_unit side {side:5.2f} um: K/w0 " + " ".join(f"{mid[name]['k_w0']:.3f}" for name in names)
+               + ", lock " + " ".join(f"{mid[name]['lock_ns']:.1f}" for name in names) + " ns")
+        return miss, messages
+
+    tried = {}
+    chosen = None
+    for side in spec["sides"]:
+        tried[side] = trial(side)
+        if tried[side][0] == 0:
+            chosen = side
+            break
+    if chosen is None:
+        closest = min(tried, key=lambda side: tried[side][0])
+        for message in tried[closest][1]:
+            require(False, f"coupling: {message} (the closest of the sides tried, C_unit side {closest:g} um)", best, misses)
+        chosen = closest
+    else:
+        below = [side for side in tried if side < chosen]
+        low, high = (below[-1], chosen) if below else (None, chosen)
+        while low is not None and high - low > spec["side_step"] * 1.0001:
+            middle = round(math.ceil((low + high) / 2 / GRID - 1e-9) * GRID, 4)
+            if middle in (low, high):
+                break
+            if trial(middle)[0] == 0:
+                high = middle
+            else:
+                low = middle
+        chosen = high
+
+    figures = coupling_at(targets, sizes, wiring, operating, corner_list, chosen, list(coupling.CODES), cache)
+    predictions = {}
+    for name in names:
+        mid = figures[(name, coupling.MID_CODE)]
+        entry = mid["entry"]
+        table = {
+            "c_unit_ff": cmim_capacitance(chosen),
+            "lock_f0_ghz": mid["freq"] / 1e9,
+            "lockrange_mhz": mid["lockrange_mhz"],
+            "k_w0": mid["k_w0"],
+            "lock_cycles": mid["lock_cycles"],
+            "lock_ns": mid["lock_ns"],
+            "drive_amp_v": mid["drive_amp_v"],
+            "drive_r_ohm": mid["drive_r_ohm"],
+            "drive_c_ff": mid["drive_c_ff"],
+            "injected_ua": mid["injected_ua"],
+            "n0_fundamental_v": entry["amplitude"],
+            "phase_response_rad_per_fc": abs(entry["harmonic"]) * 1e-15,
+            "bank_transfer_ff": (entry["transfer"] / (2j * math.pi * mid["freq"])).real * 1e15,
+            "avg_port_ff": (entry["cell"] / (2j * math.pi * mid["freq"])).real * 1e15,
+        }
+        for code in coupling.CODES:
+            table[f"k_w0_code{code}"] = figures[(name, code)]["k_w0"]
+            table[f"f10_code{code}_ghz"] = figures[(name, code)]["freq"] / 1e9
+        predictions[name] = table
+    return chosen, predictions
+
+
 # the whole sizing
 
 def require(met, message, best, misses):
@@ -606,7 +716,6 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     everything = corner_list + crossings
     every_name = [condition["name"] for condition in everything]
     drop = targets["dac"]["knee_drop_pct"] / 100
-    sizes["bank"]["c_unit_side"] = cmim_side(targets["bank"]["c_unit_ff"])
 
     started = time.monotonic()
     try:
@@ -635,17 +744,21 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
     sizes["bias"]["iref_ua"] = round(plan["iref"] * 1e6, 2)
     iref = sizes["bias"]["iref_ua"] * 1e-6
 
-    # the chosen ring at the crossings that the search left out, the unit again at the chosen
-    # iref, then every figure from them
+    # the bank for lock on the chosen ring; the search ran with the side of the sizes file
+    searched_side = sizes["bank"]["c_unit_side"]
+    side, coupling_predictions = size_coupling(targets, sizes, wiring, plan["lines"], corner_list, cache, best,
+                                               misses, report)
+    sizes["bank"]["c_unit_side"] = side
+    report(f"C_unit side {side:g} um ({cmim_capacitance(side):.2f} fF); the ring search ran with {searched_side:g} um")
+
+    # the chosen ring again with that bank at every corner and crossing, the unit again at the
+    # chosen iref, then every figure from them
     try:
-        rest = [crossing for crossing in crossings if crossing["name"] not in held]
-        ring_models = dict(models[chosen])
-        if rest:
-            chosen_targets = dict(targets, search=dict(targets["search"], rings=[list(chosen)]))
-            extra = characterise_rings(chosen_targets, sizes, wiring, rest, cache, report)
-            if chosen not in extra:
-                raise SizeError(f"the chosen ring gives no frequency at {', '.join(c['name'] for c in rest)}")
-            ring_models.update(extra[chosen])
+        chosen_targets = dict(targets, search=dict(targets["search"], rings=[list(chosen)]))
+        extra = characterise_rings(chosen_targets, sizes, wiring, everything, cache, report)
+        if chosen not in extra:
+            raise SizeError("the chosen ring with its bank gives no frequency at every corner and crossing")
+        ring_models = dict(extra[chosen])
         units = characterise_units(sizes, everything, iref, drop, cache)
         lines = {name: dac.code_line(ring_models[name], units[name][0], plan["n0"]) for name in every_name}
         i10 = lines[tt]["current"][dac.SLOPE_CODE]
@@ -707,6 +820,7 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
             table.update({"dump_code0": levels[name][0], "dump_code10": levels[name][1],
                           "dump_code20": levels[name][2]})
             table.update(filter_predictions[name])
+            table.update(coupling_predictions[name])
         else:
             table = dict({key: condition[key] for key in ("process", "vdd", "temp", "res", "cap")}, **table)
         predictions[name] = table

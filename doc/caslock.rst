@@ -52,9 +52,19 @@ Targets
    * - VDD less the dump node
      - ``dump.headroom_min_v``, ``dump.margin_v``
      - at least 0.2 V, sized with 0.02 V of margin
-   * - ``C_unit``
-     - ``bank.c_unit_ff``
-     - 8 fF (an input until the coupling is sized)
+   * - K/w0 at mid coupling (code 4), every corner
+     - ``coupling.k_min``
+     - at least 0.1
+   * - predicted lock at mid coupling, 1.13 / (K/w0) cycles at the slowest corner's frequency with
+       the mid bank on
+     - ``coupling.lock_max_ns``
+     - at most 13 ns
+   * - side of the ``C_unit`` cap_cmim
+     - ``coupling.sides``, ``coupling.side_step``
+     - 1.14 to 4 um, refined to 0.02 um
+   * - the averager's capacitance besides the cells' ``avg`` ports, and its bias resistor
+     - ``coupling.avg_external_ff``, ``coupling.avg_bias_kohm``
+     - 170 fF (an estimate until ``osc_array`` is drawn) and 20 kohm
    * - bias filter attenuation from ``vbias`` to ``vg`` at every corner, at f(10) with the bank
        of ``filter.coupling_code`` on
      - ``filter.attenuation_min_db``, ``filter.margin_db``, ``filter.coupling_code``
@@ -181,6 +191,42 @@ in a seventh of the area. The kit's MOS model is quasi-static, so the channel re
 with C1 is not simulated. By hand it is about 14 ohm for the 15 devices at tt (a sheet of about
 100 kohm in moderate inversion, 1 um channels contacted on both sides), against 34 ohm of C1's
 reactance at the bank-on frequency at ss, which would cost about 0.7 dB there.
+
+*Coupling bank.* The bank is sized for lock at mid coupling (code 4, the group of four units).
+The averager is taken as the mean field of 26 rings locked in phase. Seen from one cell's ``avg``
+port, the other 25 banks and the averager's own capacitance form a source whose amplitude is the
+fundamental of their ``n_0`` times 25 Y_t / (25 Y_a + jwC_ext), behind an impedance of 1 / (25 Y_a
++ jwC_ext). Y_t is the bank's transfer admittance from ``n_0`` to ``avg`` and Y_a the cell's own
+``avg`` port with ``n_0`` held. C_ext (``coupling.avg_external_ff``, 170 fF) stands for the
+averager's wire and the detector's input until ``osc_array`` is drawn, and the 20 kohm bias
+resistor sits beside it. The short-circuit current that this source drives into ``n_0`` is the
+injected current I. Each corner and coupling code takes three characterisation steps:
+
+* an AC sweep of two copies of the bank at the coupling code with the extracted wiring of ``avg``
+  and the inner nodes, one driven from ``n_0`` (Y_t) and one from ``avg`` (Y_a), which counts the
+  switches' on-resistance, the off groups and the bottom plates,
+* the ring at the corner's code-10 current with its ``avg`` port on that source impedance held at
+  VDD less 0.1 V, for the frequency with the bank on and the fundamental of ``n_0``,
+* 16 copies of that run with a charge of 0.5 fC put into ``n_0`` in 10 ps, spread over one cycle
+  from 7 ns on. The lasting shift of the edges after 10 ns, over the charge, is the phase
+  response g(x) of ``n_0`` in rad/C.
+
+Adler's half width of the locking range for a sine current of amplitude I is |g_1| I / (4 pi) in Hz,
+where g_1 is the first harmonic of g(x), and K/w0 is that half width over the frequency. Equal rings
+from the spread start are taken to lock after 1.13 / (K/w0) cycles. The smallest side of the
+cap_cmim unit (``coupling.sides``, then halved down to 0.02 um) is taken that gives K/w0 of at least
+``coupling.k_min`` at every corner and a predicted lock within ``coupling.lock_max_ns`` at the
+corner with the lowest frequency with the mid bank on. Where no side of the grid meets both,
+``caslock size`` stops with the target that binds, and ``--best`` takes the side that misses them by
+the least relative amount. The ring of the search is characterised with the side of the sizes file,
+so the chosen ring is characterised again with the new side at every corner and crossing, and its
+code line must still hold the compression and R2 bounds. Running ``caslock size`` twice therefore
+settles the search itself on the new side.
+
+The model takes the injected current as a pure sine at the ring frequency, so the harmonics of
+the averager and the shift of the range's centre by the bank's changed load when locked are not
+in it. The figure that ``lockrange`` measures is the half width, which the centre's shift does not
+move.
 
 Choice of the ring
 ------------------

@@ -39,8 +39,21 @@ codes = [0, 20]
 headroom_min_v = 0.2
 margin_v = 0.02
 
-[bank]
-c_unit_ff = 8.0
+[coupling]
+# mid coupling (code 4) is sized for lock: K/w0 at every corner, and 1.13/(K/w0) cycles at the
+# slowest corner's frequency with the mid bank on
+k_min = 0.1
+lock_max_ns = 13
+# C_unit is one square cap_cmim, tried at these sides and then halved down to side_step
+sides = [1.14, 1.4, 1.7, 2.0, 2.3, 2.6, 3.0, 3.5, 4.0]
+side_step = 0.02
+# the averager of the 26 rings carries its wire and the detector's input besides the cells' avg
+# ports (an estimate until osc_array is drawn), and its bias resistor
+avg_external_ff = 170
+avg_bias_kohm = 20
+# phase response of n_0, from charge impulses over one cycle
+impulse_points = 16
+impulse_fc = 0.5
 
 [search]
 rings = [[4, 4], [4, 6], [5, 5], [5, 7.5], [6, 6], [6, 9], [8, 8], [8, 12], [10, 10], [10, 15]]
