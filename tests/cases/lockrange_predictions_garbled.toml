@@ -1,0 +1,4 @@
+[corner.tt]
+lock_f0_ghz = 1.0445
+lockrange_mhz = 196
+drive_amp_v 0.39
