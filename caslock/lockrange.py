@@ -20,12 +20,11 @@ PREDICTION_KEYS = ("lock_f0_ghz", "lockrange_mhz", "drive_amp_v", "drive_r_ohm",
 # the source resistance may be zero, the other keys must be positive
 MAY_BE_ZERO = ("drive_r_ohm",)
 
-# Locking criterion. Over the window, the ring's mean period (rising crossings of n_0 at the middle
-# of its swing in the window) must lie within PERIOD_TOLERANCE of the drive's period, and the phase
-# of every ring edge against the drive (edge time times fd, modulo one cycle, unwrapped) must stay
-# within a spread of less than DRIFT_LIMIT degrees, its greatest less its least value. A ring that
-# swings less than MIN_SWING or gives fewer than MIN_CROSSINGS edges in the window fails the bench,
-# and never counts as unlocked.
+# locked: over the window, the ring's mean period (rising crossings of n_0 at the middle of its
+# swing in the window) lies within PERIOD_TOLERANCE of the drive's period, and the phase of each ring
+# edge against the drive (edge time times fd, modulo one cycle, unwrapped) spreads by less than
+# DRIFT_LIMIT degrees, greatest less least. A ring that swings less than MIN_SWING or gives fewer
+# than MIN_CROSSINGS edges in the window fails the bench and never counts as unlocked.
 WINDOW = (20e-9, 30e-9)
 PERIOD_TOLERANCE = 1e-3
 DRIFT_LIMIT = 20.0
