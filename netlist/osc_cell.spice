@@ -164,7 +164,7 @@ XMU4[0] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW4 vr codeb_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMSD4 dump code_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMDN dump dump vss vss sg13_lv_nmos w=1.05u l=0.5u ng=1 m=1
-XRF1 vbias vf vss rppd w=1u l=1u m=1 b=0
+XRF1 vbias vf vss rppd w=1u l=0.9u m=1 b=0
 XMCF[14] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[13] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[12] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
@@ -180,7 +180,7 @@ XMCF[3] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[2] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[1] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
 XMCF[0] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XRF2 vf vg vss rppd w=1u l=3.4u m=1 b=0
+XRF2 vf vg vss rppd w=1u l=3.5u m=1 b=0
 XCD vr vss cap_cmim w=17u l=17u m=1
 XMDUMMY[7] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMDUMMY[6] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
@@ -191,15 +191,15 @@ XMDUMMY[2] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMDUMMY[1] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMDUMMY[0] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMBS0 avg ccb_0 x_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XCB0[0] x_0 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB0[0] x_0 n_0 cap_cmim w=2.04u l=2.04u m=1
 XMBS1 avg ccb_1 x_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-XCB1[1] x_1 n_0 cap_cmim w=2.26u l=2.26u m=1
-XCB1[0] x_1 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB1[1] x_1 n_0 cap_cmim w=2.04u l=2.04u m=1
+XCB1[0] x_1 n_0 cap_cmim w=2.04u l=2.04u m=1
 XMBS2 avg ccb_2 x_2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-XCB2[3] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
-XCB2[2] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
-XCB2[1] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
-XCB2[0] x_2 n_0 cap_cmim w=2.26u l=2.26u m=1
+XCB2[3] x_2 n_0 cap_cmim w=2.04u l=2.04u m=1
+XCB2[2] x_2 n_0 cap_cmim w=2.04u l=2.04u m=1
+XCB2[1] x_2 n_0 cap_cmim w=2.04u l=2.04u m=1
+XCB2[0] x_2 n_0 cap_cmim w=2.04u l=2.04u m=1
 XMPS pk trig vr vr sg13_lv_pmos w=8u l=0.13u ng=1 m=1
 XMPN pk pk vss vss sg13_lv_nmos w=1.65u l=0.35u ng=1 m=1
 .ends

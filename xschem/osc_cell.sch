@@ -593,7 +593,7 @@ C {devices/lab_pin.sym} 3380 1040 0 1 {name=l3380_1040 sig_type=std_logic lab=du
 N 3380 1130 3380 1160 {lab=vss}
 C {devices/lab_pin.sym} 3380 1160 0 1 {name=l3380_1160 sig_type=std_logic lab=vss}
 T {bias filter of two rc sections, pmos gate capacitor, and supply decoupling} 3540 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF1 w=1u l=1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF1 w=1u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 3640 1070 3640 1040 {lab=vbias}
 C {devices/lab_pin.sym} 3640 1040 0 1 {name=l3640_1040 sig_type=std_logic lab=vbias}
 N 3640 1130 3640 1160 {lab=vf}
@@ -607,7 +607,7 @@ N 3940 1070 3940 1040 {lab=vdd}
 C {devices/lab_pin.sym} 3940 1040 0 1 {name=l3940_1040 sig_type=std_logic lab=vdd}
 N 3940 1130 3940 1160 {lab=vdd}
 C {devices/lab_pin.sym} 3940 1160 0 1 {name=l3940_1160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rppd.sym} 4200 1100 0 0 {name=RF2 w=1u l=3.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 1100 0 0 {name=RF2 w=1u l=3.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 4200 1070 4200 1040 {lab=vf}
 C {devices/lab_pin.sym} 4200 1040 0 1 {name=l4200_1040 sig_type=std_logic lab=vf}
 N 4200 1130 4200 1160 {lab=vg}
@@ -637,7 +637,7 @@ N 20 1570 20 1540 {lab=x_0}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l20_1540 sig_type=std_logic lab=x_0}
 N 20 1630 20 1660 {lab=avg}
 C {devices/lab_pin.sym} 20 1660 0 1 {name=l20_1660 sig_type=std_logic lab=avg}
-C {sg13g2_pr/cap_cmim.sym} 280 1630 0 0 {name=CB0[0:0] model=cap_cmim w=2.26u l=2.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 280 1630 0 0 {name=CB0[0:0] model=cap_cmim w=2.04u l=2.04u m=1 spiceprefix=X}
 N 280 1600 280 1570 {lab=x_0}
 C {devices/lab_pin.sym} 280 1570 0 1 {name=l280_1570 sig_type=std_logic lab=x_0}
 N 280 1660 280 1690 {lab=n_0}
@@ -651,7 +651,7 @@ N 580 1570 580 1540 {lab=x_1}
 C {devices/lab_pin.sym} 580 1540 0 1 {name=l580_1540 sig_type=std_logic lab=x_1}
 N 580 1630 580 1660 {lab=avg}
 C {devices/lab_pin.sym} 580 1660 0 1 {name=l580_1660 sig_type=std_logic lab=avg}
-C {sg13g2_pr/cap_cmim.sym} 840 1630 0 0 {name=CB1[1:0] model=cap_cmim w=2.26u l=2.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 840 1630 0 0 {name=CB1[1:0] model=cap_cmim w=2.04u l=2.04u m=1 spiceprefix=X}
 N 840 1600 840 1570 {lab=x_1}
 C {devices/lab_pin.sym} 840 1570 0 1 {name=l840_1570 sig_type=std_logic lab=x_1}
 N 840 1660 840 1690 {lab=n_0}
@@ -665,7 +665,7 @@ N 1140 1570 1140 1540 {lab=x_2}
 C {devices/lab_pin.sym} 1140 1540 0 1 {name=l1140_1540 sig_type=std_logic lab=x_2}
 N 1140 1630 1140 1660 {lab=avg}
 C {devices/lab_pin.sym} 1140 1660 0 1 {name=l1140_1660 sig_type=std_logic lab=avg}
-C {sg13g2_pr/cap_cmim.sym} 1400 1630 0 0 {name=CB2[3:0] model=cap_cmim w=2.26u l=2.26u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 1630 0 0 {name=CB2[3:0] model=cap_cmim w=2.04u l=2.04u m=1 spiceprefix=X}
 N 1400 1600 1400 1570 {lab=x_2}
 C {devices/lab_pin.sym} 1400 1570 0 1 {name=l1400_1570 sig_type=std_logic lab=x_2}
 N 1400 1660 1400 1690 {lab=n_0}
