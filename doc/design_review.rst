@@ -30,8 +30,11 @@ Findings of the review
      - The PMOS switches are in ``osc_cell``, first with weak PMOS pull-ups. A one-cell schematic
        transient at tt and code 10 (the ``fcode_cell`` testbench with ``cc_2`` high, outside CI)
        put 49.5 mV peak to peak on ``avg`` with 0.4 pF there, against 0.4 mV at code 0. The hand
-       value is 24 fF / 424 fF times the 0.775 V swing of ``n_0``, or 44 mV. The ``lockrange``
-       bench and the coupling sizing are not built yet and are on the pending list.
+       value is 24 fF / 424 fF times the 0.775 V swing of ``n_0``, or 44 mV. The coupling model
+       counts the switches' on-resistance through an AC run of the bank. ``signoff run`` on
+       commit 3c9d3a3 (extracted) found the ring following a drive on ``avg`` over 104.3, 90.8
+       and 112.7 MHz of half width at tt, ss and ff (bench ``lockrange``, row
+       ``lockrange_prediction`` met).
    * - 2\. ``vr`` charges to VDD while ``trig`` is low.
      - A stopped ring draws no current, so the operating point puts ``vr`` near 1.19 V. The first
        cycles run fast, the spread between codes is compressed and settling takes about 10 ns.
@@ -93,7 +96,11 @@ Findings of the review
        model's DOM R2 over the cases.
      - caslock's lock-time prediction against the ``lock`` bench (``lock_model``), and the
        Kuramoto study over the cases.
-     - Not built yet, on the pending list.
+     - The coupling sizing is built. ``caslock size --best`` of commit 2edccab sizes the unit to
+       2.04 um for K/w0 of 0.105, 0.114 and 0.101 at mid coupling and a predicted lock of 10.7 ns
+       at ss. The ``lockrange`` bench on commit 3c9d3a3 measured 6.7 to 16.4% less locking range,
+       so the simulated K/w0 is 0.097, 0.098 and 0.094 (sizing case 10). The lock bench and the
+       Kuramoto study are not built yet and are on the pending list.
    * - 8\. The starting-phase rule allows patterns that never lock.
      - With the two 5-ring states 120 degrees apart, a 4-ring cluster sits on the antiphase axis
        and the noiseless phase model stalls at r = 0.69.
@@ -207,9 +214,11 @@ are listed in the osc_cell document, section Steering DAC and floating bank.
      - ``levels_cell`` prints f(10) at coupling codes 0, 4 and 7 and the levels of the inner
        nodes. ``caslock size`` on the joint targets, the ``lockrange`` bench and the ``lock``
        bench follow.
-     - The cell change is built and in CI. The joint sizing, ``lockrange`` and ``lock`` are not
-       built yet and are on the pending list (``unbuilt:caslock:coupling_sizing``,
-       ``array:spec:lockrange_prediction``, ``array:spec:lock_time``).
+     - The cell change is built and in CI. ``caslock size`` sizes ``C_unit`` (2.04 um, 6.57 fF)
+       with the ring, characterising the chosen ring again with the new unit at every corner and
+       crossing. K/w0 at code 4 is predicted at 0.105, 0.114 and 0.101, and ``lockrange`` holds the
+       prediction within 6.7, 16.4 and 6.7% at tt, ss and ff (commit 3c9d3a3). ``lock`` is not built
+       yet and is on the pending list (``array:spec:lock_time``).
    * - 13\. The parked DAC current makes an inference cost more than 300 pJ.
      - While ``trig`` is low the DAC feeds the parking load, so a cycle with 100 ns of ``t_su``
        costs about 520 pJ.
@@ -301,6 +310,9 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
        0.614 and 0.905 at tt, ss and ff (row at least 0.6) and R2 of 0.99294 at ss. caslock's
        strict sizing holds 0.63 and 0.99 at every corner and at the cold slow crossing, and the
        ring keeps 1.04 GHz at ss. The crossing run is in the osc_cell document, section Results.
+       The coupling sizing of commit 2edccab meets K/w0 of 0.1 at every corner and a predicted
+       lock at mid coupling of 10.7 ns at ss (0.924 GHz with the mid bank on), with the compression
+       at ss predicted at 0.632 on the ring characterised again with the 2.04 um unit.
    * - 20\. The shared bias line keeps a share of every kick.
      - A kick of charge Q on one cell leaves Q/(26 (C1 + C2)) on the line for its time constant of
        a few hundred ns, about 0.18 code for one cell stepping 0 to 31 alone.
@@ -347,7 +359,9 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - caslock's knee figures in design/predictions.toml, ``fcode_cell``'s compression and R2 at
        every corner, and the crossing runs.
      - Built. At 1% the base unit's knee is 0.23 V at every corner and crossing, and the steered
-       unit's, with its switch, 0.24 to 0.27 V. The unit stays 3 um by 1 um for matching.
+       unit's, with its switch, 0.24 to 0.27 V. The unit stays 3 um by 1 um for matching. The
+       coupling sizing holds the compression bound on the ring with its sized bank (commit
+       2edccab), and the cold slow crossing has not been run again on that bank.
    * - 25\. Coupling strong enough to lock every case leaves DOM a span of a few millivolts.
      - At K/w0 = 0.13 every case locks, and the span between cases is about 3 mV against detector
        ripple of tens of millivolts.
@@ -517,6 +531,21 @@ Found in the sizing
      - None yet. The error is printed by ``recode`` (``t_su_error_pct``) at every corner.
      - ``recode`` in every ``signoff run``, and the test that holds the model against an ngspice
        transient of the same ladder and line (tests/test_bias_filter.py).
+     - Open, printed.
+   * - 10\. The simulated locking range is narrower than caslock's, and K/w0 falls under 0.1.
+     - caslock predicted a half width at mid coupling of 111.2, 105.6 and 120.2 MHz at tt, ss and
+       ff (K/w0 of 0.105, 0.114 and 0.101), and ``lockrange`` on the extracted cell of commit
+       3c9d3a3 found 104.3, 90.8 and 112.7 MHz, which is K/w0 of 0.097, 0.098 and 0.094 on the
+       simulated free-running frequency. Part of the difference is the bench's criterion, since a
+       ring that locks only after 20 ns counts as not following. Part is the model, which takes
+       the drive as a sine current into ``n_0`` and the phase response as linear at an injected
+       current of about 44 uA. The bench's bracket resolves the edges to 7.8% of the predicted
+       half width, so the errors come out in steps of about 3.9%.
+     - The plan's K/w0 of 0.1 at every corner is met only by the prediction. The predicted lock at
+       ss (10.7 ns) still leaves 4.3 ns of the 15 ns row at the simulated K/w0.
+     - None yet. Sizing with a margin on K/w0 (for example 0.11) would need ``C_unit`` near
+       2.15 um. The ``lock`` bench will measure the lock time itself.
+     - ``lockrange`` in every ``signoff run`` (row ``lockrange_prediction``, at most 35%).
      - Open, printed.
 
 Deviations in osc_cell

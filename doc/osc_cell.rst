@@ -626,6 +626,103 @@ constant of about 43 ns and ran the second inference 3.00, 4.78 and 2.91 codes o
 at tt, ss and ff on the extracted cell of commit eef1742 (section Results keeps
 its figures).
 
+Coupling bank
+-------------
+
+The bank's unit is a square cap_cmim of 2.04 um a side (6.57 fF), chosen by ``caslock size`` as
+the smallest side that gives K/w0 of at least 0.1 at mid coupling (code 4) at every corner and a
+predicted lock within 13 ns at the slowest corner (doc/caslock.rst, section Models). The switches
+keep 1, 2 and 4 um of width for the groups of 1, 2 and 4 units. The figures below are the
+predictions of ``caslock size targets/osc_cell.toml --best`` of commit 2edccab, with the ring at
+its code-10 current and the averager of 26 locked rings as its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - frequency at code 10, mid bank on (GHz)
+     - 1.063
+     - 0.924
+     - 1.186
+   * - K/w0 at mid coupling
+     - 0.105
+     - 0.114
+     - 0.101
+   * - Adler half width at mid coupling (MHz)
+     - 111.2
+     - 105.6
+     - 120.2
+   * - predicted lock, 1.13 / (K/w0) cycles (ns)
+     - 10.2
+     - 10.7
+     - 9.4
+   * - averager source, amplitude (V)
+     - 0.212
+     - 0.216
+     - 0.207
+   * - averager source, series R and C
+     - 12 ohm, 1.38 pF
+     - 19 ohm, 1.45 pF
+     - 8 ohm, 1.32 pF
+   * - first harmonic of the phase response of ``n_0`` (rad/fC)
+     - 0.0312
+     - 0.0314
+     - 0.0332
+   * - bank transfer and ``avg`` port at code 4 (fF)
+     - 32.4, 47.8
+     - 34.1, 49.7
+     - 30.3, 45.6
+
+K/w0 at each coupling code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - tt
+     - 0.025
+     - 0.052
+     - 0.075
+     - 0.105
+     - 0.129
+     - 0.152
+     - 0.170
+   * - ss
+     - 0.028
+     - 0.059
+     - 0.084
+     - 0.114
+     - 0.137
+     - 0.159
+     - 0.175
+   * - ff
+     - 0.024
+     - 0.051
+     - 0.073
+     - 0.101
+     - 0.123
+     - 0.144
+     - 0.161
+
+ff binds K/w0 (0.1013 at 2.04 um, 0.0997 at 2.02 um), and ss binds the lock time, which has
+2.3 ns to spare. The smaller unit (was 2.26 um) raises f(10) at ss with the bank of code 7 on
+from 0.835 to 0.862 GHz, and the other rows of the sizing stay met (the compression at ss is
+0.632 and the attenuation with the bank on 40.5 dB). Each ``avg`` port carries about 15 fF
+besides its bank (the switches' junctions, the off groups and the wiring), so 26 ports take more
+of the averager than its wire does, and the source that one cell sees is about 0.6 of the rings'
+fundamental. The phase model that takes K/w0 in the Kuramoto study uses it as a pure sine coupling
+without a phase lag.
+
 Testbenches
 -----------
 
@@ -779,6 +876,43 @@ not depend on where the line is driven or on what else loads it.
 
 The frequencies and predictions come from the table of design/predictions.toml that matches the
 run's process, supply and temperature.
+
+lockrange
+~~~~~~~~~
+
+Bench ``lockrange`` is a command (``python3 -m caslock.lockrange``) that runs the deck body of
+``benches/lockrange.sp`` once for each drive frequency, each as its own ngspice process with one
+thread in its own folder. The cell runs at code 10 with mid coupling (``cc_2`` high), with the
+package model and bias line of the other benches, and ``trig`` rises at 1 ns. ``avg`` is driven by a
+source that stands for the locked averager of the array: a sine about VDD less 0.1 V behind a series
+resistor and capacitor, with a 20 kohm resistor from ``avg`` to the same DC level. The amplitude and
+the series elements are caslock's prediction at the corner (``drive_amp_v``, ``drive_r_ohm``,
+``drive_c_ff``), and the bench prints them.
+
+Each run lasts 30 ns. The ring follows the drive when, over 20 to 30 ns, its mean period (rising
+crossings of ``n_0`` at the middle of its swing) lies within 0.1% of the drive's period, and the
+phase of its edges against the drive spreads by less than 20 degrees. A run whose ring swings less
+than 0.2 V, or shows fewer than 4 edges, fails the bench. The first run drives at the predicted
+free-running frequency ``lock_f0_ghz`` and must lock. Each edge of the range is then bracketed
+from 2.5 predicted half widths out (widened twice at most) and halved five times, and its edge is
+the middle of the last bracket, about 14 runs in all with one free-running run. A ring that
+locks only after more than 20 ns is counted as not following, so the edges lie slightly inside
+those of a longer run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lockrange_mhz``
+     - half the width between the two edges
+   * - ``lockrange_low_mhz``, ``lockrange_high_mhz``, ``center_shift_mhz``
+     - the edges and the range's centre less ``lock_f0_ghz``
+   * - ``f0_sim_ghz``
+     - the ring's frequency with the drive's amplitude at 0
+   * - ``error_pct``, ``signed_error_pct``
+     - the predicted half width less the simulated one, in % of the simulated (row
+       ``lockrange_prediction``, at most 35%), and its sign
 
 Results
 -------
@@ -1035,6 +1169,40 @@ floating bank (commit 79a25ff) gave f(10) of 1.083, 0.988 and 1.179 GHz.
      -
      -
 
+Locking range
+-------------
+
+``signoff run signoff/array.toml`` on the extracted cell of commit 3c9d3a3 (bench ``lockrange``,
+14 runs at each corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - free-running frequency, simulated and predicted (GHz)
+     - 1.072, 1.063
+     - 0.927, 0.924
+     - 1.198, 1.186
+   * - edges less ``lock_f0_ghz`` (MHz)
+     - -82.5, +126.0
+     - -61.9, +119.7
+     - -89.2, +136.2
+   * - half width, simulated and predicted (MHz)
+     - 104.3, 111.2
+     - 90.8, 105.6
+     - 112.7, 120.2
+   * - error (row ``lockrange_prediction``, at most 35%)
+     - 6.7%
+     - 16.4%
+     - 6.7%
+
+The range's centre lies 22 to 29 MHz above the predicted free-running frequency, because a ring
+that follows the drive sees its bank's load partly carried by the moving ``avg``. The simulated
+K/w0 is 0.097, 0.098 and 0.094, under the plan's 0.1 (design review, sizing case 10).
+
 Open points
 -----------
 
@@ -1042,8 +1210,12 @@ On the sizes of commit ad39aea, from ``caslock size --best`` and the ``signoff r
 
 - f(10) is 1.19 GHz at tt and 1.04 GHz at ss. The plan's floor of 1.3 GHz at ss is gone, and
   caslock takes the highest f(10) at ss that holds the compression bound. The lock and sampling
-  budget in cycles at the slowest corner rests on this figure and is checked when the coupling is
-  sized.
+  budget in cycles at the slowest corner rests on this figure. The coupling sizing of commit
+  2edccab predicts lock at mid coupling in 10.7 ns at ss, on 0.924 GHz with the mid bank on.
+- The simulated locking range gives K/w0 of 0.097, 0.098 and 0.094 at mid coupling, under the
+  plan's 0.1, which caslock meets only in its prediction (section Locking range). The
+  averager's own capacitance of 170 fF is an estimate until ``osc_array`` is drawn, and the
+  coupling sizing has not been run at the crossings.
 - At ss the DAC's top codes run compressed (0.614 against the row's 0.6), because ``vr`` at code
   20 leaves the units 0.137 V against their 0.257 V knee.
 - The parking diode misses 1% at tt and ff (predicted 1.34% and 1.25%, simulated steps of 0.74%
