@@ -269,8 +269,8 @@ the sources of commit d2ae945, with everything else in the cache, a run with the
 103 s of wall time and 9 minutes of processor time, and a run from the cache 24 s.
 
 The coupling bank adds 18 decks for each corner, coupling code and side tried (the bank's AC run,
-the ring on the averager's source and 16 impulse runs), 648 decks in all for the nine sides and
-four halvings at code 4 and the seven codes at the chosen side, and the chosen ring again at every
+the ring on the averager's source and 16 impulse runs), 810 decks in all for nine sides at
+code 4 (five of the grid and four halvings) and the seven codes at the chosen side, and the chosen ring again at every
 corner and crossing. On the sources of commit 2edccab, with the ring search in the cache, the run
 took 571 s of wall time. ngspice keeps a second thread busy unless ``OMP_WAIT_POLICY=passive`` is
 set, which ``caslock`` and CI set: eight copies of one ring deck on the 8 cores took 99 s without it
