@@ -307,9 +307,3 @@ def figures(entry, rings=RINGS):
     return coupling_figures(entry["harmonic"], entry["freq"], entry["amplitude"], entry["transfer"],
                             entry["cell"], entry["external"], entry["bias_ohm"], rings)
 
-
-def shortfall(spec, by_corner, slowest):
-    # the worst miss of the two targets at mid coupling as a fraction, 0 when both are met
-    least = min(figure["k_w0"] for figure in by_corner.values())
-    late = by_corner[slowest]["lock_ns"]
-    return max(0.0, 1 - least / spec["k_min"], late / spec["lock_max_ns"] - 1)

@@ -155,11 +155,6 @@ def cmim_capacitance(side):
     return CMIM_AREA * side ** 2 + 4 * CMIM_EDGE * side
 
 
-def cmim_side(capacitance_ff):
-    side = (-4 * CMIM_EDGE + math.sqrt(16 * CMIM_EDGE ** 2 + 4 * CMIM_AREA * capacitance_ff)) / (2 * CMIM_AREA)
-    return round(math.ceil(side / GRID - 1e-9) * GRID, 4)
-
-
 # characterisation
 
 def ring_sizes(sizes, wn, wp):

@@ -10,6 +10,7 @@ from caslock.characterise import CharacteriseError
 from caslock.dac import DacError, UnitCurve
 from caslock.ring import RingError, RingModel
 from caslock.size import SizeError
+from caslock.schematic import ROOT
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -286,9 +287,25 @@ def test_bad_wiring_fails(tmp_path, text, message):
         size.load_wiring(path)
 
 
-def test_cmim_side_against_hand_calculation():
-    # 1.5 fF/um2 x 2.26^2 + 0.04 fF/um x 4 x 2.26 = 8.02 fF, and 2.25 um gives 7.95 fF
-    assert size.cmim_side(8.0) == pytest.approx(2.26)
+def test_cmim_capacitance_against_hand_calculation():
+    # 1.5 fF/um2 x 2.04^2 + 0.04 fF/um x 4 x 2.04 = 6.5688 fF
+    assert size.cmim_capacitance(2.04) == pytest.approx(6.5688)
+
+
+@pytest.mark.parametrize("sides", ["[1.13, 2.0]", "[2.0, 1.4]", "[1.4, 1.4]", "[]", '["2"]'])
+def test_coupling_sides_must_rise_from_the_least_cmim(tmp_path, sides):
+    text = (ROOT / "targets" / "osc_cell.toml").read_text()
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace("sides = [1.14, 1.4, 1.7, 2.0, 2.3, 2.6, 3.0, 3.5, 4.0]", f"sides = {sides}"))
+    with pytest.raises(SizeError, match="sides must rise"):
+        size.load_targets(path)
+
+
+def test_coupling_sides_from_the_least_cmim_are_taken(tmp_path):
+    text = (ROOT / "targets" / "osc_cell.toml").read_text()
+    path = tmp_path / "targets.toml"
+    path.write_text(text.replace("sides = [1.14, 1.4, 1.7, 2.0, 2.3, 2.6, 3.0, 3.5, 4.0]", "sides = [1.14, 1.15]"))
+    assert size.load_targets(path)["coupling"]["sides"] == [1.14, 1.15]
 
 
 # choice of the ring
