@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from caslock import kit, tomlfile
+from caslock import kit, measure, tomlfile
 from caslock.measure import (
-    END_TOLERANCE, LIMITS, MIN_CROSSINGS, MIN_SWING, PREDICTIONS, ROOT, MeasureError, choose_table,
-    operating_point, read_wave, relative_error, rising_crossings, signed_error)
+    END_TOLERANCE, LIMITS, MIN_CROSSINGS, MIN_SWING, PREDICTIONS, ROOT, MeasureError, operating_point,
+    read_wave, relative_error, rising_crossings, signed_error)
 
 BENCH = ROOT / "benches" / "lockrange.sp"
 WAVE = "lockrange.txt"
@@ -182,21 +182,7 @@ def figures(f0, lower, upper, f0_sim, prediction):
 # inputs
 
 def read_prediction(path, corner, point, limits=LIMITS):
-    path = Path(path)
-    label, table = choose_table(path, tomlfile.read(path, MeasureError), corner, point, limits)
-    prediction = {}
-    for key in PREDICTION_KEYS:
-        if key not in table:
-            raise MeasureError(f"{path}: {label} has no key '{key}'")
-        value = table[key]
-        where = f"{path}: {label} {key} = {value!r}"
-        if key in MAY_BE_ZERO and not isinstance(value, bool) and value == 0:
-            prediction[key] = 0.0
-        elif key in MAY_BE_ZERO and isinstance(value, (int, float)) and value < 0:
-            raise MeasureError(f"{where} must not be negative")
-        else:
-            prediction[key] = float(tomlfile.positive(value, where, MeasureError))
-    return prediction
+    return measure.read_prediction(path, corner, point, limits, PREDICTION_KEYS, zero_ok=MAY_BE_ZERO)
 
 
 def workers(environ):
@@ -304,8 +290,7 @@ def main(argv=None, environ=os.environ):
         print(f"lockrange: {error}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.9g}")
+    measure.print_figures(result)
     return 0
 
 

@@ -354,8 +354,9 @@ def choose_table(path, predictions, corner, point, limits):
     return f"[crossing.{matches[0]}]", crossings[matches[0]]
 
 
-def read_prediction(path, corner, point=None, limits=LIMITS, keys=PREDICTED):
-    # point is the process, vdd and temp of the run; without it the corner's own table is taken
+def read_prediction(path, corner, point=None, limits=LIMITS, keys=PREDICTED, zero_ok=()):
+    # point is the process, vdd and temp of the run; without it the corner's own table is taken,
+    # and the keys of zero_ok may also be exactly 0
     path = Path(path)
     if not corner:
         raise MeasureError("no corner given (SIGNOFF_CORNER is unset or empty), so no prediction can be chosen")
@@ -368,8 +369,18 @@ def read_prediction(path, corner, point=None, limits=LIMITS, keys=PREDICTED):
             raise MeasureError(f"{path}: {label} has no key '{key}'")
         value = table[key]
         where = f"{path}: {label} {key} = {value!r}"
-        prediction[key] = float(tomlfile.positive(value, where, MeasureError))
+        if key in zero_ok and not isinstance(value, bool) and value == 0:
+            prediction[key] = 0.0
+        elif key in zero_ok and isinstance(value, (int, float)) and value < 0:
+            raise MeasureError(f"{where} must not be negative")
+        else:
+            prediction[key] = float(tomlfile.positive(value, where, MeasureError))
     return prediction
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.9g}")
 
 
 def signed_error(simulated, predicted):
@@ -688,8 +699,7 @@ def main(argv=None):
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {float(value):.9g}")
+    print_figures(figures)
     return 0
 
 
