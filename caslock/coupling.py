@@ -267,12 +267,12 @@ def characterise_coupling(corner_list, sizes, wiring, operating, codes, spec, ca
             jobs.append(lambda text=text: kit.cached_run(text, cache, "ring.txt"))
     references = {key: read_edges(folder / "ring.txt") for key, folder in zip(keys, kit.run_all(jobs))}
 
-    jobs, keys = [], []
+    jobs, keys, schedules = [], [], {}
     for corner in corner_list:
         name = corner["name"]
         for code in codes:
             _, _, edges = references[(name, code)]
-            period, base, times = impulse_times(edges, points)
+            period, base, times = schedules[(name, code)] = impulse_times(edges, points)
             resistance, capacitance = sources[(name, code)]
             for index, start in enumerate(times):
                 text = ring_drive_deck(corner, sizes, wiring, operating[name][0], code, resistance, capacitance, bias,
@@ -286,7 +286,7 @@ def characterise_coupling(corner_list, sizes, wiring, operating, codes, spec, ca
         name = corner["name"]
         for code in codes:
             time, ring, edges = references[(name, code)]
-            period, base, times = impulse_times(edges, points)
+            period, base, times = schedules[(name, code)]
             shifts = []
             for index, start in enumerate(times):
                 _, _, perturbed = read_edges(folders[(name, code, index)] / "ring.txt")
