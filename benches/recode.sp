@@ -21,8 +21,11 @@ Rpkg vboard vpkg 0.2
 Lpkg vpkg vdd_c 0.5n
 
 * shared bias line: iref into a diode of DAC units (benches/bias.inc); the bias line has its own wire
+* and, between the wire and vbias, a source that lowers the whole line for the sensitivity runs
+.param line_offset = 0
 .include $ROOT/benches/bias.inc
-Rbias vbias_d vbias 100
+Rbias vbias_d vwire 100
+Vline vwire vbias {line_offset}
 * the other 24 cells of the array
 Xothers vbias vdd_c filter_standin count=24
 
@@ -87,6 +90,18 @@ foreach k 0 1 30 31
   wrdata fresh_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
   destroy all
 end
+
+* line runs: fresh starts with the bias line 1 mV lower, for each ring's sensitivity to the line
+alterparam line_offset = 1m
+foreach k 0 31
+  alterparam code_first = $k
+  alterparam code_second = $k
+  reset
+  tran 20p 21n 0 4p
+  wrdata line_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg) v(vwire) v(vbias)
+  destroy all
+end
+alterparam line_offset = 0
 
 * settle runs: trig stays low, so the code step at 5 ns kicks the gate without the parking kick at
 * trig's fall that the recode runs also carry. t_su is the last time that the stepped cell's own gate

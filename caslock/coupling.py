@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from caslock import characterise, kit
-from caslock.measure import MeasureError, read_wave, rising_crossings
+from caslock.measure import MeasureError, read_wave, rising_crossings, swing_level
 
 RINGS = 26
 MID_CODE = 4
@@ -205,11 +205,10 @@ def read_edges(path):
         time, ring = read_wave(path, ("time", "v(n_0)"))
     except MeasureError as error:
         raise CouplingError(str(error)) from None
-    settled = time >= SETTLED_FROM
-    swing = np.ptp(ring[settled]) if settled.any() else 0.0
-    if swing < 0.2:
-        raise CouplingError(f"{path}: no oscillation, n_0 swings {swing * 1e3:.0f} mV after {SETTLED_FROM * 1e9:g} ns")
-    level = (ring[settled].max() + ring[settled].min()) / 2
+    try:
+        level = swing_level(path, time, ring, SETTLED_FROM, time[-1], "v(n_0)")
+    except MeasureError as error:
+        raise CouplingError(str(error)) from None
     edges = rising_crossings(time, ring, level)
     if np.count_nonzero(edges >= COMPARE_FROM) < MIN_EDGES:
         raise CouplingError(f"{path}: fewer than {MIN_EDGES} rising edges after {COMPARE_FROM * 1e9:g} ns")

@@ -9,8 +9,8 @@ import numpy as np
 
 from caslock import kit, measure, tomlfile
 from caslock.measure import (
-    END_TOLERANCE, LIMITS, MIN_CROSSINGS, MIN_SWING, PREDICTIONS, ROOT, MeasureError, operating_point,
-    read_wave, relative_error, rising_crossings, signed_error)
+    END_TOLERANCE, LIMITS, MIN_CROSSINGS, PREDICTIONS, ROOT, MeasureError, operating_point, read_wave,
+    relative_error, rising_crossings, signed_error, swing_level)
 
 BENCH = ROOT / "benches" / "lockrange.sp"
 WAVE = "lockrange.txt"
@@ -43,13 +43,7 @@ BISECTIONS = 5
 # one run
 
 def ring_edges(path, time, ring, start=WINDOW[0], stop=WINDOW[1]):
-    window = (time >= start) & (time <= stop)
-    swing = ring[window].max() - ring[window].min()
-    if swing < MIN_SWING:
-        raise MeasureError(
-            f"{path}: no oscillation: n_0 swings {swing * 1e3:.1f} mV between {start * 1e9:g} ns and "
-            f"{stop * 1e9:g} ns, at least {MIN_SWING * 1e3:g} mV needed")
-    level = (ring[window].max() + ring[window].min()) / 2
+    level = swing_level(path, time, ring, start, stop, "n_0")
     edges = rising_crossings(time, ring, level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < MIN_CROSSINGS:

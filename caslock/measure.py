@@ -34,10 +34,16 @@ REST = 20e-9
 RECODE_RUNS = {"up": 31, "down": 0}
 FRESH_CODES = (0, 1, 30, 31)
 RECODE_COLUMNS = COLUMNS + ("v(xref.n_0)", "v(xdut.vg)", "v(xref.vg)")
+# line runs: fresh starts with the bias line lowered by the source between the wire and vbias
+LINE_COLUMNS = RECODE_COLUMNS + ("v(vwire)", "v(vbias)")
+# a ring that moves less than this a mV of line (a fraction) is lost in the frequency's resolution,
+# and the shift taken through it would be noise; the cell's rings move 0.3 to 0.9% a mV
+MIN_SENSITIVITY = 1e-4
 # settle runs, with trig low throughout and the code stepped at SETTLE_STEP
 SETTLE_STEP = 5e-9
 SETTLE_END = 100e-9
-SETTLE_PREDICTED = ("t_su_up_ns", "t_su_down_ns", "t_su_ns", "tolerance_up_mv", "tolerance_down_mv")
+RECODE_PREDICTED = ("t_su_up_ns", "t_su_down_ns", "t_su_ns", "tolerance_up_mv", "tolerance_down_mv",
+                    "codes_per_mv_code0", "codes_per_mv_code31")
 # a parked ring still carries package ringing of a few mV, which must not pass for oscillation
 MIN_SWING = 0.2
 
@@ -208,8 +214,7 @@ def measure_code(path, t_trig, columns=COLUMNS):
             f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
             f"does not cover {t_trig * 1e9:g} ns to {RUN_END * 1e9:g} ns")
 
-    window = (time >= start) & (time <= RUN_END)
-    level = (ring[window].max() + ring[window].min()) / 2
+    level = swing_level(path, time, ring, start, RUN_END)
     crossings = rising_crossings(time, ring, level)
     try:
         freq = frequency(crossings, start, RUN_END)
@@ -233,6 +238,17 @@ def measure_code(path, t_trig, columns=COLUMNS):
 
 # one inference
 
+def swing_level(where, time, ring, start, stop, node="v(xdut.n_0)"):
+    # middle of the ring's swing over the window; a parked ring fails
+    window = (time >= start) & (time <= stop)
+    swing = np.ptp(ring[window]) if window.any() else 0.0
+    if swing < MIN_SWING:
+        raise MeasureError(
+            f"{where}: no oscillation: {node} swings {swing * 1e3:.1f} mV between "
+            f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_SWING * 1e3:g} mV needed")
+    return (ring[window].max() + ring[window].min()) / 2
+
+
 def inference_frequency(path, time, ring, t_trig, stop, label=None, node="v(xdut.n_0)"):
     # counted from WINDOW_DELAY after trig to stop; label names the inference of a recode run
     where = f"{path}: {label} inference" if label else f"{path}"
@@ -243,13 +259,7 @@ def inference_frequency(path, time, ring, t_trig, stop, label=None, node="v(xdut
             f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
             f"does not cover {span}{t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
 
-    window = (time >= start) & (time <= stop)
-    swing = ring[window].max() - ring[window].min()
-    if swing < MIN_SWING:
-        raise MeasureError(
-            f"{where}: no oscillation: {node} swings {swing * 1e3:.1f} mV between "
-            f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_SWING * 1e3:g} mV needed")
-    level = (ring[window].max() + ring[window].min()) / 2
+    level = swing_level(where, time, ring, start, stop, node)
     try:
         return frequency(rising_crossings(time, ring, level), start, stop)
     except MeasureError as error:
@@ -443,13 +453,37 @@ def fspread(folder, t_trig):
     return {"f10_ghz": result["freq"] / 1e9}
 
 
+def line_offset(path, waves, start, stop):
+    # how far the line source lowers vbias, mV, over the inference
+    offset = window_mean(waves["time"], waves["v(vwire)"] - waves["v(vbias)"], start, stop) * 1e3
+    if not offset > 0:
+        raise MeasureError(f"{path}: the line source lowers vbias by {offset:.4f} mV, so no sensitivity can be given")
+    return offset
+
+
+def shared_codes(ref_shift, ref_sensitivity, sensitivity, freq, step):
+    # the reference cell's fractional shift taken to the line through its own sensitivity (a fraction
+    # a mV), then to the stepped ring's codes through that ring's sensitivity at its code
+    for name, value in (("reference cell's", ref_sensitivity), ("stepped ring's", sensitivity)):
+        if value is None:
+            raise MeasureError(f"the {name} sensitivity to the bias line is missing, "
+                               "so the shared shift cannot be taken to the stepped ring")
+        if not value >= MIN_SENSITIVITY:
+            raise MeasureError(
+                f"the {name} sensitivity to the bias line is {value * 100:.4g}% a mV, under the "
+                f"{MIN_SENSITIVITY * 100:g}% a mV that a line run resolves, so the shared shift cannot be "
+                "taken to the stepped ring")
+    line_mv = ref_shift / ref_sensitivity
+    return line_mv, line_mv * sensitivity * freq / step
+
+
 def recode(folder, t_trig, prediction):
     folder = Path(folder)
+    start, stop = t_trig + WINDOW_DELAY, t_trig + INFERENCE
     fresh, fresh_ref = {}, {}
     for code in FRESH_CODES:
         path = folder / f"fresh_{code}.txt"
         waves = read_columns(path, RECODE_COLUMNS)
-        stop = t_trig + INFERENCE
         fresh[code] = inference_frequency(path, waves["time"], waves["v(xdut.n_0)"], t_trig, stop, "fresh")
         if code in RECODE_RUNS.values():
             fresh_ref[code] = inference_frequency(path, waves["time"], waves["v(xref.n_0)"], t_trig, stop,
@@ -460,21 +494,45 @@ def recode(folder, t_trig, prediction):
     figures.update({f"step{code}_mhz": step / 1e6 for code, step in steps.items()})
     figures.update({f"f_ref_fresh{code}_ghz": freq / 1e9 for code, freq in sorted(fresh_ref.items())})
 
+    # each ring's sensitivity to the bias line at the codes where the recode runs end
+    sensitivity, sensitivity_ref = {}, {}
+    for code in sorted(fresh_ref):
+        path = folder / f"line_{code}.txt"
+        waves = read_columns(path, LINE_COLUMNS)
+        offset = line_offset(path, waves, start, stop)
+        on_line = inference_frequency(path, waves["time"], waves["v(xdut.n_0)"], t_trig, stop, "line")
+        on_line_ref = inference_frequency(path, waves["time"], waves["v(xref.n_0)"], t_trig, stop,
+                                          "reference line", "v(xref.n_0)")
+        sensitivity[code] = (on_line / fresh[code] - 1) / offset
+        sensitivity_ref[code] = (on_line_ref / fresh_ref[code] - 1) / offset
+        figures.update({
+            f"line_offset{code}_mv": offset,
+            f"f_line{code}_ghz": on_line / 1e9,
+            f"f_ref_line{code}_ghz": on_line_ref / 1e9,
+            f"sensitivity{code}_pct_mv": sensitivity[code] * 100,
+            f"sensitivity_ref{code}_pct_mv": sensitivity_ref[code] * 100,
+            f"sensitivity_ratio{code}": sensitivity[code] / sensitivity_ref[code],
+            f"codes_per_mv{code}": sensitivity[code] * fresh[code] / steps[code],
+            f"codes_per_mv{code}_predicted": prediction[f"codes_per_mv_code{code}"],
+        })
+
     errors, shared = [], []
     for run, code in RECODE_RUNS.items():
         path = folder / f"{run}.txt"
         waves = read_columns(path, RECODE_COLUMNS)
         time, ring = waves["time"], waves["v(xdut.n_0)"]
-        first = inference_frequency(path, time, ring, t_trig, t_trig + INFERENCE, "first")
+        first = inference_frequency(path, time, ring, t_trig, stop, "first")
         t_second = t_trig + INFERENCE + REST
         second = inference_frequency(path, time, ring, t_second, t_second + INFERENCE, "second")
         second_ref = inference_frequency(path, time, waves["v(xref.n_0)"], t_second, t_second + INFERENCE,
                                          "reference second", "v(xref.n_0)")
 
-        # the bias line moves every ring by the same fraction, so the reference cell's shift is
-        # taken off in the stepped ring's own codes
         raw = (second - fresh[code]) / steps[code]
-        common = (second_ref / fresh_ref[code] - 1) * fresh[code] / steps[code]
+        try:
+            line_mv, common = shared_codes(second_ref / fresh_ref[code] - 1, sensitivity_ref.get(code),
+                                           sensitivity.get(code), fresh[code], steps[code])
+        except MeasureError as error:
+            raise MeasureError(f"{folder / f'line_{code}.txt'}: {error}") from None
         errors.append(raw - common)
         shared.append(common)
         figures.update({
@@ -482,6 +540,7 @@ def recode(folder, t_trig, prediction):
             f"f_{run}_ghz": second / 1e9,
             f"f_ref_{run}_ghz": second_ref / 1e9,
             f"raw_{run}_codes": raw,
+            f"line_{run}_mv": line_mv,
             f"shared_{run}_codes": common,
             f"error_{run}_codes": raw - common,
         })
@@ -661,7 +720,7 @@ def levels_cell(folder, t_trig):
 COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread, "recode": recode, "levels_cell": levels_cell,
             "isolation": isolation}
 # predictions that each bench holds its figures against
-PREDICTION_KEYS = {"fcode_cell": PREDICTED, "recode": SETTLE_PREDICTED, "isolation": ISOLATION_PREDICTED}
+PREDICTION_KEYS = {"fcode_cell": PREDICTED, "recode": RECODE_PREDICTED, "isolation": ISOLATION_PREDICTED}
 # benches without a transient
 NO_TRIG = ("isolation",)
 

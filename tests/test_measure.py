@@ -11,10 +11,10 @@ import pytest
 
 from caslock import schematic, tomlfile
 from caslock.measure import (
-    CODE_COLUMNS, LIMITS, RECODE_COLUMNS, SETTLE_END, SETTLE_STEP, MeasureError, attenuation, compression,
-    corner_point, fcode_cell, isolation, levels_cell, line_fit, main, measure_code, operating_point, read_ac,
-    read_columns, read_prediction, read_wave, recode, relative_error, rising_crossings, settle_run, signed_error,
-    window_mean)
+    CODE_COLUMNS, LIMITS, LINE_COLUMNS, MIN_SWING, RECODE_COLUMNS, SETTLE_END, SETTLE_STEP, MeasureError,
+    attenuation, compression, corner_point, fcode_cell, isolation, levels_cell, line_fit, main, measure_code,
+    operating_point, read_ac, read_columns, read_prediction, read_wave, recode, relative_error, rising_crossings,
+    settle_run, shared_codes, signed_error, window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -218,6 +218,30 @@ def test_ring_never_starts(tmp_path):
     path = write_wave(tmp_path / "code_10.txt", time, np.zeros_like(time), np.full_like(time, 0.8))
     with pytest.raises(MeasureError, match="no oscillation"):
         measure_code(path, T_TRIG)
+
+
+def parked_ring(time, swing, freq=0.7e9, level=1.08):
+    return level + swing / 2 * np.sin(2 * np.pi * freq * time)
+
+
+def test_parked_ring_fails(tmp_path):
+    # n_0 parked at 1.08 V with 4 mV of ringing at 0.7 GHz crosses its own middle often enough
+    # to give a frequency, so only the swing tells that it does not run
+    time = time_grid(8)
+    path = write_wave(tmp_path / "code_10.txt", time, parked_ring(time, 4e-3), np.full_like(time, 0.8))
+    with pytest.raises(MeasureError, match=r"code_10.txt: no oscillation: v\(xdut.n_0\) swings 4.0 mV"):
+        measure_code(path, T_TRIG)
+
+
+@pytest.mark.parametrize("swing", [MIN_SWING * 0.995, MIN_SWING * 1.005])
+def test_swing_limit_edge(tmp_path, swing):
+    time = time_grid(9)
+    path = write_wave(tmp_path / "code_10.txt", time, parked_ring(time, swing), np.full_like(time, 0.8))
+    if swing < MIN_SWING:
+        with pytest.raises(MeasureError, match="no oscillation"):
+            measure_code(path, T_TRIG)
+    else:
+        assert measure_code(path, T_TRIG)["freq"] == pytest.approx(0.7e9, rel=1e-3)
 
 
 def test_window_mean_is_time_weighted():
@@ -605,6 +629,24 @@ def test_fspread_command_bad_file(tmp_path, capsys, case):
     assert "code_10.txt" in captured.err
 
 
+def test_fspread_command_parked_ring(tmp_path, capsys):
+    time = time_grid(6)
+    write_wave(tmp_path / "code_10.txt", time, parked_ring(time, 4e-3), np.full_like(time, 0.8))
+    assert main(["fspread", "--trig-ns", "1", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "code_10.txt: no oscillation: v(xdut.n_0) swings 4.0 mV" in captured.err
+
+
+def test_fcode_cell_parked_code(tmp_path, capsys):
+    write_fcode(tmp_path)
+    time = time_grid(12)
+    write_wave(tmp_path / "code_12.txt", time, parked_ring(time, 4e-3), np.full_like(time, code_vr(12)),
+               np.full_like(time, DUMP), np.full_like(time, VDD))
+    with pytest.raises(MeasureError, match="code_12.txt: no oscillation: v\\(xdut.n_0\\) swings 4.0 mV"):
+        fcode_cell(tmp_path, T_TRIG, PREDICTION)
+
+
 def test_fspread_command_never_oscillates(tmp_path, capsys):
     time = time_grid(5)
     write_wave(tmp_path / "code_10.txt", time, np.zeros_like(time), np.full_like(time, 0.8))
@@ -810,10 +852,14 @@ FRESH = {0: 0.500e9, 1: 0.525e9, 30: 0.990e9, 31: 1.000e9}
 REF_FRESH = {0: 0.800e9, 1: 0.800e9, 30: 0.810e9, 31: 0.810e9}
 RECODE_HEADER = " " + "  ".join(RECODE_COLUMNS)
 VG = 0.70
+# the line runs lower vbias by 1 mV, and both rings then run 0.5% a mV fast unless a test says otherwise
+LINE_OFFSET = 1e-3
+SENSITIVITY = {0: 0.005, 31: 0.005}
 FILTER = CASES / "predictions_filter.toml"
 # tolerances of 0.1 mV after the step up and 0.15 mV after the step down
 RECODE_PREDICTION = {"t_su_up_ns": 40.0, "t_su_down_ns": 30.0, "t_su_ns": 40.0,
-                     "tolerance_up_mv": 0.1, "tolerance_down_mv": 0.15}
+                     "tolerance_up_mv": 0.1, "tolerance_down_mv": 0.15,
+                     "codes_per_mv_code0": 0.1, "codes_per_mv_code31": 0.5}
 SETTLE = {"up": (4e-3, 10e-9), "down": (-3e-3, 12e-9)}
 # 10 ns ln(4 / 0.1) and 12 ns ln(3 / 0.15)
 SETTLE_NS = {"up": 10 * math.log(40), "down": 12 * math.log(20)}
@@ -837,6 +883,17 @@ def write_recode_wave(path, time, ring, ref_ring, vg_dut=None, vg_ref=None):
 def write_fresh(path, freq, ref_freq, seed):
     time = long_grid(seed, TRIG_FALL)
     return write_recode_wave(path, time, ring_wave(time, 1 / freq), ring_wave(time, 1 / ref_freq))
+
+
+def write_line(path, freq, ref_freq, seed, offset=LINE_OFFSET):
+    # a fresh start with the line source lowering vbias from its wire end, 0.7 V, by offset
+    time = long_grid(seed, TRIG_FALL)
+    wire = np.full_like(time, 0.7)
+    columns = [time, ring_wave(time, 1 / freq), np.full_like(time, 0.8), ring_wave(time, 1 / ref_freq),
+               np.full_like(time, VG), np.full_like(time, VG), wire, wire - offset]
+    rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*columns)]
+    path.write_text("\n".join([" " + "  ".join(LINE_COLUMNS), *rows]) + "\n")
+    return path
 
 
 def inference_pair(time, first, second):
@@ -874,9 +931,17 @@ def write_settle(path, error, seed, stop=SETTLE_END, offset=0.2e-3):
 
 
 def write_recode_set(folder, up, down, fresh=None, up_first=FRESH[0], down_first=FRESH[31],
-                     ref_up=REF_FRESH[31], ref_down=REF_FRESH[0], settle=None):
-    for seed, (code, freq) in enumerate({**FRESH, **(fresh or {})}.items()):
+                     ref_up=REF_FRESH[31], ref_down=REF_FRESH[0], settle=None, sensitivity=None,
+                     ref_sensitivity=None):
+    fresh = {**FRESH, **(fresh or {})}
+    for seed, (code, freq) in enumerate(fresh.items()):
         write_fresh(folder / f"fresh_{code}.txt", freq, REF_FRESH[code], seed=20 + seed)
+    sensitivity = {**SENSITIVITY, **(sensitivity or {})}
+    ref_sensitivity = {**SENSITIVITY, **(ref_sensitivity or {})}
+    for seed, code in enumerate((0, 31)):
+        on_line = fresh[code] * (1 + sensitivity[code] * LINE_OFFSET * 1e3)
+        ref_on_line = REF_FRESH[code] * (1 + ref_sensitivity[code] * LINE_OFFSET * 1e3)
+        write_line(folder / f"line_{code}.txt", on_line, ref_on_line, seed=50 + seed)
     write_recode(folder / "up.txt", up_first, up, 30, REF_FRESH[0], ref_up)
     write_recode(folder / "down.txt", down_first, down, 31, REF_FRESH[31], ref_down)
     for seed, (run, (kick, tau)) in enumerate({**SETTLE, **(settle or {})}.items()):
@@ -927,6 +992,110 @@ def test_recode_ring_moving_with_the_line(tmp_path):
     assert result["raw_up_codes"] == pytest.approx(0.2, abs=1e-6)
     assert result["shared_up_codes"] == pytest.approx(0.2, abs=1e-6)
     assert result["error_up_codes"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("dut, ref, line_mv, shared, error", [
+    # up: the reference runs +0.05% fast, which is 0.05 / ref mV of line, and the stepped ring at
+    # code 31 moves line_mv * dut %, or 0.0272% (0.0919%) of 1.000 GHz over 10 MHz a code
+    (0.272, 0.5, 0.1, 0.0272, 0.2 - 0.0272),
+    (0.5, 0.272, 0.05 / 0.272, 0.05 / 0.272 * 0.5, 0.2 - 0.05 / 0.272 * 0.5),
+])
+def test_recode_unequal_sensitivities_up(tmp_path, dut, ref, line_mv, shared, error):
+    folder = write_recode_set(tmp_path, up=1.002e9, down=0.497e9, ref_up=0.810405e9, ref_down=0.7976e9,
+                              sensitivity={31: dut / 100}, ref_sensitivity={31: ref / 100})
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
+    assert result["line_offset31_mv"] == pytest.approx(1.0, rel=1e-9)
+    assert result["f_line31_ghz"] == pytest.approx(1.000 * (1 + dut / 100), rel=1e-9)
+    assert result["f_ref_line31_ghz"] == pytest.approx(0.810 * (1 + ref / 100), rel=1e-9)
+    assert result["sensitivity31_pct_mv"] == pytest.approx(dut, rel=1e-6)
+    assert result["sensitivity_ref31_pct_mv"] == pytest.approx(ref, rel=1e-6)
+    assert result["sensitivity_ratio31"] == pytest.approx(dut / ref, rel=1e-6)
+    assert result["line_up_mv"] == pytest.approx(line_mv, rel=1e-5)
+    assert result["shared_up_codes"] == pytest.approx(shared, abs=1e-6)
+    assert result["error_up_codes"] == pytest.approx(error, abs=1e-6)
+    # the down run keeps the equal sensitivities of 0.5% a mV at code 0
+    assert result["shared_down_codes"] == pytest.approx(-0.06, abs=1e-6)
+
+
+@pytest.mark.parametrize("dut, ref, line_mv, shared", [
+    # down: the reference runs -0.3% slow, which is -0.3 / ref mV of line, and the stepped ring at
+    # code 0 moves line_mv * dut % of 0.500 GHz over 25 MHz a code
+    (0.62, 0.5, -0.6, -0.0744),
+    (0.5, 0.62, -0.3 / 0.62, -0.3 / 0.62 * 0.5 * 0.2),
+])
+def test_recode_unequal_sensitivities_down(tmp_path, dut, ref, line_mv, shared):
+    folder = write_recode_set(tmp_path, up=1.002e9, down=0.497e9, ref_up=0.810405e9, ref_down=0.7976e9,
+                              sensitivity={0: dut / 100}, ref_sensitivity={0: ref / 100})
+    result = recode(folder, T_TRIG, RECODE_PREDICTION)
+    assert result["sensitivity_ratio0"] == pytest.approx(dut / ref, rel=1e-6)
+    assert result["line_down_mv"] == pytest.approx(line_mv, rel=1e-5)
+    assert result["shared_down_codes"] == pytest.approx(shared, abs=1e-6)
+    assert result["error_down_codes"] == pytest.approx(-0.12 - shared, abs=1e-6)
+    # the codes that a mV of line makes: 0.005 * 0.5 GHz / 25 MHz at code 0 for a dut of 0.5% a mV
+    assert result["codes_per_mv0"] == pytest.approx(dut / 100 * 0.5e9 / 25e6, rel=1e-6)
+    assert result["codes_per_mv0_predicted"] == 0.1
+
+
+def test_recode_ratios_of_the_slow_corner():
+    # the ss figures that the common-fraction conversion gave, -0.2198 codes shared after 0 to 31,
+    # become -0.2198 * 0.544 = -0.11957 codes through a ratio of 0.544 (0.278% against 0.511% a mV)
+    ref_shift = -0.2198 * 0.01 / 1.0
+    line_mv, shared = shared_codes(ref_shift, 0.00511, 0.00511 * 0.544, 1.0e9, 10e6)
+    assert line_mv == pytest.approx(-0.2198 / 0.511, rel=1e-9)
+    assert shared == pytest.approx(-0.2198 * 0.544, rel=1e-9)
+    # and in the other order the shift grows by 1 / 0.544
+    _, shared = shared_codes(ref_shift, 0.00511 * 0.544, 0.00511, 1.0e9, 10e6)
+    assert shared == pytest.approx(-0.2198 / 0.544, rel=1e-9)
+
+
+@pytest.mark.parametrize("ref, dut, name", [
+    (0.005, 0.0, "stepped ring's sensitivity to the bias line is 0% a mV"),
+    (0.005, -0.001, "stepped ring's sensitivity to the bias line is -0.1% a mV"),
+    (0.005, None, "stepped ring's sensitivity to the bias line is missing"),
+    (0.0, 0.005, "reference cell's sensitivity to the bias line is 0% a mV"),
+    (-0.002, 0.005, "reference cell's sensitivity to the bias line is -0.2% a mV"),
+    (None, 0.005, "reference cell's sensitivity to the bias line is missing"),
+    (math.nan, 0.005, "reference cell's sensitivity to the bias line is nan% a mV"),
+    (0.005, 0.99e-4, "stepped ring's sensitivity to the bias line is 0.0099% a mV, under the 0.01% a mV"),
+])
+def test_shared_codes_bad_sensitivity(ref, dut, name):
+    with pytest.raises(MeasureError, match=re.escape(name)):
+        shared_codes(0.001, ref, dut, 1.0e9, 10e6)
+
+
+def test_shared_codes_least_sensitivity():
+    # just above the floor the conversion goes through: 0.1% over 0.0101% a mV is 9.90 mV of line
+    line_mv, shared = shared_codes(0.001, 1.01e-4, 0.005, 1.0e9, 10e6)
+    assert line_mv == pytest.approx(0.001 / 1.01e-4, rel=1e-12)
+    assert shared == pytest.approx(line_mv * 0.005 * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("sensitivity, ref_sensitivity, message", [
+    ({31: 0.0}, None, "line_31.txt: the stepped ring's sensitivity to the bias line is "),
+    ({0: -0.002}, None, "line_0.txt: the stepped ring's sensitivity to the bias line is -0.2% a mV"),
+    (None, {31: -0.001}, "line_31.txt: the reference cell's sensitivity to the bias line is -0.1% a mV"),
+])
+def test_recode_command_bad_sensitivity(tmp_path, capsys, tt_run, sensitivity, ref_sensitivity, message):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9, sensitivity=sensitivity, ref_sensitivity=ref_sensitivity)
+    assert message in recode_failure(tmp_path, capsys)
+
+
+@pytest.mark.parametrize("offset", [0.0, -1e-3])
+def test_recode_line_source_not_lowering(tmp_path, capsys, tt_run, offset):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    write_line(tmp_path / "line_0.txt", FRESH[0] * 1.005, REF_FRESH[0] * 1.005, seed=3, offset=offset)
+    assert f"line_0.txt: the line source lowers vbias by {offset * 1e3:.4f} mV" in recode_failure(tmp_path, capsys)
+
+
+def test_recode_dead_ring_on_the_line(tmp_path, capsys, tt_run):
+    write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
+    path = write_line(tmp_path / "line_31.txt", FRESH[31], REF_FRESH[31], seed=4)
+    waves = read_columns(path, LINE_COLUMNS)
+    waves["v(xref.n_0)"] = 1.08 + 0.002 * np.sin(2 * np.pi * 0.7e9 * waves["time"])
+    rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*waves.values())]
+    path.write_text("\n".join([" " + "  ".join(LINE_COLUMNS), *rows]) + "\n")
+    assert "line_31.txt: reference line inference: no oscillation: v(xref.n_0) swings 4.0 mV" in \
+        recode_failure(tmp_path, capsys)
 
 
 @pytest.mark.parametrize("shared", [0.0, 0.05])
@@ -1079,9 +1248,13 @@ def test_recode_command_from_signoff_dir(tmp_path):
     assert list(printed) == [
         "f_fresh0_ghz", "f_fresh1_ghz", "f_fresh30_ghz", "f_fresh31_ghz", "step0_mhz", "step31_mhz",
         "f_ref_fresh0_ghz", "f_ref_fresh31_ghz",
-        "f_up_first_ghz", "f_up_ghz", "f_ref_up_ghz", "raw_up_codes", "shared_up_codes", "error_up_codes",
-        "f_down_first_ghz", "f_down_ghz", "f_ref_down_ghz", "raw_down_codes", "shared_down_codes",
-        "error_down_codes", "error_codes", "shared_shift_codes",
+        *[f"{name.format(code)}" for code in (0, 31) for name in (
+            "line_offset{}_mv", "f_line{}_ghz", "f_ref_line{}_ghz", "sensitivity{}_pct_mv",
+            "sensitivity_ref{}_pct_mv", "sensitivity_ratio{}", "codes_per_mv{}", "codes_per_mv{}_predicted")],
+        "f_up_first_ghz", "f_up_ghz", "f_ref_up_ghz", "raw_up_codes", "line_up_mv", "shared_up_codes",
+        "error_up_codes",
+        "f_down_first_ghz", "f_down_ghz", "f_ref_down_ghz", "raw_down_codes", "line_down_mv",
+        "shared_down_codes", "error_down_codes", "error_codes", "shared_shift_codes",
         "kick_up_mv", "t_su_up_ns", "t_su_up_predicted_ns", "t_su_up_error_pct",
         "kick_down_mv", "t_su_down_ns", "t_su_down_predicted_ns", "t_su_down_error_pct",
         "t_su_ns", "t_su_predicted_ns", "t_su_error_pct"]
@@ -1153,14 +1326,14 @@ def test_recode_dead_reference_fresh(tmp_path, capsys, tt_run):
     assert "fresh_31.txt: reference fresh inference: no oscillation" in recode_failure(tmp_path, capsys)
 
 
-@pytest.mark.parametrize("name", ["fresh_30.txt", "settle_down.txt"])
+@pytest.mark.parametrize("name", ["fresh_30.txt", "settle_down.txt", "line_31.txt"])
 def test_recode_missing_file(tmp_path, capsys, tt_run, name):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
     (tmp_path / name).unlink()
     assert f"{name}: cannot read" in recode_failure(tmp_path, capsys)
 
 
-@pytest.mark.parametrize("name", ["up.txt", "settle_up.txt"])
+@pytest.mark.parametrize("name", ["up.txt", "settle_up.txt", "line_0.txt"])
 def test_recode_missing_column(tmp_path, capsys, tt_run, name):
     # the three columns of the single-cell testbench
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
@@ -1169,14 +1342,14 @@ def test_recode_missing_column(tmp_path, capsys, tt_run, name):
     assert f"{name}: header is" in recode_failure(tmp_path, capsys)
 
 
-@pytest.mark.parametrize("name", ["up.txt", "settle_down.txt"])
-def test_recode_garbled_line(tmp_path, capsys, tt_run, name):
+@pytest.mark.parametrize("name, columns", [("up.txt", 6), ("settle_down.txt", 6), ("line_31.txt", 8)])
+def test_recode_garbled_line(tmp_path, capsys, tt_run, name, columns):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9)
     path = tmp_path / name
     lines = path.read_text().splitlines()
     lines[300] = lines[300].replace("e", "#", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert f"{name}:301: not a row of 6 numbers" in recode_failure(tmp_path, capsys)
+    assert f"{name}:301: not a row of {columns} numbers" in recode_failure(tmp_path, capsys)
 
 
 def test_recode_run_cut_short(tmp_path, capsys, tt_run):

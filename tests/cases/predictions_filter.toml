@@ -17,6 +17,8 @@ t_su_up_ns = 18.0
 t_su_down_ns = 16.0
 t_su_ns = 18.0
 tolerance_up_mv = 0.1
+codes_per_mv_code0 = 0.1
+codes_per_mv_code31 = 0.5
 tolerance_down_mv = 0.15
 [corner.ss]
 f10_ghz = 1.2
@@ -36,6 +38,8 @@ t_su_up_ns = 24.0
 t_su_down_ns = 30.0
 t_su_ns = 30.0
 tolerance_up_mv = 0.12
+codes_per_mv_code0 = 0.1
+codes_per_mv_code31 = 0.5
 tolerance_down_mv = 0.18
 [crossing.ss_cold]
 process = "ss"

@@ -10,6 +10,8 @@ t_su_up_ns = 18.0
 t_su_down_ns = 16.0
 t_su_ns = 18.0
 tolerance_up_mv = 0.1
+codes_per_mv_code0 = 0.1
+codes_per_mv_code31 = 0.5
 [corner.ss]
 f10_ghz = 1.2
 r1_ohm = 500.0
@@ -22,4 +24,6 @@ t_su_up_ns = 24.0
 t_su_down_ns = 30.0
 t_su_ns = 30.0
 tolerance_up_mv = 0.12
+codes_per_mv_code0 = 0.1
+codes_per_mv_code31 = 0.5
 tolerance_down_mv = 0.18
