@@ -755,6 +755,11 @@ caslock predicts at tt:
 ``caslock schematic`` stops with an error when the predictions lack a [corner.tt] table or any
 of these four values. Ideal elements are used only in such stand-ins, never in the cell.
 
+A frequency is counted between the rising crossings of ``n_0`` at the middle of its swing within
+the bench's window. A ring whose ``n_0`` swings less than 0.2 V there, or crosses fewer than 4
+times, fails ``fcode_cell``, ``fspread``, ``recode`` and ``lockrange`` alike, so a parked ring
+with a few millivolts of package ringing cannot pass for a frequency.
+
 recode
 ~~~~~~
 
@@ -779,6 +784,10 @@ both cells, ``vr`` of the cell under test and the gate ``vg`` of both.
      - high from 1 ns
      - 0, 1, 30 or 31
      - 21 ns
+   * - ``line_0``, ``line_31``
+     - high from 1 ns
+     - 0 or 31, with the bias line 1 mV lower
+     - 21 ns
    * - ``settle_up``, ``settle_down``
      - low throughout
      - 0 to 31 (31 to 0), stepped at 5 ns
@@ -790,9 +799,40 @@ less code 0), and those at codes 0 and 31 give the reference cell's fresh freque
 cell under test at the same code.
 
 A kick on one cell's gate leaves part of its charge on the bias line, which all 26 cells share,
-and that part moves every ring by the same fraction. The spread between the rings, which sets
-lock and DOM, is not moved by it, so the shift of the reference cell is taken off the error. It
-is expressed as the same fractional shift of the stepped ring, in that ring's codes:
+and that part moves every ring. It is common to the array and not the stepped cell's own error,
+so the shift of the reference cell is taken off the error. A millivolt of line does not move every
+ring by the same fraction, because the DAC's units run compressed at the high codes at ss. The
+line runs therefore measure each ring's sensitivity to the line. A source between the line's wire
+and ``vbias`` lowers the whole line by 1 mV, and a ring's sensitivity is its frequency in that run
+over its fresh start, less 1, per millivolt that the source gives (read from ``v(vwire)`` less
+``v(vbias)``). The reference cell's shift in the second inference is taken to a line voltage
+through the reference cell's own sensitivity, and from there to the stepped ring's codes through
+the stepped ring's sensitivity at its new code::
+
+  line = (f_ref,second / f_ref,fresh - 1) / s_ref
+  shared = line * s_dut * f_fresh / (local slope)
+
+Here ``s_ref`` and ``s_dut`` come from the line run at the code where the recode run ends (31 for
+``up``, 0 for ``down``). A sensitivity under 0.01% a mV, including zero and a negative one, fails
+the bench, since the frequency's resolution would then decide the shared shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``sensitivity0_pct_mv``, ``sensitivity31_pct_mv``
+     - the stepped ring's sensitivity to the line at code 0 and at code 31, % a mV
+   * - ``sensitivity_ref0_pct_mv``, ``sensitivity_ref31_pct_mv``
+     - the reference cell's (code 10) in the same runs
+   * - ``sensitivity_ratio0``, ``sensitivity_ratio31``
+     - the stepped ring's over the reference cell's
+   * - ``codes_per_mv0``, ``codes_per_mv31``
+     - the stepped ring's sensitivity in its own codes, ``s_dut * f_fresh`` over the local slope,
+       beside caslock's ``codes_per_mv_code0`` and ``codes_per_mv_code31`` from its kick
+       characterisation (printed as ``codes_per_mv0_predicted``, ``codes_per_mv31_predicted``)
+   * - ``line_offset0_mv``, ``line_offset31_mv``
+     - what the source lowers the line by, mV
 
 .. list-table::
    :header-rows: 1
@@ -801,9 +841,10 @@ is expressed as the same fractional shift of the stepped ring, in that ring's co
      - meaning
    * - ``raw_up_codes``, ``raw_down_codes``
      - second inference less the fresh start at the same code, over the local slope
+   * - ``line_up_mv``, ``line_down_mv``
+     - the line voltage that the reference cell's shift stands for, positive for a lower line
    * - ``shared_up_codes``, ``shared_down_codes``
-     - (reference cell's second inference over its fresh frequency, less 1) times the fresh
-       frequency of the stepped ring, over the local slope
+     - that line voltage in the stepped ring's codes
    * - ``error_up_codes``, ``error_down_codes``
      - raw less shared
    * - ``error_codes``

@@ -850,7 +850,6 @@ RECODE_END = 61e-9
 FRESH = {0: 0.500e9, 1: 0.525e9, 30: 0.990e9, 31: 1.000e9}
 # the reference cell's fresh frequency with the stepped cell at each code
 REF_FRESH = {0: 0.800e9, 1: 0.800e9, 30: 0.810e9, 31: 0.810e9}
-RECODE_HEADER = " " + "  ".join(RECODE_COLUMNS)
 VG = 0.70
 # the line runs lower vbias by 1 mV, and both rings then run 0.5% a mV fast unless a test says otherwise
 LINE_OFFSET = 1e-3
@@ -874,10 +873,7 @@ def long_grid(seed, stop, fine=(2e-12, 15e-12)):
 def write_recode_wave(path, time, ring, ref_ring, vg_dut=None, vg_ref=None):
     vg_dut = np.full_like(time, VG) if vg_dut is None else vg_dut
     vg_ref = np.full_like(time, VG) if vg_ref is None else vg_ref
-    columns = [time, ring, np.full_like(time, 0.8), ref_ring, vg_dut, vg_ref]
-    rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*columns)]
-    path.write_text("\n".join([RECODE_HEADER, *rows]) + "\n")
-    return path
+    return write_table(path, RECODE_COLUMNS, [time, ring, np.full_like(time, 0.8), ref_ring, vg_dut, vg_ref])
 
 
 def write_fresh(path, freq, ref_freq, seed):
@@ -889,10 +885,14 @@ def write_line(path, freq, ref_freq, seed, offset=LINE_OFFSET):
     # a fresh start with the line source lowering vbias from its wire end, 0.7 V, by offset
     time = long_grid(seed, TRIG_FALL)
     wire = np.full_like(time, 0.7)
-    columns = [time, ring_wave(time, 1 / freq), np.full_like(time, 0.8), ring_wave(time, 1 / ref_freq),
-               np.full_like(time, VG), np.full_like(time, VG), wire, wire - offset]
+    return write_table(path, LINE_COLUMNS, [
+        time, ring_wave(time, 1 / freq), np.full_like(time, 0.8), ring_wave(time, 1 / ref_freq),
+        np.full_like(time, VG), np.full_like(time, VG), wire, wire - offset])
+
+
+def write_table(path, names, columns):
     rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*columns)]
-    path.write_text("\n".join([" " + "  ".join(LINE_COLUMNS), *rows]) + "\n")
+    path.write_text("\n".join([" " + "  ".join(names), *rows]) + "\n")
     return path
 
 
@@ -1092,8 +1092,7 @@ def test_recode_dead_ring_on_the_line(tmp_path, capsys, tt_run):
     path = write_line(tmp_path / "line_31.txt", FRESH[31], REF_FRESH[31], seed=4)
     waves = read_columns(path, LINE_COLUMNS)
     waves["v(xref.n_0)"] = 1.08 + 0.002 * np.sin(2 * np.pi * 0.7e9 * waves["time"])
-    rows = [" " + "  ".join(f"{value:.12e}" for value in row) + " " for row in zip(*waves.values())]
-    path.write_text("\n".join([" " + "  ".join(LINE_COLUMNS), *rows]) + "\n")
+    write_table(path, LINE_COLUMNS, waves.values())
     assert "line_31.txt: reference line inference: no oscillation: v(xref.n_0) swings 4.0 mV" in \
         recode_failure(tmp_path, capsys)
 
