@@ -547,6 +547,62 @@ Found in the sizing
        2.15 um. The ``lock`` bench will measure the lock time itself.
      - ``lockrange`` in every ``signoff run`` (row ``lockrange_prediction``, at most 35%).
      - Open, printed.
+   * - 11\. The tolerance of ``t_su`` after the step up counts nominal unit currents.
+     - caslock takes the gate error that makes 0.1 code from its kick characterisation, which
+       counts a code as the ring current over ``N0`` plus the code. The row ``recode`` counts the
+       ring's local step in frequency, which at ss and code 31 is compressed to 0.40 of that at
+       code 0. The line runs of ``recode`` on commit f132b93 gave 0.816 codes a mV at code 31 at
+       ss against caslock's 0.324, so the tolerance of 0.31 mV there stands for about 0.25 code as
+       the row counts it. At tt and ff the two agree within 6%.
+     - ``t_su`` after the step up at ss is judged at a looser error than the 0.1 code that the
+       second-inference target names. The row ``recode`` itself measures the frequency and is not
+       affected.
+     - None yet. caslock can take the local slope at code 31 from its ring characterisation into
+       the tolerance, which would lengthen the predicted and the measured ``t_su`` at ss.
+     - ``recode`` prints ``codes_per_mv31`` beside ``codes_per_mv31_predicted`` at every corner.
+     - Open, printed.
+
+Found in the measurement
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. ``recode`` scaled the shared shift as the same fraction of every ring.
+     - The reference cell's shift was applied to the stepped ring as the same fractional change
+       of frequency. At ss a millivolt of line moves the ring at code 31 by 0.278% and the
+       reference cell at code 10 by 0.511% (a ratio of 0.544), and at code 0 the ratio is 1.240.
+       The shared shift after 0 to 31 at ss was taken as -0.220 code where it is -0.120, and the
+       error printed +0.040 where it is -0.060.
+     - Degrades row ``recode``: its margin at ss was shown as 60% where it is 40%.
+     - Two line runs (fresh starts at codes 0 and 31 with the bias line 1 mV lower) measure both
+       rings' sensitivities. The reference cell's shift is taken to a line voltage through its
+       own sensitivity, then to the stepped ring's codes through that ring's. A sensitivity under
+       0.01% a mV, missing, zero or negative fails the bench.
+     - The hand calculations of the conversion with ratios of 0.544 and 1.240 in both orders,
+       and the failing sensitivities, in tests/test_measure.py; ``recode`` at every corner.
+     - Fixed. ``signoff sim`` of ``recode`` on commit f132b93 gave 0.017, 0.060 and 0.010 code
+       at tt, ss and ff (doc/osc_cell.rst, section Second inference through the line
+       sensitivities).
+   * - 2\. A parked ring passed ``fcode_cell`` and ``fspread``.
+     - ``measure_code`` counted crossings at the middle of whatever ``n_0`` did, so a file whose
+       ``n_0`` sat at 1.08 V with a 4 mV sine at 0.7 GHz returned 0.700 GHz.
+     - A dead code or mismatch sample would print a frequency and could pass a row.
+     - One swing check (0.2 V within the window) serves ``measure_code``, every inference of
+       ``recode``, the ring runs of the characterisation, the coupling sizing's edges and the
+       ``lockrange`` runs.
+     - ``test_parked_ring_fails``, ``test_swing_limit_edge`` (just under and over 0.2 V),
+       ``test_fcode_cell_parked_code`` and ``test_fspread_command_parked_ring`` in
+       tests/test_measure.py.
+     - Fixed. The coupling sizing's reader had its own copy of the check at the same 0.2 V, and
+       ``lockrange`` another, and both now call the shared one.
 
 Deviations in osc_cell
 ----------------------

@@ -1035,11 +1035,13 @@ within 0.02 ns of ``t_su``.
      - -0.097 / +0.057
      - -0.178 / +0.100
      - -0.092 / +0.055
-   * - shift of the reference cell in the stepped ring's codes, 0 to 31 / 31 to 0
+   * - shift of the reference cell in the stepped ring's codes, 0 to 31 / 31 to 0, as the same
+       fraction of both rings (superseded, section Second inference through the line sensitivities)
      - -0.084 / +0.050
      - -0.222 / +0.067
      - -0.086 / +0.050
-   * - recode error, the first less the second (row ``recode``, at most 0.1 code)
+   * - recode error, the first less the second (row ``recode``, at most 0.1 code), with the
+       same fraction (superseded)
      - 0.012
      - 0.044
      - 0.006
@@ -1070,6 +1072,90 @@ the attenuation 0.7 to 0.8 dB low at every corner, and ``t_su`` 8 to 12% short (
 review, sizing case 9). The ring and DAC figures moved by less than 0.01 GHz, 0.001 of R2 and
 0.002 of compression from the single-section cell of commit eef1742, because the filter does not
 enter the ring at DC.
+
+Second inference through the line sensitivities
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures above took the reference cell's shift to the stepped ring as the same fraction of both
+rings' frequencies. At ss that is far from true, because at code 31 the units run compressed and
+the ring moves about half as much for a millivolt of line as the reference cell at code 10. The
+bench now measures both sensitivities (section recode). ``OMP_NUM_THREADS=1 signoff sim
+signoff/array.toml recode --corner CORNER`` on the extracted cell of commit f132b93, the sizes of
+commit 2edccab, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - sensitivity of the stepped ring to the line at code 0 / code 31, % a mV
+     - 0.918 / 0.837
+     - 0.633 / 0.278
+     - 1.168 / 1.079
+   * - sensitivity of the reference cell (code 10) in the same runs, % a mV
+     - 0.891 / 0.891
+     - 0.511 / 0.511
+     - 1.141 / 1.141
+   * - ratio, stepped ring over reference, at code 0 / code 31
+     - 1.031 / 0.939
+     - 1.240 / 0.544
+     - 1.024 / 0.946
+   * - second inference against a fresh start after 0 to 31 / 31 to 0, codes
+     - -0.096 / +0.057
+     - -0.179 / +0.098
+     - -0.091 / +0.054
+   * - line voltage that the reference cell's shift stands for, 0 to 31 / 31 to 0, mV
+     - -0.069 / +0.069
+     - -0.146 / +0.138
+     - -0.060 / +0.059
+   * - shift of the reference cell in the stepped ring's codes, through the sensitivities
+     - -0.079 / +0.052
+     - -0.120 / +0.084
+     - -0.081 / +0.052
+   * - the same with the same fraction of both rings, as before
+     - -0.084 / +0.050
+     - -0.220 / +0.068
+     - -0.086 / +0.051
+   * - recode error after 0 to 31 / 31 to 0, through the sensitivities
+     - -0.017 / +0.005
+     - -0.060 / +0.014
+     - -0.010 / +0.002
+   * - the same with the same fraction, as before
+     - -0.012 / +0.007
+     - +0.040 / +0.030
+     - -0.005 / +0.004
+   * - recode error (row ``recode``, at most 0.1 code)
+     - 0.017
+     - 0.060
+     - 0.010
+   * - the stepped ring's codes a mV of line, at code 0 / code 31, bench / caslock
+     - 0.754 / 0.726, 1.144 / 1.081
+     - 0.610 / 0.513, 0.816 / 0.324
+     - 0.881 / 0.858, 1.346 / 1.305
+   * - ``t_su`` after 0 to 31 / 31 to 0, ns, simulated / predicted
+     - 17.3 / 15.2, 14.5 / 13.1
+     - 18.4 / 16.9, 17.9 / 16.4
+     - 16.0 / 14.1, 13.5 / 12.3
+
+The rows marked as before are the same runs taken through the old conversion, which gives again
+the figures that the sign-off run of commit a3d654d printed at ss (+0.0404 and +0.0299 code). The
+row ``recode`` still holds at every corner, and at ss with 40% of its margin left instead of 60%.
+At ss the shared shift after 0 to 31 was counted nearly twice, so the stepped ring's own error
+there turns from slow to fast. The line runs add two transients of 21 ns at each corner.
+
+The codes a millivolt of line is the bench's own cross-check against caslock's kick
+characterisation, a DC run of the DAC alone. At tt and ff they agree within 3 to 6%. caslock counts
+a code as the nominal unit current, the ring current over ``N0`` plus the code, while the bench
+counts the ring's local step in frequency. At ss code 0 the bench's figure is 19% above caslock's.
+Taken with the sensitivity, the step from code 0 to 1 there implies that the added unit carries
+about 16% less than a base unit (about 3% at tt), which caslock's count leaves out. The cause was
+not probed further. At code 31 at ss the local step (3.97 MHz, against 9.97 MHz at code 0) is
+compressed, so the bench's figure is 2.5 times caslock's there. The tolerance of ``t_su`` after the
+step up at ss is taken from caslock's figure (0.1 code is 0.31 mV there), while the row counts the
+local step (0.1 code is 0.12 mV), so that tolerance is 2.5 times looser than the row's code (the
+design review, sizing case 11).
 
 The compression at ss is 0.614, 0.014 above the row, and caslock predicted it 2.9% high, within
 the 0.03 of margin that the sizing holds. At ss the units run out of headroom at the high codes:
@@ -1261,9 +1347,11 @@ On the sizes of commit ad39aea, from ``caslock size --best`` and the ``signoff r
   20 leaves the units 0.137 V against their 0.257 V knee.
 - The parking diode misses 1% at tt and ff (predicted 1.34% and 1.25%, simulated steps of 0.74%
   and 1.53%) and misses by far at both crossings (see Results).
-- The recode error is met (0.012, 0.044 and 0.006 code at tt, ss and ff on commit 5071b43), but
-  ``t_su`` is predicted 8 to 12% short, and its measured 17.5, 18.6 and 16.3 ns leave little of the
-  plan's 20 ns. The filter is sized at the three corners only, and neither it nor ``recode`` has
+- The recode error is met (0.017, 0.060 and 0.010 code at tt, ss and ff on commit f132b93, with
+  each ring's line sensitivity), but ``t_su`` is predicted 8 to 12% short, and its measured 17.3,
+  18.4 and 16.0 ns leave little of the plan's 20 ns. At ss the tolerance of ``t_su`` after the
+  step up counts nominal unit currents and is 2.5 times looser than the row's code (design
+  review, sizing case 11). The filter is sized at the three corners only, and neither it nor ``recode`` has
   been run at the crossings.
 - The filter is sized for f(10) with the bank of coupling code 7 on, which stands in for the DOM
   coupling code until the coupling is sized.
