@@ -457,24 +457,28 @@ def line_offset(path, waves, start, stop):
     # how far the line source lowers vbias, mV, over the inference
     offset = window_mean(waves["time"], waves["v(vwire)"] - waves["v(vbias)"], start, stop) * 1e3
     if not offset > 0:
-        raise MeasureError(f"{path}: the line source lowers vbias by {offset:.4f} mV, so no sensitivity can be given")
+        raise MeasureError(
+            f"{path}: the line source lowers vbias by {offset:.4f} mV, so no sensitivity can be given")
     return offset
+
+
+def check_sensitivity(name, value):
+    if value is None:
+        raise MeasureError(f"the {name} sensitivity to the bias line is missing, "
+                           "so the shared shift cannot be taken to the stepped ring")
+    if not value >= MIN_SENSITIVITY:
+        raise MeasureError(
+            f"the {name} sensitivity to the bias line is {value * 100:.4g}% a mV, under the "
+            f"{MIN_SENSITIVITY * 100:g}% a mV that a line run resolves, so the shared shift cannot be "
+            "taken to the stepped ring")
+    return value
 
 
 def shared_codes(ref_shift, ref_sensitivity, sensitivity, freq, step):
     # the reference cell's fractional shift taken to the line through its own sensitivity (a fraction
     # a mV), then to the stepped ring's codes through that ring's sensitivity at its code
-    for name, value in (("reference cell's", ref_sensitivity), ("stepped ring's", sensitivity)):
-        if value is None:
-            raise MeasureError(f"the {name} sensitivity to the bias line is missing, "
-                               "so the shared shift cannot be taken to the stepped ring")
-        if not value >= MIN_SENSITIVITY:
-            raise MeasureError(
-                f"the {name} sensitivity to the bias line is {value * 100:.4g}% a mV, under the "
-                f"{MIN_SENSITIVITY * 100:g}% a mV that a line run resolves, so the shared shift cannot be "
-                "taken to the stepped ring")
-    line_mv = ref_shift / ref_sensitivity
-    return line_mv, line_mv * sensitivity * freq / step
+    line_mv = ref_shift / check_sensitivity("reference cell's", ref_sensitivity)
+    return line_mv, line_mv * check_sensitivity("stepped ring's", sensitivity) * freq / step
 
 
 def recode(folder, t_trig, prediction):
@@ -503,8 +507,12 @@ def recode(folder, t_trig, prediction):
         on_line = inference_frequency(path, waves["time"], waves["v(xdut.n_0)"], t_trig, stop, "line")
         on_line_ref = inference_frequency(path, waves["time"], waves["v(xref.n_0)"], t_trig, stop,
                                           "reference line", "v(xref.n_0)")
-        sensitivity[code] = (on_line / fresh[code] - 1) / offset
-        sensitivity_ref[code] = (on_line_ref / fresh_ref[code] - 1) / offset
+        try:
+            sensitivity[code] = check_sensitivity("stepped ring's", (on_line / fresh[code] - 1) / offset)
+            sensitivity_ref[code] = check_sensitivity("reference cell's",
+                                                      (on_line_ref / fresh_ref[code] - 1) / offset)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
         figures.update({
             f"line_offset{code}_mv": offset,
             f"f_line{code}_ghz": on_line / 1e9,
@@ -528,11 +536,8 @@ def recode(folder, t_trig, prediction):
                                          "reference second", "v(xref.n_0)")
 
         raw = (second - fresh[code]) / steps[code]
-        try:
-            line_mv, common = shared_codes(second_ref / fresh_ref[code] - 1, sensitivity_ref.get(code),
-                                           sensitivity.get(code), fresh[code], steps[code])
-        except MeasureError as error:
-            raise MeasureError(f"{folder / f'line_{code}.txt'}: {error}") from None
+        line_mv, common = shared_codes(second_ref / fresh_ref[code] - 1, sensitivity_ref[code],
+                                       sensitivity[code], fresh[code], steps[code])
         errors.append(raw - common)
         shared.append(common)
         figures.update({

@@ -1074,6 +1074,7 @@ def test_shared_codes_least_sensitivity():
     ({31: 0.0}, None, "line_31.txt: the stepped ring's sensitivity to the bias line is "),
     ({0: -0.002}, None, "line_0.txt: the stepped ring's sensitivity to the bias line is -0.2% a mV"),
     (None, {31: -0.001}, "line_31.txt: the reference cell's sensitivity to the bias line is -0.1% a mV"),
+    (None, {0: 0.0}, "line_0.txt: the reference cell's sensitivity to the bias line is "),
 ])
 def test_recode_command_bad_sensitivity(tmp_path, capsys, tt_run, sensitivity, ref_sensitivity, message):
     write_recode_set(tmp_path, up=1.002e9, down=0.497e9, sensitivity=sensitivity, ref_sensitivity=ref_sensitivity)
