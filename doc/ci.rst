@@ -53,12 +53,17 @@ Run time
      - 578 tests, the cell with the 2.04 um bank unit, the same benches and ``lockrange`` (14
        transients of 30 ns at each corner, one after another), with ngspice waiting passively
      - 17
+   * - ``.ci/run`` on a clean clone of commit 8dd5554, 8 cores, 2026-12-23, empty HOME
+     - 607 tests, the same benches with the two line runs of ``recode`` (two more transients of
+       21 ns at each corner)
+     - 22
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
 process at each corner. In the third it took 449 s, with ``recode`` (206 ns of transients at each
 corner) beside ``fcode_cell``. In the fourth it took 355 s, and in the fifth 520 s while layout builds of the search's extremes
-shared the machine. In the sixth it took 1040 s, and in the last 1009 s with ``lockrange`` beside the other benches. ``recode`` (two cells, steps of at most 4 ps) and
+shared the machine. In the sixth it took 1040 s, in the seventh 1009 s with ``lockrange`` beside the other benches,
+and in the last 1226 s with the line runs of ``recode``. ``recode`` (two cells, steps of at most 4 ps) and
 ``fcode_cell`` each took 11 to 13 minutes at each corner while the other benches shared the
 cores, and ``fspread`` followed them. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
