@@ -1248,7 +1248,7 @@ def test_recode_command_from_signoff_dir(tmp_path):
     assert list(printed) == [
         "f_fresh0_ghz", "f_fresh1_ghz", "f_fresh30_ghz", "f_fresh31_ghz", "step0_mhz", "step31_mhz",
         "f_ref_fresh0_ghz", "f_ref_fresh31_ghz",
-        *[f"{name.format(code)}" for code in (0, 31) for name in (
+        *[name.format(code) for code in (0, 31) for name in (
             "line_offset{}_mv", "f_line{}_ghz", "f_ref_line{}_ghz", "sensitivity{}_pct_mv",
             "sensitivity_ref{}_pct_mv", "sensitivity_ratio{}", "codes_per_mv{}", "codes_per_mv{}_predicted")],
         "f_up_first_ghz", "f_up_ghz", "f_ref_up_ghz", "raw_up_codes", "line_up_mv", "shared_up_codes",
