@@ -37,7 +37,7 @@ RECODE_COLUMNS = COLUMNS + ("v(xref.n_0)", "v(xdut.vg)", "v(xref.vg)")
 # line runs: fresh starts with the bias line lowered by the source between the wire and vbias
 LINE_COLUMNS = RECODE_COLUMNS + ("v(vwire)", "v(vbias)")
 # a ring that moves less than this a mV of line (a fraction) is lost in the frequency's resolution,
-# and the shift taken through it would be noise; the cell's rings move 0.3 to 0.9% a mV
+# and the shift taken through it would be noise; the cell's rings move 0.28 to 1.17% a mV
 MIN_SENSITIVITY = 1e-4
 # settle runs, with trig low throughout and the code stepped at SETTLE_STEP
 SETTLE_STEP = 5e-9
