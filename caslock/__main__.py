@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from caslock import layout, schematic, size
+from caslock import cases, kuramoto, layout, schematic, size
 
 
 def run_schematic(args):
@@ -41,7 +41,19 @@ def run_wiring(args):
     print(f"wrote {size.describe(size.write_wiring(args.extracted, args.output))}")
 
 
+def run_cases(args):
+    command = "python3 -m caslock cases " + " ".join(args.words)
+    picked = cases.generate(args.scale, args.seed)
+    cases.write_cases(picked, args.output, command, args.scale, args.seed)
+    print(f"wrote {schematic.describe(args.output)}")
+    print(cases.summary(picked))
+
+
 def main(argv=None):
+    words = list(argv if argv is not None else sys.argv[1:])
+    if words[:1] == ["kuramoto"]:
+        # the phase model has commands of its own
+        return kuramoto.main(words[1:])
     parser = argparse.ArgumentParser(prog="python3 -m caslock")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -77,11 +89,20 @@ def main(argv=None):
     wiring.add_argument("--output", default=size.WIRING, help="design/wiring.toml")
     wiring.set_defaults(run=run_wiring)
 
+    scoring = commands.add_parser("cases", help="pick the fragment and kernel cases that the array scores")
+    scoring.add_argument("--scale", type=float, required=True, help="codes a unit of pixel difference")
+    scoring.add_argument("--seed", type=int, default=cases.SEED, help=f"seed of the noise textures ({cases.SEED})")
+    scoring.add_argument("--output", default=cases.OUTPUT, help="case file (tests/cases/cases.toml)")
+    scoring.set_defaults(run=run_cases)
+
+    commands.add_parser("kuramoto", help="the phase model: curves, score and study (see its own --help)")
+
     args = parser.parse_args(argv)
     args.words = [word for word in (argv if argv is not None else sys.argv[1:])[1:]]
     try:
         args.run(args)
-    except (schematic.SchematicError, size.SizeError, size.characterise.CharacteriseError) as error:
+    except (schematic.SchematicError, size.SizeError, size.characterise.CharacteriseError,
+            cases.CasesError) as error:
         sys.exit(f"caslock {args.command}: {error}")
 
 

@@ -54,6 +54,18 @@ LEVEL_CODES = (0, 10, 20, 31)
 LEVEL_COUPLINGS = (4, 7)
 BANK_BITS = 3
 
+# phases_cell: each ic state (bits ic_0 + 2 ic_1 + 4 ic_2) started at code 10, at every coupling code
+PHASE_COLUMNS = ("time", "v(xdut.n_0)", "v(xdut.vr)", "v(avg)")
+PHASE_END = 8e-9
+# the short runs count their edges from 2 ns after trig, when vr must be back within 1%
+PHASE_DELAY = 2e-9
+STATES = (1, 2, 3, 4, 5, 6)
+COUPLINGS = range(8)
+# curves_cell: codes 0, 10 and 20 with the bank on; fcode_cell gives coupling code 0
+CURVE_CODES = (0, 10, 20)
+CURVE_COUPLINGS = range(1, 8)
+HARMONICS = 5
+
 # isolation, whose AC runs write each node as its real and imaginary part
 AC_NODES = ("v(vbias)", "v(xdut.vg)", "v(vdd_c)")
 # a sweep of fewer points a decade around the frequency is refused, to keep the interpolation well inside 0.1 dB
@@ -722,8 +734,95 @@ def levels_cell(folder, t_trig):
     return figures
 
 
+# ring phases and waveforms
+
+def late_edges(path, time, ring, t_trig, stop, delay=WINDOW_DELAY):
+    start = t_trig + delay
+    if time[0] >= t_trig or time[-1] < stop * (1 - END_TOLERANCE):
+        raise MeasureError(
+            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+            f"does not cover {t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
+    level = swing_level(path, time, ring, start, stop)
+    edges = rising_crossings(time, ring, level)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < MIN_CROSSINGS:
+        raise MeasureError(f"{path}: no oscillation: {edges.size} rising crossings between "
+                           f"{start * 1e9:.3f} ns and {stop * 1e9:.3f} ns, at least {MIN_CROSSINGS} needed")
+    return edges
+
+
+def start_phase(edges, freq, t_trig):
+    # the phase at trig of a ring whose rising edges of n_0 fall at phase 0, in [0, 2 pi)
+    mean = np.mean(np.exp(-2j * math.pi * freq * (np.asarray(edges) - t_trig)))
+    return float(np.angle(mean)) % (2 * math.pi)
+
+
+def state_phases(folder, coupling, t_trig):
+    # each state's starting phase taken at the mean frequency of the six runs, so that a start
+    # transient common to all of them drops out of the differences
+    folder = Path(folder)
+    runs = {}
+    for state in STATES:
+        path = folder / f"phase_cc{coupling}_state{state}.txt"
+        time, ring, _, avg = read_wave(path, PHASE_COLUMNS)
+        edges = late_edges(path, time, ring, t_trig, PHASE_END, PHASE_DELAY)
+        runs[state] = (edges, (edges.size - 1) / (edges[-1] - edges[0]), ring[time < t_trig][-1],
+                       avg[time < t_trig][-1])
+    freq = float(np.mean([run[1] for run in runs.values()]))
+    return freq, {state: {"phase": start_phase(edges, freq, t_trig), "n0_park": float(park),
+                          "avg_park": float(avg), "freq": float(own)}
+                  for state, (edges, own, park, avg) in runs.items()}
+
+
+def harmonics(path, time, ring, edges, count=HARMONICS):
+    # mean and complex harmonics of n_0 over the whole cycles between the first and last edge, with
+    # phase 0 at the rising edge: v = mean + sum Re(c_h exp(j h theta))
+    cycles = edges.size - 1
+    start, stop = edges[0], edges[-1]
+    freq = cycles / (stop - start)
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, ring)], ring[inside], [np.interp(stop, time, ring)]))
+    theta = 2 * math.pi * freq * (t - start)
+    span = stop - start
+    mean = float(np.trapezoid(v, t) / span)
+    values = [complex(2 * np.trapezoid(v * np.exp(-1j * order * theta), t) / span) for order in range(1, count + 1)]
+    if not abs(values[0]) > 0:
+        raise MeasureError(f"{path}: n_0 has no fundamental")
+    return freq, mean, values
+
+
+def ring_waveform(path, t_trig, columns=COLUMNS, stop=RUN_END):
+    waves = read_wave(path, columns)
+    time, ring = waves[0], waves[1]
+    edges = late_edges(path, time, ring, t_trig, stop)
+    return harmonics(path, time, ring, edges)
+
+
+def phases_cell(folder, t_trig):
+    figures = {}
+    for coupling in COUPLINGS:
+        freq, states = state_phases(folder, coupling, t_trig)
+        figures[f"f10_cc{coupling}_ghz"] = freq / 1e9
+        for state, entry in states.items():
+            figures[f"phase_cc{coupling}_state{state}_deg"] = math.degrees(entry["phase"])
+    return figures
+
+
+def curves_cell(folder, t_trig):
+    figures = {}
+    for coupling in CURVE_COUPLINGS:
+        for code in CURVE_CODES:
+            freq, _, values = ring_waveform(Path(folder) / f"curve_cc{coupling}_code{code}.txt", t_trig,
+                                            CODE_COLUMNS)
+            figures[f"f_cc{coupling}_code{code}_ghz"] = freq / 1e9
+            figures[f"h2_cc{coupling}_code{code}_pct"] = abs(values[1]) / abs(values[0]) * 100
+            figures[f"h3_cc{coupling}_code{code}_pct"] = abs(values[2]) / abs(values[0]) * 100
+    return figures
+
+
 COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread, "recode": recode, "levels_cell": levels_cell,
-            "isolation": isolation}
+            "isolation": isolation, "phases_cell": phases_cell, "curves_cell": curves_cell}
 # predictions that each bench holds its figures against
 PREDICTION_KEYS = {"fcode_cell": PREDICTED, "recode": RECODE_PREDICTED, "isolation": ISOLATION_PREDICTED}
 # benches without a transient

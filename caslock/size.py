@@ -877,11 +877,22 @@ def header(command, misses):
     return lines + [""]
 
 
+# the DOM choice of the phase model's study, which a sizing run keeps
+DOM_MARK = "# [dom] written by"
+
+
 def write_sizes(sizes, path, command, misses):
     lines = header(command, misses)
     for section, table in sizes.items():
-        lines += table_lines(section, table)
-    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+        if section != "dom":
+            lines += table_lines(section, table)
+    path = Path(path)
+    kept = ""
+    if path.is_file():
+        old = path.read_text()
+        if DOM_MARK in old:
+            kept = "\n" + old[old.index(DOM_MARK):]
+    path.write_text("\n".join(lines).rstrip() + "\n" + kept)
 
 
 def write_predictions(predictions, summary, path, command):
