@@ -51,6 +51,8 @@ class SchematicError(Exception):
 def load_sizes(path=SIZES):
     path = Path(path)
     sizes = tomlfile.read(path, SchematicError)
+    # the phase model's DOM choice, which no view of the cell reads
+    sizes.pop("dom", None)
 
     for section, keys in SCHEMA.items():
         table = sizes.get(section)

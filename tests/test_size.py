@@ -454,6 +454,21 @@ def test_sizes_round_trip(tmp_path):
     assert "wn = 2.0\n" in text
 
 
+def test_sizing_keeps_the_dom_choice(tmp_path):
+    path = tmp_path / "sizes.toml"
+    sizes = size.load_sizes()
+    size.write_sizes(sizes, path, "python3 -m caslock size targets/osc_cell.toml", [])
+    choice = (f"{size.DOM_MARK} `python3 -m caslock kuramoto study`; do not edit by hand, rerun it.\n"
+              "[dom]\ncoupling = 3\nscale = 2.5\nsample_ns = 18\n\n[dom.tt]\nr2 = 0.9\n")
+    path.write_text(path.read_text() + "\n" + choice)
+    sizes["ring"]["wp"] = 7.5
+    size.write_sizes(sizes, path, "python3 -m caslock size targets/osc_cell.toml", [])
+    text = path.read_text()
+    assert text.endswith(choice)
+    assert text.count("\n[dom]\n") == 1
+    assert size.load_sizes(path) == sizes
+
+
 def test_predictions_read_by_the_bench(tmp_path):
     from caslock.measure import read_prediction
     figures = {"f10_ghz": 1.19, "slope_pct": 1.002, "r2": 0.9996, "compression": 0.9, "vr_code20": 0.88}

@@ -1,5 +1,5 @@
-# Written by `python3 -m caslock cases --scale 2.5`; do not edit by hand, rerun the command.
-scale = 2.5
+# Written by `python3 -m caslock cases --scale 2`; do not edit by hand, rerun the command.
+scale = 2.0
 seed = 2026
 rings = 26
 
@@ -21,7 +21,7 @@ w = [
     -0.8744308479760838, -1.819696069561165, -1.4455678359323292, -2.2929099701217073e-16, 0.5942907041136578,
     -0.22610801538714653, -0.8744308479760838, -1.1667534327056892, -0.5942907041136579, 2.4004347558551412e-17,
 ]
-codes = [8, 6, 5, 5, 7, 10, 10, 5, 3, 5, 15, 17, 12, 5, 5, 16, 20, 17, 10, 6, 12, 16, 15, 10, 8, 10]
+codes = [8, 7, 6, 6, 8, 10, 10, 6, 5, 6, 14, 16, 11, 6, 6, 15, 19, 16, 10, 7, 12, 15, 14, 10, 8, 10]
 dot = -0.8014962102186953
 
 [[case]]
@@ -42,7 +42,7 @@ w = [
     0.9037103913690697, 1.4973049133670149, 1.3511898872334602e-16, -1.4973049133670149, -0.9037103913690699,
     0.46398038557652405, 0.7687419749342377, 6.625373189410314e-17, -0.7687419749342375, -0.46398038557652416,
 ]
-codes = [7, 6, 8, 13, 16, 6, 4, 8, 15, 17, 5, 3, 8, 16, 17, 6, 4, 8, 15, 17, 7, 6, 8, 13, 16, 10]
+codes = [8, 7, 8, 13, 14, 7, 6, 8, 14, 15, 6, 5, 8, 15, 16, 7, 6, 8, 14, 15, 8, 7, 8, 13, 14, 10]
 dot = -0.70649799161633
 
 [[case]]
@@ -63,7 +63,7 @@ w = [
     0.8979098074002376, 1.7488894976702907, 2.1840986711744628, 1.7488894976702907, 0.8979098074002376,
     4.3136108202171835e-17, 6.988897927856156e-17, 8.357096845309095e-17, 6.988897927856156e-17, 2.4786224045638546e-16,
 ]
-codes = [13, 13, 13, 13, 13, 15, 17, 18, 17, 15, 7, 7, 10, 13, 13, 5, 3, 2, 3, 5, 7, 7, 7, 7, 7, 10]
+codes = [12, 12, 12, 12, 12, 14, 16, 16, 16, 14, 8, 8, 10, 12, 12, 6, 4, 4, 4, 6, 8, 8, 8, 8, 8, 10]
 dot = -0.6105514263406675
 
 [[case]]
@@ -84,7 +84,7 @@ w = [
     -0.7969841649886047, 4.4876759542289515e-16, 1.9386045695821181, 1.378503289531476, -0.16848224060642886,
     1.8876820124732715e-16, 0.7969841649886048, 0.883869274633762, -0.16848224060642966, -0.44018574235615976,
 ]
-codes = [11, 12, 15, 9, 7, 12, 16, 17, 7, 5, 15, 17, 10, 3, 5, 15, 13, 3, 4, 8, 13, 11, 5, 8, 9, 10]
+codes = [11, 12, 14, 10, 8, 12, 15, 16, 8, 6, 14, 16, 10, 4, 6, 14, 12, 4, 5, 8, 12, 10, 6, 8, 9, 10]
 dot = -0.5100083209409154
 
 [[case]]
@@ -105,7 +105,7 @@ w = [
     -0.11807211989162057, 0.4582519624838576, 0.7529963969621768, 0.45825196248385774, -0.11807211989162031,
     -0.8903194741987726, -1.0458804976145943, -1.1254377246604925, -1.0458804976145943, -0.8903194741987726,
 ]
-codes = [16, 17, 17, 17, 16, 9, 7, 9, 10, 15, 7, 4, 2, 4, 7, 9, 7, 6, 7, 9, 11, 11, 11, 11, 11, 10]
+codes = [15, 15, 16, 15, 15, 9, 8, 10, 10, 14, 8, 5, 4, 5, 8, 9, 8, 7, 8, 9, 10, 11, 11, 11, 10, 10]
 dot = -0.42335638406446513
 
 [[case]]
@@ -126,7 +126,7 @@ w = [
     -0.5942907041136579, 3.5220468056221527e-17, 1.4455678359323296, 1.819696069561165, 0.8744308479760842,
     6.03836372317965e-17, 0.5942907041136581, 1.1667534327056897, 0.874430847976084, 0.22610801538714662,
 ]
-codes = [7, 11, 13, 14, 12, 10, 15, 14, 11, 11, 14, 18, 12, 7, 6, 14, 13, 5, 3, 4, 12, 12, 5, 4, 4, 10]
+codes = [8, 11, 12, 13, 12, 10, 14, 13, 11, 11, 13, 16, 11, 7, 7, 13, 13, 6, 4, 5, 12, 11, 6, 5, 6, 10]
 dot = -0.3307518827597423
 
 [[case]]
@@ -147,7 +147,7 @@ w = [
     -0.19108018631777351, -0.8924084072798947, 2.1092028244996976, -0.8924084072798947, -0.19108018631777351,
     -0.0649144785723287, -0.4249883932749539, 1.1160901978011941, -0.4249883932749539, -0.0649144785723287,
 ]
-codes = [14, 15, 6, 9, 8, 14, 16, 3, 11, 9, 15, 14, 2, 11, 9, 14, 11, 3, 11, 9, 14, 9, 6, 9, 8, 10]
+codes = [13, 14, 6, 10, 9, 14, 15, 4, 10, 9, 14, 13, 3, 11, 9, 14, 10, 4, 10, 9, 13, 10, 6, 10, 9, 10]
 dot = -0.23708748278070638
 
 [[case]]
@@ -168,7 +168,7 @@ w = [
     -0.8875251995970317, 0.054634034607389595, 2.1609931210995548, -3.4323440778760695e-16, -0.8884108317855138,
     -0.028788393999825617, -0.8875251995970317, 0.03503027153106161, 0.8884108317855138, -2.395845906234419e-16,
 ]
-codes = [13, 15, 13, 5, 7, 10, 13, 18, 8, 5, 12, 7, 10, 13, 8, 15, 12, 2, 7, 10, 13, 15, 7, 5, 7, 10]
+codes = [12, 14, 12, 6, 8, 10, 12, 16, 8, 6, 12, 8, 10, 12, 8, 14, 12, 4, 8, 10, 12, 14, 8, 6, 8, 10]
 dot = -0.1428219704728385
 
 [[case]]
@@ -189,7 +189,7 @@ w = [
     -0.2383080816569098, -1.5894767863572186, -0.8098046343930468, 1.220722682406059, 1.0429480367929682,
     -0.30066872596434424, -0.23830808165690967, 0.8403525339950891, 1.042948036792968, 0.28349523083395967,
 ]
-codes = [5, 8, 11, 9, 6, 5, 8, 16, 13, 6, 5, 12, 18, 11, 6, 11, 16, 16, 9, 9, 10, 11, 10, 9, 11, 10]
+codes = [6, 8, 11, 9, 7, 6, 9, 14, 13, 7, 6, 11, 16, 11, 7, 11, 15, 15, 10, 9, 10, 11, 10, 9, 11, 10]
 dot = -0.04698820606793515
 
 [[case]]
@@ -210,7 +210,7 @@ w = [
     0.23830808165690986, 1.5894767863572183, 0.809804634393047, -1.2207226824060586, -1.042948036792968,
     0.3006687259643442, 0.23830808165690956, -0.840352533995089, -1.042948036792968, -0.2834952308339597,
 ]
-codes = [6, 13, 15, 8, 4, 10, 14, 12, 5, 5, 10, 8, 5, 7, 10, 10, 8, 12, 16, 14, 8, 10, 14, 14, 12, 10]
+codes = [7, 12, 14, 8, 5, 10, 14, 11, 6, 6, 10, 8, 6, 8, 10, 10, 8, 12, 14, 13, 9, 10, 13, 13, 12, 10]
 dot = 0.04698820606793513
 
 [[case]]
@@ -231,7 +231,7 @@ w = [
     -0.8884108317855138, 4.2974642179458e-16, 2.1609931210995548, 0.05463403460738961, -0.8875251995970317,
     1.700249830571479e-16, 0.8884108317855138, 0.03503027153106113, -0.8875251995970317, -0.028788393999825614,
 ]
-codes = [12, 10, 13, 15, 13, 10, 13, 18, 13, 10, 8, 13, 10, 7, 12, 10, 7, 2, 7, 10, 7, 5, 7, 10, 8, 10]
+codes = [12, 10, 12, 14, 12, 10, 12, 16, 12, 10, 8, 12, 10, 8, 12, 10, 8, 4, 8, 10, 8, 6, 8, 10, 8, 10]
 dot = 0.1428219704728385
 
 [[case]]
@@ -252,7 +252,7 @@ w = [
     0.4249883932749543, 0.8924084072798949, 1.1314569771815373, 0.8924084072798943, 0.4249883932749537,
     0.06491447857232861, 0.19108018631777346, 0.25560402163403007, 0.19108018631777346, 0.064914478572329,
 ]
-codes = [8, 8, 8, 8, 8, 7, 6, 5, 6, 7, 11, 14, 15, 14, 11, 13, 12, 8, 6, 7, 14, 13, 13, 13, 14, 10]
+codes = [9, 8, 8, 8, 9, 8, 7, 6, 7, 8, 11, 13, 14, 13, 11, 12, 11, 9, 7, 8, 13, 13, 13, 13, 13, 10]
 dot = 0.23708748278070646
 
 [[case]]
@@ -273,7 +273,7 @@ w = [
     0.5942907041136579, -2.2075945843948656e-16, -1.4455678359323292, -1.819696069561165, -0.8744308479760838,
     3.253588613123556e-17, -0.5942907041136579, -1.1667534327056894, -0.8744308479760838, -0.22610801538714653,
 ]
-codes = [6, 6, 7, 11, 12, 6, 6, 7, 11, 14, 8, 10, 12, 14, 12, 11, 13, 12, 12, 8, 12, 15, 11, 8, 6, 10]
+codes = [7, 7, 7, 11, 12, 6, 7, 7, 11, 13, 8, 10, 11, 13, 12, 10, 13, 12, 11, 9, 12, 14, 11, 9, 6, 10]
 dot = 0.3307518827597422
 
 [[case]]
@@ -294,7 +294,7 @@ w = [
     0.11807211989162057, -0.4582519624838574, -0.7529963969621765, -0.4582519624838574, 0.11807211989162057,
     0.8903194741987728, 1.0458804976145943, 1.1254377246604927, 1.0458804976145943, 0.8903194741987726,
 ]
-codes = [12, 12, 11, 12, 12, 8, 10, 13, 12, 14, 10, 13, 14, 13, 10, 8, 10, 10, 10, 8, 6, 6, 6, 6, 6, 10]
+codes = [12, 11, 11, 11, 12, 8, 10, 13, 12, 13, 10, 12, 14, 12, 10, 8, 10, 10, 10, 8, 7, 7, 6, 7, 7, 10]
 dot = 0.42335638406446496
 
 [[case]]
@@ -315,7 +315,7 @@ w = [
     -0.16848224060642966, 1.378503289531476, 1.9386045695821181, -3.1960334714570176e-16, -0.7969841649886047,
     -0.44018574235615976, -0.16848224060642886, 0.883869274633762, 0.7969841649886047, -2.1584260332687687e-16,
 ]
-codes = [7, 9, 10, 7, 6, 5, 7, 12, 11, 7, 10, 8, 10, 12, 10, 13, 9, 8, 13, 15, 14, 13, 10, 11, 13, 10]
+codes = [8, 10, 10, 8, 7, 6, 8, 12, 11, 8, 10, 8, 10, 12, 10, 12, 9, 8, 12, 14, 13, 12, 10, 10, 12, 10]
 dot = 0.5100083209409154
 
 [[case]]
@@ -336,7 +336,7 @@ w = [
     0.8979098074002376, 1.7488894976702907, 2.1840986711744628, 1.7488894976702907, 0.8979098074002376,
     4.3136108202171835e-17, 6.988897927856156e-17, 8.357096845309095e-17, 6.988897927856156e-17, 2.4786224045638546e-16,
 ]
-codes = [7, 7, 7, 7, 7, 10, 12, 13, 12, 10, 13, 13, 10, 7, 7, 10, 8, 7, 8, 10, 13, 13, 13, 13, 13, 10]
+codes = [8, 8, 8, 8, 8, 10, 11, 12, 11, 10, 12, 12, 10, 8, 8, 10, 9, 8, 9, 10, 12, 12, 12, 12, 12, 10]
 dot = 0.6105514263406675
 
 [[case]]
@@ -357,7 +357,7 @@ w = [
     -0.9037103913690696, -1.4973049133670153, -3.2844501193192677e-16, 1.4973049133670149, 0.90371039136907,
     -0.463980385576524, -0.7687419749342375, -1.2184924144419814e-16, 0.7687419749342377, 0.4639803855765242,
 ]
-codes = [9, 10, 8, 9, 13, 10, 12, 8, 8, 12, 11, 13, 8, 7, 12, 10, 12, 8, 8, 12, 9, 10, 8, 9, 13, 10]
+codes = [9, 10, 8, 9, 13, 10, 11, 8, 8, 12, 11, 12, 8, 7, 11, 10, 11, 8, 8, 12, 9, 10, 8, 9, 13, 10]
 dot = 0.7064979916163301
 
 [[case]]
@@ -378,5 +378,5 @@ w = [
     -0.8744308479760838, -1.819696069561165, -1.4455678359323292, -2.2929099701217073e-16, 0.5942907041136578,
     -0.22610801538714653, -0.8744308479760838, -1.1667534327056892, -0.5942907041136579, 2.4004347558551412e-17,
 ]
-codes = [12, 11, 9, 10, 12, 12, 10, 7, 7, 10, 11, 10, 8, 7, 9, 9, 8, 10, 10, 11, 9, 9, 11, 12, 12, 10]
+codes = [12, 11, 9, 10, 12, 12, 10, 8, 8, 10, 11, 10, 9, 8, 9, 9, 9, 10, 10, 11, 9, 9, 11, 12, 12, 10]
 dot = 0.8014962102186953
