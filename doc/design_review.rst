@@ -99,15 +99,19 @@ Findings of the review
      - The coupling sizing is built. ``caslock size --best`` of commit 2edccab sizes the unit to
        2.04 um for K/w0 of 0.105, 0.114 and 0.101 at mid coupling and a predicted lock of 10.7 ns
        at ss. The ``lockrange`` bench on commit 3c9d3a3 measured 6.7 to 16.4% less locking range,
-       so the simulated K/w0 is 0.097, 0.098 and 0.094 (sizing case 10). The lock bench and the
-       Kuramoto study are not built yet and are on the pending list.
+       so the simulated K/w0 is 0.097, 0.098 and 0.094 (sizing case 10). The Kuramoto study
+       chose coupling code 2 by R2 (doc/kuramoto.rst, run with the code of commit bfa156c), and
+       its R2 there misses row ``dom_r2`` (phase model case 1). The lock bench is not built yet
+       and is on the pending list.
    * - 8\. The starting-phase rule allows patterns that never lock.
      - With the two 5-ring states 120 degrees apart, a 4-ring cluster sits on the antiphase axis
        and the noiseless phase model stalls at r = 0.69.
      - Blocks ``lock_model``.
      - The fixed pattern 5, 5, 4, 4, 4, 4 with the two 5-ring states adjacent.
      - A Kuramoto test that rejects any pattern with a cluster on the antiphase axis.
-     - Not built yet, on the pending list.
+     - Built. ``test_a_cluster_on_the_antiphase_axis_is_refused`` and
+       ``test_margin_just_past_the_distance`` in tests/test_kuramoto.py refuse a placement with a
+       cluster closer than 25 degrees to the axis, on ideal and on the plan's loaded phases.
    * - 9\. The slope model assumes a fixed swing.
      - ``vr`` rises with the DAC current, so f goes as I^0.74 to I^0.81. The predicted slope was
        23 to 35% too steep, beyond the 20% of ``slope_prediction``.
@@ -139,7 +143,9 @@ Findings of the review
      - Degrades ``dom_r2``.
      - Every fragment and kernel is made zero-mean, then scaled to one RMS value.
      - A cases test that the code spread is affine in the dot product.
-     - Not built yet, on the pending list.
+     - Built. tests/test_cases.py checks zero mean and unit RMS of every case, that the unrounded
+       mean square code spread is exactly ``2 s^2 (1 - dot)``, and that the rounded codes' variance
+       fits the dot product with R2 of at least 0.95 (0.990 at the scale of 2.5).
 
 Second review of the plan
 -------------------------
@@ -258,8 +264,11 @@ are listed in the osc_cell document, section Steering DAC and floating bank.
      - caslock and the phase model map each ``ic`` state to its measured phase, and the placement
        is chosen on the mapped phases.
      - The Kuramoto pattern test on mapped phases.
-     - Not built yet, on the pending list (``unbuilt:model:kuramoto``). The floating bank lowers
-       the load on ``n_0``, so the mapped phases must be measured on the present cell.
+     - Built. ``phases_cell`` measures the six start phases at every coupling code and corner on
+       the extracted cell, and the placement is chosen on them (doc/kuramoto.rst, section Starting
+       phases). The states fall in three pairs, and the chosen turn keeps every cluster 46 to 62
+       degrees from the axis. ``test_loaded_phases_put_four_placements_near_the_antiphase_axis``
+       finds four of six turns at 22 degrees on the plan's phases.
    * - 17\. The order-parameter floor of 0.9 can reject a locked mismatch sample.
      - A worst ring at 60 degrees among 26 Gaussian detunings gives a locked r of 0.89 to 0.91.
      - Degrades ``lock_time_mismatch``.
@@ -348,8 +357,10 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - Blocks the fault ``bank_switch_open`` on ``dom_r2``.
      - DOM keeps the spread start of the reference design.
      - The fault's DOM entry and the Kuramoto study's comparison of the two starts.
-     - Not built yet, on the pending list (``unbuilt:model:kuramoto``,
-       ``unbuilt:fault:bank_switch_open_dom``).
+     - The comparison is built. At coupling code 2, a scale of 2 and 16 ns the in-phase start gave
+       R2 of 0.873, 0.965 and 0.595 at tt, ss and ff with coupling and 0.001, 0.658 and 0.062
+       without, and the spread start without coupling 0.004 to 0.036 (doc/kuramoto.rst). The fault
+       is not planted yet (``unbuilt:fault:bank_switch_open_dom``).
    * - 24\. A wider DAC unit does not buy the headroom that finding 19 asked of it.
      - At 2.24 uA, ss and 125 C a 3 um by 1 um unit falls 1% below its saturated line at 0.26 V
        across it, and 36 um only moves that to 0.20 V while raising the filter's C2 twelvefold.
@@ -368,7 +379,9 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - Degrades ``dom_r2``.
      - The DOM coupling code is chosen by R2 subject to a span that the detector resolves.
      - The Kuramoto study and the ``dom`` bench.
-     - Not built yet, on the pending list (``unbuilt:model:kuramoto``, ``array:spec:dom_r2``).
+     - The study is built and shows the case: coupling code 7 reaches a least R2 of 0.956 over
+       the corners with a span of 4.3 mV. The choice holds a span of at least 20 mV, which binds
+       (phase model case 1). The ``dom`` bench is not built yet (``array:spec:dom_r2``).
    * - 26\. The order parameter is not what the detector reads.
      - A ring's ``n_0`` carries about 7% second and 9% third harmonic, and the model's R2 fell
        from 0.98 to 0.90 when the peak of the summed waveforms was taken.
@@ -376,7 +389,10 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - The model builds the averager from the measured ring waveforms and passes it through a
        behavioural detector.
      - The Kuramoto study, held once against the ``dom`` bench.
-     - Not built yet, on the pending list (``unbuilt:model:kuramoto``).
+     - The model is built with five measured harmonics of ``n_0`` at every code (17 to 23%
+       second and 8 to 16% third harmonic at code 10, more than the plan's 7% and 9%) and a
+       behavioural detector, held against an ngspice transient of npn13G2 followers in
+       tests/test_detector_model.py. The ``dom`` bench is not built yet.
    * - 27\. The ladder of the plan's example gives 37.2 dB at ff.
      - R1 C1 R2 C2 of 2.75e-18 s^2 against the 3.8e-18 s^2 that ff with bcs passives needs.
      - Degrades the stretch rows ``bias_isolation`` and ``array_area``.
@@ -603,6 +619,49 @@ Found in the measurement
        tests/test_measure.py.
      - Fixed. The coupling sizing's reader had its own copy of the check at the same 0.2 V, and
        ``lockrange`` another, and both now call the shared one.
+
+Found in the phase model
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. The model's R2 misses row ``dom_r2`` wherever the span is 20 mV or more.
+     - At the chosen point (coupling code 2, a scale of 2, 16 ns) R2 is 0.761, 0.513 and 0.638 at
+       tt, ss and ff without mismatch, and 0.277 to 0.418 in the worst of eight draws. With a floor
+       of 10 mV the best least R2 is 0.760, and without one 0.956 at a span of 4.3 mV.
+     - Predicts a failure of ``dom_r2`` (0.75) and of the stretch row (0.89).
+     - None yet. The floor follows the ripple of the plan's detector (a tenth of the span), so a
+       detector with less ripple at the same lag would allow a stronger coupling code. The study
+       must be run again once ``peak_det`` is sized.
+     - The Kuramoto study (doc/kuramoto.rst), and later the ``dom`` bench.
+     - Open, and written in the pending row of ``dom_r2``.
+   * - 2\. The start phases pair up, so caslock's lock prediction is long.
+     - The six states start at phases about 20 to 30 degrees apart in pairs, because a falling
+       edge is not starved. The pattern then starts at r of 0.16 to 0.22, and equal rings lock in
+       6.9 to 8.0 ns in the model against caslock's 9.4 to 10.7 ns from 1.13/(K/w0) cycles.
+     - Degrades caslock's lock-time prediction, which no row holds. Row ``lock_model`` compares
+       the bench with the model, not with caslock.
+     - None in caslock yet. The model takes the measured phases.
+     - ``phases_cell`` at every corner, and the model's lock run.
+     - Open.
+   * - 3\. The behavioural detector reads high where DOM crosses zero.
+     - Against an ngspice transient of two npn13G2 followers the model's DOM agrees within 2.6 to
+       7.1% at 6, 14 and 17 ns after ``trig``, but reads 24.1 mV against 19.5 mV at 10 ns, where
+       DOM slews through zero at about 17 mV/ns. The ideal exponential leaves out the HBT's series
+       resistances, which hold about half of the 5% gap at 17 ns.
+     - Degrades the model's DOM early in an inference, not at the sample.
+     - None. The sample lies where the model agrees.
+     - ``test_dom_against_ngspice`` in tests/test_detector_model.py, with the 10 ns point a listed
+       miss (xfail).
+     - Open, listed.
 
 Deviations in osc_cell
 ----------------------

@@ -378,3 +378,25 @@ def test_spread_is_read_from_a_values_file(tmp_path):
     path.write_text('row,where,value,unit,netlist\nfreq_spread,tt,abc,,layout\n')
     with pytest.raises(KuramotoError):
         kuramoto.read_spread(path)
+
+
+# committed files and the command
+
+def test_committed_curves_and_choice_read():
+    curves = kuramoto.read_curves()
+    assert set(curves) == set(kuramoto.CORNERS)
+    choice = kuramoto.chosen()
+    assert choice["coupling"] in kuramoto.COUPLINGS and choice["sample_ns"] <= 18
+
+
+def test_score_command_at_tt(capsys):
+    kuramoto.main(["score", "--corners", "tt"])
+    out = capsys.readouterr().out
+    assert "[tt]" in out and "lock_ns = " in out
+    assert out.count("dom_case_") == 18
+    assert 0 <= float(out.split("\nr2 = ")[1].split()[0]) <= 1
+
+
+def test_score_command_refuses_a_missing_case_file(tmp_path):
+    with pytest.raises(SystemExit, match="caslock kuramoto"):
+        kuramoto.main(["score", "--corners", "tt", "--cases", str(tmp_path / "none.toml")])

@@ -27,7 +27,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
+| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock cases`, `python3 -m caslock kuramoto`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
 | `targets/` | target files of `caslock size` |
 | `design/` | sizes that both views read, caslock's predictions, and the wiring of the last extraction |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
@@ -36,7 +36,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | `benches/` | ngspice testbenches |
 | `signoff/` | the sign-off configuration, the specification and the pending list |
 | `tests/` | pytest tests, with their inputs in `tests/cases/` and `tests/fixtures/` |
-| `doc/` | cell documents, the design review and CI notes |
+| `doc/` | cell documents, the phase model's study and its plot script, the design review and CI notes |
 
 `python3 -m caslock size targets/osc_cell.toml` sizes the cell from its targets and writes
 `design/sizes.toml` and `design/predictions.toml` (doc/caslock.rst). It stops with an error that
@@ -44,3 +44,11 @@ names the binding target where the targets cannot all be met, and `--best` write
 sizing with its misses instead. After a change to `design/sizes.toml`, run `python3 -m caslock
 schematic` and `make netlist`, and commit the schematics, netlists and `benches/bias.inc` that they
 write. CI fails when they are stale.
+
+`python3 -m caslock cases --scale 2` writes the 18 fragment and kernel cases to `tests/cases/cases.toml`.
+`python3 -m caslock kuramoto curves ...` writes `design/ring_curves.toml` from the runs of `signoff sim`
+for `phases_cell`, `curves_cell` and `fcode_cell`, `python3 -m caslock kuramoto study` chooses the DOM
+coupling code, code scale and sample time on the phase model and writes them to `design/sizes.toml`
+(table `dom`) and `design/kuramoto_study.toml`, and `python3 -m caslock kuramoto score` scores a case
+file at each corner (doc/kuramoto.rst). `python3 doc/kuramoto_plots.py` draws the study's plots and
+needs matplotlib, which CI does not use.
