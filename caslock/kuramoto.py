@@ -780,8 +780,9 @@ def run_study(args):
     score, coupling_code, scale, sample = choose(grids, settings)
 
     lines = [f"# Written by `{args.command_line}`; do not edit by hand, rerun the command.",
-             f"# The phase model over {len(case_list)} cases of {describe(args.cases)} at every point of the grid of",
-             f"# {describe(args.settings)}, with the curves of {describe(args.curves)}.", ""]
+             f"# The phase model over {len(case_list)} cases of {schematic.describe(args.cases)} at every point",
+             f"# of the grid of {schematic.describe(args.settings)}, with the curves of "
+             f"{schematic.describe(args.curves)}.", ""]
     choice = {"coupling": coupling_code, "scale": scale, "sample_ns": sample, "score": score,
               "span_floor_mv": settings["span_floor_mv"], "draws": settings["draws"]}
     write_table(lines, "choice", choice)
@@ -823,14 +824,6 @@ def run_study(args):
         print(f"{name}: R2 {point['r2']:.3f}, mean over draws {point['r2_mean']:.3f}, worst draw "
               f"{point['r2_worst']:.3f}, span {point['span_mv']:.1f} mV, lock {point['lock_ns']:.2f} ns")
     print(f"wrote {args.output} and [dom] of {args.sizes}")
-
-
-def describe(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def write_dom(path, choice, chosen_table, command):

@@ -213,6 +213,13 @@ def headroom(time, vr, dump, vdd, t_trig):
     return float(np.min(vdd[after] - np.maximum(vr[after], dump[after])))
 
 
+def check_cover(path, time, t_trig, stop, span=""):
+    if time[0] >= t_trig or time[-1] < stop * (1 - END_TOLERANCE):
+        raise MeasureError(
+            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
+            f"does not cover {span}{t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
+
+
 # one code file
 
 def measure_code(path, t_trig, columns=COLUMNS):
@@ -221,10 +228,7 @@ def measure_code(path, t_trig, columns=COLUMNS):
     start = t_trig + WINDOW_DELAY
     if start >= RUN_END:
         raise MeasureError(f"trig at {t_trig * 1e9:g} ns leaves no window before {RUN_END * 1e9:g} ns")
-    if time[0] >= t_trig or time[-1] < RUN_END * (1 - END_TOLERANCE):
-        raise MeasureError(
-            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
-            f"does not cover {t_trig * 1e9:g} ns to {RUN_END * 1e9:g} ns")
+    check_cover(path, time, t_trig, RUN_END)
 
     level = swing_level(path, time, ring, start, RUN_END)
     crossings = rising_crossings(time, ring, level)
@@ -266,10 +270,7 @@ def inference_frequency(path, time, ring, t_trig, stop, label=None, node="v(xdut
     where = f"{path}: {label} inference" if label else f"{path}"
     span = f"the {label} inference, " if label else ""
     start = t_trig + WINDOW_DELAY
-    if time[0] >= t_trig or time[-1] < stop * (1 - END_TOLERANCE):
-        raise MeasureError(
-            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
-            f"does not cover {span}{t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
+    check_cover(path, time, t_trig, stop, span)
 
     level = swing_level(where, time, ring, start, stop, node)
     try:
@@ -738,10 +739,7 @@ def levels_cell(folder, t_trig):
 
 def late_edges(path, time, ring, t_trig, stop, delay=WINDOW_DELAY):
     start = t_trig + delay
-    if time[0] >= t_trig or time[-1] < stop * (1 - END_TOLERANCE):
-        raise MeasureError(
-            f"{path}: data from {time[0] * 1e9:.3f} ns to {time[-1] * 1e9:.3f} ns "
-            f"does not cover {t_trig * 1e9:g} ns to {stop * 1e9:g} ns")
+    check_cover(path, time, t_trig, stop)
     level = swing_level(path, time, ring, start, stop)
     edges = rising_crossings(time, ring, level)
     edges = edges[(edges >= start) & (edges <= stop)]
