@@ -100,7 +100,7 @@ Findings of the review
        2.04 um for K/w0 of 0.105, 0.114 and 0.101 at mid coupling and a predicted lock of 10.7 ns
        at ss. The ``lockrange`` bench on commit 3c9d3a3 measured 6.7 to 16.4% less locking range,
        so the simulated K/w0 is 0.097, 0.098 and 0.094 (sizing case 10). The Kuramoto study
-       chose coupling code 2 by R2 (doc/kuramoto.rst, run with the code of commit bfa156c), and
+       chose coupling code 2 by R2 (doc/kuramoto.rst, run with the code of commit e6a2c65), and
        its R2 there misses row ``dom_r2`` (phase model case 1). The lock bench is not built yet
        and is on the pending list.
    * - 8\. The starting-phase rule allows patterns that never lock.

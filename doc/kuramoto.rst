@@ -134,7 +134,7 @@ Lock of equal codes
 Every ring at code 10 at mid coupling, from the spread start, for 30 ns, with the ``lock`` bench's
 criterion: a ring is locked from the averager cycle after which its period stays within 1% of the
 averager's, its phase to the averager changes by less than 20 degrees and r stays at 0.9 or above.
-From ``python3 -m caslock kuramoto study`` with the code of commit bfa156c and the curves above:
+From ``python3 -m caslock kuramoto study`` with the code of commit e6a2c65 and the curves above:
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ probe left behind one filter section. The plan
 sizes the detector for ripple of at most a tenth of the span, so a smaller span would ask for a
 slower filter than the one the model runs with.
 
-``python3 -m caslock kuramoto study`` with the code of commit bfa156c chose coupling code 2, a scale of 2 codes
+``python3 -m caslock kuramoto study`` with the code of commit e6a2c65 chose coupling code 2, a scale of 2 codes
 and a sample at 16 ns (design/sizes.toml, table ``dom``, and design/kuramoto_study.toml). At ss
 that is 15.8 cycles of f(10) with the bank on.
 
