@@ -57,6 +57,11 @@ Run time
      - 607 tests, the same benches with the two line runs of ``recode`` (two more transients of
        21 ns at each corner)
      - 22
+   * - ``.ci/run`` on a clean clone of commit 723a417, 8 cores, 2026-12-23, empty HOME
+     - 712 tests (one a listed miss), with the phase model's tests and one ngspice transient of
+       two npn13G2 followers, and the same benches (``phases_cell``, ``curves_cell`` and
+       ``levels_cell`` are not run, because no row uses them)
+     - 26
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice

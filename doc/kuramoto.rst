@@ -52,7 +52,8 @@ written by ``python3 -m caslock kuramoto curves`` from the run folders of ``sign
 signoff/array.toml BENCH --corner C`` for ``phases_cell`` and ``curves_cell``
 (the decks of commit 058687b) on the extracted cell, which is unchanged since commit aa2e683, from
 ``fcode_cell`` and ``values.csv`` of ``.ci/run`` on a clean clone of commit aa2e683, and from
-design/predictions.toml.
+design/predictions.toml. ``signoff run`` does not run ``phases_cell`` or ``curves_cell``, because no
+row uses them, so they are run with ``signoff sim`` whenever the cell changes.
 
 .. list-table:: Measured inputs at code 10 (design/ring_curves.toml)
    :header-rows: 1
