@@ -80,9 +80,8 @@ def read_settings(path=SETTINGS):
         raise KuramotoError(f"{path}: [model] pattern must put {RINGS} rings on {len(STATES)} states")
     if settings["standing_ua"] >= settings["full_ua"]:
         raise KuramotoError(f"{path}: [detector] standing_ua must be below full_ua")
-    for key in ("lock_coupling",):
-        if settings[key] not in COUPLINGS:
-            raise KuramotoError(f"{path}: [model] {key} = {settings[key]} is not a coupling code")
+    if settings["lock_coupling"] not in COUPLINGS:
+        raise KuramotoError(f"{path}: [model] lock_coupling = {settings['lock_coupling']} is not a coupling code")
     for value in settings["couplings"]:
         if value not in COUPLINGS:
             raise KuramotoError(f"{path}: [study] coupling {value} is not a coupling code")
@@ -134,8 +133,8 @@ def wave_entry(path, columns):
     return freq, mean, values
 
 
-def corner_curves(name, folders, predictions, banks, spread):
-    fcode, phases, curves = (Path(folders[key].format(corner=name)) for key in ("fcode", "phases", "curves"))
+def corner_curves(name, folders, predictions, banks, phases, spread):
+    fcode, curves = (Path(folders[key].format(corner=name)) for key in ("fcode", "curves"))
     table = {"spread": spread[0], "spread_corner": spread[1]}
     for code in COUPLINGS:
         if code == 0:
@@ -145,10 +144,7 @@ def corner_curves(name, folders, predictions, banks, spread):
             points = [(k, wave_entry(curves / f"curve_cc{code}_code{k}.txt", measure.CODE_COLUMNS))
                       for k in measure.CURVE_CODES]
             k_w0 = predictions[f"k_w0_code{code}"]
-        try:
-            phase_freq, states = measure.state_phases(phases, code, TRIG)
-        except measure.MeasureError as error:
-            raise KuramotoError(str(error)) from None
+        phase_freq, states = phases[code]
         transfer, port = banks[code]
         table[f"cc{code}"] = {
             "k_w0": k_w0,
@@ -191,7 +187,7 @@ def write_table(lines, name, table):
 
 
 def write_curves(args):
-    folders = {"fcode": args.fcode, "phases": args.phases, "curves": args.curves}
+    folders = {"fcode": args.fcode, "curves": args.curves}
     spread = read_spread(args.spread)
     limits = corner_table(args.limits)
     sizes = schematic.load_sizes(args.sizes)
@@ -199,7 +195,7 @@ def write_curves(args):
         wiring = size.load_wiring(args.wiring)
     except size.SizeError as error:
         raise KuramotoError(str(error)) from None
-    lines = [f"# Written by `{args.command}` from the runs of `signoff sim`; do not edit by hand, rerun",
+    lines = [f"# Written by `{args.command_line}` from the runs of `signoff sim`; do not edit by hand, rerun",
              "# the benches and the command. Frequencies and n_0 harmonics of fcode_cell (coupling code 0)",
              "# and curves_cell, start phases of phases_cell, the bank's capacitances from caslock's AC run",
              "# at each code's f(10), and K/w0 from design/predictions.toml.", ""]
@@ -211,15 +207,14 @@ def write_curves(args):
                 f"k_w0_code{code}" for code in COUPLINGS if code))
         except measure.MeasureError as error:
             raise KuramotoError(str(error)) from None
-        phases = Path(args.phases.format(corner=name))
-        freqs = {}
-        for code in COUPLINGS:
-            try:
-                freqs[code], _ = measure.state_phases(phases, code, TRIG)
-            except measure.MeasureError as error:
-                raise KuramotoError(str(error)) from None
-        banks = bank_admittances(limits[name], sizes, wiring, freqs, args.cache)
-        write_table(lines, f"corner.{name}", corner_curves(name, folders, predictions, banks, spread))
+        folder = Path(args.phases.format(corner=name))
+        try:
+            phases = {code: measure.state_phases(folder, code, TRIG) for code in COUPLINGS}
+        except measure.MeasureError as error:
+            raise KuramotoError(str(error)) from None
+        banks = bank_admittances(limits[name], sizes, wiring, {code: phases[code][0] for code in COUPLINGS},
+                                 args.cache)
+        write_table(lines, f"corner.{name}", corner_curves(name, folders, predictions, banks, phases, spread))
     Path(args.output).write_text("\n".join(lines).rstrip() + "\n")
     return Path(args.output)
 
@@ -639,7 +634,7 @@ def case_codes(case_list, scale=None):
             for case in case_list]
 
 
-def score_cases(corner, case_list, coupling_code, codes, samples, draws=0, in_phase=False, coupled=True):
+def score_cases(corner, coupling_code, codes, samples, draws=0, in_phase=False, coupled=True):
     # DOM of every case at each sample time: shape (draws + 1, samples, cases)
     errors = corner.mismatch(draws)
     items = [(coupling_code, row, error, in_phase, coupled) for error in errors for row in codes]
@@ -686,7 +681,7 @@ def run_score(args):
         for time, value in zip(lock["samples"], lock["r"][:, 0]):
             print(f"r_{time * 1e9:.0f}ns = {value:.4f}")
         print(f"lock_ns = {lock['lock_ns'][0]:.3f}")
-        result = score_cases(corner, case_list, coupling_code, case_codes(case_list), [sample],
+        result = score_cases(corner, coupling_code, case_codes(case_list), [sample],
                              args.draws, coupled=True)
         for draw in range(args.draws + 1):
             dom = result["dom"][draw, 0]
@@ -707,7 +702,7 @@ def study_grid(corner, case_list, settings, draws):
     for coupling_code in settings["couplings"]:
         for scale in settings["scales"]:
             codes = case_codes(case_list, scale)
-            dom = score_cases(corner, case_list, coupling_code, codes, samples, draws)["dom"]
+            dom = score_cases(corner, coupling_code, codes, samples, draws)["dom"]
             grid[(coupling_code, scale)] = [[fit(dom[draw, index], dots) for index in range(len(samples))]
                                             for draw in range(draws + 1)]
     return grid
@@ -764,7 +759,7 @@ def starts(corner, case_list, settings, coupling_code, scale, sample):
     figures = {}
     for label, in_phase, coupled in (("in_phase", True, True), ("in_phase_uncoupled", True, False),
                                      ("spread_uncoupled", False, False)):
-        dom = score_cases(corner, case_list, coupling_code, codes, [sample], settings["draws"], in_phase, coupled)
+        dom = score_cases(corner, coupling_code, codes, [sample], settings["draws"], in_phase, coupled)
         figures[label] = summary([fit(dom["dom"][draw, 0], dots) for draw in range(dom["dom"].shape[0])])
     return figures
 
@@ -882,10 +877,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     words = argv if argv is not None else sys.argv[1:]
     args.command_line = "python3 -m caslock kuramoto " + " ".join(words)
-    args.command_name = args.command
     try:
         if args.command == "curves":
-            args.command = args.command_line
             print(f"wrote {write_curves(args)}")
         elif args.command == "study":
             run_study(args)

@@ -762,14 +762,12 @@ def state_phases(folder, coupling, t_trig):
     runs = {}
     for state in STATES:
         path = folder / f"phase_cc{coupling}_state{state}.txt"
-        time, ring, _, avg = read_wave(path, PHASE_COLUMNS)
+        time, ring, _, _ = read_wave(path, PHASE_COLUMNS)
         edges = late_edges(path, time, ring, t_trig, PHASE_END, PHASE_DELAY)
-        runs[state] = (edges, (edges.size - 1) / (edges[-1] - edges[0]), ring[time < t_trig][-1],
-                       avg[time < t_trig][-1])
+        runs[state] = (edges, (edges.size - 1) / (edges[-1] - edges[0]), ring[time < t_trig][-1])
     freq = float(np.mean([run[1] for run in runs.values()]))
-    return freq, {state: {"phase": start_phase(edges, freq, t_trig), "n0_park": float(park),
-                          "avg_park": float(avg), "freq": float(own)}
-                  for state, (edges, own, park, avg) in runs.items()}
+    return freq, {state: {"phase": start_phase(edges, freq, t_trig), "n0_park": float(park)}
+                  for state, (edges, _, park) in runs.items()}
 
 
 def harmonics(path, time, ring, edges, count=HARMONICS):

@@ -142,9 +142,9 @@ def test_half_the_time_step_within_one_percent(settings):
     rng = np.random.default_rng(7)
     codes = [np.append(np.clip(np.rint(10 + 2.5 * math.sqrt(2 - 2 * dot) * rng.standard_normal(25)), 0, 20), 10)
              for dot in dots]
-    coarse = kuramoto.score_cases(corner(settings), None, 4, codes, [12e-9])
+    coarse = kuramoto.score_cases(corner(settings), 4, codes, [12e-9])
     fine_settings = dict(settings, step_ps=settings["step_ps"] / 2)
-    fine = kuramoto.score_cases(corner(fine_settings), None, 4, codes, [12e-9])
+    fine = kuramoto.score_cases(corner(fine_settings), 4, codes, [12e-9])
     assert coarse["dom"][0, 0] == pytest.approx(fine["dom"][0, 0], rel=0.01)
     assert corner(settings).lock()["lock_ns"][0] == pytest.approx(corner(fine_settings).lock()["lock_ns"][0],
                                                                   rel=0.01)
@@ -263,7 +263,7 @@ def test_dom_rises_with_the_match(settings):
     rng = np.random.default_rng(3)
     spread = rng.standard_normal(25)
     codes = [np.append(np.clip(np.rint(10 + width * spread), 0, 20), 10) for width in (0.0, 2.0, 5.0)]
-    dom = kuramoto.score_cases(corner(settings), None, 4, codes, [16e-9])["dom"][0, 0]
+    dom = kuramoto.score_cases(corner(settings), 4, codes, [16e-9])["dom"][0, 0]
     assert dom[0] > dom[1] > dom[2]
 
 
