@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from caslock import cases, kuramoto, layout, schematic, size
+from caslock import array, cases, kit, kuramoto, layout, schematic, size
 
 
 def run_schematic(args):
@@ -28,7 +28,7 @@ def run_size(args):
 
 
 def run_dummies(args):
-    sizes = schematic.load_sizes(args.sizes)
+    sizes = schematic.load_sizes(args.sizes, array=False)
     found = layout.dummy_count(args.extracted, sizes)
     wanted = 2 * schematic.DAC_ROWS
     if found != wanted:
@@ -47,6 +47,25 @@ def run_cases(args):
     cases.write_cases(picked, args.output, command, args.scale, args.seed)
     print(f"wrote {schematic.describe(args.output)}")
     print(cases.summary(picked))
+
+
+def run_array(args):
+    command = ("python3 -m caslock array " + " ".join(args.words)).strip()
+    targets = array.read_targets(args.targets)
+    settings = kuramoto.read_settings(args.settings)
+    corners = kuramoto.load_corners(settings, args.curves, args.limits)
+    rppd = array.characterise_rppd(args.limits, [corner.name for corner in corners], args.cache)
+    sizes, predictions, distance = array.size(targets, settings, corners, rppd)
+    for path in array.write(sizes, predictions, args.sizes, args.predictions, command):
+        print(f"wrote {path}")
+    averager = sizes["averager"]
+    print(f"averager rppd {averager['r_w']:g} x {averager['r_l']:g} um; placement "
+          f"{''.join(str(state) for state in sizes['placement']['lock_states'])}, every cluster at least "
+          f"{distance:.1f} degrees from the antiphase axis")
+    for name, table in predictions.items():
+        print(f"{name}: R {table['r_avg_ohm']:.0f} ohm, C {table['c_avg_ff']:.0f} fF, tau {table['tau_ns']:.2f} ns, "
+              f"release step {table['release_step_mv']:.1f} mV, level at {targets['sample_ns']:g} ns "
+              f"{table['avg_level_mv']:.2f} mV, coupling lost {table['k_loss_pct']:.3f}%")
 
 
 def main(argv=None):
@@ -95,6 +114,16 @@ def main(argv=None):
     scoring.add_argument("--output", default=cases.OUTPUT, help="case file (tests/cases/cases.toml)")
     scoring.set_defaults(run=run_cases)
 
+    sizing = commands.add_parser("array", help="size the averager of osc_array and choose its ic placement")
+    sizing.add_argument("--targets", default=str(array.TARGETS), help="targets/osc_array.toml")
+    sizing.add_argument("--settings", default=str(kuramoto.SETTINGS), help="targets/kuramoto.toml")
+    sizing.add_argument("--curves", default=str(kuramoto.CURVES), help="design/ring_curves.toml")
+    sizing.add_argument("--limits", default=str(kit.LIMITS), help="signoff/array.limits.toml")
+    sizing.add_argument("--sizes", default=str(schematic.SIZES), help="design/sizes.toml, whose [averager] block it writes")
+    sizing.add_argument("--predictions", default=str(size.PREDICTIONS), help="design/predictions.toml, whose [array] block it writes")
+    sizing.add_argument("--cache", default=str(size.characterise.CACHE), help="characterisation cache (build/caslock)")
+    sizing.set_defaults(run=run_array)
+
     commands.add_parser("kuramoto", help="the phase model: curves, score and study (see its own --help)")
 
     args = parser.parse_args(argv)
@@ -102,7 +131,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (schematic.SchematicError, size.SizeError, size.characterise.CharacteriseError,
-            cases.CasesError) as error:
+            cases.CasesError, array.ArrayError, kuramoto.KuramotoError, kit.KitError) as error:
         sys.exit(f"caslock {args.command}: {error}")
 
 

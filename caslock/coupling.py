@@ -3,6 +3,7 @@ import math
 import numpy as np
 
 from caslock import characterise, kit
+from caslock.bias_filter import FilterError, rppd_resistance
 from caslock.measure import MeasureError, read_wave, rising_crossings, swing_level
 
 RINGS = 26
@@ -306,3 +307,30 @@ def figures(entry, rings=RINGS):
     return coupling_figures(entry["harmonic"], entry["freq"], entry["amplitude"], entry["transfer"],
                             entry["cell"], entry["external"], entry["bias_ohm"], rings)
 
+
+
+# the averager's bias resistor
+
+def rppd_length(table, width, resistance, step):
+    # the length of an rppd of this width with the resistance at the corner of the table, on the
+    # grid of step; heads and body as bias_filter.rppd_resistance takes them
+    try:
+        short = float(rppd_resistance(table, width, 0.0))
+        slope = float(rppd_resistance(table, width, 1.0)) - short
+    except FilterError as error:
+        raise CouplingError(str(error)) from None
+    if not slope > 0:
+        raise CouplingError(f"an rppd of {width:g} um width does not grow with its length")
+    length = (resistance - short) / slope
+    if not length >= step:
+        raise CouplingError(f"{resistance:.0f} ohm needs an rppd of {width:g} um shorter than {step:g} um")
+    return round(round(length / step) * step, 6)
+
+
+def averager_figures(resistance, capacitance, step_v, sample, freq):
+    # the averager recovers from its release step through its rppd alone while trig is high, and
+    # the rppd shunts the mean field by |jwRC / (1 + jwRC)| at the ring frequency
+    tau = resistance * capacitance
+    wrc = 2 * math.pi * freq * tau
+    return {"tau_ns": tau * 1e9, "avg_level_mv": step_v * math.exp(-sample / tau) * 1e3,
+            "k_loss_pct": (1 - wrc / math.hypot(1, wrc)) * 100}

@@ -26,12 +26,6 @@ THERMAL = 8.617333262e-5
 # the follower's exponential is clipped here; a step never asks for more than a few Vt
 MAX_EXPONENT = 40.0
 NEWTON_STEPS = 8
-# lock: period within 1% of the averager's, phase steady within 20 degrees, order parameter at 0.9
-LOCK_PERIOD = 0.01
-LOCK_PHASE = math.radians(20)
-LOCK_ORDER = 0.9
-# the rest of the run must hold this many averager cycles for a lock to be judged
-LOCK_CYCLES_LEFT = 2
 
 
 class KuramotoError(Exception):
@@ -190,7 +184,7 @@ def write_curves(args):
     folders = {"fcode": args.fcode, "curves": args.curves}
     spread = read_spread(args.spread)
     limits = corner_table(args.limits)
-    sizes = schematic.load_sizes(args.sizes)
+    sizes = schematic.load_sizes(args.sizes, array=False)
     try:
         wiring = size.load_wiring(args.wiring)
     except size.SizeError as error:
@@ -506,32 +500,15 @@ def averager_edges(time, theta):
     return time[index] + fraction * (time[index + 1] - time[index]), targets
 
 
-def lock_time(time, theta, run_end):
-    # the latest lock start over the rings, or the run's length when a ring never locks
+def lock_time(time, theta, run_end, floor=measure.LOCK_ORDER):
+    # the latest lock start over the rings by the lock bench's criterion, or the run's length when
+    # a ring never locks
     time = np.asarray(time, dtype=float)
     theta = np.asarray(theta, dtype=float)
     edges, psi = averager_edges(time, theta)
-    if edges.size < LOCK_CYCLES_LEFT + 2:
-        return run_end
     rings = np.stack([np.interp(edges, time, theta[:, ring]) for ring in range(theta.shape[1])], axis=1)
-    order = np.interp(edges, time, order_parameter(theta))
-    ratio = np.diff(rings, axis=0) / np.diff(psi)[:, None]
-    period_ok = np.abs(1 / ratio - 1) <= LOCK_PERIOD
-    offset = rings - psi[:, None]
-    latest = 0.0
-    for ring in range(theta.shape[1]):
-        start = None
-        for index in range(edges.size - 1 - LOCK_CYCLES_LEFT, -1, -1):
-            rest = offset[index:, ring]
-            if (np.ptp(rest) < LOCK_PHASE and np.all(period_ok[index:, ring])
-                    and np.all(order[index:] >= LOCK_ORDER)):
-                start = edges[index]
-            else:
-                break
-        if start is None:
-            return run_end
-        latest = max(latest, start)
-    return latest
+    start = measure.lock_start(edges, psi, rings, floor)
+    return run_end if start is None else start
 
 
 # scoring
@@ -824,17 +801,13 @@ def run_study(args):
 def write_dom(path, choice, chosen_table, command):
     # the [dom] table of design/sizes.toml, with one R2 figure set a corner; the rest of the file stays
     path = Path(path)
-    text = path.read_text()
-    start = text.find(DOM_MARK)
-    if start >= 0:
-        text = text[:start]
     lines = [DOM_MARK + f" `{command}`; do not edit by hand, rerun it.", "[dom]",
              f"coupling = {choice['coupling']}", f"scale = {choice['scale']!r}", f"sample_ns = {choice['sample_ns']!r}",
              ""]
     for name, point in chosen_table.items():
         lines += [f"[dom.{name}]"] + [f"{key} = {toml_value(point[key])}" for key in
                                       ("r2", "r2_mean", "r2_worst", "worst_draw", "span_mv", "lock_ns")] + [""]
-    path.write_text(text.rstrip() + "\n\n" + "\n".join(lines).rstrip() + "\n")
+    path.write_text(tomlfile.with_block(path.read_text(), "dom", "\n".join(lines)))
 
 
 def main(argv=None):

@@ -61,7 +61,7 @@ def dummy_count(extracted, sizes, cell="osc_cell"):
 
 
 def write(sizes_path=SIZES, output=OUTPUT):
-    sizes = load_sizes(sizes_path)
+    sizes = load_sizes(sizes_path, array=False)
     output = Path(output)
     try:
         output.parent.mkdir(parents=True, exist_ok=True)

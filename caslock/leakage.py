@@ -92,7 +92,7 @@ def sweep(corner, width, folder):
 
 
 def study(amplitude, sizes=SIZES, limits=kit.LIMITS, output=OUTPUT):
-    groups = bank_groups(load_sizes(sizes))
+    groups = bank_groups(load_sizes(sizes, array=False))
     rows = []
     try:
         found = kit.corners(limits)

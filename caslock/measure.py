@@ -735,6 +735,52 @@ def levels_cell(folder, t_trig):
     return figures
 
 
+# lock
+
+# a ring is locked from an averager edge on when, for the rest of the run, its period stays
+# within LOCK_PERIOD of the averager's, its phase to the averager moves by less than LOCK_PHASE,
+# and the order parameter of all the rings stays at or above the floor (LOCK_ORDER, or a mismatch
+# sample's own); the rest must hold LOCK_CYCLES_LEFT averager cycles or more
+LOCK_PERIOD = 0.01
+LOCK_PHASE = math.radians(20)
+LOCK_ORDER = 0.9
+LOCK_CYCLES_LEFT = 2
+
+
+def lock_start(edges, psi, rings, floor=LOCK_ORDER):
+    # edges: averager edge times (n,); psi: the averager's unwrapped phase there (n,); rings: each
+    # ring's unwrapped phase there (n, rings). Returns the latest lock start over the rings, or
+    # None when a ring never locks.
+    edges = np.asarray(edges, dtype=float)
+    psi = np.asarray(psi, dtype=float)
+    rings = np.asarray(rings, dtype=float)
+    if rings.ndim != 2 or rings.shape[0] != edges.size or psi.shape != edges.shape:
+        raise MeasureError("the lock criterion needs one phase a ring at every averager edge")
+    if not (np.all(np.isfinite(rings)) and np.all(np.isfinite(psi)) and np.all(np.isfinite(edges))):
+        raise MeasureError("a phase or an edge time is not finite")
+    if edges.size < LOCK_CYCLES_LEFT + 2:
+        return None
+    order = np.abs(np.mean(np.exp(1j * rings), axis=1))
+    ratio = np.diff(rings, axis=0) / np.diff(psi)[:, None]
+    with np.errstate(divide="ignore"):
+        period_ok = np.abs(1 / ratio - 1) <= LOCK_PERIOD
+    offset = rings - psi[:, None]
+    latest = None
+    for ring in range(rings.shape[1]):
+        start = None
+        for index in range(edges.size - 1 - LOCK_CYCLES_LEFT, -1, -1):
+            rest = offset[index:, ring]
+            if (np.ptp(rest) < LOCK_PHASE and np.all(period_ok[index:, ring])
+                    and np.all(order[index:] >= floor)):
+                start = edges[index]
+            else:
+                break
+        if start is None:
+            return None
+        latest = start if latest is None else max(latest, start)
+    return latest
+
+
 # ring phases and waveforms
 
 def late_edges(path, time, ring, t_trig, stop, delay=WINDOW_DELAY):
@@ -817,8 +863,53 @@ def curves_cell(folder, t_trig):
     return figures
 
 
+# the array's code line
+
+ARRAY_RINGS = 26
+ARRAY_COLUMNS = ("time",) + tuple(f"v(xdut.x{ring}.n_0)" for ring in range(ARRAY_RINGS))
+# the fcode bench ends earlier than fcode_cell, for its time in CI; the window still holds four
+# cycles at code 0 at ss
+ARRAY_RUN_END = 8e-9
+
+
+def worst_ring(values):
+    # the least value and its ring; a value that is not finite is the worst of all
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no rings to take the worst of")
+    bad = np.flatnonzero(~np.isfinite(values))
+    index = int(bad[0]) if bad.size else int(np.argmin(values))
+    return float(values[index]), index
+
+
+def fcode(folder, t_trig):
+    # every ring's frequency at every code, over the window of fcode_cell, and each ring's fit
+    freqs = np.zeros((len(CODES), ARRAY_RINGS))
+    for code in CODES:
+        path = Path(folder) / f"code_{code}.txt"
+        waves = read_columns(path, ARRAY_COLUMNS)
+        time = waves["time"]
+        for ring, node in enumerate(ARRAY_COLUMNS[1:]):
+            freqs[code, ring] = inference_frequency(path, time, waves[node], t_trig, ARRAY_RUN_END, node=node)
+    codes = np.array(CODES)
+    fits = [line_fit(codes, freqs[:, ring]) for ring in range(ARRAY_RINGS)]
+    r2 = [fit[2] for fit in fits]
+    least, ring = worst_ring(r2)
+    f10 = freqs[SPREAD_CODE]
+    figures = {"r2": least, "r2_worst_ring": ring}
+    figures.update({f"r2_ring{index}": value for index, value in enumerate(r2)})
+    figures.update({
+        "f10_mean_ghz": float(np.mean(f10)) / 1e9,
+        "f10_ring_spread_pct": float(np.std(f10, ddof=1) / np.mean(f10) * 100),
+        "slope_mean_pct": float(np.mean([fit[0] / f for fit, f in zip(fits, f10)]) * 100),
+        "f_code0_ghz": float(np.mean(freqs[0])) / 1e9,
+        "f_code20_ghz": float(np.mean(freqs[-1])) / 1e9,
+    })
+    return figures
+
+
 COMMANDS = {"fcode_cell": fcode_cell, "fspread": fspread, "recode": recode, "levels_cell": levels_cell,
-            "isolation": isolation, "phases_cell": phases_cell, "curves_cell": curves_cell}
+            "isolation": isolation, "phases_cell": phases_cell, "curves_cell": curves_cell, "fcode": fcode}
 # predictions that each bench holds its figures against
 PREDICTION_KEYS = {"fcode_cell": PREDICTED, "recode": RECODE_PREDICTED, "isolation": ISOLATION_PREDICTED}
 # benches without a transient

@@ -29,6 +29,16 @@ SCHEMA = {
                "c1_w": LENGTH, "c1_l": LENGTH, "c1_ng": COUNT, "c1_count": COUNT},
     "decap": {"c_side": LENGTH},
 }
+# the array's own sizes, written by `python3 -m caslock array`
+ARRAY_SCHEMA = {"averager": {"r_w": LENGTH, "r_l": LENGTH, "w_switch": LENGTH}}
+STATES = range(1, 7)
+
+# the ports of osc_cell in order, with the kind of pin
+CELL_PORTS = ([("vdd", "iopin"), ("vss", "iopin"), ("vbias", "ipin"), ("avg", "iopin"), ("trig", "ipin")]
+              + [(f"code_{bit}", "ipin") for bit in range(5)] + [(f"ic_{stage}", "ipin") for stage in range(3)]
+              + [(f"cc_{bit}", "ipin") for bit in range(3)])
+RINGS = 26
+STAGES = 3
 
 DAC_BITS = 5
 # the layout's DAC rows, each with a dummy unit at both ends
@@ -48,13 +58,18 @@ class SchematicError(Exception):
 
 # sizes
 
-def load_sizes(path=SIZES):
+def load_sizes(path=SIZES, array=True):
+    # with array, the array's sizes and its ic placement too
     path = Path(path)
     sizes = tomlfile.read(path, SchematicError)
     # the phase model's DOM choice, which no view of the cell reads
     sizes.pop("dom", None)
+    schema = dict(SCHEMA, **ARRAY_SCHEMA) if array else SCHEMA
+    if not array:
+        for section in ("placement", *ARRAY_SCHEMA):
+            sizes.pop(section, None)
 
-    for section, keys in SCHEMA.items():
+    for section, keys in schema.items():
         table = sizes.get(section)
         if not isinstance(table, dict):
             raise SchematicError(f"{path}: section [{section}] is missing")
@@ -66,6 +81,13 @@ def load_sizes(path=SIZES):
             if kind is COUNT and isinstance(value, float):
                 raise SchematicError(f"{where} must be a whole number")
             table[key] = kind(tomlfile.positive(value, where, SchematicError))
+    if array:
+        placement = sizes.get("placement")
+        states = placement.get("lock_states") if isinstance(placement, dict) else None
+        if not isinstance(states, list) or len(states) != RINGS or not all(
+                isinstance(state, int) and not isinstance(state, bool) and state in STATES for state in states):
+            raise SchematicError(f"{path}: [placement] lock_states must give each of the {RINGS} rings an ic "
+                                 f"state from {STATES[0]} to {STATES[-1]}; run `python3 -m caslock array`")
     return sizes
 
 
@@ -197,16 +219,55 @@ def bias_text(sizes, source, predictions=PREDICTIONS):
     return "\n".join(lines) + "\n"
 
 
+def array_ports(rings=RINGS):
+    # the ports of osc_cell's array in the order of onn_core's: supplies, iref, the codes and ic
+    # bits ring by ring, the coupling code, trig, and the averager with its bias node
+    ports = [("vdd", "iopin"), ("vss", "iopin"), ("iref", "iopin")]
+    ports += [(f"code{ring}_{bit}", "ipin") for ring in range(rings) for bit in range(DAC_BITS)]
+    ports += [(f"ic{ring}_{stage}", "ipin") for ring in range(rings) for stage in range(STAGES)]
+    ports += [(f"cc_{bit}", "ipin") for bit in range(BANK_BITS)]
+    return ports + [("trig", "ipin"), ("avg", "iopin"), ("avg_bias", "iopin")]
+
+
+def cell_nets(ring):
+    # the array's net on each port of ring k's cell; iref is the shared bias line
+    shared = {"vdd": "vdd", "vss": "vss", "vbias": "iref", "avg": "avg", "trig": "trig"}
+    nets = []
+    for port, _ in CELL_PORTS:
+        name, _, index = port.partition("_")
+        if port in shared:
+            nets.append(shared[port])
+        elif name in ("code", "ic"):
+            nets.append(f"{name}{ring}_{index}")
+        else:
+            nets.append(port)
+    return nets
+
+
+def array_texts(sizes, source):
+    # the array benches' reference current and the spread ic placement of the lock bench
+    note = f"* Written by `python3 -m caslock schematic` from {source}; do not edit by hand."
+    current = "\n".join(["* reference current of the array benches, the cell's iref", note,
+                         f".param iref = {sizes['bias']['iref_ua']:.6g}u"]) + "\n"
+    lines = ["* ic bits of the spread start: ring k takes state s of [placement] lock_states, stage b",
+             "* high where bit b of s is set (ic_0 is bit 0)", note]
+    for ring, state in enumerate(sizes["placement"]["lock_states"]):
+        lines += [f"Vic{ring}_{stage} ic{ring}_{stage} 0 {{vdd*{(state >> stage) & 1}}}" for stage in range(STAGES)]
+    return current, "\n".join(lines) + "\n"
+
+
 def render(sizes_path=SIZES, templates=TEMPLATES, output=None, bias=None):
     sizes = load_sizes(sizes_path)
     templates = Path(templates)
     output = Path(output) if output is not None else templates
-    context = dict(sizes, dac_groups=dac_groups(sizes), bank_groups=bank_groups(sizes), dac_rows=DAC_ROWS)
+    context = dict(sizes, dac_groups=dac_groups(sizes), bank_groups=bank_groups(sizes), dac_rows=DAC_ROWS,
+                   cell_ports=CELL_PORTS, array_ports=array_ports(),
+                   cell_nets=[cell_nets(ring) for ring in range(RINGS)])
     env = environment(templates)
 
-    sources = sorted(templates.glob("*.sch.j2"))
+    sources = sorted(templates.glob("*.sch.j2")) + sorted(templates.glob("*.sym.j2"))
     if not sources:
-        raise SchematicError(f"{templates}: no *.sch.j2 templates")
+        raise SchematicError(f"{templates}: no *.sch.j2 or *.sym.j2 templates")
 
     texts = {}
     for source in sources:
@@ -217,6 +278,8 @@ def render(sizes_path=SIZES, templates=TEMPLATES, output=None, bias=None):
         texts[output / source.name[:-len(".j2")]] = text + note_text(describe(sizes_path), text)
     if bias is not None:
         texts[Path(bias)] = bias_text(sizes, describe(sizes_path))
+        folder = Path(bias).parent
+        texts[folder / "array.inc"], texts[folder / "array_ic.inc"] = array_texts(sizes, describe(sizes_path))
 
     try:
         output.mkdir(parents=True, exist_ok=True)

@@ -699,7 +699,7 @@ def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
          cache=characterise.CACHE, best=False, report=print):
     targets = load_targets(targets_path)
     try:
-        sizes = load_sizes(sizes_path)
+        sizes = load_sizes(sizes_path, array=False)
     except SchematicError as error:
         raise SizeError(str(error)) from None
     wiring = load_wiring(wiring_path)
@@ -879,20 +879,17 @@ def header(command, misses):
 
 # the DOM choice of the phase model's study, which a sizing run keeps
 DOM_MARK = "# [dom] written by"
+# sections that later commands write as blocks of their own, which a sizing run keeps as they are
+KEPT_SECTIONS = ("dom", "averager", "placement")
 
 
 def write_sizes(sizes, path, command, misses):
     lines = header(command, misses)
     for section, table in sizes.items():
-        if section != "dom":
+        if section not in KEPT_SECTIONS:
             lines += table_lines(section, table)
     path = Path(path)
-    kept = ""
-    if path.is_file():
-        old = path.read_text()
-        if DOM_MARK in old:
-            kept = "\n" + old[old.index(DOM_MARK):]
-    path.write_text("\n".join(lines).rstrip() + "\n" + kept)
+    path.write_text(tomlfile.kept_blocks(path, "\n".join(lines)))
 
 
 def write_predictions(predictions, summary, path, command):
@@ -904,4 +901,5 @@ def write_predictions(predictions, summary, path, command):
               if key not in ("misses", "ring", "seconds", "corners", "candidates", "held")}
     sizing["ring"] = [float(width) for width in summary["ring"]]
     lines += table_lines("sizing", sizing)
-    Path(path).write_text("\n".join(lines).rstrip() + "\n")
+    path = Path(path)
+    path.write_text(tomlfile.kept_blocks(path, "\n".join(lines)))

@@ -45,7 +45,7 @@ def test_names_command(written):
 
 
 def test_every_size_reaches_tcl(written):
-    sizes = load_sizes(SIZES)
+    sizes = load_sizes(SIZES, array=False)
     keys = [f"{section}.{key}" for section, table in sizes.items() for key in table]
     values = tcl_values(written, "\n".join(f"puts $sizes({key})" for key in keys))
     expected = [sizes[key.split(".")[0]][key.split(".")[1]] for key in keys]
@@ -53,7 +53,7 @@ def test_every_size_reaches_tcl(written):
 
 
 def test_switch_fingers_match_schematic(written):
-    sizes = load_sizes(SIZES)
+    sizes = load_sizes(SIZES, array=False)
     values = tcl_values(written, "foreach g $dac_groups {puts $g}")
     expected = [f"{g['tag']} {g['units']} {g['w_switch']:.10g} {g['ng_switch']}"
                 for g in dac_groups(sizes)]
@@ -61,7 +61,7 @@ def test_switch_fingers_match_schematic(written):
 
 
 def test_bank_groups_match_schematic(written):
-    sizes = load_sizes(SIZES)
+    sizes = load_sizes(SIZES, array=False)
     values = tcl_values(written, "foreach g $bank_groups {puts $g}")
     assert values == [f"{g['bit']} {g['units']} {g['w_switch']:.10g}" for g in bank_groups(sizes)]
 
@@ -71,12 +71,12 @@ def test_dac_rows_match_schematic(written):
 
 
 def test_n0_follows_sizes(tmp_path):
-    n0 = load_sizes(SIZES)["dac"]["n0"]
+    n0 = load_sizes(SIZES, array=False)["dac"]["n0"]
     text = SIZES.read_text().replace(f"n0 = {n0}\n", "n0 = 67\n" if n0 != 67 else "n0 = 66\n")
     assert text != SIZES.read_text()
     changed = tmp_path / "sizes.toml"
     changed.write_text(text)
-    rendered = tcl_text(load_sizes(changed), "x")
+    rendered = tcl_text(load_sizes(changed, array=False), "x")
     changed_n0 = 67 if n0 != 67 else 66
     assert f"set sizes(dac.n0) {changed_n0}\n" in rendered
     assert f"{{base {changed_n0} 0 0}}" in rendered

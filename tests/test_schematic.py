@@ -83,6 +83,11 @@ def units(names, prefix):
     return total
 
 
+def cell_text(written):
+    # osc_cell's schematic among the files that render wrote
+    return next(path for path in written if path.name == "osc_cell.sch").read_text()
+
+
 def run_command(*args):
     return subprocess.run(
         [sys.executable, "-m", "caslock", "schematic", *map(str, args)],
@@ -93,8 +98,8 @@ def run_command(*args):
 def rendered(tmp_path_factory):
     output = tmp_path_factory.mktemp("xschem")
     written = render(SIZES, schematic.TEMPLATES, output)
-    assert written == [output / "osc_cell.sch"]
-    return written[0].read_text()
+    assert written == [output / "osc_array.sch", output / "osc_cell.sch", output / "osc_cell.sym"]
+    return (output / "osc_cell.sch").read_text()
 
 
 @pytest.fixture(scope="module")
@@ -133,7 +138,7 @@ def test_dac_unit_count(devices, sizes):
 
 def test_dac_count_follows_n0(tmp_path):
     path = sizes_with(tmp_path, "dac", "n0", 40)
-    text = render(path, schematic.TEMPLATES, tmp_path / "out")[0].read_text()
+    text = cell_text(render(path, schematic.TEMPLATES, tmp_path / "out"))
     found = instances(text)
     assert "MUbase[39:0]" in found
     assert units(found, "MU") == 71
@@ -213,7 +218,7 @@ def test_dac_dummy_sizes(devices, sizes):
 
 def test_dac_dummies_follow_the_unit(tmp_path):
     path = sizes_with(tmp_path, "dac", "w_unit", 4.5)
-    found = instances(render(path, schematic.TEMPLATES, tmp_path / "out")[0].read_text())
+    found = instances(cell_text(render(path, schematic.TEMPLATES, tmp_path / "out")))
     assert found[f"MDUMMY[{2 * schematic.DAC_ROWS - 1}:0]"]["w"] == "4.5u"
     assert units(found, "MU") == load_sizes(path)["dac"]["n0"] + 31
 
@@ -260,7 +265,7 @@ def filter_sizes(tmp_path, **values):
     path = SIZES
     for key, value in values.items():
         path = sizes_with(tmp_path, "filter", key, value, base=path)
-    return instances(render(path, schematic.TEMPLATES, tmp_path / "out")[0].read_text())
+    return instances(cell_text(render(path, schematic.TEMPLATES, tmp_path / "out")))
 
 
 def test_filter_follows_the_sizes(tmp_path):
@@ -468,7 +473,9 @@ def test_command_bad_sizes(tmp_path, name, message):
 def test_command_writes_schematic(tmp_path):
     run = run_command("--sizes", "design/sizes.toml", "--output", tmp_path)
     assert run.returncode == 0, run.stderr
-    assert run.stdout == f"wrote {tmp_path / 'osc_cell.sch'}\nwrote {tmp_path / 'bias.inc'}\n"
+    names = ["osc_array.sch", "osc_cell.sch", "osc_cell.sym", "bias.inc", "array.inc", "array_ic.inc"]
+    assert run.stdout == "".join(f"wrote {tmp_path / name}\n" for name in names)
+    assert (tmp_path / "osc_array.sch").read_text() == (ROOT / "xschem" / "osc_array.sch").read_text()
     assert (tmp_path / "osc_cell.sch").read_text() == COMMITTED.read_text()
 
 
@@ -533,7 +540,7 @@ def test_undefined_variable_fails(tmp_path):
 
 
 def test_no_templates_fails(tmp_path):
-    with pytest.raises(SchematicError, match="no \\*.sch.j2 templates"):
+    with pytest.raises(SchematicError, match="no \\*.sch.j2 or \\*.sym.j2 templates"):
         render(SIZES, tmp_path, tmp_path / "out")
 
 

@@ -443,20 +443,20 @@ def test_plan_without_a_current_that_holds_keeps_the_lowest(monkeypatch):
 # written files
 
 def test_sizes_round_trip(tmp_path):
-    sizes = size.load_sizes()
+    sizes = size.load_sizes(array=False)
     sizes["ring"]["wp"] = 7.5
     path = tmp_path / "sizes.toml"
     size.write_sizes(sizes, path, "python3 -m caslock size targets/osc_cell.toml", ["a miss"])
     text = path.read_text()
     assert text.startswith("# Written by `python3 -m caslock size targets/osc_cell.toml`")
     assert "#   a miss" in text
-    assert size.load_sizes(path) == sizes
+    assert size.load_sizes(path, array=False) == sizes
     assert "wn = 2.0\n" in text
 
 
 def test_sizing_keeps_the_dom_choice(tmp_path):
     path = tmp_path / "sizes.toml"
-    sizes = size.load_sizes()
+    sizes = size.load_sizes(array=False)
     size.write_sizes(sizes, path, "python3 -m caslock size targets/osc_cell.toml", [])
     choice = (f"{size.DOM_MARK} `python3 -m caslock kuramoto study`; do not edit by hand, rerun it.\n"
               "[dom]\ncoupling = 3\nscale = 2.5\nsample_ns = 18\n\n[dom.tt]\nr2 = 0.9\n")
@@ -466,7 +466,26 @@ def test_sizing_keeps_the_dom_choice(tmp_path):
     text = path.read_text()
     assert text.endswith(choice)
     assert text.count("\n[dom]\n") == 1
-    assert size.load_sizes(path) == sizes
+    assert size.load_sizes(path, array=False) == sizes
+
+
+def test_sizing_keeps_the_array_block_after_the_dom_choice(tmp_path):
+    # a sizing run keeps both blocks, in their order, and writes neither into its own part
+    path = tmp_path / "sizes.toml"
+    whole = size.load_sizes()
+    sizes = size.load_sizes(array=False)
+    size.write_sizes(sizes, path, "python3 -m caslock size targets/osc_cell.toml", [])
+    blocks = (f"{size.DOM_MARK} `python3 -m caslock kuramoto study`; do not edit by hand, rerun it.\n"
+              "[dom]\ncoupling = 3\n\n"
+              "# [averager] written by `python3 -m caslock array`; do not edit by hand, rerun it.\n"
+              "[averager]\nr_w = 1\nr_l = 10.76\nw_switch = 2\n\n[placement]\nlock_states = "
+              + str(whole["placement"]["lock_states"]) + "\n")
+    path.write_text(path.read_text() + "\n" + blocks)
+    size.write_sizes(whole, path, "python3 -m caslock size targets/osc_cell.toml", [])
+    text = path.read_text()
+    assert text.endswith(blocks)
+    assert text.count("\n[averager]\n") == 1 and text.count("\n[placement]\n") == 1
+    assert size.load_sizes(path)["averager"] == {"r_w": 1.0, "r_l": 10.76, "w_switch": 2.0}
 
 
 def test_predictions_read_by_the_bench(tmp_path):

@@ -1,9 +1,3 @@
-
-
-
-
-
-
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
