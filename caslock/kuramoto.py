@@ -529,12 +529,10 @@ def fit(dom, dots):
 
 def worst(values):
     # the least finite value and its index; nan counts as the worst of all
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise KuramotoError("no values to take the worst of")
-    bad = np.flatnonzero(~np.isfinite(values))
-    index = int(bad[0]) if bad.size else int(np.argmin(values))
-    return float(values[index]), index
+    try:
+        return measure.worst_ring(values)
+    except measure.MeasureError as error:
+        raise KuramotoError(str(error)) from None
 
 
 # runs

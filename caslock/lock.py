@@ -154,10 +154,11 @@ def vr_settle(path, waves, t_trig):
 # the phase model
 
 def model_lock(corner, freqs, phases, settings):
-    # the Kuramoto model with the sample's own frequencies and starting phases and caslock's K at
-    # mid coupling: its lock time and its locked r at the end of the run
+    # the Kuramoto model with the sample's own frequencies and starting phases and caslock's K/w0
+    # at mid coupling, taken at the rings' mean frequency: its lock time and its locked r at the
+    # end of the run
     code = settings["lock_coupling"]
-    strength = kuramoto.coupling_strength(corner.curves, code)
+    strength = 2 * math.pi * corner.curves[code]["k_w0"] * float(np.mean(freqs))
     dt = settings["step_ps"] * 1e-12
     end = LOCK_RUN
     steps = int(round(end / dt))

@@ -873,10 +873,10 @@ ARRAY_RUN_END = 8e-9
 
 
 def worst_ring(values):
-    # the least value and its ring; a value that is not finite is the worst of all
+    # the least value and its index (a ring, a draw); a value that is not finite is the worst of all
     values = np.asarray(values, dtype=float)
     if values.size == 0:
-        raise MeasureError("no rings to take the worst of")
+        raise MeasureError("no values to take the worst of")
     bad = np.flatnonzero(~np.isfinite(values))
     index = int(bad[0]) if bad.size else int(np.argmin(values))
     return float(values[index]), index

@@ -60,7 +60,11 @@ Findings of the review
        runs 30 ns.
      - Unit tests of the lock measurement on a detuned but locked pair, an unlocked pair and a
        garbled waveform.
-     - Not built yet, on the pending list.
+     - Built. ``measure.lock_start`` is the criterion of the ``lock`` bench (``caslock.lock``) and
+       of the phase model; tests/test_lock.py holds a period just inside and past 1%, a phase just
+       inside and past 20 degrees, a ring that never locks (the run length is printed), a dead
+       bank, the latest ring in either place, and missing, short, garbled and parked waveforms.
+       The lock rows themselves are not met (section Found in the array, case 1).
    * - 4\. The planted faults are not caught as written.
      - Halving one unit of the 16-unit MSB leaves R2 at 0.9994. A patch of the schematic alone
        does not change the extracted netlist that the benches simulate.
@@ -68,7 +72,10 @@ Findings of the review
      - The whole MSB of one ring at half width in layout and schematic, with a build step. The
        one-ring claim is a project test on the patched copy.
      - The ``idac_msb_half`` fault entry and the one-ring test.
-     - Not built yet, on the pending list.
+     - Built on the schematic: the patch gives ring 12 a copy of ``osc_cell`` with all 16 MSB
+       units at half width, signoff plants it against ``freq_linearity``, and
+       tests/test_fault_msb.py runs ``fcode`` on the patched copy at tt and finds ring 12 alone
+       under 0.98. The layout half comes with the array's layout (doc/osc_array.rst).
    * - 5\. The detector hold nodes start about 0.3 V high.
      - With the sinks off before ``tdel`` both emitters sit at leakage Vbe. A sink of 30 uA into
        1 pF needs 10 ns to pull them down, and DOM was 15 to 45% formed at 10 ns.
@@ -255,7 +262,9 @@ are listed in the osc_cell document, section Steering DAC and floating bank.
      - Degrades ``dom_r2`` for a case that follows another.
      - A PMOS switch joins the averager to the detector's bias node while ``trig`` is low.
      - A second-inference pair in the ``dom`` bench.
-     - Not built yet, on the pending list (``array:spec:dom_r2``).
+     - The switch is in the schematic of ``osc_array`` (``MAVG``, 2 um); the ``lock`` bench prints
+       the averager's level 20 ns after ``trig`` falls. The ``dom`` pair is not built yet, on the
+       pending list (``array:spec:dom_r2``).
    * - 16\. The load on ``n_0`` skews the six starting phases.
      - With about 80 fF on ``n_0`` and 38 fF on the other nodes, the states sit near 0, 92, 136,
        180, 272 and 316 degrees, and four of six placements put a 4-ring cluster 22 degrees from
@@ -276,7 +285,10 @@ are listed in the osc_cell document, section Steering DAC and floating bank.
        0.05, where that is lower than 0.9, and every lock run prints r at its end.
      - Unit tests of the lock measurement on a locked sample with r of 0.89 and on a dead bank
        with r of 0.07.
-     - Not built yet, on the pending list (``array:spec:lock_time_mismatch``).
+     - Built: the ``lock`` bench runs the phase model on each sample's own free frequencies and
+       start phases and prints the floor (``r_floor``); tests/test_lock.py holds r of 0.89 against
+       floors of 0.88 and 0.90 and the dead bank. The row is not met (section Found in the array,
+       case 1).
 
 Third and fourth rounds of the plan's review
 --------------------------------------------
@@ -403,6 +415,57 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
        bank on at ff on commit 747e933. The cell grew from 10,047 to 10,278 um². The kit's
        quasi-static MOS model leaves out the channel resistance in series with C1, which a hand
        estimate puts at about 14 ohm, or about 0.7 dB at ss (doc/caslock.rst, section Models).
+
+Fifth round of the plan's review
+--------------------------------
+
+The plan's review on the detector (Design review of the architecture, section Fifth round). Its
+findings 28 to 31 are held here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 28\. One output section lags too much at ss.
+     - With the 0.1 pF load one section's time constant at ss is 3.5 ns, and an 18 ns sample reads
+       the envelope of about 14.5 ns.
+     - Degrades ``dom_r2`` and ``sample_time`` at ss.
+     - Two equal RC sections sized at ss with wcs passives and the load counted.
+     - The ``det`` bench at ss and the Kuramoto study's lag.
+     - Not built yet (``unbuilt:cell:peak_det``).
+   * - 29\. The averager does not sit at the replica's level during an inference.
+     - The averager carries about 1.4 pF, so 20 kOhm recovers the release step with 28 ns, and
+       the averager was 78 mV under its bias at an 18 ns sample.
+     - The detector's offset and transfer, and the study's span, miss by about 80 mV.
+     - caslock sizes the averager's rppd from its capacitance for about 4 ns, and the bias node
+       is decoupled for the release step's charge.
+     - The ``det`` bench driven as the array drives it, and the ``lock`` bench's averager level.
+     - Built in ``osc_array``: ``caslock array`` sizes the rppd at 10.76 um (2.83 kOhm, 4.00 ns at
+       tt, 3.44 to 4.62 ns over the corners) and predicts -1.42, -1.67 and -0.93 mV at 18 ns. The
+       ``lock`` bench reads the level against that prediction; it misses by several mV where the
+       rings lock late (case 3 below). The bias node is a bench stand-in until ``peak_det``.
+   * - 30\. The hold nodes cannot recover within ``t_rest`` on the standing current.
+     - Near its level a hold node settles with C Vt / I, 10 to 14 ns at 3 uA.
+     - Fails the detector's recovery target and the second inference.
+     - Full sink current while ``trig`` is low and from ``tdel`` on.
+     - The ``det`` bench's second inference and the ``dom`` pair.
+     - Not built yet (``unbuilt:cell:peak_det``).
+   * - 31\. A ``det`` bench that drives a bare sine would sign the detector off while the array
+       misses.
+     - Such a stimulus has none of the source capacitance, the release step, the base current
+       through the rppd, the reset switch or the output load.
+     - Hides findings 28 to 30 until the ``dom`` bench.
+     - ``det`` drives ``avg`` through the averager's capacitance with the release step, the rppd,
+       the reset switch, ``trig``, ``tdel`` and the load.
+     - The ``det`` bench.
+     - Not built yet (``unbuilt:cell:peak_det``); the ``lock`` bench prints the averager's half
+       swing for it.
 
 Found in the layout
 -------------------
@@ -661,6 +724,77 @@ Found in the phase model
      - None. The sample lies where the model agrees.
      - ``test_dom_against_ngspice`` in tests/test_detector_model.py, with the 10 ns point a listed
        miss (xfail).
+     - Open, listed.
+
+Found in the array
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 1\. The rings pull each other's frequency more than they lock, so the array locks about
+       three times slower than the phase model.
+     - On the schematics (CI run of commit 80153fd) equal rings at mid coupling lock in 20.35,
+       12.20 and 20.42 ns at tt, ss and ff and 21.6 to 26.8 ns in the 8 samples, against 6.0 to
+       7.6 ns in the phase model with the same free frequencies, start phases and K/w0. The locked
+       rings run 10 to 13% faster than the free ones. A lag of about 68 degrees in the coupling
+       (K/w0 of 0.122) reproduces both the pull and the lock time at tt in a probe of the model
+       (doc/osc_array.rst, section Lock against the phase model).
+     - Blocks ``lock_time``, ``lock_time_mismatch`` and ``lock_model``, and the DOM study, whose
+       model has the same gap.
+     - None yet. The phase model needs the lag (from the phase of the bank's current against the
+       ring's phase response, which caslock's coupling characterisation already holds as a
+       complex harmonic), and mid coupling must be sized for K cos(lag), not K. A bank whose
+       current is in phase with the ring's sensitivity, or a resistive part in the coupling, would
+       lower the lag. The study and the detector must then be run again.
+     - The ``lock`` bench against the model (``model_ratio``, printed at every corner and
+       sample).
+     - Open, in the pending rows of the three lock rows with their figures.
+   * - 2\. The array's first time steps did not converge.
+     - With the default abstol of 1 pA, the transient of the 26 cells stopped with "timestep too
+       small" 20 to 50 fs after the start, on the branch of an ideal source that drives the
+       cells' gates, in probes with both of ngspice's solvers and with the schematic and the
+       extracted cell.
+     - Blocks every array bench.
+     - ``.options abstol=1e-10`` (0.1 nA) and KLU in the array decks; no current of the benches
+       lies near 0.1 nA.
+     - Every run of ``fcode`` and ``lock``.
+     - Mended.
+   * - 3\. The averager's level at 18 ns misses caslock's prediction where the rings lock late.
+     - caslock predicts -1.42, -1.67 and -0.93 mV 18 ns after ``trig`` from the release step
+       alone; the lock bench reads -5.80, +6.78 and +6.93 mV at tt, ss and ff and -6.40 to
+       -3.14 mV in the samples, on the schematics.
+     - Degrades the detector's offset budget and the study's span.
+     - None yet: the prediction holds the release step only, and the rings' mean of ``n_0``
+       moves again as they lock and speed up. The prediction should take the locked state's
+       mean once the model holds the pull (case 1).
+     - The ``lock`` bench's ``avg_level_error_mv``.
+     - Open, printed.
+   * - 4\. A time point of the array costs 0.13 s whatever the step.
+     - The 26 schematic cells carry about 4,900 PSP devices, and the step is held at its most by
+       the rings' edges; a 30 ns lock run takes about 8 minutes of a core, and ``fcode`` 21 runs
+       of about a minute at each corner.
+     - Degrades the CI budget (doc/ci.rst).
+     - The benches run at a 20 ps step, which read f(10) 0.05% low against 2 ps, and ``fcode``
+       starts every ring in one state so that the rings switch together.
+     - The CI time in doc/ci.rst.
+     - Open: see doc/ci.rst for each run's minutes.
+   * - 5\. The ``fcode`` bench's in-phase start reads a slightly higher frequency than the spread
+       start.
+     - In a probe at tt, f(10) from 1 to 6 ns after ``trig`` read 1.2042 GHz on every ring from
+       the common state and 1.1977 to 1.2001 GHz from the spread start; the supply's ripple and
+       the start differ.
+     - Degrades the figure only where the line's shape changes with the start, which no run has
+       shown.
+     - None: R2 takes the line's shape, and the lock and DOM benches use the spread start.
+     - ``fcode`` and ``lock`` (``f_free_mean_ghz``).
      - Open, listed.
 
 Deviations in osc_cell

@@ -5,8 +5,11 @@ The phase model is the independent reference of the array for lock and for the o
 the cases. It integrates the phases of the 26 rings of ``osc_array`` coupled through the averager
 as a mean field, builds the averager from the measured waveform of each ring, and passes it through
 a behavioural peak detector. The study on it chooses the DOM coupling code, the code scale of the
-pixel map and the sample time. The array, the detector and the ``dom`` bench are not built yet, so
-every figure here is the model's.
+pixel map and the sample time. The detector and the ``dom`` bench are not built yet, so every
+figure here is the model's. The array's schematic now exists, and its ``lock`` bench locks about
+three times slower than this model (doc/osc_array.rst, section Lock against the phase model): the
+model leaves out a lag of the coupling, so its lock times and the study's choice rest on a
+coupling that the circuit does not have.
 
 Cases
 -----
@@ -159,6 +162,10 @@ From ``python3 -m caslock kuramoto study`` with the code of commit e6a2c65 and t
 
 The order parameter of the nominal run rises from 0.211 at ``trig`` to 0.953 at 5 ns and 0.999 at
 8 ns at ss.
+
+The ``lock`` bench on the schematic of ``osc_array`` (CI run of commit 80153fd) locked in 20.35,
+12.20 and 20.42 ns at tt, ss and ff, and its locked rings ran 10 to 13% faster than the free
+ones, which this model, with no lag in its coupling, cannot do (doc/osc_array.rst).
 
 Study
 -----

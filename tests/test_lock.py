@@ -255,3 +255,24 @@ def test_a_missing_array_block_fails(tmp_path):
     path.write_text("[corner.tt]\nf10_ghz = 1.1\n")
     with pytest.raises(MeasureError, match="no \\[array.tt\\]"):
         lock.read_prediction(path, "tt")
+
+
+def test_the_model_lock_against_an_independent_integration(corner):
+    # the phase model of the bench against a plain Euler loop of the same mean-field equation,
+    # with K = 2 pi (K/w0) f at the rings' mean frequency
+    model, settings = corner
+    freqs = np.full(RINGS, F0) * (1 + 0.002 * np.sin(np.arange(RINGS)))
+    found, r_end = lock.model_lock(model, freqs, SPREAD, settings)
+    dt = settings["step_ps"] * 1e-12
+    strength = 2 * math.pi * model.curves[settings["lock_coupling"]]["k_w0"] * freqs.mean()
+    theta = SPREAD.copy()
+    history = []
+    for _ in range(int(round(lock.LOCK_RUN / dt)) + 1):
+        history.append(theta.copy())
+        field = np.mean(np.exp(1j * theta))
+        theta = theta + dt * (2 * math.pi * freqs + strength * np.imag(field * np.exp(-1j * theta)))
+    history = np.array(history)
+    time = np.arange(len(history)) * dt
+    assert found == pytest.approx(kuramoto.lock_time(time, history, lock.LOCK_RUN), rel=1e-6)
+    assert r_end == pytest.approx(float(kuramoto.order_parameter(history[-1])), abs=1e-9)
+    assert 2 < found * 1e9 < 15

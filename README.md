@@ -4,7 +4,9 @@ caslock sizes coupled ring-oscillator arrays on the open IHP SG13G2 kit at 1.2 V
 sizing on drawn, signed-off blocks. Its central block is a port of a published 26-ring oscillator
 inference array: current-DAC rings, capacitive coupling to an averager, and a peak detector that gives
 the degree of match. The first block is `osc_cell`, one ring with its current DAC, bias filter,
-parking load and coupling bank (doc/osc_cell.rst).
+parking load and coupling bank (doc/osc_cell.rst). The second is `osc_array`, 26 of those rings on one
+averager with the bias generator, whose rows are held on its schematic until its layout comes
+(doc/osc_array.rst).
 
 ## Running it
 
@@ -27,7 +29,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock cases`, `python3 -m caslock kuramoto`, `python3 -m caslock.measure`, and the bank leakage study `python3 -m caslock.leakage`) |
+| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock cases`, `python3 -m caslock kuramoto`, `python3 -m caslock array`, `python3 -m caslock.measure`, `python3 -m caslock.lock`, and the bank leakage study `python3 -m caslock.leakage`) |
 | `targets/` | target files of `caslock size` |
 | `design/` | sizes that both views read, caslock's predictions, and the wiring of the last extraction |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
@@ -42,8 +44,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 `design/sizes.toml` and `design/predictions.toml` (doc/caslock.rst). It stops with an error that
 names the binding target where the targets cannot all be met, and `--best` writes the closest
 sizing with its misses instead. After a change to `design/sizes.toml`, run `python3 -m caslock
-schematic` and `make netlist`, and commit the schematics, netlists and `benches/bias.inc` that they
-write. CI fails when they are stale.
+schematic` and `make netlist`, and commit the schematics, netlists and `benches/bias.inc`,
+`benches/array.inc` and `benches/array_ic.inc` that they write. CI fails when they are stale. After a
+change to a netlist, `python3 tests/faults/make_idac_msb_half.py` rewrites the array's fault patch; a
+test fails while it is stale.
+
+`python3 -m caslock array` sizes the averager's rppd of `osc_array` and chooses the lock bench's ic
+placement on the phase model's curves, and writes the `[averager]` block of `design/sizes.toml` and
+the `[array]` block of `design/predictions.toml` (doc/osc_array.rst).
 
 `python3 -m caslock cases --scale 2` writes the 18 fragment and kernel cases to `tests/cases/cases.toml`.
 `python3 -m caslock kuramoto curves ...` writes `design/ring_curves.toml` from the runs of `signoff sim`
