@@ -259,10 +259,7 @@ def main(argv=None):
         if not name:
             raise MeasureError("no corner given (SIGNOFF_CORNER is unset or empty)")
         settings = kuramoto.read_settings(args.settings)
-        try:
-            corner = kuramoto.load_corners(settings, args.curves, args.limits, (name,))[0]
-        except kuramoto.KuramotoError as error:
-            raise MeasureError(str(error)) from None
+        corner = kuramoto.load_corners(settings, args.curves, args.limits, (name,))[0]
         figures = lock(folder, args.trig_ns * 1e-9, corner, settings, read_prediction(args.predictions, name))
     except (MeasureError, kuramoto.KuramotoError) as error:
         print(f"measure lock: {error}", file=sys.stderr)

@@ -276,3 +276,27 @@ def test_the_model_lock_against_an_independent_integration(corner):
     assert found == pytest.approx(kuramoto.lock_time(time, history, lock.LOCK_RUN), rel=1e-6)
     assert r_end == pytest.approx(float(kuramoto.order_parameter(history[-1])), abs=1e-9)
     assert 2 < found * 1e9 < 15
+
+
+# the command
+
+@pytest.mark.parametrize("corner, args, message", [
+    ("", ["--trig-ns", "1"], "no corner given"),
+    ("nokit", ["--trig-ns", "1"], "no curves for corner nokit"),
+    ("tt", ["--trig-ns", "-1"], "positive"),
+    ("tt", ["--trig-ns", "1", "--dir", "/nonexistent/run"], "no such run folder"),
+])
+def test_the_command_fails_on_bad_inputs(tmp_path, monkeypatch, capsys, corner, args, message):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    if "--dir" not in args:
+        args = args + ["--dir", str(tmp_path)]
+    assert lock.main(args) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_the_command_prints_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    bench(tmp_path)
+    assert lock.main(["--trig-ns", "1", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["r_end"]) > 0.99 and int(printed["locked_rings"]) == RINGS
