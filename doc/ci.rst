@@ -62,6 +62,12 @@ Run time
        two npn13G2 followers, and the same benches (``phases_cell``, ``curves_cell`` and
        ``levels_cell`` are not run, because no row uses them)
      - 26
+   * - ``.ci/run`` on a clean clone of commit 80153fd, 8 cores, 2026-12-24, empty HOME
+     - 754 tests (one a listed miss) with the one-ring fault check (21 ``signoff sim`` runs of
+       ``fcode`` at tt on the patched copy), the ``osc_array`` schematic with ``fcode`` at three
+       corners and ``lock`` at three corners and 8 samples, and the fault ``idac_msb_half``
+       (``fcode`` again at three corners); spec took 1971 s and the fault 1097 s
+     - 56
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
@@ -73,3 +79,46 @@ and in the last 1226 s with the line runs of ``recode``. ``recode`` (two cells, 
 cores, and ``fspread`` followed them. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
 sizing on hand-made models.
+
+CPU minutes of the array's benches
+----------------------------------
+
+Each figure is the wall time of one ngspice process of one thread, from its run folder's first
+file to its post's log, in the CI run of commit 80153fd, with the other benches sharing the 8
+cores; its CPU time is at most that, and is counted here as CPU minutes. The budget is the
+architecture's (section CI budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU minutes each
+     - CPU minutes in all
+     - budget
+   * - ``fcode`` (21 transients of 8 ns at a 20 ps step)
+     - tt, ss, ff
+     - 19, 18, 17
+     - 54
+     - 30 for ``fcode`` and ``lock`` together
+   * - ``lock`` (51 ns and 8 ns at a 20 ps step)
+     - tt, ss, ff and 8 samples at tt
+     - 4.7 to 5.6
+     - 55
+     -
+   * - fault ``idac_msb_half`` (``fcode`` again)
+     - tt, ss, ff
+     - about 18
+     - 54
+     - 90 for every fault re-run
+   * - one-ring fault check in pytest (21 single-code runs of ``fcode`` at tt)
+     - 21
+     - about 1
+     - about 21
+     - part of 8 for pytest
+
+``fcode`` and ``lock`` take 109 CPU minutes against the budget's 30, because a time point of the
+26 schematic cells costs about 0.13 s whatever the step (design review, section Found in the
+array, case 4). The fault's re-run comes after the spec check, so the whole run, at 56 minutes, is
+within 60 on 8 cores with 4 minutes to spare; the ``dom`` bench and its faults are not in it yet,
+and cannot fit beside these benches at this cost.

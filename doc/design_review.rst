@@ -779,8 +779,8 @@ Found in the array
      - Open, printed.
    * - 4\. A time point of the array costs 0.13 s whatever the step.
      - The 26 schematic cells carry about 4,900 PSP devices, and the step is held at its most by
-       the rings' edges; a 30 ns lock run takes about 8 minutes of a core, and ``fcode`` 21 runs
-       of about a minute at each corner.
+       the rings' edges; a ``lock`` run takes about 5 minutes of a core, and ``fcode`` 21 runs of
+       about a minute at each corner.
      - Degrades the CI budget (doc/ci.rst).
      - The benches run at a 20 ps step, which read f(10) 0.05% low against 2 ps, and ``fcode``
        starts every ring in one state so that the rings switch together.

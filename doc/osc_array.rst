@@ -145,7 +145,7 @@ commit reads from the same waveforms; it takes K at the rings' own mean frequenc
      - f(0), f(10), f(20), GHz
      - slope, % of f(10) a code
      - spread of f(10) over the rings
-     - minutes of one core
+     - minutes, one thread (wall)
    * - tt
      - 0.99948
      - 1.301, 1.450, 1.587
