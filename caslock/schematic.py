@@ -132,10 +132,10 @@ def micron(value):
     return f"{float(value):.10g}u"
 
 
-def mos(kind, name, top, gate, bottom, bulk, w, l, ng=1):
+def mos(kind, name, top, gate, bottom, bulk, w, l, ng=1, m=1):
     # top and bottom follow the symbol: source on top for pmos, drain on top for nmos
     return {"kind": kind, "name": name, "top": top, "gate": gate, "bottom": bottom,
-            "bulk": bulk, "w": w, "l": l, "ng": ng}
+            "bulk": bulk, "w": w, "l": l, "ng": ng, "m": m}
 
 
 def environment(templates):

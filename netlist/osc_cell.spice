@@ -64,132 +64,28 @@ XMTPE2 tp_2 trig vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTPD2 n_2 icb_2 tp_2 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMTND2 n_2 icb_2 tn_2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMTNE2 tn_2 trigb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XMUbase[57] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[56] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[55] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[54] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[53] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[52] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[51] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[50] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[49] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[48] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[47] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[46] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[45] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[44] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[43] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[42] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[41] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[40] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[39] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[38] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[37] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[36] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[35] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[34] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[33] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[32] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[31] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[30] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[29] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[28] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[27] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[26] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[25] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[24] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[23] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[22] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[21] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[20] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[19] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[18] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[17] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[16] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[15] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[14] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[13] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[12] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[11] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[10] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[9] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[8] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[7] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[6] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[5] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[4] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[3] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[2] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[1] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMUbase[0] vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU0[0] dac_0 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMUbase vr vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=58
+XMU0 dac_0 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
 XMSW0 vr codeb_0 dac_0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMSD0 dump code_0 dac_0 vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
-XMU1[1] dac_1 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU1[0] dac_1 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMU1 dac_1 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=2
 XMSW1 vr codeb_1 dac_1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
 XMSD1 dump code_1 dac_1 vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
-XMU2[3] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU2[2] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU2[1] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU2[0] dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMU2 dac_2 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=4
 XMSW2 vr codeb_2 dac_2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 XMSD2 dump code_2 dac_2 vdd sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
-XMU3[7] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[6] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[5] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[4] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[3] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[2] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[1] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU3[0] dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMU3 dac_3 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=8
 XMSW3 vr codeb_3 dac_3 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1
 XMSD3 dump code_3 dac_3 vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 m=1
-XMU4[15] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[14] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[13] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[12] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[11] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[10] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[9] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[8] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[7] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[6] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[5] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[4] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[3] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[2] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[1] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMU4[0] dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMU4 dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=16
 XMSW4 vr codeb_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMSD4 dump code_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMDN dump dump vss vss sg13_lv_nmos w=1.05u l=0.5u ng=1 m=1
 XRF1 vbias vf vss rppd w=1u l=0.9u m=1 b=0
-XMCF[14] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[13] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[12] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[11] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[10] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[9] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[8] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[7] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[6] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[5] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[4] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[3] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[2] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[1] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
-XMCF[0] vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=1
+XMCF vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=15
 XRF2 vf vg vss rppd w=1u l=3.5u m=1 b=0
 XCD vr vss cap_cmim w=17u l=17u m=1
-XMDUMMY[7] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[6] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[5] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[4] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[3] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[2] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[1] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMDUMMY[0] vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=1
+XMDUMMY vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=8
 XMBS0 avg ccb_0 x_0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XCB0[0] x_0 n_0 cap_cmim w=2.04u l=2.04u m=1
 XMBS1 avg ccb_1 x_1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1

@@ -73,13 +73,19 @@ def instances(text):
     return found
 
 
-def units(names, prefix):
+def units(found, prefix):
+    # units of every instance whose name starts with prefix: a bus counts its members, a merged
+    # group its m
     total = 0
-    for name in names:
+    for name, attributes in found.items():
+        if not name.startswith(prefix):
+            continue
         match = re.fullmatch(rf"{prefix}\w*?\[(\d+):(\d+)\]", name)
         if match:
             high, low = map(int, match.groups())
             total += high - low + 1
+        else:
+            total += int(attributes.get("m", "1"))
     return total
 
 
@@ -133,14 +139,15 @@ def test_note_names_command(rendered):
 
 def test_dac_unit_count(devices, sizes):
     assert units(devices, "MU") == sizes["dac"]["n0"] + 31
-    assert f"MUbase[{sizes['dac']['n0'] - 1}:0]" in devices
+    assert devices["MUbase"]["m"] == str(sizes["dac"]["n0"])
+    assert [devices[f"MU{bit}"]["m"] for bit in range(5)] == ["1", "2", "4", "8", "16"]
 
 
 def test_dac_count_follows_n0(tmp_path):
     path = sizes_with(tmp_path, "dac", "n0", 40)
     text = cell_text(render(path, schematic.TEMPLATES, tmp_path / "out"))
     found = instances(text)
-    assert "MUbase[39:0]" in found
+    assert found["MUbase"]["m"] == "40"
     assert units(found, "MU") == 71
 
 
@@ -169,17 +176,17 @@ def test_steering_nets():
     for bit in range(5):
         assert pins[f"MSW{bit}"] == ("vr", f"codeb_{bit}", f"dac_{bit}", "vdd")
         assert pins[f"MSD{bit}"] == ("dump", f"code_{bit}", f"dac_{bit}", "vdd")
-        assert pins[f"MU{bit}[0]"] == (f"dac_{bit}", "vg", "vdd", "vdd")
-    assert pins["MUbase[0]"] == ("vr", "vg", "vdd", "vdd")
+        assert pins[f"MU{bit}"] == (f"dac_{bit}", "vg", "vdd", "vdd")
+    assert pins["MUbase"] == ("vr", "vg", "vdd", "vdd")
     assert pins["MDN"] == ("dump", "dump", "vss", "vss")
 
 
 def test_dac_dummies_tied_to_vdd():
     pins = netlist_pins()
     dummies = sorted(name for name in pins if name.startswith("MDUMMY"))
-    assert dummies == [f"MDUMMY[{index}]" for index in range(2 * schematic.DAC_ROWS)]
-    for name in dummies:
-        assert pins[name] == ("vdd", "vdd", "vdd", "vdd")
+    assert dummies == ["MDUMMY"]
+    assert pins["MDUMMY"] == ("vdd", "vdd", "vdd", "vdd")
+    assert NETLIST.read_text().count(f" m={2 * schematic.DAC_ROWS}\n") >= 1
 
 
 def test_bank_units_float():
@@ -211,15 +218,15 @@ def test_dac_unit_sizes(devices, sizes):
 
 
 def test_dac_dummy_sizes(devices, sizes):
-    dummy = devices[f"MDUMMY[{2 * schematic.DAC_ROWS - 1}:0]"]
-    assert (dummy["w"], dummy["l"], dummy["ng"]) == ("3u", "1u", "1")
+    dummy = devices["MDUMMY"]
+    assert (dummy["w"], dummy["l"], dummy["ng"], dummy["m"]) == ("3u", "1u", "1", str(2 * schematic.DAC_ROWS))
     assert dummy["w"] == schematic.micron(sizes["dac"]["w_unit"])
 
 
 def test_dac_dummies_follow_the_unit(tmp_path):
     path = sizes_with(tmp_path, "dac", "w_unit", 4.5)
     found = instances(cell_text(render(path, schematic.TEMPLATES, tmp_path / "out")))
-    assert found[f"MDUMMY[{2 * schematic.DAC_ROWS - 1}:0]"]["w"] == "4.5u"
+    assert found["MDUMMY"]["w"] == "4.5u"
     assert units(found, "MU") == load_sizes(path)["dac"]["n0"] + 31
 
 
@@ -253,11 +260,11 @@ def test_filter_sizes(devices, sizes):
     for name, prefix in (("RF1", "r1"), ("RF2", "r2")):
         assert devices[name]["w"] == schematic.micron(table[f"{prefix}_w"])
         assert devices[name]["l"] == schematic.micron(table[f"{prefix}_l"])
-    capacitor = devices[f"MCF[{table['c1_count'] - 1}:0]"]
+    capacitor = devices["MCF"]
     assert capacitor["w"] == schematic.micron(table["c1_ng"] * table["c1_w"])
     assert (capacitor["l"], capacitor["ng"]) == (schematic.micron(table["c1_l"]), str(table["c1_ng"]))
     assert capacitor["symbol"] == "sg13g2_pr/sg13_lv_pmos.sym"
-    assert capacitor["m"] == "1"
+    assert capacitor["m"] == str(table["c1_count"])
     assert not [name for name in devices if name.startswith("CF")]
 
 
@@ -270,7 +277,7 @@ def filter_sizes(tmp_path, **values):
 
 def test_filter_follows_the_sizes(tmp_path):
     found = filter_sizes(tmp_path, c1_count=30, c1_ng=20, c1_w=1.1, c1_l=0.3, r2_l=30.0)
-    assert (found["MCF[29:0]"]["w"], found["MCF[29:0]"]["l"], found["MCF[29:0]"]["ng"]) == ("22u", "0.3u", "20")
+    assert (found["MCF"]["w"], found["MCF"]["l"], found["MCF"]["ng"]) == ("22u", "0.3u", "20")
     assert units(found, "MCF") == 30
     assert found["RF2"]["l"] == "30u"
 
@@ -278,21 +285,21 @@ def test_filter_follows_the_sizes(tmp_path):
 def test_filter_width_in_floating_point(tmp_path):
     # 3 fingers of 1.1 um are 3.3000000000000003 um in floating point
     found = filter_sizes(tmp_path, c1_count=13, c1_ng=3, c1_w=1.1)
-    assert (found["MCF[12:0]"]["w"], found["MCF[12:0]"]["ng"]) == ("3.3u", "3")
+    assert (found["MCF"]["w"], found["MCF"]["ng"], found["MCF"]["m"]) == ("3.3u", "3", "13")
 
 
 def test_one_filter_capacitor(tmp_path):
     found = filter_sizes(tmp_path, c1_count=1)
-    assert "MCF[0:0]" in found
+    assert found["MCF"]["m"] == "1"
     assert units(found, "MCF") == 1
 
 
 def test_filter_nets(sizes):
     pins = netlist_pins()
-    capacitors = sorted(name for name in pins if name.startswith("MCF"))
-    assert capacitors == sorted(f"MCF[{unit}]" for unit in range(sizes["filter"]["c1_count"]))
-    for name in capacitors:
-        assert pins[name] == ("vdd", "vf", "vdd", "vdd")
+    assert sorted(name for name in pins if name.startswith("MCF")) == ["MCF"]
+    assert pins["MCF"] == ("vdd", "vf", "vdd", "vdd")
+    line = next(line for line in NETLIST.read_text().splitlines() if line.startswith("XMCF "))
+    assert line.endswith(f" m={sizes['filter']['c1_count']}")
     resistors = netlist_pins("XRF", 3)
     assert resistors == {"RF1": ("vbias", "vf", "vss"), "RF2": ("vf", "vg", "vss")}
     assert not netlist_pins("XCF")

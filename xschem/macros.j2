@@ -14,7 +14,7 @@ N {{ x1 }} {{ y1 }} {{ x2 }} {{ y2 }} {lab={{ net }}}
 {% macro column(x, y, devices) %}
 {% for d in devices %}
 {% set top = y + loop.index0 * row %}
-C {sg13g2_pr/sg13_lv_{{ d.kind }}.sym} {{ x }} {{ top }} 0 0 {name={{ d.name }} l={{ d.l|um }} w={{ d.w|um }} ng={{ d.ng }} m=1 model=sg13_lv_{{ d.kind }} spiceprefix=X}
+C {sg13g2_pr/sg13_lv_{{ d.kind }}.sym} {{ x }} {{ top }} 0 0 {name={{ d.name }} l={{ d.l|um }} w={{ d.w|um }} ng={{ d.ng }} m={{ d.m }} model=sg13_lv_{{ d.kind }} spiceprefix=X}
 {{ wire(x - 20, top, x - 50, top, d.gate) -}}
 {{ label(x - 50, top, d.gate, false) -}}
 {{ wire(x + 20, top, x + 70, top, d.bulk) -}}

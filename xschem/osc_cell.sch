@@ -437,7 +437,7 @@ N 3100 890 3100 920 {lab=vss}
 C {devices/lab_pin.sym} 3100 920 0 1 {name=l3100_920 sig_type=std_logic lab=vss}
 
 T {current dac, unit sources repeated per bit, steered to vr or dump} -100 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MUbase[57:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MUbase l=1u w=3u ng=1 m=58 model=sg13_lv_pmos spiceprefix=X}
 N -20 1100 -50 1100 {lab=vg}
 C {devices/lab_pin.sym} -50 1100 0 0 {name=lm50_1100 sig_type=std_logic lab=vg}
 N 20 1100 70 1100 {lab=vdd}
@@ -446,7 +446,7 @@ N 20 1070 20 1040 {lab=vdd}
 C {devices/lab_pin.sym} 20 1040 0 1 {name=l20_1040 sig_type=std_logic lab=vdd}
 N 20 1130 20 1160 {lab=vr}
 C {devices/lab_pin.sym} 20 1160 0 1 {name=l20_1160 sig_type=std_logic lab=vr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 1100 0 0 {name=MU0[0:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1100 0 0 {name=MU0 l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 540 1100 510 1100 {lab=vg}
 C {devices/lab_pin.sym} 510 1100 0 0 {name=l510_1100 sig_type=std_logic lab=vg}
 N 580 1100 630 1100 {lab=vdd}
@@ -472,7 +472,7 @@ N 860 1190 860 1160 {lab=dac_0}
 C {devices/lab_pin.sym} 860 1160 0 1 {name=l860_1160 sig_type=std_logic lab=dac_0}
 N 860 1250 860 1280 {lab=dump}
 C {devices/lab_pin.sym} 860 1280 0 1 {name=l860_1280 sig_type=std_logic lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1100 0 0 {name=MU1[1:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 1100 0 0 {name=MU1 l=1u w=3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 1100 1100 1070 1100 {lab=vg}
 C {devices/lab_pin.sym} 1070 1100 0 0 {name=l1070_1100 sig_type=std_logic lab=vg}
 N 1140 1100 1190 1100 {lab=vdd}
@@ -498,7 +498,7 @@ N 1420 1190 1420 1160 {lab=dac_1}
 C {devices/lab_pin.sym} 1420 1160 0 1 {name=l1420_1160 sig_type=std_logic lab=dac_1}
 N 1420 1250 1420 1280 {lab=dump}
 C {devices/lab_pin.sym} 1420 1280 0 1 {name=l1420_1280 sig_type=std_logic lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1100 0 0 {name=MU2[3:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1100 0 0 {name=MU2 l=1u w=3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1660 1100 1630 1100 {lab=vg}
 C {devices/lab_pin.sym} 1630 1100 0 0 {name=l1630_1100 sig_type=std_logic lab=vg}
 N 1700 1100 1750 1100 {lab=vdd}
@@ -524,7 +524,7 @@ N 1980 1190 1980 1160 {lab=dac_2}
 C {devices/lab_pin.sym} 1980 1160 0 1 {name=l1980_1160 sig_type=std_logic lab=dac_2}
 N 1980 1250 1980 1280 {lab=dump}
 C {devices/lab_pin.sym} 1980 1280 0 1 {name=l1980_1280 sig_type=std_logic lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1100 0 0 {name=MU3[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1100 0 0 {name=MU3 l=1u w=3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 2220 1100 2190 1100 {lab=vg}
 C {devices/lab_pin.sym} 2190 1100 0 0 {name=l2190_1100 sig_type=std_logic lab=vg}
 N 2260 1100 2310 1100 {lab=vdd}
@@ -550,7 +550,7 @@ N 2540 1190 2540 1160 {lab=dac_3}
 C {devices/lab_pin.sym} 2540 1160 0 1 {name=l2540_1160 sig_type=std_logic lab=dac_3}
 N 2540 1250 2540 1280 {lab=dump}
 C {devices/lab_pin.sym} 2540 1280 0 1 {name=l2540_1280 sig_type=std_logic lab=dump}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MU4[15:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MU4 l=1u w=3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 N 2780 1100 2750 1100 {lab=vg}
 C {devices/lab_pin.sym} 2750 1100 0 0 {name=l2750_1100 sig_type=std_logic lab=vg}
 N 2820 1100 2870 1100 {lab=vdd}
@@ -592,7 +592,7 @@ N 3640 1070 3640 1040 {lab=vbias}
 C {devices/lab_pin.sym} 3640 1040 0 1 {name=l3640_1040 sig_type=std_logic lab=vbias}
 N 3640 1130 3640 1160 {lab=vf}
 C {devices/lab_pin.sym} 3640 1160 0 1 {name=l3640_1160 sig_type=std_logic lab=vf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1100 0 0 {name=MCF[14:0] l=1u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1100 0 0 {name=MCF l=1u w=40u ng=10 m=15 model=sg13_lv_pmos spiceprefix=X}
 N 3900 1100 3870 1100 {lab=vf}
 C {devices/lab_pin.sym} 3870 1100 0 0 {name=l3870_1100 sig_type=std_logic lab=vf}
 N 3940 1100 3990 1100 {lab=vdd}
@@ -612,7 +612,7 @@ C {devices/lab_pin.sym} 4480 1040 0 1 {name=l4480_1040 sig_type=std_logic lab=vr
 N 4480 1130 4480 1160 {lab=vss}
 C {devices/lab_pin.sym} 4480 1160 0 1 {name=l4480_1160 sig_type=std_logic lab=vss}
 T {dac dummies, one at each end of every dac row} 4660 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4760 1100 0 0 {name=MDUMMY[7:0] l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 1100 0 0 {name=MDUMMY l=1u w=3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 N 4740 1100 4710 1100 {lab=vdd}
 C {devices/lab_pin.sym} 4710 1100 0 0 {name=l4710_1100 sig_type=std_logic lab=vdd}
 N 4780 1100 4830 1100 {lab=vdd}

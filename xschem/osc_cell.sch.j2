@@ -49,10 +49,10 @@ C {devices/{{ kind }}.sym} {{ -640 if kind == 'ipin' else -760 }} {{ -100 + loop
 {% set x = loop.index0 * 2 * pitch %}
 {% if group.tag == 'base' %}
 {{ column(x, 1100, [
-    mos('pmos', 'MUbase[' ~ (group.units - 1) ~ ':0]', 'vdd', 'vg', 'vr', 'vdd', dac.w_unit, dac.l_unit)]) -}}
+    mos('pmos', 'MUbase', 'vdd', 'vg', 'vr', 'vdd', dac.w_unit, dac.l_unit, 1, group.units)]) -}}
 {% else %}
 {{ column(x, 1100, [
-    mos('pmos', 'MU' ~ group.tag ~ '[' ~ (group.units - 1) ~ ':0]', 'vdd', 'vg', 'dac_' ~ group.tag, 'vdd', dac.w_unit, dac.l_unit),
+    mos('pmos', 'MU' ~ group.tag, 'vdd', 'vg', 'dac_' ~ group.tag, 'vdd', dac.w_unit, dac.l_unit, 1, group.units),
     mos('pmos', 'MSW' ~ group.tag, 'dac_' ~ group.tag, 'codeb_' ~ group.tag, 'vr', 'vdd', group.w_switch, dac.l_switch, group.ng_switch)]) -}}
 {{ column(x + pitch, 1220, [
     mos('pmos', 'MSD' ~ group.tag, 'dac_' ~ group.tag, 'code_' ~ group.tag, 'dump', 'vdd', group.w_switch, dac.l_switch, group.ng_switch)]) -}}
@@ -67,15 +67,15 @@ C {devices/{{ kind }}.sym} {{ -640 if kind == 'ipin' else -760 }} {{ -100 + loop
 {{ title(x - 100, 1000, 'bias filter of two rc sections, pmos gate capacitor, and supply decoupling') -}}
 {{ resistor(x, 1100, 'RF1', 'vbias', 'vf', 'vss', filter.r1_w, filter.r1_l) -}}
 {{ column(x + pitch, 1100, [
-    mos('pmos', 'MCF[' ~ (filter.c1_count - 1) ~ ':0]', 'vdd', 'vf', 'vdd', 'vdd',
-        filter.c1_ng * filter.c1_w, filter.c1_l, filter.c1_ng)]) -}}
+    mos('pmos', 'MCF', 'vdd', 'vf', 'vdd', 'vdd',
+        filter.c1_ng * filter.c1_w, filter.c1_l, filter.c1_ng, filter.c1_count)]) -}}
 {{ resistor(x + 2 * pitch, 1100, 'RF2', 'vf', 'vg', 'vss', filter.r2_w, filter.r2_l) -}}
 {{ cap(x + 3 * pitch, 1100, 'CD', 'vr', 'vss', decap.c_side) -}}
 
 {% set x = (dac_groups|length * 2 + 5) * pitch %}
 {{ title(x - 100, 1000, 'dac dummies, one at each end of every dac row') -}}
 {{ column(x, 1100, [
-    mos('pmos', 'MDUMMY[' ~ (2 * dac_rows - 1) ~ ':0]', 'vdd', 'vdd', 'vdd', 'vdd', dac.w_unit, dac.l_unit)]) -}}
+    mos('pmos', 'MDUMMY', 'vdd', 'vdd', 'vdd', 'vdd', dac.w_unit, dac.l_unit, 1, 2 * dac_rows)]) -}}
 
 {{ title(-100, 1500, 'capacitor bank on n_0, off units float on the switch leakage') -}}
 {% for group in bank_groups %}

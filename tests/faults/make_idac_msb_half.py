@@ -31,14 +31,12 @@ def variant(cell_text):
     end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
     body = lines[start:end + 1]
     body[0] = body[0].replace(".subckt osc_cell ", f".subckt {VARIANT} ", 1)
-    halved = 0
-    for index, line in enumerate(body):
-        if line.startswith("XMU4["):
-            width = re.search(r" w=([0-9.]+)u ", line)
-            body[index] = line.replace(width.group(0), f" w={float(width.group(1)) / 2:g}u ", 1)
-            halved += 1
-    if halved != 16:
-        raise SystemExit(f"{CELL}: {halved} MSB units found, 16 expected")
+    # the schematic writes the MSB group as one instance of 16 units
+    msb = [index for index, line in enumerate(body) if line.startswith("XMU4 ")]
+    if len(msb) != 1 or not body[msb[0]].endswith(" m=16"):
+        raise SystemExit(f"{CELL}: no single XMU4 line of 16 units")
+    width = re.search(r" w=([0-9.]+)u ", body[msb[0]])
+    body[msb[0]] = body[msb[0]].replace(width.group(0), f" w={float(width.group(1)) / 2:g}u ", 1)
     return ["* deliberate test bug: osc_cell with its 16 MSB DAC units at half width"] + body
 
 
