@@ -1,6 +1,7 @@
 * lock: osc_array at equal codes (10) and mid coupling (code 4) from the spread ic placement of
 * benches/array_ic.inc. Both runs start from the operating point with trig low. The lock run:
-* trig rises at 1 ns, stays high for 30 ns and falls at 31 ns, and the array rests to 51 ns.
+* trig rises at 1 ns, stays high for 30 ns and falls at 31 ns, and the run ends at 32 ns. The
+* averager's return within t_rest is left to the dom bench's second inference.
 * The free run: the same start with the averager held by 1 nF, so that the banks load n_0 as in
 * the lock run but couple nothing, to 8 ns; it gives each ring's own frequency and starting phase
 * in this sample for the phase model. The time step is at most 20 ps. caslock.lock reads the
@@ -59,7 +60,7 @@ Xdut vdd_c 0 iref code_0 code_1 code_2 code_3 code_4 code_0 code_1 code_2 code_3
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 51n
+tran 20p 32n
 wrdata lock.txt v(avg) v(avg_bias) v(xdut.x0.n_0) v(xdut.x1.n_0) v(xdut.x2.n_0) v(xdut.x3.n_0) v(xdut.x4.n_0) v(xdut.x5.n_0) v(xdut.x6.n_0) v(xdut.x7.n_0) v(xdut.x8.n_0) v(xdut.x9.n_0) v(xdut.x10.n_0) v(xdut.x11.n_0) v(xdut.x12.n_0) v(xdut.x13.n_0) v(xdut.x14.n_0) v(xdut.x15.n_0) v(xdut.x16.n_0) v(xdut.x17.n_0) v(xdut.x18.n_0) v(xdut.x19.n_0) v(xdut.x20.n_0) v(xdut.x21.n_0) v(xdut.x22.n_0) v(xdut.x23.n_0) v(xdut.x24.n_0) v(xdut.x25.n_0) v(xdut.x0.vr) v(xdut.x1.vr) v(xdut.x2.vr) v(xdut.x3.vr) v(xdut.x4.vr) v(xdut.x5.vr) v(xdut.x6.vr) v(xdut.x7.vr) v(xdut.x8.vr) v(xdut.x9.vr) v(xdut.x10.vr) v(xdut.x11.vr) v(xdut.x12.vr) v(xdut.x13.vr) v(xdut.x14.vr) v(xdut.x15.vr) v(xdut.x16.vr) v(xdut.x17.vr) v(xdut.x18.vr) v(xdut.x19.vr) v(xdut.x20.vr) v(xdut.x21.vr) v(xdut.x22.vr) v(xdut.x23.vr) v(xdut.x24.vr) v(xdut.x25.vr)
 destroy all
 alterparam cstiff = 1e-9

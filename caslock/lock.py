@@ -2,7 +2,7 @@
 same frequencies, coupling and starting phases, and the averager's level and amplitude.
 
 The bench runs two transients of osc_array at equal codes and mid coupling: lock.txt, with trig
-high from TRIG for LOCK_RUN and low again for REST, and free.txt, the same start with the averager
+high from TRIG for LOCK_RUN and low again for TAIL, and free.txt, the same start with the averager
 held stiff, which gives every ring's own frequency and starting phase in that sample."""
 import argparse
 import math
@@ -23,10 +23,10 @@ FREE_COLUMNS = ("time",) + N0
 LOCK_FILE = "lock.txt"
 FREE_FILE = "free.txt"
 
-# after trig: the rings run LOCK_RUN, then trig falls and the array rests for REST; the free run
+# after trig: the rings run LOCK_RUN, then trig falls and the run ends TAIL later; the free run
 # ends FREE_RUN after trig; the averager's level is read SAMPLE after trig, over SAMPLE_CYCLES of it
 LOCK_RUN = 30e-9
-REST = 20e-9
+TAIL = 1e-9
 FREE_RUN = 7e-9
 SAMPLE = 18e-9
 SAMPLE_CYCLES = 2
@@ -209,7 +209,7 @@ def lock(folder, t_trig, corner, settings, prediction):
     path = folder / LOCK_FILE
     waves = measure.read_columns(path, LOCK_COLUMNS)
     fall = t_trig + LOCK_RUN
-    measure.check_cover(path, waves["time"], t_trig, fall + REST)
+    measure.check_cover(path, waves["time"], t_trig, fall + TAIL)
     found = circuit_lock(path, waves, t_trig, floor)
     t_lock = LOCK_RUN if found["start"] is None else found["start"] - t_trig
     if not model_time > 0:
@@ -218,7 +218,6 @@ def lock(folder, t_trig, corner, settings, prediction):
     time, avg, bias = waves["time"], waves["v(avg)"], waves["v(avg_bias)"]
     level = cycle_mean(time, avg - bias, t_trig + SAMPLE, found["period"]) * 1e3
     late = (time >= fall - AMPLITUDE_SPAN) & (time <= fall)
-    rest = (float(np.interp(fall + REST, time, avg)) - float(np.interp(fall + REST, time, bias))) * 1e3
     return {
         "t_lock_ns": t_lock * 1e9,
         "locked_rings": found["locked"],
@@ -235,7 +234,6 @@ def lock(folder, t_trig, corner, settings, prediction):
         "avg_level_mv": level,
         "avg_level_predicted_mv": prediction["avg_level_mv"],
         "avg_level_error_mv": prediction["avg_level_mv"] - level,
-        "avg_rest_mv": rest,
         "vr_settle_ns": vr_settle(path, waves, t_trig) * 1e9,
     }
 

@@ -122,7 +122,7 @@ def bench(folder, start=SPREAD, tau=None, freqs=None, free_freqs=None, step=-0.1
     # lock.txt and free.txt of a run: n_0 rises through its middle at phase 0, the averager is the
     # mean field's fundamental on its bias, with the release step recovering after trig
     tau = np.full(RINGS, 2e-9) if tau is None else tau
-    time = np.arange(0, TRIG + lock.LOCK_RUN + lock.REST + STEP / 2, STEP)
+    time = np.arange(0, TRIG + lock.LOCK_RUN + lock.TAIL + STEP / 2, STEP)
     theta = phases(time, start, tau, freqs)
     running = time < TRIG + lock.LOCK_RUN
     ring = 0.4 + 0.4 * np.sin(theta) * running[:, None]
@@ -168,7 +168,7 @@ def test_the_averager_level_and_amplitude_by_hand(tmp_path, corner):
     assert figures["avg_level_mv"] == pytest.approx(-100 * math.exp(-18 / 4), abs=0.05)
     assert figures["avg_level_error_mv"] == pytest.approx(-1.4 - figures["avg_level_mv"])
     assert figures["avg_amplitude_mv"] == pytest.approx(100, rel=0.01)
-    assert figures["avg_rest_mv"] == pytest.approx(-100 * math.exp(-50 / 4), rel=1e-3)
+    assert "avg_rest_mv" not in figures
 
 
 def test_a_dead_bank_prints_the_run_length(tmp_path, corner):
