@@ -1,6 +1,7 @@
 * fcode_cell: frequency of one osc_cell against code, codes 0 to 20, one transient per code
 * Each run starts from the operating point with trig low, so vr sits on the parking load;
-* trig rises at 1 ns and the ring runs to 10 ns. caslock.measure reads the waveforms.
+* trig rises at 1 ns and the ring runs to 10 ns. caslock.measure reads the waveforms. The step is
+* at most 10 ps, the largest that keeps every figure (doc/ci.rst, section Time steps).
 
 .param code = 0
 * package: 1 nF on the board, then 0.2 ohm and 0.5 nH of bond wire to the cell's vdd
@@ -37,7 +38,7 @@ set wr_vecnames
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
   alterparam code = $k
   reset
-  tran 2p 10n
+  tran 10p 10n
   wrdata code_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xdut.dump) v(vdd_c)
   destroy all
 end

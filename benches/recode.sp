@@ -64,20 +64,20 @@ set wr_vecnames
 
 * recode runs
 * A print step of 2 ps made the first steps after the operating point fail on the stand-in's
-* 100 pF (timestep too small), so the print step is 20 ps and the step is capped at 4 ps. Against
-* a cap of 2 ps the errors in codes moved by less than 0.001 code at tt on the schematic, and the
-* runs took half the time.
+* 100 pF (timestep too small), so the print step is 20 ps and the step is capped at 10 ps. Against
+* a cap of 4 ps the error in codes moved by 0.002 code at tt and 0.001 code at ss on the extracted
+* cell, and a cap of 20 ps moved it by 0.009 code at ss (doc/ci.rst, section Time steps).
 alterparam code_first = 0
 alterparam code_second = 31
 reset
-tran 20p 61n 0 4p
+tran 20p 61n 0 10p
 wrdata up.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
 destroy all
 
 alterparam code_first = 31
 alterparam code_second = 0
 reset
-tran 20p 61n 0 4p
+tran 20p 61n 0 10p
 wrdata down.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
 destroy all
 
@@ -86,7 +86,7 @@ foreach k 0 1 30 31
   alterparam code_first = $k
   alterparam code_second = $k
   reset
-  tran 20p 21n 0 4p
+  tran 20p 21n 0 10p
   wrdata fresh_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg)
   destroy all
 end
@@ -97,7 +97,7 @@ foreach k 0 31
   alterparam code_first = $k
   alterparam code_second = $k
   reset
-  tran 20p 21n 0 4p
+  tran 20p 21n 0 10p
   wrdata line_{$k}.txt v(xdut.n_0) v(xdut.vr) v(xref.n_0) v(xdut.vg) v(xref.vg) v(vwire) v(vbias)
   destroy all
 end

@@ -111,7 +111,7 @@ keeps the frequency: in a probe at tt of 6 ns, f(10) read 1.20416 GHz at a 2 ps 
   every ring, the worst (``r2``, row freq_linearity) and its ring, and the mean f(10), slope and
   spread over the rings.
 * ``lock``: codes 10, mid coupling (code 4), the spread placement. The lock run holds ``trig``
-  high from 1 to 31 ns and rests to 51 ns. The free run repeats the start with 1 nF on ``avg``, so
+  high from 1 to 31 ns and ends at 32 ns. The free run repeats the start with 1 nF on ``avg``, so
   that the banks load ``n_0`` as in the lock run but couple nothing, to 8 ns. ``python3 -m
   caslock.lock`` takes every ring's own frequency and starting phase from the free run, runs the
   phase model with them and caslock's K/w0 at mid coupling (at the rings' mean frequency), and
@@ -124,8 +124,10 @@ keeps the frequency: in a probe at tt of 6 ns, f(10) read 1.20416 GHz at a 2 ps 
   late half swing. A ring that never locks prints the run length. It prints ``t_lock_ns``,
   ``r_end``, the model's lock time and ``model_ratio``, the averager's half swing over the last
   5 ns (the detector bench's largest stimulus), its level 18 ns after ``trig`` against its bias
-  and against caslock's prediction, its level 20 ns after ``trig`` falls (``t_rest``), and the
-  latest settling of any ring's ``vr`` within 1%.
+  and against caslock's prediction, and the latest settling of any ring's ``vr`` within 1%. The
+  averager's return within ``t_rest`` is left to the second inference of the ``dom`` bench, so the
+  run no longer rests for 20 ns after ``trig`` falls. The last figure of that return, from the
+  51 ns run of commit 80153fd, is the column after t_rest of the table below.
 
 Figures
 -------
@@ -262,10 +264,12 @@ The fault
 ``idac_msb_half`` (``tests/faults/idac_msb_half.patch``, written by
 ``tests/faults/make_idac_msb_half.py`` from the two netlists) gives ring 12 a copy of
 ``osc_cell`` whose 16 MSB units are 1.5 um wide instead of 3 um. signoff plants it and
-requires row freq_linearity to fail. ``tests/test_fault_msb.py`` runs the ``fcode`` bench on a
-patched copy of the project at tt on the schematic, one ``signoff sim`` run a code, and shows that
-ring 12 misses 0.98 and that every other ring holds it; it passed in the same CI run. The layout half of the patch comes
-with the array's layout.
+requires row freq_linearity to fail. After the sign-off, ``.ci/run`` calls
+``tests/faults/check_idac_msb_half.py``, which reads each ring's R2 from the posts of signoff's
+fault run (``build/signoff/array/faults/idac_msb_half/run/spec/fcode/CORNER/post.log``) and fails
+unless ring 12 misses 0.98 and every other ring holds it at every corner. It fails too when that
+run, its report or one ring's figure is missing (tests/test_fault_msb.py). The layout half of the
+patch comes with the array's layout.
 
 Not done
 --------
