@@ -47,7 +47,9 @@ Xdut vdd_c 0 vbias avg trig code_0 code_1 code_2 code_3 code_4 ic_0 ic_1 ic_2 cc
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 4p 30n
+* a 10 ps step gave the same edges of the range as 4 ps at tt and ss, and 20 ps lost one
+* bisection at ss (doc/ci.rst, section Time steps)
+tran 10p 30n
 wrdata lockrange.txt v(xdut.n_0) v(drv)
 .endc
 .end

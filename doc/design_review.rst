@@ -72,10 +72,12 @@ Findings of the review
      - The whole MSB of one ring at half width in layout and schematic, with a build step. The
        one-ring claim is a project test on the patched copy.
      - The ``idac_msb_half`` fault entry and the one-ring test.
-     - Built on the schematic: the patch gives ring 12 a copy of ``osc_cell`` with all 16 MSB
-       units at half width, signoff plants it against ``freq_linearity``, and
-       tests/test_fault_msb.py runs ``fcode`` on the patched copy at tt and finds ring 12 alone
-       under 0.98. The layout half comes with the array's layout (doc/osc_array.rst).
+     - Built on the schematic: the patch gives ring 12 a copy of ``osc_cell`` with its MSB
+       group (16 units, one instance with ``m``) at half width, signoff plants it against
+       ``freq_linearity``, and after the sign-off ``.ci/run`` calls
+       tests/faults/check_idac_msb_half.py, which reads every ring's R2 from signoff's fault run
+       at tt, ss and ff and requires ring 12 alone under 0.98. The layout half comes with the
+       array's layout (doc/osc_array.rst).
    * - 5\. The detector hold nodes start about 0.3 V high.
      - With the sinks off before ``tdel`` both emitters sit at leakage Vbe. A sink of 30 uA into
        1 pF needs 10 ns to pull them down, and DOM was 15 to 45% formed at 10 ns.

@@ -877,13 +877,14 @@ because the error of its prediction in % is then undefined. The tolerances and t
 ``t_su_up_ns``, ``t_su_down_ns`` and ``t_su_ns`` come from the table of design/predictions.toml
 that matches the run's process, supply and temperature, and a missing one fails the bench.
 
-The recode runs take steps of at most 4 ps, and the settle runs, in which the rings stay parked,
+The recode runs take steps of at most 10 ps, and the settle runs, in which the rings stay parked,
 of at most 100 ps. On the extracted cell of commit 747e933 at tt, a settle run of 200 ns with
 steps of at most 20 ps took 81 s and one of 100 ns with steps of at most 100 ps took 15 s, and
-``t_su`` after 0 to 31 moved from 17.544 ns to 17.521 ns. The up run with steps of at most 10 ps
-instead of 4 ps would have taken 69 s instead of 150 s, but it moved the second inference 0.024%
-and the reference cell 0.013%, which is 0.017 code of the stepped ring, so the recode runs keep
-4 ps.
+``t_su`` after 0 to 31 moved from 17.544 ns to 17.521 ns. On that cell a 10 ps step moved the
+second inference by 0.017 code of the stepped ring against 4 ps, so the recode runs kept 4 ps.
+With the reference cell's shift taken through each ring's line sensitivity, the step study of
+doc/ci.rst (section Time steps) moved ``error_codes`` by at most 0.0021 code at 10 ps against
+4 ps at tt and ss, so the runs now take 10 ps.
 
 isolation
 ~~~~~~~~~

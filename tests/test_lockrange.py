@@ -247,7 +247,7 @@ def test_deck_sets_the_run_parameters():
     assert ".param cth = 1e-12" in lines
     assert "$ROOT" not in text
     assert f".include {ROOT}/benches/bias.inc" in lines
-    assert "tran 4p 30n" in lines
+    assert "tran 10p 30n" in lines
 
 
 def test_deck_without_a_parameter_fails():
