@@ -33,7 +33,9 @@ Xdut vdd_c 0 vbias avg trig code_0 code_1 code_2 code_3 code_4 ic_0 ic_1 ic_2 cc
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 10n
+* 10 ps step: the spread over 40 samples at tt moved from 0.005678 at 2 ps to 0.005673
+* (doc/ci.rst, section Time steps)
+tran 10p 10n
 wrdata code_10.txt v(xdut.n_0) v(xdut.vr)
 .endc
 .end

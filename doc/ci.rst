@@ -4,7 +4,10 @@ Continuous integration
 ``.ci/run`` installs the Debian and Python packages that the project uses, runs the tests
 (``make test``), writes every netlist and layout from source, fails when a committed netlist or
 schematic differs from what its source gives, and runs ``signoff run signoff/array.toml`` whole.
-It prints ``signoff/pending`` and fails when signoff fails. It passes with an empty HOME.
+After the sign-off it counts the DAC dummies on signoff's extraction (``python3 -m caslock
+dummies``) and reads every ring's R2 from the fault run of ``idac_msb_half``
+(``tests/faults/check_idac_msb_half.py``). It prints ``signoff/pending`` and fails when signoff or
+either check fails. It passes with an empty HOME.
 
 Run time
 --------
@@ -80,45 +83,146 @@ cores, and ``fspread`` followed them. CI does not run ``caslock size``,
 whose cold run takes about 7 minutes (doc/caslock.rst, section Run time); the tests check the
 sizing on hand-made models.
 
-CPU minutes of the array's benches
-----------------------------------
+Cost of a time point
+--------------------
 
-Each figure is the wall time of one ngspice process of one thread, from its run folder's first
-file to its post's log, in the CI run of commit 80153fd, with the other benches sharing the 8
-cores; its CPU time is at most that, and is counted here as CPU minutes. The budget is the
-architecture's (section CI budget).
+A time point costs CPU time in device evaluation, about 11 us of one core a PSP device, and little
+in the solver. The figures below are CPU seconds of ngspice's ``rusage`` for one transient of the
+``fcode_cell`` deck at code 10 and tt, 3 ns at a 2 ps step (1514 time points), on one thread with
+three such probes at once and nothing else running, on commit 216f8a7 outside CI.
 
 .. list-table::
    :header-rows: 1
 
-   * - bench
-     - runs
-     - CPU minutes each
-     - CPU minutes in all
-     - budget
-   * - ``fcode`` (21 transients of 8 ns at a 20 ps step)
-     - tt, ss, ff
-     - 19, 18, 17
-     - 54
-     - 30 for ``fcode`` and ``lock`` together
-   * - ``lock`` (51 ns and 8 ns at a 20 ps step)
-     - tt, ss, ff and 8 samples at tt
-     - 4.7 to 5.6
-     - 55
-     -
-   * - fault ``idac_msb_half`` (``fcode`` again)
-     - tt, ss, ff
-     - about 18
-     - 54
-     - 90 for every fault re-run
-   * - one-ring fault check in pytest (21 single-code runs of ``fcode`` at tt)
-     - 21
-     - about 1
-     - about 21
-     - part of 8 for pytest
+   * - netlist of ``osc_cell``
+     - devices
+     - CPU s
+     - against the merged schematic
+   * - schematic with every unit an instance (commit 14f3602)
+     - 186
+     - 2.63
+     - 1.97
+   * - schematic with each group of parallel units one instance with ``m``
+     - 82
+     - 1.33
+     - 1
+   * - signoff's extraction of the committed layout
+     - 319 MOS, 627 wiring capacitors
+     - 5.39
+     - 4.05
+   * - the same extraction without its wiring capacitors
+     - 319 MOS
+     - 4.94
+     - 3.71
+   * - the same extraction with its parallel devices merged by a probe script
+     - 72 device lines
+     - 1.55
+     - 1.17
 
-``fcode`` and ``lock`` take 109 CPU minutes against the budget's 30, because a time point of the
-26 schematic cells costs about 0.13 s whatever the step (design review, section Found in the
-array, case 4). The fault's re-run comes after the spec check, so the whole run, at 56 minutes, is
-within 60 on 8 cores with 4 minutes to spare; the ``dom`` bench and its faults are not in it yet,
-and cannot fit beside these benches at this cost.
+The array's benches run on the schematic of ``osc_cell``, so merging its parallel units makes a
+time point of ``fcode`` and ``lock`` about two times cheaper. The cell's own benches run on
+signoff's extraction, which is four times the merged schematic's cost against the architecture's
+bound of 1.3 (section Simulation cost). The extraction carries 150 fingers of the filter
+capacitor, 89 DAC units and 8 dummies as devices of their own. This bound is not met.
+
+One redraw was tried outside CI on a branch that did not land. It drew the filter capacitor in
+two devices of 27 fingers of 18.5 by 0.6 um and the base source as one device of 10 fingers of
+17.4 by 1 um, which passed DRC, LVS (82 devices) and extraction with 175 MOS and 8 dummies. Its
+cost against the merged schematic read 1.50 to 2.20 in four paired probe runs on a loaded machine
+and 3.25 in a fifth taken during a load spike, so the bound was missed there too, and with the binary units and the dummies kept as unit devices the
+bound cannot be met. It did not land for three reasons. The wide base carried 14.1% and 11.9%
+less current than 58 units of 3 by 1 um at the same gate voltage at tt and ss, so caslock would
+have to model the base as drawn. ``caslock size targets/osc_cell.toml --best`` run unchanged
+did not reproduce the committed ``design/sizes.toml`` (ring 5 / 7.5 um against 6 / 6 um, iref
+17.9 against 17.6 uA, a bank unit of 2.08 against 2.04 um), so no re-sizing for the new geometry
+can land without moving the ring. And at L = 1 um the filter capacitor's channel resistance,
+which the quasi-static PSP model leaves out, already costs 0.5 to 1.5 dB of the ladder's
+attenuation between 1.0 and 1.4 GHz (design review, section Found in the layout, case 2).
+
+Time steps
+----------
+
+Each bench was run at the step it had and at larger ones, at tt and ss, with ``signoff sim`` on
+copies of commit 216f8a7 (the cell's benches on signoff's extraction, ``fcode`` and ``lock`` on
+the merged schematics, ``lock`` with ``--samples 0``, ``fcode`` at 4 ps as 21 single-code runs).
+A step is kept where every figure moves by less than a tenth of its distance to its limit. The
+figures below are the reference step's, the chosen step's and the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, steps
+     - figure (limit)
+     - tt
+     - ss
+     - a tenth of the distance, tt / ss
+   * - ``fcode_cell``, 2 ps against 10 ps
+     - ``r2`` (at least 0.98)
+     - 0.999615, 0.999612, -0.000003
+     - 0.993187, 0.993189, +0.000002
+     - 0.0020 / 0.0013
+   * -
+     - ``slope_error_pct`` (at most 20)
+     - 2.170, 2.124, -0.047
+     - 1.318, 1.395, +0.077
+     - 1.78 / 1.87
+   * -
+     - ``f10_error_pct`` (at most 20)
+     - 1.147, 1.132, -0.015
+     - 1.389, 1.368, -0.021
+     - 1.89 / 1.86
+   * -
+     - ``compression`` (at least 0.6)
+     - 0.89096, 0.89065, -0.00031
+     - 0.61590, 0.61582, -0.00008
+     - 0.029 / 0.0016
+   * -
+     - ``f10_ghz``
+     - 1.20180, 1.20161 (-0.016%)
+     - 1.05202, 1.05180 (-0.021%)
+     -
+   * - ``fspread``, 2 ps against 10 ps, 40 samples at tt
+     - sigma/mean of f(10) (at most 0.015)
+     - 0.005678, 0.005673, -0.000005
+     - not sampled there (the row is sampled at tt)
+     - 0.00093
+   * - ``recode``, at most 4 ps against at most 10 ps
+     - ``error_codes`` (at most 0.1)
+     - 0.01734, 0.01523, -0.0021
+     - 0.05990, 0.05857, -0.0013
+     - 0.0083 / 0.0040
+   * - ``lockrange``, 4 ps against 10 ps
+     - ``error_pct`` (at most 35)
+     - 6.667, 6.667, 0 (104.27 MHz both)
+     - 16.364, 16.364, 0 (90.771 MHz both)
+     - 2.83 / 1.86
+   * - ``fcode``, 4 ps against 20 ps
+     - ``r2`` (at least 0.98)
+     - 0.999486, 0.999484, -0.000002
+     - 0.992907, 0.992876, -0.000031
+     - 0.0019 / 0.0013
+   * -
+     - mean f(10), GHz, and slope, % a code
+     - 1.45099, 1.45025 (-0.05%); 0.9869, 0.9835
+     - 1.28481, 1.28345 (-0.11%); 0.7183, 0.7144
+     -
+   * - ``lock``, 4 ps against 20 ps
+     - ``t_lock_ns`` (at most 15)
+     - 20.327, 20.347, +0.020
+     - 12.186, 12.201, +0.015
+     - 0.53 / 0.28
+   * -
+     - ``model_ratio`` (0.5 to 2)
+     - 3.0074, 3.0082, +0.0008
+     - 1.7743, 1.7746, +0.0003
+     - 0.10 / 0.02
+
+The larger steps that were refused: ``fcode_cell`` at 20 ps moved the compression at ss by
+-0.0023 (0.61357), past its 0.0016. ``recode`` at 20 ps moved the error at ss by -0.0091 code.
+``lockrange`` at 20 ps lost one bisection at ss (86.645 MHz, an error of 21.9%). At 40 ps
+``lock`` moved ``t_lock_ns`` by +0.07 and +0.06 ns, within its tenth, but the free rings'
+frequencies, which the phase model takes, by -0.20% and -0.38%, and the averager's level 18 ns
+after ``trig`` from -6.0 and +7.2 mV to -4.5 and +4.6 mV; ``fcode`` at 40 ps read f(10) 0.24% and
+0.44% low and R2 at ss 0.99200, 0.0009 under 4 ps, for 15% less time. Both array benches keep
+20 ps. ``isolation`` is an AC analysis and has no step.
+

@@ -469,6 +469,73 @@ findings 28 to 31 are held here.
      - Not built yet (``unbuilt:cell:peak_det``); the ``lock`` bench prints the averager's half
        swing for it.
 
+Sixth round of the plan's review
+--------------------------------
+
+The plan's review on the coupling's lag, the in-phase start and the simulation cost (Design
+review of the architecture, section Sixth round). Its findings 32 to 36 are held here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 20 14 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix (or reason for none)
+     - Covered by
+     - Status
+   * - 32\. The series resistor does not bring the lock inside 15 ns after extraction by itself.
+     - The schematic locked in 14.6 cycles at tt with an ideal 3 kOhm in series, which is about
+       15 ns on the extracted cell's frequencies and wiring, and the first array's samples locked
+       6 to 32% later than its nominal run.
+     - Blocks ``lock_time`` at the slowest corner and ``lock_time_mismatch``.
+     - caslock sizes the series rppd and the mid coupling by the phase model with the lag,
+       calibrated on the array's lock runs, for 13 ns at the slowest corner.
+     - The ``lock`` bench at three corners and 8 samples, and a sweep of R on the array.
+     - Not built yet; the three lock rows stay pending with their figures.
+   * - 33\. A project-made extraction cannot carry a layout fault.
+     - signoff accepts a given extraction only where it matches the schematic, so a bank-switch
+       fault in the layout would error in the copy or simulate the clean netlist.
+     - Blocks the bank-switch faults and every later release.
+     - The project writes no extraction of its own, and the cell is to be drawn with fewer
+       devices, at most 1.3 times the merged schematic's cost a time point.
+     - The cost measurement of doc/ci.rst, section Cost of a time point, and the faults at
+       Release 3.
+     - Partly met. No extraction of the project's own exists. signoff's extraction of the
+       committed layout costs 4.05 times the merged schematic (probe on commit 216f8a7), and a
+       redraw with 175 MOS that did not land read 1.5 to 2.2; the bound is not met. The locked pending list has no row for it, and a project's copy may add only
+       'tool:' rows, so it is kept here and in doc/ci.rst.
+   * - 34\. The in-phase release step weakens the coupling for most of the window.
+     - The coherent step holds the averager about 0.4 V low, and the DOM code's switch then
+       measures 4.2 and 12 kOhm at tt and ss.
+     - Degrades ``dom_r2`` and misleads the study.
+     - The averager's reset switch is held until ``tdel``; the phase model has no coupling before
+       ``tdel`` and the switch's resistance after it.
+     - The study with ``tdel`` in its grid and the ``dom`` bench at tt and ss.
+     - Not built yet (``array:spec:dom_r2``).
+   * - 35\. The CI budget does not hold at twice the schematic's cost.
+     - About 150 of the budget's CPU minutes scale with the cost of a time point, and the
+       one-ring check planned to read the fault run from inside the tests, which run before
+       ``signoff run``.
+     - Breaks the 60-minute budget on 8 cores and the hard limit on 2.
+     - The extracted cell is held to 1.3 times the merged schematic, the ``lock`` deck drops its
+       20 ns rest, and the one-ring check runs after ``signoff run`` in ``.ci/run``.
+     - The CI document's measured cost of every bench (doc/ci.rst, section CPU cost of each
+       bench), and tests/test_fault_msb.py for the check.
+     - Partly met. The ``lock`` run ends at 32 ns, tests/faults/check_idac_msb_half.py reads each
+       ring's R2 from signoff's fault run after the sign-off, and every bench runs at the step of
+       the step study. The 1.3 bound on the extracted cell is not met (finding 33).
+   * - 36\. A merged extraction would break the DAC dummy count.
+     - ``caslock dummies`` counts one a device line of a ``vdd``-tied unit, so dummies merged
+       into one line with ``m`` would read as 1 and fail CI.
+     - CI fails.
+     - No merged extraction (finding 33). The schematic's dummies carry ``m`` = 8, and the count
+       stays on signoff's extraction.
+     - The dummy count in ``.ci/run``.
+     - Met: the schematic writes ``MDUMMY`` with ``m`` = 8, and the count on signoff's
+       extraction is 8 in the CI run of the run-time table of doc/ci.rst.
+
 Found in the layout
 -------------------
 
@@ -497,6 +564,20 @@ Found in the layout
        f(10) on the extracted layout of commit 6907052 is 1.19 GHz at tt and 1.04 GHz at ss,
        within 0.3% of caslock's prediction but still below the plan's 1.5 and 1.3 GHz (finding
        10).
+   * - 2\. The filter capacitor's channel resistance is not in the model.
+     - The quasi-static PSP model gives a gate capacitor no series resistance, while its channel,
+       fed from both sides, has R_sq L / (12 W). In a probe outside CI at the filter's level
+       (R_sq of 92, 108 and 81 kOhm at tt, ss and ff) that is 13, 15 and 11 Ohm for C1 of
+       600 um2 at L = 1 um, and an AC run of the ladder with it in series lost 0.47 to 1.20 dB at
+       tt, 0.61 to 1.45 dB at ss and 0.37 to 1.03 dB at ff between 1.0 and 1.4 GHz against the
+       capacitor alone. The width of a finger adds only its poly resistance (0.16 Ohm in all for
+       the drawn 4 um fingers).
+     - Degrades ``bias_isolation`` and ``isolation_prediction`` by up to 1.5 dB: the benches read
+       the model's attenuation, not the cell's.
+     - None yet. At L = 0.6 um the same probe lost at most 0.40 dB at 1.4 GHz, but a new C1
+       geometry needs a re-sizing (Found in the sizing, case 12).
+     - The probe's record in doc/ci.rst, section Cost of a time point.
+     - Open, listed.
 
 Found in the sizing
 -------------------
@@ -642,6 +723,16 @@ Found in the sizing
        the tolerance, which would lengthen the predicted and the measured ``t_su`` at ss.
      - ``recode`` prints ``codes_per_mv31`` beside ``codes_per_mv31_predicted`` at every corner.
      - Open, printed.
+   * - 12\. ``caslock size`` does not reproduce the committed sizes.
+     - ``python3 -m caslock size targets/osc_cell.toml --best`` run unchanged on a cold cache
+       (commit 216f8a7, outside CI) chose a ring of 5 / 7.5 um against the committed 6 / 6 um,
+       iref of 17.9 against 17.6 uA and a bank unit of 2.08 against 2.04 um. The ring candidates
+       lay about 0.002 GHz apart at every corner.
+     - Blocks any re-sizing of the cell, such as the filter geometry of layout case 2 or a base
+       source of wide devices, without moving the ring, the bias and the bank at once.
+     - None yet. The cause is not found; the committed sizes stay until it is.
+     - A test that the sizing of a cold cache writes the committed files, not yet written.
+     - Open, listed.
 
 Found in the measurement
 ------------------------

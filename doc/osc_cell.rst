@@ -214,7 +214,7 @@ drawn in place (``layout/rows.tcl``). Ports and the probed nets ``n_0``, ``vr``,
 are labelled on Metal3 tracks.
 
 The bias filter sits right above the DAC. Its capacitor C1 is ``c1_count`` PMOS devices of
-``c1_ng`` fingers (``MCF[c1_count-1:0]`` in the schematic), each with its gate on ``vf`` and its
+``c1_ng`` fingers (``MCF`` with ``m`` = ``c1_count`` in the schematic), each with its gate on ``vf`` and its
 source, drain and well on ``vdd``. Every source and drain strip is contacted and tied to ``vdd``,
 so each finger's channel is fed from both sides. The capacitors first fill the DAC
 switch row and then rows of their own directly above it, each row no wider than the widest other
@@ -246,9 +246,11 @@ dummies keep every counted unit away from a row end, but the n-taps inside a row
 between some pairs of units, so a unit beside a tap has a tap on one side and a unit on the
 other. The kit's netgen setup does not drop a device whose terminals are all on one net (netgen
 with that setup reported 3 devices against 2 for a pair of test netlists that differed by two
-such PMOS), so the schematic carries the same eight dummies (``MDUMMY[7:0]``), and the LVS of
-``signoff run`` reports the schematic's count, 171 + ``c1_count`` devices (184 on the provisional
-filter sizes). That LVS drops every device whose
+such PMOS), so the schematic carries the same eight dummies (``MDUMMY`` with ``m`` = 8). The
+schematic writes every group of parallel units as one instance with ``m`` (``MUbase`` and
+``MU0`` to ``MU4``, ``MCF``, ``MDUMMY``), because ngspice evaluates such an instance once a time
+point, and the LVS of ``signoff run`` merges the layout's parallel devices before it compares, so
+it reports 82 devices (171 + ``c1_count`` before the merge). That LVS drops every device whose
 drain, gate and source share a net from both views before it compares them. It passed a layout
 without the dummies against the schematic with them, and the layout with them against a
 schematic without them, so it cannot tell whether the dummies are drawn. The netlist that Magic

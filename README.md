@@ -47,7 +47,9 @@ sizing with its misses instead. After a change to `design/sizes.toml`, run `pyth
 schematic` and `make netlist`, and commit the schematics, netlists and `benches/bias.inc`,
 `benches/array.inc` and `benches/array_ic.inc` that they write. CI fails when they are stale. After a
 change to a netlist, `python3 tests/faults/make_idac_msb_half.py` rewrites the array's fault patch; a
-test fails while it is stale.
+test fails while it is stale. After the sign-off, `.ci/run` calls `tests/faults/check_idac_msb_half.py`,
+which reads every ring's R2 from signoff's run of that fault and fails unless the faulted ring alone
+misses row freq_linearity.
 
 `python3 -m caslock array` sizes the averager's rppd of `osc_array` and chooses the lock bench's ic
 placement on the phase model's curves, and writes the `[averager]` block of `design/sizes.toml` and
