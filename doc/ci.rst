@@ -71,6 +71,12 @@ Run time
        corners and ``lock`` at three corners and 8 samples, and the fault ``idac_msb_half``
        (``fcode`` again at three corners); spec took 1971 s and the fault 1097 s
      - 56
+   * - ``.ci/run`` on a clean clone of commit f127cea, 8 cores, 2026-12-24, empty HOME
+     - 800 tests (one a listed miss), the merged ``osc_cell`` schematic under the array, every
+       bench at the step of the step study below, ``lock`` ending at 32 ns, and the one-ring check
+       of ``idac_msb_half`` reading the fault run after the sign-off; the tests took 82 s, spec
+       765 s and the fault 396 s
+     - 21
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
@@ -226,3 +232,82 @@ after ``trig`` from -6.0 and +7.2 mV to -4.5 and +4.6 mV; ``fcode`` at 40 ps rea
 0.44% low and R2 at ss 0.99200, 0.0009 under 4 ps, for 15% less time. Both array benches keep
 20 ps. ``isolation`` is an AC analysis and has no step.
 
+
+CPU cost of each bench
+----------------------
+
+Each bench's cost is read from the CI run of commit f127cea (Run time, above), as the time from
+the first file written into each run folder of ``build/signoff/array/spec`` to its last log, with
+up to eight runs sharing the eight cores. That time stands for one core's CPU time: the decks do
+not print ngspice's ``rusage``, and a run with fewer runs beside it goes faster (the fault's three
+``fcode`` runs took 388 to 395 s where the spec's took 474 to 482 s). The earlier figures are the
+CI run of commit 14f3602 as the plan gives them (Architecture, section CI budget), and for
+``recode`` the run of commit 8dd5554 (Run time, above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, netlist, step
+     - runs at each corner, simulated ns a run
+     - seconds a run, tt / ss / ff
+     - seconds a simulated ns
+     - before: step, seconds a simulated ns
+   * - ``fcode_cell``, extracted cell, 10 ps
+     - 1 process of 21 codes, 210 ns
+     - 115 / 111 / 118
+     - 0.53 to 0.56
+     - 2 ps, about 4.3 (about 15 minutes a corner)
+   * - ``fspread``, extracted cell, 10 ps
+     - 40 samples at tt only, 10 ns
+     - 5 to 12 a sample
+     - 0.5 to 1.2
+     - 2 ps, 3.5 to 10 (35 to 100 s a sample)
+   * - ``recode``, two extracted cells and the stand-in, steps of at most 10 ps
+     - 1 process, 448 ns (two recode runs of 61 ns, six fresh starts of 21 ns, two settle runs of
+       100 ns with the rings parked)
+     - 342 / 332 / 333
+     - 0.74 to 0.76
+     - at most 4 ps, 1.5 to 1.7 (11 to 13 minutes a corner)
+   * - ``lockrange``, extracted cell, 10 ps
+     - 1 process of 14 runs, 420 ns
+     - 232 / 218 / 223
+     - 0.52 to 0.55
+     - 4 ps, not read
+   * - ``isolation``, extracted cell, AC
+     - 1 process, no transient
+     - 2 / 2 / 2
+     -
+     -
+   * - ``fcode``, 26 merged schematic cells, 20 ps
+     - 1 process of 21 codes, 168 ns
+     - 482 / 476 / 474
+     - 2.8 to 2.9
+     - 20 ps on the unit schematic, 3.9 to 6.4 (18, 18 and 11 minutes)
+   * - ``lock``, 26 merged schematic cells, 20 ps
+     - 1 run at each corner and 8 samples at tt, 40 ns (lock run to 32 ns, free run to 8 ns)
+     - 105 / 100 / 104, samples 102 to 127
+     - 2.5 to 3.2
+     - 20 ps on the unit schematic with a run to 51 ns, about 5.6 (about 5.5 minutes a run)
+   * - fault ``idac_msb_half``, ``fcode`` on the patched copy, 20 ps
+     - 1 process of 21 codes, 168 ns
+     - 390 / 388 / 395, three runs on the machine
+     - 2.3 to 2.4
+     - 20 ps on the unit schematic, about 18 minutes a corner (Run time, commit 80153fd)
+
+The cell's benches got about five to eight times cheaper a simulated nanosecond from the step
+alone, and the array's about two times from the merged cells (section Cost of a time point gave
+1.97 times on one cell). The spec check's runs add up to 4,910 s of run time, 82
+minutes of one core, of which ``fcode`` and ``lock`` hold 2,630 s; the fault adds 1,173 s. The
+spec's wall time, 765 s, is set by the three ``fcode`` processes of about 8 minutes each, since a
+corner's 21 codes run one after another.
+
+Of the benches still to come, a projection from these figures and not a run: the ``dom`` bench,
+54 transients of about 11 ns and three second-inference pairs (about 42 ns and 11 ns each) on the
+merged array at 20 ps, comes to about 750 ns at 2.8 s a ns, about 35 CPU minutes and about 5
+minutes on 8 cores if its transients are separate runs. The fault ``bank_switch_open_lock`` re-runs
+``lock`` at three corners (about 5 CPU minutes), ``bank_switch_open_dom`` re-runs ``dom`` (about 35
+CPU minutes) and ``cmim_spacing`` is a DRC. With them CI would take about 33 minutes on 8 cores
+and about 90 on 2, against the 60 and the hard limit of 120. Release 3 runs the array benches on
+the extracted cells: at the extracted cell's 4.05 times the merged schematic a time point (section
+Cost of a time point) one corner of ``fcode`` alone would take more than 30 minutes, so that budget
+does not hold until the extracted cell's cost comes down (design review, findings 33 and 35).

@@ -525,7 +525,8 @@ review of the architecture, section Sixth round). Its findings 32 to 36 are held
        bench), and tests/test_fault_msb.py for the check.
      - Partly met. The ``lock`` run ends at 32 ns, tests/faults/check_idac_msb_half.py reads each
        ring's R2 from signoff's fault run after the sign-off, and every bench runs at the step of
-       the step study. The 1.3 bound on the extracted cell is not met (finding 33).
+       the step study; CI took 21 minutes in the run of commit f127cea. The 1.3 bound on the
+       extracted cell is not met (finding 33).
    * - 36\. A merged extraction would break the DAC dummy count.
      - ``caslock dummies`` counts one a device line of a ``vdd``-tied unit, so dummies merged
        into one line with ``m`` would read as 1 and fail CI.
@@ -876,9 +877,13 @@ Found in the array
        about a minute at each corner.
      - Degrades the CI budget (doc/ci.rst).
      - The benches run at a 20 ps step, which read f(10) 0.05% low against 2 ps, and ``fcode``
-       starts every ring in one state so that the rings switch together.
-     - The CI time in doc/ci.rst.
-     - Open: see doc/ci.rst for each run's minutes.
+       starts every ring in one state so that the rings switch together. The ``osc_cell``
+       schematic writes each group of parallel units as one instance with ``m``, which about
+       halves a time point.
+     - The CI time in doc/ci.rst, sections Run time and CPU cost of each bench.
+     - Met for the schematic: in the CI run of commit f127cea a ``lock`` run took 100 to 127 s and
+       a corner of ``fcode`` 474 to 482 s, and CI took 21 minutes. Open for Release 3, whose
+       extracted cells cost 4.05 times the merged schematic (finding 33 of the sixth round).
    * - 5\. The ``fcode`` bench's in-phase start reads a slightly higher frequency than the spread
        start.
      - In a probe at tt, f(10) from 1 to 6 ns after ``trig`` read 1.2042 GHz on every ring from

@@ -99,10 +99,13 @@ the ideal sources that drive the 26 cells' gates carry currents of pA, and at th
 of 1 pA the first time steps did not converge ("timestep too small" at 20 to 50 fs, in probes with
 both solvers), and KLU solves the operating point in 21 s against 52 s.
 
-A time point of the 26 cells costs about 0.13 s of one core whatever the step, and the step is
-held at its most by the rings' edges at any setting tried, so the decks set the largest step that
-keeps the frequency: in a probe at tt of 6 ns, f(10) read 1.20416 GHz at a 2 ps step, 1.20410 at
-5 ps, 1.20397 at 10 ps and 1.20355 at 20 ps (0.05% low). Both benches run at 20 ps.
+A time point of the 26 cells cost about 0.13 s of one core whatever the step on the schematic
+with every unit an instance, and about half that on the merged schematic (``fcode`` took 2.8 to
+2.9 s of a core a simulated ns in the CI run of commit f127cea, against 3.9 to 6.4 before). The
+step is held at its most by the rings' edges at any setting tried, so the decks set the largest
+step that keeps the frequency: in a probe at tt of 6 ns, f(10) read 1.20416 GHz at a 2 ps step,
+1.20410 at 5 ps, 1.20397 at 10 ps and 1.20355 at 20 ps (0.05% low). Both benches run at 20 ps,
+which the step study of doc/ci.rst (section Time steps) kept against 4 ps.
 
 * ``fcode``: coupling off, codes 0 to 20 on every ring together, one transient a code, ``trig`` at
   1 ns, frequency from 3 ns after ``trig`` to 8 ns (fcode_cell's window ends at 10 ns). Every ring
@@ -136,6 +139,14 @@ The figures below are from ``.ci/run`` on a clean clone of commit 80153fd (2026-
 the schematics. The model's lock times and ratios are those that ``caslock.lock`` of the next
 commit reads from the same waveforms; it takes K at the rings' own mean frequency, where commit
 80153fd took it at the extracted cell's f(10) (2.69 at tt then).
+
+``.ci/run`` on a clean clone of commit f127cea (2026-12-24) ran the same benches on the merged
+``osc_cell`` schematic, with ``lock`` ending at 32 ns. It read the same worst R2 of ``fcode`` at
+every corner to five digits, and the same figures of the three nominal ``lock`` runs within
+0.01 ns and 0.01 mV. Its eight samples differ, because a merged group draws its mismatch once
+for all its units; they are the second samples row of the ``lock`` table. Each corner of
+``fcode`` took 474 to 482 s and each ``lock`` run 100 to 127 s in that run (doc/ci.rst, section
+CPU cost of each bench).
 
 ``fcode`` (row freq_linearity, at least 0.98; met on the schematic at every corner):
 
@@ -171,7 +182,8 @@ The rings agree to 1e-8 because they are one schematic, start in one state and s
 The worst ring's index is then only the first of equals.
 
 ``lock`` (rows lock_time, at most 15 ns at tt, ss and ff; lock_time_mismatch, 8 samples at tt;
-lock_model, 0.5 to 2 at tt). Each run took about 5 minutes of one core with eight runs at once.
+lock_model, 0.5 to 2 at tt). Each run took about 5 minutes of one core with eight runs at once
+in the run of commit 80153fd.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +232,7 @@ lock_model, 0.5 to 2 at tt). Each run took about 5 minutes of one core with eigh
      - +6.93 (-0.93)
      - 0.08
      - 2.0
-   * - tt, 8 samples
+   * - tt, 8 samples (unit schematic, commit 80153fd)
      - 21.64 to 26.78
      - 6.73 to 7.59
      - 2.97 to 3.98
@@ -231,12 +243,25 @@ lock_model, 0.5 to 2 at tt). Each run took about 5 minutes of one core with eigh
      - -6.40 to -3.14 (-1.42)
      - 0.10 to 0.12
      - 15.8 to 22.3
+   * - tt, 8 samples (merged schematic, commit f127cea)
+     - 22.41 to 26.95, and 30 (not locked) in sample 5
+     - 6.74 to 7.58
+     - 3.06 to 4.45
+     - 0.169 to 0.213, 0.989 to 0.995
+     - 1.245 to 1.252 (0.49 to 0.71%)
+     - 1.385 to 1.392
+     - 259 to 263
+     - -5.67 to +2.35 (-1.42)
+     - not run
+     - 16.2 to 25.9
 
 Row lock_time is met at ss only. lock_time_mismatch and lock_model are not met, and
-freq_linearity is met. Every ring locks in every run (``locked_rings`` 26): the rows miss on time,
-not on lock. The floor of the order parameter is 0.9 in every run, because the model's locked r is
-0.998 or more. The spread of the free frequencies over the samples, 0.54 to 0.68%, agrees with the
-0.568% of ``fspread`` on the extracted cell.
+freq_linearity is met. In the run of commit 80153fd every ring locked in every run
+(``locked_rings`` 26), so the rows missed on time, not on lock. In the run of commit f127cea one
+ring of sample 5 was still unlocked at 30 ns (``locked_rings`` 25, r 0.989 at the end), and the
+sample prints the run length. The floor of the order parameter is 0.9 in every run, because the model's locked r is
+0.998 or more. The spread of the free frequencies over the samples, 0.54 to 0.68% (0.49 to 0.71%
+on the merged schematic), agrees with the 0.568% of ``fspread`` on the extracted cell.
 
 Lock against the phase model
 ----------------------------
