@@ -22,10 +22,12 @@ DIODE_GRID = 0.05
 CODE_STEER = 31
 DUMP_CODES = (0, 10, 20)
 DUMP_LENGTH = 0.5
+# passes of the whole sizing, each on the sizes that the last one wrote, before it must settle
+PASSES = 3
 
 NUMBER = (int, float)
 TARGETS = {
-    "frequency": {"f10_least_ghz": NUMBER, "slope_pct": NUMBER},
+    "frequency": {"f10_least_ghz": NUMBER, "slope_pct": NUMBER, "f10_equal_pct": NUMBER},
     "dac": {"i10_min_ua": NUMBER, "i10_max_ua": NUMBER, "i10_step_ua": NUMBER, "knee_drop_pct": NUMBER},
     "compression": {"min": NUMBER, "margin": NUMBER, "r2_min": NUMBER, "crossings": list},
     "crossings": {},
@@ -310,8 +312,14 @@ def slowest_f10(plan, corner_names):
     return min(plan["lines"][name]["freq"][dac.SLOPE_CODE] for name in corner_names)
 
 
+def gate_width(key):
+    return key[0] + key[1]
+
+
 def choose(targets, candidates, corner_names, held, best):
-    # the highest f(10) at the slowest corner among the rings that hold the compression bounds
+    # the highest f(10) at the slowest corner among the rings that hold the compression bounds;
+    # rings within f10_equal_pct of the highest count as equal, since the ring model's own fit
+    # leaves more than that, and the one of least gate width is taken
     scored = []
     for key, plan in candidates.items():
         misses = shortfalls(targets, plan, held)
@@ -319,7 +327,10 @@ def choose(targets, candidates, corner_names, held, best):
         scored.append((worst, slowest_f10(plan, corner_names), key, misses))
     feasible = [entry for entry in scored if entry[0] == 0]
     if feasible:
-        return max(feasible, key=lambda item: item[1])[2], []
+        fastest = max(entry[1] for entry in feasible)
+        equal = [entry for entry in feasible
+                 if entry[1] >= fastest * (1 - targets["frequency"]["f10_equal_pct"] / 100)]
+        return min(equal, key=lambda item: (gate_width(item[2]), -item[1]))[2], []
 
     if not best:
         closest = min(scored, key=lambda item: item[0])
@@ -695,14 +706,53 @@ def corner_set(targets, limits):
     return found, crossings
 
 
+def flat(sizes, prefix=""):
+    # every value of a sizes table as it is written, by its dotted key
+    values = {}
+    for key, value in sizes.items():
+        if isinstance(value, dict):
+            values.update(flat(value, f"{prefix}{key}."))
+        else:
+            values[prefix + key] = value_text(value.item() if hasattr(value, "item") else value)
+    return values
+
+
+def moved(before, after):
+    # the written values that a pass changed, as 'key a -> b'
+    old, new = flat(before), flat(after)
+    return [f"{key} {old.get(key, 'none')} -> {new.get(key, 'none')}"
+            for key in sorted(set(old) | set(new)) if old.get(key) != new.get(key)]
+
+
 def size(targets_path, sizes_path=SIZES, wiring_path=WIRING, limits=kit.LIMITS,
-         cache=characterise.CACHE, best=False, report=print):
+         cache=characterise.CACHE, best=False, report=print, passes=PASSES):
+    # the ring search runs on the loads of the sizes that it is given (the bank's side, the
+    # parking diode, iref), so a pass that moves any size is followed by another on its output
+    # until a pass writes back what it read, at most `passes` times
     targets = load_targets(targets_path)
     try:
         sizes = load_sizes(sizes_path, array=False)
     except SchematicError as error:
         raise SizeError(str(error)) from None
     wiring = load_wiring(wiring_path)
+    started = time.monotonic()
+    for number in range(1, passes + 1):
+        result, predictions, summary = size_pass(targets, sizes, wiring, limits, cache, best, report)
+        changes = moved(sizes, result)
+        if not changes:
+            break
+        report(f"pass {number} moved " + "; ".join(changes))
+        sizes = result
+    else:
+        require(False, f"the sizing did not settle in {passes} passes; the last moved "
+                + "; ".join(changes), best, summary["misses"])
+    summary["passes"] = number
+    summary["seconds"] = time.monotonic() - started
+    return result, predictions, summary
+
+
+def size_pass(targets, sizes, wiring, limits, cache, best, report):
+    sizes = copy.deepcopy(sizes)
     corner_list, crossings = corner_set(targets, limits)
     names = [corner["name"] for corner in corner_list]
     tt = names[0]

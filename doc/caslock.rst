@@ -40,6 +40,10 @@ Targets
    * - least f(10) at the slowest corner that ``--best`` keeps
      - ``frequency.f10_least_ghz``
      - 1.0 GHz
+   * - band of f(10) at the slowest corner within which rings count as equal (the least gate width
+       is taken)
+     - ``frequency.f10_equal_pct``
+     - 0.5%
    * - DAC current at code 10, tt
      - ``dac.i10_min_ua``, ``dac.i10_max_ua``, ``dac.i10_step_ua``
      - 130 to 150 uA, tried in steps of 2.5 uA from the top
@@ -220,8 +224,8 @@ corner with the lowest frequency with the mid bank on. Where no side of the grid
 ``caslock size`` stops with the target that binds, and ``--best`` takes the side that misses them by
 the least relative amount. The ring of the search is characterised with the side of the sizes file,
 so the chosen ring is characterised again with the new side at every corner and crossing, and its
-code line must still hold the compression and R2 bounds. Running ``caslock size`` twice therefore
-settles the search itself on the new side.
+code line must still hold the compression and R2 bounds. The search itself is settled by passes
+(section Passes).
 
 The model takes the injected current as a pure sine at the ring frequency, so the harmonics of
 the averager and the shift of the range's centre by the bank's changed load when locked are not
@@ -233,7 +237,12 @@ Choice of the ring
 
 Every candidate ring gets its own code-10 current, ``N0`` and ``iref``. Among those that hold the
 compression and R2 bounds at every corner and at the crossings named in ``compression.crossings``,
-the one with the highest f(10) at its slowest corner is taken. Where none holds them, ``caslock
+the one with the highest f(10) at its slowest corner is taken. Rings whose f(10) there lies within
+``frequency.f10_equal_pct`` (0.5%) of the highest count as equal, and of those the one with the
+least gate width (wn plus wp) is taken, then the faster. The ring model's fit leaves 0.2 to 1.2%
+between itself and its own characterised points (``ring_fit_pct``), and the prediction of f(10)
+came within 0.4 to 1.4% of the extracted cell, so a smaller difference is no ground for a choice,
+and a smaller ring loads the bank and the DAC less. Where none holds them, ``caslock
 size`` stops and names, for each bound that binds, the best value that the search reached and the
 ring that reached it. ``--best`` then writes the closest sizing instead: of the rings that keep
 f(10) at the slowest corner at ``f10_least_ghz`` or more, the one that misses the bounds by the
@@ -241,6 +250,18 @@ least relative amount. A ring whose characterisation gives no frequency at some 
 widest ring of the search is too slow at 110 uA to show four edges in the 6 ns window) is left out
 with its reason. The parking, dump and mismatch targets are checked after the choice. Every missed
 target is written at the top of both output files and printed.
+
+Passes
+------
+
+The ring search and the unit's characterisation run on the sizes file that ``caslock size`` is
+given: the ring decks carry its bank side, parking diode and loads, and the units are biased at its
+``iref``. A pass that writes sizes other than those it read is therefore followed by another pass
+on its own output, and the sizing ends when a pass writes back what it read, the fixed point that
+a second run would reproduce. Each pass that moves a value prints it (``pass 1 moved
+bank.c_unit_side 2.26 -> 2.04``). After ``PASSES`` (3) passes without that, ``caslock size``
+stops and names what the last pass moved, and ``--best`` writes the last pass with that miss at
+the top of both files. ``design/predictions.toml`` records the passes (``[sizing] passes``).
 
 Cache
 -----
@@ -392,6 +413,20 @@ bounds only below 150 uA (0.629 at ss on 150 uA), and at 147.5 uA it is 0.8% slo
 for 4.6% less f(10) at ss, and 8 / 12 um 0.80 for 14%. The DAC unit stays at 3 um by 1 um, sized
 for matching, because the ring side holds the bounds. A wider unit would barely move its knee (the
 plan's finding on the DAC's headroom).
+
+That search ran with the 2.26 um bank unit of the sizes file then, and commit 2edccab sized the
+unit to 2.04 um after it. On the sources of commit 243e9cf, a cold run from an empty
+``build/caslock`` on the committed sizes (2.04 um) read the 5 / 7.5 um ring on 150 uA as holding
+the bounds (0.631 at ss, R2 0.99406) and 0.2% faster at ss than 6 / 6 (1.039 against 1.037 GHz),
+and chose it, with ``iref`` 17.9 uA and a 2.08 um unit (646 s of wall time on 8 cores). The
+committed sizes were not the fixed point of the rule then. With the equal band of 0.5% and the
+passes (sections Choice of the ring and Passes), the same cold run on the same sizes keeps the
+6 / 6 um ring, the lesser gate width of the two, and wrote ``design/sizes.toml`` back unchanged
+in one pass (586 s). It wrote ``design/predictions.toml`` within 0.093% of the committed file,
+all in the coupling figures at ss and ff and in the sixth digit at tt, whose lines came from the
+search on the 2.26 um unit in the committed run. The committed predictions stay, because
+``design/ring_curves.toml`` and the phase model's study carry their K/w0; the largest change,
+0.09% of ``lock_ns`` and ``lockrange_mhz`` at ss, is far inside what any row reads of them.
 
 The strict ``python3 -m caslock size targets/osc_cell.toml`` holds the compression and R2 bounds
 and then stops at the parking target: "no parking diode holds vr within 1% at every corner and

@@ -139,9 +139,11 @@ and 3.25 in a fifth taken during a load spike, so the bound was missed there too
 bound cannot be met. It did not land for three reasons. The wide base carried 14.1% and 11.9%
 less current than 58 units of 3 by 1 um at the same gate voltage at tt and ss, so caslock would
 have to model the base as drawn. ``caslock size targets/osc_cell.toml --best`` run unchanged
-did not reproduce the committed ``design/sizes.toml`` (ring 5 / 7.5 um against 6 / 6 um, iref
+did not reproduce the committed ``design/sizes.toml`` then (ring 5 / 7.5 um against 6 / 6 um, iref
 17.9 against 17.6 uA, a bank unit of 2.08 against 2.04 um), so no re-sizing for the new geometry
-can land without moving the ring. And at L = 1 um the filter capacitor's channel resistance,
+could land without moving the ring. Since caslock counts rings within 0.5% as equal and repeats
+its passes until they settle, the cold run writes the committed sizes back (design review, section
+Found in the sizing, case 12). And at L = 1 um the filter capacitor's channel resistance,
 which the quasi-static PSP model leaves out, already costs 0.5 to 1.5 dB of the ladder's
 attenuation between 1.0 and 1.4 GHz (design review, section Found in the layout, case 2).
 

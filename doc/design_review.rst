@@ -731,9 +731,22 @@ Found in the sizing
        lay about 0.002 GHz apart at every corner.
      - Blocks any re-sizing of the cell, such as the filter geometry of layout case 2 or a base
        source of wide devices, without moving the ring, the bias and the bank at once.
-     - None yet. The cause is not found; the committed sizes stay until it is.
-     - A test that the sizing of a cold cache writes the committed files, not yet written.
-     - Open, listed.
+     - The cause: the ring search runs on the sizes file's own bank side, parking diode and
+       ``iref``, and the committed ring was chosen on the 2.26 um unit before commit 2edccab sized
+       the unit to 2.04 um. On 2.04 um the 5 / 7.5 um ring holds the bounds at 150 uA and lies
+       0.2% above 6 / 6 in f(10) at ss, below the ring model's own fit error of 0.2 to 1.2%.
+       caslock now counts rings within ``frequency.f10_equal_pct`` (0.5%) of the fastest as equal
+       and takes the least gate width, and repeats the whole sizing on its own output until a
+       pass writes back what it read, at most three passes (doc/caslock.rst, sections Choice of
+       the ring and Passes).
+     - tests/test_size.py: the band just inside and just past 0.5% in both orders, equal widths,
+       a ring inside the band that misses a bound, a bad or missing band, and passes that settle,
+       move once, or never settle (with and without ``--best``). A cold run of
+       ``python3 -m caslock size targets/osc_cell.toml --best`` on commit 243e9cf with the change,
+       outside CI, wrote ``design/sizes.toml`` unchanged in one pass and the predictions within
+       0.093%. A test that runs the whole cold sizing is not written: it takes about 10 minutes
+       of 8 cores.
+     - Met on the committed sizes, by the run above; the sizing is not run in CI.
 
 Found in the measurement
 ------------------------

@@ -1,3 +1,4 @@
+import copy
 import math
 import shutil
 from pathlib import Path
@@ -261,6 +262,19 @@ def test_bad_targets_fail(case, message):
         size.load_targets(CASES / case)
 
 
+@pytest.mark.parametrize("line, message", [
+    ("", "has no key 'f10_equal_pct'"),
+    ("f10_equal_pct = 0\n", "must be a positive number"),
+    ("f10_equal_pct = 'half'\n", "has the wrong type"),
+])
+def test_bad_equal_band_fails(tmp_path, line, message):
+    text = TARGETS.read_text().replace("f10_equal_pct = 0.5\n", line)
+    path = tmp_path / "targets.toml"
+    path.write_text(text)
+    with pytest.raises(SizeError, match=message):
+        size.load_targets(path)
+
+
 def test_missing_targets_fail(tmp_path):
     with pytest.raises(SizeError, match="cannot read"):
         size.load_targets(tmp_path / "none.toml")
@@ -379,6 +393,30 @@ def test_fastest_slowest_corner_wins_in_both_orders(ss, ff, winner):
     second = plan({"tt": 1.2, "ss": 1.05, "ff": ff})
     for candidates in ({(4, 4): first, (8, 8): second}, {(8, 8): second, (4, 4): first}):
         assert choose(candidates)[0] == winner
+
+
+@pytest.mark.parametrize("faster, winner", [(1.0050, (6, 6)), (1.0051, (5, 7.5))])
+def test_rings_within_the_equal_band_take_the_least_gate_width_in_both_orders(faster, winner):
+    # f10_equal_pct of 0.5: 1.0 GHz lies within 0.5% of 1.0050 GHz (0.9950 x 1.0050 = 0.99998)
+    # and not of 1.0051 GHz (1.000075); (6, 6) has 12 um of gate against 12.5 um
+    narrow = plan({"tt": 1.2, "ss": 1.0, "ff": 1.3})
+    wide = plan({"tt": 1.2, "ss": faster, "ff": 1.3})
+    for candidates in ({(6, 6): narrow, (5, 7.5): wide}, {(5, 7.5): wide, (6, 6): narrow}):
+        assert choose(candidates)[0] == winner
+
+
+def test_equal_rings_of_one_gate_width_take_the_faster_in_both_orders():
+    first = plan({"tt": 1.2, "ss": 1.0, "ff": 1.3})
+    second = plan({"tt": 1.2, "ss": 1.002, "ff": 1.3})
+    for candidates in ({(4, 8): first, (6, 6): second}, {(6, 6): second, (4, 8): first}):
+        assert choose(candidates)[0] == (6, 6)
+
+
+def test_a_ring_that_misses_a_bound_is_not_equal_to_the_fastest():
+    # the narrow ring lies within the band but misses the compression at ss_cold
+    narrow = plan({"tt": 1.2, "ss": 1.0, "ff": 1.3}, {"ss_cold": 0.629})
+    wide = plan({"tt": 1.2, "ss": 1.002, "ff": 1.3})
+    assert choose({(4, 4): narrow, (8, 8): wide})[0] == (8, 8)
 
 
 def test_infeasible_names_the_binding_constraint():
@@ -702,6 +740,51 @@ def test_size_command_with_garbled_targets():
 def test_size_without_wiring_fails(tmp_path):
     with pytest.raises(SizeError, match="caslock wiring"):
         size.size(TARGETS, wiring_path=tmp_path / "none.toml", cache=tmp_path)
+
+
+def passes_of(monkeypatch, moves, best=False):
+    # a stand-in pass that moves the ring's wn by the next of `moves` (0 leaves it) and counts
+    calls = []
+
+    def fake_pass(targets, sizes, wiring, limits, cache, best, report):
+        result = copy.deepcopy(sizes)
+        result["ring"]["wn"] = sizes["ring"]["wn"] + moves[len(calls)]
+        calls.append(sizes["ring"]["wn"])
+        return result, {}, {"misses": []}
+
+    monkeypatch.setattr(size, "size_pass", fake_pass)
+    sizes, _, summary = size.size(TARGETS, best=best, report=lambda text: None)
+    return calls, sizes, summary
+
+
+def test_a_pass_that_writes_back_what_it_read_ends_the_sizing(monkeypatch):
+    calls, sizes, summary = passes_of(monkeypatch, [0.0, 1.0])
+    assert len(calls) == 1 and summary["passes"] == 1
+
+
+def test_a_moved_size_runs_the_search_again_on_the_new_sizes(monkeypatch):
+    calls, sizes, summary = passes_of(monkeypatch, [-1.0, 0.0, 0.0])
+    assert summary["passes"] == 2
+    assert calls[1] == calls[0] - 1.0 and sizes["ring"]["wn"] == calls[1]
+
+
+def test_a_sizing_that_does_not_settle_fails(monkeypatch):
+    with pytest.raises(SizeError, match="did not settle in 3 passes; the last moved ring.wn"):
+        passes_of(monkeypatch, [0.5, -0.5, 0.5])
+
+
+def test_best_writes_a_sizing_that_does_not_settle_as_a_miss(monkeypatch):
+    calls, sizes, summary = passes_of(monkeypatch, [0.5, -0.5, 0.5], best=True)
+    assert len(calls) == 3
+    assert summary["misses"] == [summary["misses"][0]] and "did not settle" in summary["misses"][0]
+
+
+def test_moved_names_every_changed_value_in_both_directions():
+    before = {"ring": {"wn": 6.0, "wp": 6.0}, "bank": {"c_unit_side": 2.04}}
+    after = {"ring": {"wn": 5.0, "wp": 6.0}, "bank": {"c_unit_side": 2.04, "new": 1}}
+    assert size.moved(before, after) == ["bank.new none -> 1", "ring.wn 6.0 -> 5.0"]
+    assert size.moved(after, before) == ["bank.new 1 -> none", "ring.wn 5.0 -> 6.0"]
+    assert size.moved(before, copy.deepcopy(before)) == []
 
 
 def test_crossing_named_like_a_corner_fails():

@@ -5,6 +5,7 @@
 slope_pct = 1.0
 # with --best, the least f(10) at the slowest corner that a sizing may keep
 f10_least_ghz = 1.0
+f10_equal_pct = 0.5
 
 [dac]
 i10_min_ua = 130

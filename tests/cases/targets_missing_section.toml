@@ -5,6 +5,7 @@
 slope_pct = 1.0
 # with --best, the least f(10) at the slowest corner that a sizing may keep
 f10_least_ghz = 1.0
+f10_equal_pct = 0.5
 
 [compression]
 # local slope at code 20 over that at code 0, and R2 over codes 0 to 20, held at every corner
