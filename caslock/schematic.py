@@ -215,6 +215,9 @@ def bias_text(sizes, source, predictions=PREDICTIONS):
         "R2 vf vg {r2/count}",
         "C2 vg top {count*c2}",
         ".ends filter_standin",
+        "",
+        "* one finger of the filter capacitor C1, for the c1_channel bench",
+        f".param c1_finger_w = {micron(sizes['filter']['c1_w'])} c1_finger_l = {micron(sizes['filter']['c1_l'])}",
     ]
     return "\n".join(lines) + "\n"
 

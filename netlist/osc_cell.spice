@@ -81,8 +81,8 @@ XMU4 dac_4 vg vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=16
 XMSW4 vr codeb_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMSD4 dump code_4 dac_4 vdd sg13_lv_pmos w=6.4u l=0.13u ng=2 m=1
 XMDN dump dump vss vss sg13_lv_nmos w=1.05u l=0.5u ng=1 m=1
-XRF1 vbias vf vss rppd w=1u l=0.9u m=1 b=0
-XMCF vdd vf vdd vdd sg13_lv_pmos w=40u l=1u ng=10 m=15
+XRF1 vbias vf vss rppd w=2u l=2.1u m=1 b=0
+XMCF vdd vf vdd vdd sg13_lv_pmos w=499.5u l=0.6u ng=27 m=2
 XRF2 vf vg vss rppd w=1u l=3.5u m=1 b=0
 XCD vr vss cap_cmim w=17u l=17u m=1
 XMDUMMY vdd vdd vdd vdd sg13_lv_pmos w=3u l=1u ng=1 m=8

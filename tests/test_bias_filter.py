@@ -209,17 +209,21 @@ def hand_admittance(capacitance):
     return freq, 2j * np.pi * freq * capacitance
 
 
-def hand_corner(sheet=260.0, density=10e-15, gate=2.3e-12, f_low=0.9e9):
-    # one gate capacitor device of 40 um2
-    return {"rppd": hand_rppd(sheet), "unit": hand_admittance(density * 40), "gate": hand_admittance(gate),
-            "f_low": f_low}
-
-
 def spec(**changes):
     with TARGETS.open("rb") as handle:
         table = dict(tomllib.load(handle)["filter"])
     table.update(changes)
     return table
+
+
+# gate area of one capacitor device of the targets
+UNIT_AREA = spec()["c1_w"] * spec()["c1_l"] * spec()["c1_ng"]
+
+
+def hand_corner(sheet=260.0, density=10e-15, gate=2.3e-12, f_low=0.9e9):
+    # one gate capacitor device of the targets' geometry
+    return {"rppd": hand_rppd(sheet), "unit": hand_admittance(density * UNIT_AREA), "gate": hand_admittance(gate),
+            "f_low": f_low}
 
 
 def test_rppd_resistance_is_linear_in_length():
@@ -242,7 +246,7 @@ def test_sized_ladder_meets_the_target_at_every_corner():
     ladder, figures, miss = bias_filter.size_ladder(spec(), corners)
     assert miss is None
     assert all(figure["attenuation_db"] >= 40.5 for figure in figures.values())
-    assert ladder["c1_count"] * 40 <= 600
+    assert ladder["c1_count"] * UNIT_AREA <= 600
     # the slower time constant of the plan's example, near 4 ns
     assert 2e0 < max(figure["tau_slow_ns"] for figure in figures.values()) < 6
 

@@ -587,12 +587,12 @@ C {devices/lab_pin.sym} 3380 1040 0 1 {name=l3380_1040 sig_type=std_logic lab=du
 N 3380 1130 3380 1160 {lab=vss}
 C {devices/lab_pin.sym} 3380 1160 0 1 {name=l3380_1160 sig_type=std_logic lab=vss}
 T {bias filter of two rc sections, pmos gate capacitor, and supply decoupling} 3540 1000 0 0 0.5 0.5 {}
-C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF1 w=1u l=0.9u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3640 1100 0 0 {name=RF1 w=2u l=2.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 N 3640 1070 3640 1040 {lab=vbias}
 C {devices/lab_pin.sym} 3640 1040 0 1 {name=l3640_1040 sig_type=std_logic lab=vbias}
 N 3640 1130 3640 1160 {lab=vf}
 C {devices/lab_pin.sym} 3640 1160 0 1 {name=l3640_1160 sig_type=std_logic lab=vf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1100 0 0 {name=MCF l=1u w=40u ng=10 m=15 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3920 1100 0 0 {name=MCF l=0.6u w=499.5u ng=27 m=2 model=sg13_lv_pmos spiceprefix=X}
 N 3900 1100 3870 1100 {lab=vf}
 C {devices/lab_pin.sym} 3870 1100 0 0 {name=l3870_1100 sig_type=std_logic lab=vf}
 N 3940 1100 3990 1100 {lab=vdd}
