@@ -76,7 +76,9 @@ Targets
        coupling code is chosen)
    * - gate area of the filter capacitor C1
      - ``filter.c1_area_max_um2``
-     - at most 600 um², in devices of 10 fingers of 4 um by 1 um (``c1_w``, ``c1_l``, ``c1_ng``)
+     - at most 600 um², in devices of 27 fingers of 18.5 um by 0.6 um (``c1_w``, ``c1_l``,
+       ``c1_ng``), whose channel and gate resistance cost at most 0.32 dB at f(10) (the osc_cell
+       document, section Bias filter)
    * - rppd of the two sections
      - ``filter.rppd_widths``, ``filter.rppd_length_min``, ``filter.rppd_length_max``,
        ``filter.rppd_length_step``
@@ -164,7 +166,7 @@ so two sections give 40 dB with a slower time constant of about 4 ns, where one 
 * every rppd width of the grid at 1 um and 10 um of length, across 50 mV, which gives the head
   and the sheet at the corner's resistor models and temperature (the kit's rppd is linear in its
   length),
-* one C1 device (10 fingers of 4 um by 1 um) with its gate on an ideal copy of the bias line's
+* one C1 device (``c1_ng`` fingers of ``c1_w`` by ``c1_l``) with its gate on an ideal copy of the bias line's
   level and source, drain and bulk on VDD, in an AC sweep from 1 MHz to 10 GHz, and the output
   resistance and capacitance of the generator's diode of 8 units,
 * the whole cell with ``trig`` low and its DAC gate held at the bias level by an ideal copy of the
@@ -190,11 +192,11 @@ gate, the network is stepped by the trapezoidal rule for 400 ns, and the stepped
 reference gate is the own error. ``t_su`` is the time after the step from which that error stays
 within 0.1 code at the code stepped to (``tolerance_up_mv`` and ``tolerance_down_mv``), and an
 error still outside it at 400 ns fails the sizing. The PMOS gate capacitor holds its value over
-the corners within 6% (9.36, 9.97 and 10.58 fF/um² at ss, tt and ff), against 10% for cap_cmim,
+the corners within 6% (8.98, 9.51 and 10.01 fF/um² at ss, tt and ff for 0.6 um fingers), against 10% for cap_cmim,
 in a seventh of the area. The kit's MOS model is quasi-static, so the channel resistance in series
-with C1 is not simulated. By hand it is about 14 ohm for the 15 devices at tt (a sheet of about
-100 kohm in moderate inversion, 1 um channels contacted on both sides), against 34 ohm of C1's
-reactance at the bank-on frequency at ss, which would cost about 0.7 dB there.
+with C1 is not simulated and the attenuation above holds none of it. The ``c1_channel`` bench
+measures it for the drawn fingers: about 8 ohm in all at tt, which costs 0.17 to 0.32 dB at f(10)
+at the corners (the osc_cell document, section Bias filter).
 
 *Coupling bank.* The bank is sized for lock at mid coupling (code 4, the group of four units).
 The averager is taken as the mean field of 26 rings locked in phase. Seen from one cell's ``avg``

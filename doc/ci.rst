@@ -131,8 +131,43 @@ signoff's extraction, which is four times the merged schematic's cost against th
 bound of 1.3 (section Simulation cost). The extraction carries 150 fingers of the filter
 capacitor, 89 DAC units and 8 dummies as devices of their own. This bound is not met.
 
-One redraw was tried outside CI on a branch that did not land. It drew the filter capacitor in
-two devices of 27 fingers of 18.5 by 0.6 um and the base source as one device of 10 fingers of
+Commit 6544122 draws C1 in 54 fingers of 18.5 by 0.6 um in place of 150 of 4 by 1 um, and its
+extraction holds 223 MOS and 622 wiring capacitors. The same probe, on a later machine, ran the
+three netlists (signoff's extraction of commit 6544122, that of commit f127cea and the merged
+schematic) at once in eight rounds, with nothing else running. ngspice's transient analysis time
+read, over the rounds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist of ``osc_cell``
+     - devices
+     - transient s, least to most (median)
+     - against the merged schematic, median of the rounds
+   * - merged schematic
+     - 82 (72 MOS)
+     - 1.14 to 3.22 (1.28)
+     - 1
+   * - signoff's extraction, C1 in 4 by 1 um fingers (commit f127cea)
+     - 319 MOS
+     - 3.15 to 6.36 (3.68)
+     - 2.77 (1.97 to 3.51)
+   * - signoff's extraction, C1 in 18.5 by 0.6 um fingers (commit 6544122)
+     - 223 MOS
+     - 2.57 to 5.36 (2.94)
+     - 2.22 (1.66 to 2.66)
+
+The new C1 takes 22% off a time point of the extracted cell (the median of the rounds' ratios,
+0.78). The bound of 1.3 is still not met: with the DAC's 31 binary units and 8 dummies kept as
+unit devices, as the code's ratios and the matching need, and the ring, the logic, the switches
+and the loads at the 72 MOS that Magic extracts for them, the extraction holds at least 113 MOS
+against the schematic's 72, 1.57 times by count before its wiring. A base source of wide
+devices, the next step below, would leave about 175 MOS. The spread of the rounds, a factor of
+1.6 on the schematic alone, is that of the machine; the first probe's 4.05 for the extraction of
+4 by 1 um fingers came from another machine.
+
+Before commit 6544122 one redraw was tried outside CI on a branch that did not land. It drew the
+filter capacitor in two devices of 27 fingers of 18.5 by 0.6 um and the base source as one device of 10 fingers of
 17.4 by 1 um, which passed DRC, LVS (82 devices) and extraction with 175 MOS and 8 dummies. Its
 cost against the merged schematic read 1.50 to 2.20 in four paired probe runs on a loaded machine
 and 3.25 in a fifth taken during a load spike, so the bound was missed there too, and with the binary units and the dummies kept as unit devices the

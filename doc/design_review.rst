@@ -415,8 +415,9 @@ the architecture, sections Third round and Fourth round). Their findings 18 to 2
      - Met. C1 is 15 PMOS devices of 10 fingers of 4 um by 1 um (600 um² of gate, 6.35 pF at ff,
        within 6% over the corners), and ``isolation`` gave 47.8 dB at f(10) and 44.1 dB with the
        bank on at ff on commit 747e933. The cell grew from 10,047 to 10,278 um². The kit's
-       quasi-static MOS model leaves out the channel resistance in series with C1, which a hand
-       estimate puts at about 14 ohm, or about 0.7 dB at ss (doc/caslock.rst, section Models).
+       quasi-static MOS model leaves out the channel resistance in series with C1, which the
+       ``c1_channel`` bench put at 13 to 15 ohm for those fingers and 7.4 to 8.8 ohm for the
+       fingers of 18.5 by 0.6 um that replaced them (section Found in the layout, case 2).
 
 Fifth round of the plan's review
 --------------------------------
@@ -503,8 +504,11 @@ review of the architecture, section Sixth round). Its findings 32 to 36 are held
      - The cost measurement of doc/ci.rst, section Cost of a time point, and the faults at
        Release 3.
      - Partly met. No extraction of the project's own exists. signoff's extraction of the
-       committed layout costs 4.05 times the merged schematic (probe on commit 216f8a7), and a
-       redraw with 175 MOS that did not land read 1.5 to 2.2; the bound is not met. The locked pending list has no row for it, and a project's copy may add only
+       layout of commit f127cea cost 4.05 times the merged schematic (probe on commit 216f8a7)
+       and 2.77 in a later probe, and that of commit 6544122, with C1 in 54 fingers of 18.5 by
+       0.6 um, 2.22 (doc/ci.rst, section Cost of a time point); the bound is not met. With the
+       binary units and the dummies as unit devices the extraction holds at least 113 MOS
+       against the schematic's 72, so the bound cannot be met by drawing alone. The locked pending list has no row for it, and a project's copy may add only
        'tool:' rows, so it is kept here and in doc/ci.rst.
    * - 34\. The in-phase release step weakens the coupling for most of the window.
      - The coherent step holds the averager about 0.4 V low, and the DOM code's switch then
@@ -575,10 +579,17 @@ Found in the layout
        the drawn 4 um fingers).
      - Degrades ``bias_isolation`` and ``isolation_prediction`` by up to 1.5 dB: the benches read
        the model's attenuation, not the cell's.
-     - None yet. At L = 0.6 um the same probe lost at most 0.40 dB at 1.4 GHz, but a new C1
-       geometry needs a re-sizing (Found in the sizing, case 12).
-     - The probe's record in doc/ci.rst, section Cost of a time point.
-     - Open, listed.
+     - C1 is drawn in two devices of 27 fingers of 18.5 by 0.6 um and the ladder re-sized by
+       caslock for them. The ``c1_channel`` bench measures the channel resistance of a finger at
+       the bias level, and its post prints the series resistance of the drawn C1 and the
+       attenuation that it costs (doc/osc_cell.rst, section Bias filter).
+     - ``signoff sim signoff/array.toml c1_channel`` at tt, ss and ff (not run by CI, since no
+       row reads it), against the ``isolation`` bench on schematic copies with that resistance in
+       series with C1 (within 0.03 dB of the bench's figure at each corner), and
+       tests/test_filter_esr.py.
+     - Met by the bench, outside CI: 0.25, 0.17 and 0.32 dB at f(10) and 0.11, 0.06 and 0.16 dB
+       with the bank on at tt, ss and ff, against 0.79 to 1.00 dB at f(10) for the earlier
+       fingers. The sizing's and the benches' attenuation still hold none of it.
 
 Found in the sizing
 -------------------

@@ -169,8 +169,12 @@ Layout
 ------
 
 The layout is drawn by ``layout/osc_cell.tcl`` in Magic from the kit's device generators, with
-the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). With the
-two-section bias filter on its provisional sizes the cell is 67.2 um wide and 146.2 um tall
+the sizes of ``design/sizes.toml`` (``make layout`` writes ``build/gds/osc_cell.gds``). With C1 in
+two devices of 27 fingers of 18.5 by 0.6 um the cell is 67.2 um wide and 163.2 um tall
+(10,971 um², from ``signoff run signoff/array.toml --only drc,lvs,pex`` on the sources of commit
+6544122), against 10,280 um² with C1 in 15 devices of 4 by 1 um fingers (CI run of commit
+f127cea).
+With the two-section bias filter on its provisional sizes the cell was 67.2 um wide and 146.2 um tall
 (9,829 um², from ``signoff run signoff/array.toml --only drc,lvs`` on commit e5fe9a1). With the
 single section of commit d46c8e5 it was 73.8 um wide and 136.1 um tall (10,047 um²), its width set
 by the 26 um filter capacitor beside the decoupling capacitor, and on the sizes of commit 694d452
@@ -218,8 +222,7 @@ The bias filter sits right above the DAC. Its capacitor C1 is ``c1_count`` PMOS 
 source, drain and well on ``vdd``. Every source and drain strip is contacted and tied to ``vdd``,
 so each finger's channel is fed from both sides. The capacitors first fill the DAC
 switch row and then rows of their own directly above it, each row no wider than the widest other
-row, so the filter adds height to the cell but no width. On the provisional sizes the switch row
-holds two capacitors and the three rows above it hold four, four and three. RF1 and RF2 end the
+row, so the filter adds height to the cell but no width. RF1 and RF2 end the
 first of these rows that has room for them, which for every size in the ranges below is the switch
 row. They lie past the row's last tap and off its well, so their bodies are on the substrate
 (``vss``) as in the schematic, and a long resistor makes its row taller. Both resistors have their
@@ -231,13 +234,13 @@ across them.
 The row taps stand beside a device and never inside it, while LU.a allows at most 20 um from any
 P+ Activ to a tie. A gate capacitor whose diffusion is longer than 18 um is therefore drawn with
 an n-tap strip under its diffusion, joined to its source and drain strips on Metal1. Without the
-strip, capacitors of 20 fingers at L = 2 um (48.5 um long) failed LU.a. On the provisional sizes
-a capacitor has 14 um of diffusion and no strip.
+strip, capacitors of 20 fingers at L = 2 um (48.5 um long) failed LU.a. On the present sizes each
+capacitor of 27 fingers is longer than 18 um and has a strip.
 
 The LVS of ``signoff run`` compares C1 as one device of the whole gate area after it merges the
-parallel capacitors (W = 520 um and L = 1 um on the provisional sizes, or 130 fingers of 4 um on
-``vf`` in Magic's extraction). A test build outside CI with one capacitor left out of the layout
-failed it (W = 480 um in the layout).
+parallel capacitors (W = 999 um and L = 0.6 um on the present sizes, or 54 fingers of 18.5 um on
+``vf`` in Magic's extraction). A test build outside CI on provisional sizes with one capacitor left
+out of the layout failed it (W = 480 um in the layout against 520 um).
 
 The dummy units are PMOS of the unit's size with source, drain, gate and well on ``vdd``. A
 device whose gate net is its source net is drawn with its gate pad joined to its first source
@@ -576,8 +579,11 @@ The DAC gate ``vg`` is fed from the shared bias line through two RC sections: R1
 to ``vf``, the PMOS gate capacitor C1 from ``vf`` to VDD, and R2 from ``vf`` to ``vg``, whose own
 capacitance C2 is the gates of the 89 DAC units. C1 is tied to the cell's own VDD, because the DAC
 gate is referred to it. The first section is short and C1 large, because C2 is large and both
-time constants must be short. ``python3 -m caslock size targets/osc_cell.toml --best`` on the
-sources of commit 40493a6 sized the ladder (doc/caslock.rst, section Models) and predicted:
+time constants must be short. C1 is two devices of 27 fingers of 18.5 by 0.6 um (600 um² in
+all), for the channel resistance below. ``python3 -m caslock size targets/osc_cell.toml --best``
+on the sources of commit 69cb75c with those fingers (commit 6544122) sized the ladder
+(doc/caslock.rst, section Models), R1 at 2 by 2.1 um and R2 at 1 by 3.5 um, in two passes, the
+second of which wrote back what it read, and predicted:
 
 .. list-table::
    :header-rows: 1
@@ -587,25 +593,25 @@ sources of commit 40493a6 sized the ladder (doc/caslock.rst, section Models) and
      - ss
      - ff
    * - R1 / R2, ohm
-     - 327 / 944
-     - 352 / 1044
-     - 304 / 853
+     - 306 / 969
+     - 336 / 1073
+     - 279 / 876
    * - C1 / C2, pF
-     - 5.98 / 2.25
-     - 5.61 / 2.48
-     - 6.35 / 2.35
+     - 5.70 / 2.25
+     - 5.38 / 2.48
+     - 6.00 / 2.35
    * - f(10) / with the bank of code 7 on, GHz
-     - 1.184 / 0.955
-     - 1.034 / 0.835
-     - 1.312 / 1.064
+     - 1.188 / 0.988
+     - 1.037 / 0.862
+     - 1.316 / 1.102
    * - attenuation at f(10) / with the bank on, dB
-     - 45.8 / 42.2
-     - 44.1 / 40.5
-     - 47.1 / 43.5
+     - 45.1 / 42.0
+     - 43.6 / 40.5
+     - 46.1 / 43.1
    * - slower / faster time constant, ns
-     - 3.69 / 1.13
-     - 4.23 / 1.21
-     - 3.56 / 1.09
+     - 3.54 / 1.07
+     - 4.14 / 1.16
+     - 3.36 / 1.02
    * - charge of the kick, 0 to 31 / 31 to 0, fC
      - 12.3 / -12.3
      - 29.2 / -29.3
@@ -615,9 +621,102 @@ sources of commit 40493a6 sized the ladder (doc/caslock.rst, section Models) and
      - 0.308 / 0.195
      - 0.077 / 0.117
    * - ``t_su`` after 0 to 31 / 31 to 0, ns
-     - 15.5 / 13.4
-     - 17.1 / 16.7
-     - 14.4 / 12.5
+     - 15.2 / 13.2
+     - 17.1 / 16.6
+     - 14.0 / 12.2
+
+The earlier C1 of 15 devices of 10 fingers of 4 by 1 um gave 45.4, 43.7 and 46.7 dB at f(10) in
+the committed predictions before this sizing. At L = 0.6 um the gate capacitance is 9.51 fF/um²
+at tt against 9.97 at L = 1 um (the overlap and the fringe take a larger share), so C1 is 4.8%
+smaller in the same area, and R1 grew to hold the 40.5 dB at ss with the bank on.
+
+Channel and gate resistance of C1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's MOS model is quasi-static, so C1 simulates as a lossless capacitor, and no bench of the
+sign-off sees the resistance in series with it. Each finger's channel is fed from the source and
+drain strips at both ends, which puts R_ch / 12 in series (R_ch the channel's resistance from end
+to end), and its gate poly is contacted at one end, which puts R_s W / (3 L) in series (R_s the
+salicided poly sheet, 7.0, 7.98 and 6.02 ohm at the kit's typical, worst and best resistor
+corners). With one gate contact of an assumed 15 ohm on each of N fingers:
+
+    R_esr = R_ch / (12 N) + R_s W / (3 L N) + 15 ohm / N
+
+C1 is the shunt element of the first section, whose gain to ``vf`` is Z / (R1 + Z), and R_esr
+turns it into (Z + R_esr) / (R1 + Z + R_esr). The ``c1_channel`` bench (``benches/c1_channel.sp``,
+post ``python3 -m caslock.filter_esr``) measures R_ch of one finger at the bias generator's level
+with 1 mV across it, beside a parked cell whose ``vf`` sits at the same level, and prints R_esr
+and the attenuation that it costs at f(10) and at f(10) with the bank on. No row reads it, so
+``signoff run`` does not run it. ``signoff sim signoff/array.toml c1_channel --corner C`` at the
+three corners on the sources of commit 6544122 gave, for the fingers of these sizes and, on a copy
+with the sizes of commit 69cb75c, for the earlier fingers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1 fingers
+     - corner
+     - source-gate, V
+     - R_ch of a finger, kohm (sheet)
+     - R_esr, channel + gate, ohm
+     - lost at f(10) / with the bank on, dB
+   * - 54 of 18.5 by 0.6 um
+     - tt
+     - 0.468
+     - 4.11 (127)
+     - 6.35 + 1.61
+     - 0.25 / 0.11
+   * -
+     - ss
+     - 0.467
+     - 4.56 (141)
+     - 7.03 + 1.80
+     - 0.17 / 0.06
+   * -
+     - ff
+     - 0.439
+     - 3.85 (119)
+     - 5.94 + 1.42
+     - 0.32 / 0.16
+   * - 150 of 4 by 1 um
+     - tt
+     - 0.468
+     - 23.3 (93)
+     - 12.92 + 0.16
+     - 0.91 / 0.55
+   * -
+     - ss
+     - 0.467
+     - 27.3 (109)
+     - 15.19 + 0.17
+     - 0.79 / 0.46
+   * -
+     - ff
+     - 0.439
+     - 20.4 (82)
+     - 11.35 + 0.15
+     - 1.00 / 0.64
+
+The channel term depends on L² over the gate area and not on the finger's width, and the poly
+term on W² over the area, so the shorter, wider fingers cut the channel term by half and keep the
+whole loss within 0.32 dB at f(10) and 0.16 dB with the bank on at every corner, against 0.79 to
+1.00 dB for the earlier fingers, although the model's sheet is higher at 0.6 um than at 1 um. As
+a second simulation, the ``isolation`` bench was run with
+``signoff sim --schematic`` on copies of the schematic with an ideal resistor of each corner's
+R_esr between ``vf`` and C1, against the same schematic without it. The attenuation fell by 0.248,
+0.162 and 0.329 dB at f(10) and by 0.091, 0.028 and 0.152 dB with the bank on at tt, ss and ff,
+against the bench's 0.249, 0.175 and 0.319 and 0.110, 0.056 and 0.164 dB. The sizing's
+attenuation above holds none of this loss: the 40.5 dB at ss with the bank on has up to 0.06 dB
+less in the cell, and the row ``bias_isolation`` (at f(10)) up to 0.17 dB less at ss.
+
+The kit also has an RF mode of the same model (``rfmode=1``), with a non-quasi-static channel of
+five points and the gate, junction and well networks of its RF cells. Switched on for C1 in the
+schematic's ``isolation`` bench, it gave 1.41, 0.99 and 1.83 dB less attenuation than the
+quasi-static C1 at f(10) with C1 as two devices of 27 fingers, and 0.44, 0.54 and 0.34 dB more
+with the same fingers written as 54 devices of one finger, at tt, ss and ff. Its answer moves by
+more than a decibel with how the same drawn fingers are written, because its gate network carries
+a fixed resistance for each device (the RF cells' contacts), so it does not stand for this layout
+and is not used.
 
 ss binds the attenuation, because its ring runs slowest and its rppd sheet is highest only by
 10%, and the area bound of C1 (600 um²) binds the time constant. At ss the kick is more than twice
@@ -960,6 +1059,50 @@ those of a longer run.
 
 Results
 -------
+
+``signoff run signoff/array.toml`` on the sources of commit 6544122 (outside CI), with C1 in
+fingers of 18.5 by 0.6 um, passed DRC, LVS (82 devices) and pex, and read against the CI run of
+commit f127cea with C1 in fingers of 4 by 1 um (worst corner of each row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - commit f127cea
+     - commit 6544122
+   * - ``freq_linearity_cell``, R2 (at least 0.98)
+     - 0.99319
+     - 0.99315
+   * - ``compression`` (at least 0.6)
+     - 0.6158
+     - 0.6148
+   * - ``f10_prediction``, % (at most 20)
+     - 1.63
+     - 1.82
+   * - ``slope_prediction``, % (at most 20)
+     - 7.44
+     - 7.40
+   * - ``freq_spread``, sigma/mean of f(10) (at most 0.015)
+     - 0.00567
+     - 0.00571
+   * - ``bias_isolation``, dB (at least 40)
+     - 44.42
+     - 44.38
+   * - ``isolation_prediction``, dB (at most 3)
+     - 0.77
+     - 0.74
+   * - ``recode``, codes (at most 0.1)
+     - 0.059
+     - 0.063
+   * - ``lockrange_prediction``, % (at most 35)
+     - 16.4
+     - 16.4
+
+With the bank on, ``isolation`` read 42.66, 41.20 and 43.73 dB at tt, ss and ff, against caslock's
+42.01, 40.53 and 43.14, and the channel and gate resistance of C1 take up to 0.16 dB of that
+(section Bias filter). ``recode``'s ``t_su`` after the step up read 17.27, 18.54 and 15.90 ns. The
+extraction holds 223 MOS devices against 319, and a time point of ``fcode_cell`` costs about 0.78
+of what it did (doc/ci.rst, section Cost of a time point).
 
 The sizes of the ring and the DAC come from ``python3 -m caslock size targets/osc_cell.toml
 --best`` on commit ad39aea (doc/caslock.rst, section Sizing of osc_cell), and those of the bias

@@ -29,7 +29,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 | folder | contents |
 |---|---|
-| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock cases`, `python3 -m caslock kuramoto`, `python3 -m caslock array`, `python3 -m caslock.measure`, `python3 -m caslock.lock`, and the bank leakage study `python3 -m caslock.leakage`) |
+| `caslock/` | the Python package (`python3 -m caslock size`, `python3 -m caslock wiring`, `python3 -m caslock schematic`, `python3 -m caslock layout-sizes`, `python3 -m caslock dummies`, `python3 -m caslock cases`, `python3 -m caslock kuramoto`, `python3 -m caslock array`, `python3 -m caslock.measure`, `python3 -m caslock.lock`, the post of the filter capacitor's channel bench `python3 -m caslock.filter_esr`, and the bank leakage study `python3 -m caslock.leakage`) |
 | `targets/` | target files of `caslock size` |
 | `design/` | sizes that both views read, caslock's predictions, and the wiring of the last extraction |
 | `xschem/` | schematic templates, the schematics written from them, and the netlisting script |
