@@ -426,9 +426,11 @@ passes (sections Choice of the ring and Passes), the same cold run on the same s
 6 / 6 um ring, the lesser gate width of the two, and wrote ``design/sizes.toml`` back unchanged
 in one pass (586 s). It wrote ``design/predictions.toml`` within 0.093% of the committed file,
 all in the coupling figures at ss and ff and in the sixth digit at tt, whose lines came from the
-search on the 2.26 um unit in the committed run. The committed predictions stay, because
-``design/ring_curves.toml`` and the phase model's study carry their K/w0; the largest change,
-0.09% of ``lock_ns`` and ``lockrange_mhz`` at ss, is far inside what any row reads of them.
+search on the 2.26 um unit in the committed run. The largest change, 0.09% of ``lock_ns`` and
+``lockrange_mhz`` at ss, is far inside what any row reads of them. Commit 6544122, which re-sized
+the filter for C1's new fingers in two passes, wrote the predictions of that run.
+``design/ring_curves.toml`` and the phase model's study keep the K/w0 of the earlier file, which
+lie within 0.08% of the new one at every corner and coupling code; they are not run again for it.
 
 The strict ``python3 -m caslock size targets/osc_cell.toml`` holds the compression and R2 bounds
 and then stops at the parking target: "no parking diode holds vr within 1% at every corner and

@@ -77,6 +77,11 @@ Run time
        of ``idac_msb_half`` reading the fault run after the sign-off; the tests took 82 s, spec
        765 s and the fault 396 s
      - 21
+   * - ``.ci/run`` on a clean clone of commit 676d112, 8 cores, 2026-12-24, empty HOME
+     - 834 tests (one a listed miss), the cell with C1 in fingers of 18.5 by 0.6 um (223 MOS
+       extracted against 319) and the same benches; the tests took 71 s, spec 515 s and the fault
+       392 s
+     - 16
 
 The time is the whole script, read from its last line. In the second run the spec check took
 305 s, most of it the 21 codes of ``fcode_cell``, which run one after another in one ngspice
@@ -165,6 +170,15 @@ against the schematic's 72, 1.57 times by count before its wiring. A base source
 devices, the next step below, would leave about 175 MOS. The spread of the rounds, a factor of
 1.6 on the schematic alone, is that of the machine; the first probe's 4.05 for the extraction of
 4 by 1 um fingers came from another machine.
+
+The third attempt is the branch below, whose layout draws the base source as one device of 10
+fingers of 17.4 by 1 um beside the C1 of commit 6544122 (175 MOS). Its layout was built again and
+extracted with ``signoff extract`` on the same machine, and probed against its own merged
+schematic in eight more rounds of four runs at once, beside commit 6544122 and its schematic. The
+branch read 1.73 (1.56 to 2.05 over the rounds) and commit 6544122 2.00 (1.78 to 2.30). The three
+attempts reached 2.22 and 2.00 (the landed C1, in two sets of rounds) and 1.73 (the branch, which
+did not land), against the bound of 1.3, which the count above puts out of reach while the
+binary units and the dummies stay unit devices; the best figure reached is 1.73.
 
 Before commit 6544122 one redraw was tried outside CI on a branch that did not land. It drew the
 filter capacitor in two devices of 27 fingers of 18.5 by 0.6 um and the base source as one device of 10 fingers of
@@ -337,6 +351,13 @@ alone, and the array's about two times from the merged cells (section Cost of a 
 minutes of one core, of which ``fcode`` and ``lock`` hold 2,630 s; the fault adds 1,173 s. The
 spec's wall time, 765 s, is set by the three ``fcode`` processes of about 8 minutes each, since a
 corner's 21 codes run one after another.
+
+In the CI run of commit 676d112, with C1 in 54 fingers of 18.5 by 0.6 um, the cell's benches
+took 65 to 70 s a corner for ``fcode_cell`` (0.31 to 0.33 s a simulated ns), 155 to 172 s for
+``recode`` (0.35 to 0.38), 124 to 131 s for ``lockrange`` (0.30 to 0.31) and 3 to 8 s a sample
+for ``fspread``. The array's benches, whose cells did not change, took 408 to 415 s a corner of
+``fcode`` and 92 to 106 s a run of ``lock``, 14% and 10% less than in the run of commit f127cea,
+which is the spread from the machine and its load alone; the cell's benches took 40 to 55% less.
 
 Of the benches still to come, a projection from these figures and not a run: the ``dom`` bench,
 54 transients of about 11 ns and three second-inference pairs (about 42 ns and 11 ns each) on the

@@ -506,9 +506,11 @@ review of the architecture, section Sixth round). Its findings 32 to 36 are held
      - Partly met. No extraction of the project's own exists. signoff's extraction of the
        layout of commit f127cea cost 4.05 times the merged schematic (probe on commit 216f8a7)
        and 2.77 in a later probe, and that of commit 6544122, with C1 in 54 fingers of 18.5 by
-       0.6 um, 2.22 (doc/ci.rst, section Cost of a time point); the bound is not met. With the
-       binary units and the dummies as unit devices the extraction holds at least 113 MOS
-       against the schematic's 72, so the bound cannot be met by drawing alone. The locked pending list has no row for it, and a project's copy may add only
+       0.6 um, 2.22 and 2.00 in two sets of rounds, and a branch that also drew the base as
+       one wide device 1.73, the best of three attempts (doc/ci.rst, section Cost of a time
+       point); the bound is not met. With the binary units and the dummies as unit devices the
+       extraction holds at least 113 MOS against the schematic's 72, so the bound cannot be met
+       by drawing alone. The locked pending list has no row for it, and a project's copy may add only
        'tool:' rows, so it is kept here and in doc/ci.rst.
    * - 34\. The in-phase release step weakens the coupling for most of the window.
      - The coherent step holds the averager about 0.4 V low, and the DOM code's switch then
