@@ -760,6 +760,22 @@ Found in the sizing
        0.093%. A test that runs the whole cold sizing is not written: it takes about 10 minutes
        of 8 cores.
      - Met on the committed sizes, by the run above; the sizing is not run in CI.
+   * - 13\. caslock counts the base source in units, and a wide base does not carry the units'
+       current.
+     - A base drawn as one device of 10 fingers of 17.4 by 1 um carried 14.1% and 11.9% less
+       current than 58 units of 3 by 1 um at tt and ss (doc/ci.rst, section Cost of a time point),
+       while caslock sizes N0 from one unit's curve. A try outside CI on commit 0e92548 swept one
+       finger of the drawn base in the unit deck and counted it as 5.8 units. Its first pass moved
+       N0 from 58 to 64, iref from 17.6 to 17.77 uA, the bank unit from 2.04 to 2.02 um, R1 to
+       1 by 1 um and R2 to 1 by 3.0 um, and its second pass stopped: one of the coupling's impulse
+       runs at a 1.14 um unit failed in ngspice with "timestep too small" at 7.43 ns (node
+       ``vicb2#branch``).
+     - Blocks the base source in wide devices, a third of the device count that the cost bound
+       asks to remove (finding 33 of the sixth round).
+     - None yet. The unit deck's base finger is a small change; the impulse runs must converge on
+       the new operating point first, and the cell, its benches and its figures then move with N0.
+     - None; the try did not land.
+     - Open.
 
 Found in the measurement
 ------------------------
