@@ -713,7 +713,7 @@ def flat(sizes, prefix=""):
         if isinstance(value, dict):
             values.update(flat(value, f"{prefix}{key}."))
         else:
-            values[prefix + key] = value_text(value.item() if hasattr(value, "item") else value)
+            values[prefix + key] = value_text(value)
     return values
 
 
@@ -898,6 +898,9 @@ def line_r2(freq):
 # output
 
 def value_text(value):
+    # numpy scalars of the characterisation are written as the Python numbers that they hold
+    if hasattr(value, "item"):
+        value = value.item()
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, int):
@@ -915,7 +918,7 @@ def value_text(value):
 def table_lines(name, table):
     lines = [f"[{name}]"]
     for key, value in table.items():
-        lines.append(f"{key} = {value_text(value.item() if hasattr(value, 'item') else value)}")
+        lines.append(f"{key} = {value_text(value)}")
     return lines + [""]
 
 
